@@ -1,0 +1,72 @@
+# corners.tcl DECK...: run plain ngspice decks of design/ at every corner of the
+# specification (the [[corner]] tables of signoff/dsm.limits.toml), for design sweeps.
+# Each run gets a header: the kit's combined model library at the corner's process
+# (res and cap nominal: these decks hold no resistor or capacitor whose value matters),
+# .temp and .param vdd. Runs in build/design/NAME-CORNER/; prints each run's echo lines.
+# A deck that fails (ngspice exit status or an 'Error' line) stops the script with status 1.
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists ::env(PDK_ROOT)]} {puts stderr "corners.tcl: PDK_ROOT is not set"; exit 1}
+set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file readable $lib]} {puts stderr "corners.tcl: no model library at $lib"; exit 1}
+
+proc corners {path} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$in} {lappend out $cur}
+            set in [expr {$line eq {[[corner]]}}]
+            set cur [dict create]
+            continue
+        }
+        if {$in && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> k v]} {
+            dict set cur $k $v
+        }
+    }
+    if {$in} {lappend out $cur}
+    if {![llength $out]} {error "no \[\[corner\]\] in $path"}
+    foreach c $out {
+        foreach k {name process vdd temp} {
+            if {![dict exists $c $k]} {error "a corner in $path has no $k"}
+        }
+    }
+    return $out
+}
+
+set status 0
+foreach deck $argv {
+    set fh [open [file join $root $deck]]; set lines [split [read $fh] \n]; close $fh
+    set name [file rootname [file tail $deck]]
+    foreach c [corners [file join $root signoff dsm.limits.toml]] {
+        set cn [dict get $c name]
+        set dir [file join $root build design $name-$cn]
+        file mkdir $dir
+        set out [open [file join $dir run.sp] w]
+        puts $out "* $deck at $cn ([dict get $c process], [dict get $c vdd] V, [dict get $c temp] C)"
+        puts $out ".lib \"$lib\" [dict get $c process]"
+        puts $out ".temp [dict get $c temp]"
+        puts $out ".param vdd=[dict get $c vdd]"
+        puts $out [join [lrange $lines 1 end] \n]
+        close $out
+        set init [open [file join $dir .spiceinit] w]
+        puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+        puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
+        close $init
+        set here [pwd]; cd $dir
+        set rc [catch {exec ngspice -b run.sp 2>@1} log]
+        cd $here
+        if {$rc || [regexp -line {^.*[Ee]rror.*$} $log bad]} {
+            puts stderr "$deck at $cn failed: [expr {$rc ? $log : $bad}]"
+            set status 1
+            continue
+        }
+        foreach l [split $log \n] {
+            if {[regexp {^(pair|mirror|source) } $l] || [regexp {^\w+\s+=\s+\S} $l]} {
+                puts "$name $cn: $l"
+            }
+        }
+    }
+}
+exit $status

@@ -1,0 +1,25 @@
+# all.tcl: runs every tests/*.test in its own tclsh, each with its own temporary folder
+# under build/test/, and ends on one line "N passed, M failed". A test file that crashes or
+# prints no tcltest summary counts as one failure. Exit status 1 if anything failed.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set passed 0
+set failed 0
+foreach f [lsort [glob -directory $here *.test]] {
+    set name [file rootname [file tail $f]]
+    set tmp [file join $root build test $name]
+    file delete -force $tmp
+    file mkdir $tmp
+    set code [catch {exec tclsh $f -tmpdir $tmp -verbose e 2>@1} out]
+    puts $out
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
+        incr passed $p
+        incr failed $fl
+        if {$fl == 0 && $code != 0} {incr failed}
+    } else {
+        puts "$name: no tcltest summary (crashed?)"
+        incr failed
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,153 @@
+# benches.test: the OTA benches (benches/ota1_ac.sp, benches/ota1_int.sp) and their measures
+# (benches/bode.tcl), run on three stand-in amplifiers of tests/cases (stable, unstable, dead)
+# whose figures follow from their few numbers; and the per-corner VCMI table.
+# The expected figures are computed here from the models' poles, directly (magnitude by
+# formula, 0 dB point by bisection), not by the code under test.
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] lib runbench.tcl]
+
+set root $::runbench::root
+set pi [expr {acos(-1)}]
+
+# the stand-ins' numbers (tests/cases/amp_*.spice)
+set models {
+    stable   {a 1000 poles {3e3 9e6 1e15} vos 0.01  rinp 1e9 rinn 2e9}
+    unstable {a 1000 poles {3e3 5e5 1e6}  vos -0.01 rinp 2e9 rinn 1e9}
+    dead     {a 0.5  poles {3e3 9e6 1e15} vos 0.01  rinp 1e9 rinn 2e9}
+}
+# bench constants (benches/ota1_int.sp, benches/ota1_vcmi.inc at tt)
+set cf1 1e-12; set cs1 0.5e-12; set cpin 0.05e-12
+set vcmi_tt 0.639; set vtail 0.85
+
+proc gain {m k f} {
+    set g [expr {$k * [dict get $m a]}]
+    foreach p [dict get $m poles] {set g [expr {$g / hypot(1.0, $f / $p)}]}
+    return $g
+}
+proc phase {m f} {
+    set ph 0.0
+    foreach p [dict get $m poles] {set ph [expr {$ph - atan($f / $p) * 180.0 / $::pi}]}
+    return $ph
+}
+# expected {ugf_hz pm_deg} of k*A(s): bisection on log f for |k A| = 1
+proc expect {m k} {
+    if {[gain $m $k 1.0] <= 1.0} {return {0.0 -180.0}}
+    set lo 0.0; set hi 9.0
+    for {set i 0} {$i < 200} {incr i} {
+        set mid [expr {($lo + $hi) / 2.0}]
+        if {[gain $m $k [expr {pow(10, $mid)}]] > 1.0} {set lo $mid} else {set hi $mid}
+    }
+    set f [expr {pow(10, $lo)}]
+    return [list $f [expr {180.0 + [phase $m $f]}]]
+}
+proc near {got want rel abs} {
+    expr {abs($got - $want) <= max($abs, $rel * abs($want))}
+}
+
+foreach {name m} $models {
+    set case tests/cases/amp_$name.spice
+    # --- ota1_ac ---
+    test ota1_ac-$name "ota1_ac prints the open-loop figures of the $name amplifier" -body {
+        set r [::runbench::run benches/ota1_ac.sp $case {benches/bode.tcl ac ota1_ac.txt}]
+        lassign [expect $m 1.0] ugf pm
+        set vinn [expr {$vcmi_tt + [dict get $m vos]}]
+        set fp [expr {$vtail - $vcmi_tt}]
+        set fn [expr {$vtail - $vinn}]
+        set ip [expr {$vcmi_tt / [dict get $m rinp] * 1e9}]
+        set in [expr {$vinn / [dict get $m rinn] * 1e9}]
+        set bad {}
+        foreach {fig want rel abs} [list \
+                dc_gain_db [expr {20 * log10([dict get $m a])}] 0 0.05 \
+                ugf_mhz [expr {$ugf / 1e6}] 0.01 1e-9 \
+                pm_ol_deg $pm 0 0.5 \
+                crossings [expr {$ugf > 0 ? 1 : 0}] 0 0 \
+                vbs_fwd_v [expr {max($fp, $fn)}] 0 0.5e-3 \
+                vbs_fwd_min_v [expr {min($fp, $fn)}] 0 0.5e-3 \
+                iin_na [expr {max($ip, $in)}] 0.01 0 \
+                idd_ua 1.2 0.01 0 \
+                vout_v 0.6 0 1e-3] {
+            if {![dict exists $r $fig]} {lappend bad "$fig missing"; continue}
+            if {![near [dict get $r $fig] $want $rel $abs]} {
+                lappend bad "$fig [dict get $r $fig] want $want"
+            }
+        }
+        set bad
+    } -result {}
+
+    # --- ota1_int ---
+    test ota1_int-$name "ota1_int prints both phases' loop-gain figures of the $name amplifier" -body {
+        set r [::runbench::run benches/ota1_int.sp $case \
+                   {benches/bode.tcl loop ota1_int_phi1.txt ota1_int_phi2.txt}]
+        set b1 [expr {$cf1 / ($cf1 + $cpin)}]
+        set b2 [expr {$cf1 / ($cf1 + $cs1 + $cpin)}]
+        lassign [expect $m $b1] u1 pm1
+        lassign [expect $m $b2] u2 pm2
+        set bad {}
+        foreach {fig want rel abs} [list \
+                pm_phi1_deg $pm1 0 0.5 \
+                pm_phi2_deg $pm2 0 0.5 \
+                pm_deg [expr {min($pm1, $pm2)}] 0 0.5 \
+                loop_ugf_phi1_mhz [expr {$u1 / 1e6}] 0.01 1e-9 \
+                loop_ugf_phi2_mhz [expr {$u2 / 1e6}] 0.01 1e-9 \
+                loop_ugf_mhz [expr {min($u1, $u2) / 1e6}] 0.01 1e-9 \
+                crossings [expr {$u1 > 0 ? 1 : 0}] 0 0 \
+                vout_v 0.6 0 1e-3] {
+            if {![dict exists $r $fig]} {lappend bad "$fig missing"; continue}
+            if {![near [dict get $r $fig] $want $rel $abs]} {
+                lappend bad "$fig [dict get $r $fig] want $want"
+            }
+        }
+        set bad
+    } -result {}
+}
+
+# An amplifier whose inputs reach nothing: the servo can't hold OUT, and both benches
+# print a dead amplifier's figures (through their .fail files), not a void run.
+test ota1_ac-disconnected "ota1_ac prints failing figures when the servo can't hold OUT" -body {
+    set r [::runbench::run benches/ota1_ac.sp tests/cases/amp_disconnected.spice {benches/bode.tcl ac ota1_ac.txt}]
+    list [dict get $r dc_gain_db] [dict get $r ugf_mhz] [dict get $r pm_ol_deg] [dict get $r crossings] \
+        [expr {abs([dict get $r vout_v] - 0.6) > 0.01}]
+} -result {-400.0000 0.000000 -180.0000 0 1}
+test ota1_int-disconnected "ota1_int prints failing figures when the servo can't hold OUT" -body {
+    set r [::runbench::run benches/ota1_int.sp tests/cases/amp_disconnected.spice \
+               {benches/bode.tcl loop ota1_int_phi1.txt ota1_int_phi2.txt}]
+    list [dict get $r pm_deg] [dict get $r pm_phi1_deg] [dict get $r pm_phi2_deg] [dict get $r loop_ugf_mhz]
+} -result {-180.0000 -180.0000 -180.0000 0.000000}
+
+# The stand-ins' figures are what the models were built to give: the stable one passes the
+# specification's OTA limits, the unstable and dead ones fail them (a sanity check on the
+# cases themselves, so that a case can't silently drift into the other class).
+test cases-classes "stable passes, unstable and dead fail the OTA1 limits" -body {
+    set out {}
+    foreach name {stable unstable dead} {
+        set m [dict get $models $name]
+        lassign [expect $m 1.0] ugf pm
+        lassign [expect $m [expr {$cf1 / ($cf1 + $cpin)}]] u1 pm1
+        lappend out $name [expr {[gain $m 1.0 1.0] >= 100 && $ugf >= 2e6 && $pm1 >= 60}]
+    }
+    set out
+} -result {stable 1 unstable 0 dead 0}
+
+# --- the VCMI table: each corner of the specification gets its value; another gets -1 V ---
+proc vcmi_at {vdd temp} {
+    set dir [file join [temporaryDirectory] vcmi-$vdd-$temp-[clock microseconds]]
+    file mkdir $dir
+    set fh [open [file join $dir run.sp] w]
+    puts $fh "* vcmi table test\n.param vdd=$vdd\n.temp $temp"
+    puts $fh ".include [file join $::root benches ota1_vcmi.inc]"
+    puts $fh "rload vcmi 0 1k\n.control\nop\necho \"vcmi_v = \$&v(vcmi)\"\n.endc\n.end"
+    close $fh
+    set log [exec ngspice -b [file join $dir run.sp] 2>@1]
+    return [dict get [::runbench::figures $log] vcmi_v]
+}
+test vcmi-table "VCMI per corner from the committed table; an unknown corner gets -1 V" -body {
+    set out {}
+    foreach {vdd temp} {1.2 27 1.14 -20 1.14 85 1.26 -20 1.26 85 1.2 85 1.14 27 1.32 -20} {
+        lappend out [format %.3f [vcmi_at $vdd $temp]]
+    }
+    set out
+} -result {0.639 0.749 0.538 0.723 0.511 -1.000 -1.000 -1.000}
+
+cleanupTests

@@ -1,0 +1,60 @@
+# sgm_ota1 layout
+
+Drawn by `layout/sgm_ota1.tcl` with the structures of `layout/lib.tcl` (Magic Tcl, SKY130A),
+from the schematic `cells/sgm_ota1.spice` alone: device names, w, l, m and nets are read
+from its `.subckt`, and the devices are sorted by what they are (bulk-driven input pfets:
+bulk neither source nor supply; current sources: pfets with bulk = source; nfets; the
+MIM), not by name. One flat cell, `build/mag/sgm_ota1.mag`.
+
+    make layout          # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sgm_ota1.tcl
+    make png             # signoff extract, then klayout -zz -r layout/plot.py -> docs/sgm_ota1_layout.png
+
+![sgm_ota1 layout](sgm_ota1_layout.png)
+
+## Floorplan (bottom to top)
+
+| part | what is drawn |
+|---|---|
+| nfets XMN1, XMN2, XMN3 | one row, fingers in pairs sharing a drain, interdigitated; gate pads of N0 above, of N1 below; a dummy at each end (d = g = s = VSS); p+ guard ring to VSS |
+| input pair XMP1 (A), XMP2 (B) | 2x2 common centroid: A1 B1 over B2 A2, 6 fingers a segment (m = 12). Each segment in its own n-well, which is the device's bulk and so the input (INN for A, INP for B), tapped by an n+ ring inside the well; each well closed by its own p+ ring to VSS (it also takes the substrate current of the forward-biased source junctions). A dummy at each end of each segment |
+| current sources XMB, XMT, XMP3 | folded into the number of rows that gives the smallest cell (3 now), pairs of fingers spread evenly along the rows (XMB in the middle row); each row in a VDD n-well with an n+ ring to VDD; dummies at the ends on VDD |
+| XCC (MIM, cap_mim_m3_1 11 x 11) | over the current sources, metal3 bottom plate (OUT) with via2 tabs onto the OUT tracks, metal4 top plate (N1) brought to the N1 trunk by a stacked via3/via2/via1 |
+
+Each row carries its nets on horizontal metal2 tracks to vertical metal1 trunks, four in
+the left channel (VSS, TAIL, N0, INN) and five in the right (VDD, OUT, IBIAS, INP, N1, the
+top plate's outermost). The six ports are labelled as ports on their trunks, in the
+`.subckt` order; TAIL, N0 and N1 are plain labels on theirs. One ground: VSS is the only
+substrate tie.
+
+Size now: 31.13 x 46.12 um, 1436 um2 (signoff's `sgm_ota1.area_um2`); 260 fF of wiring
+capacitance in the extracted netlist (`sgm_ota1.wiring_fF`); from `make layout` and
+`signoff run signoff/dsm.toml` on 2026-12-23, on the schematic as committed with this file.
+
+## Dummies and LVS
+
+A dummy shares the end source/drain of its segment and has its gate tied to that same net
+(met1 bridge over its gate pad): drain, gate and source on one net, so it conducts nothing.
+signoff's comparison drops such devices before netgen is called (`reduce` drops every
+device whose d, g and s are one net; the bulk may differ), so the schematic needs no
+dummies: 69 devices are extracted (52 fingers, 16 dummies, the MIM), and netgen matches the
+9 merged devices. The extracted netlist that the benches simulate keeps the dummies.
+
+Cost of the dummies in the pair: an end dummy's gate and diffusion face the input well. A
+pfet w=4 l=1 with d = g = s against its well, tt, showed 9 fF (gate 0.2 V below the well)
+to 25 fF (gate 0.3 V above, accumulation) at 1 MHz (a one-off ngspice run). With 5-finger
+segments (the first draw, m = 10) each segment had one dummy on TAIL and one on its drain,
+about 12 fF from N1 (or N0) onto an input well; the pair was then made m = 12, so that
+every segment has an even finger count and both its end dummies sit on TAIL, which is the
+pair's common source. If that input capacitance matters more than the end fingers'
+diffusion environment, the dummies can become poly on field oxide.
+
+## Limits of the generator
+
+- Gate length at least 0.58 um (a via on every gate pad between the source/drain stubs);
+  shorter is refused with a message.
+- Two gate nets at most among the nfets (one row of pads above, one below).
+- The pair's gate must be the substrate net (its gate bus also takes the p+ rings).
+- One MIM with m = 1; any w and l that fit.
+- Finger counts any integer: an odd count leaves a single finger, which starts a new
+  diffusion with its own dummies (e.g. the `tail_quarter` fault's XMT m=2, and m = 1, 3, 7,
+  9 were drawn and passed DRC and LVS).
