@@ -1,4 +1,4 @@
-* sgm_ota1: first-integrator bulk-driven OTA (first cut, hand-sized; see docs/ota1-first-cut.md)
+* sgm_ota1: first-integrator bulk-driven OTA (first cut, sized before secgm; see docs/ota1-first-cut.md)
 * Two-stage Miller OTA. Input pair MP1/MP2 (pfet_01v8) driven on their bulks: each input
 * device sits in its own n-well, which is the input node; their gates sit at VSS, the fixed
 * level that sets their inversion. Mirror load MN1/MN2, second stage MN3 with current-source

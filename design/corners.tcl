@@ -35,30 +35,19 @@ proc corners {path} {
     return $out
 }
 
+source [file join $root secgm spice.tcl]
+
 set status 0
 foreach deck $argv {
-    set fh [open [file join $root $deck]]; set lines [split [read $fh] \n]; close $fh
     set name [file rootname [file tail $deck]]
     foreach c [corners [file join $root signoff dsm.limits.toml]] {
         set cn [dict get $c name]
         set dir [file join $root build design $name-$cn]
-        file mkdir $dir
-        set out [open [file join $dir run.sp] w]
-        puts $out "* $deck at $cn ([dict get $c process], [dict get $c vdd] V, [dict get $c temp] C)"
-        puts $out ".lib \"$lib\" [dict get $c process]"
-        puts $out ".temp [dict get $c temp]"
-        puts $out ".param vdd=[dict get $c vdd]"
-        puts $out [join [lrange $lines 1 end] \n]
-        close $out
-        set init [open [file join $dir .spiceinit] w]
-        puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
-        close $init
-        set here [pwd]; cd $dir
-        set rc [catch {exec ngspice -b run.sp 2>@1} log]
-        cd $here
-        if {$rc || [regexp -line {^.*[Ee]rror.*$} $log bad]} {
-            puts stderr "$deck at $cn failed: [expr {$rc ? $log : $bad}]"
+        set header [list "* at $cn ([dict get $c process], [dict get $c vdd] V, [dict get $c temp] C)" \
+            ".lib \"$lib\" [dict get $c process]" ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"]
+        ::secgm::spice::write_run $dir $header [file join $root $deck] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+        if {[catch {::secgm::spice::run $dir} log]} {
+            puts stderr "$deck at $cn failed: $log"
             set status 1
             continue
         }

@@ -861,6 +861,38 @@ proc ::sgm::lay::row_draw {params} {
     return [dict create rects $rects ends $ends core $core box $box marks $marks]
 }
 
+# stack_rows: rows (row_draw shapes, first at the bottom) stacked upwards, a row gap
+# between their extents and a well spacing between their cores (wells and rings of
+# neighbouring rows may be on different nets). Returns rects ends box marks corebot coretop.
+proc ::sgm::lay::stack_rows {rowshapes} {
+    set rects {}
+    set marks {}
+    set ends {}
+    set box ""
+    set cores ""
+    set prevtop ""
+    foreach rs $rowshapes {
+        lassign [dict get $rs box] rx0 ry0 rx1 ry1
+        if {$prevtop eq ""} {
+            set dy [expr {-$ry0}]
+        } else {
+            set dy [expr {$prevtop + [rule row_gap] - $ry0}]
+            lassign [dict get $rs core] qx0 qy0
+            set dy [expr {max($dy, $prevcore + [rule nwell_sp] - $qy0)}]
+        }
+        set rs [shift_shape $rs 0 [ongrid $dy]]
+        lappend marks {*}[dict get $rs marks]
+        lappend rects {*}[dict get $rs rects]
+        lappend ends {*}[dict get $rs ends]
+        set box [union_box $box [dict get $rs box]]
+        set cores [union_box $cores [dict get $rs core]]
+        set prevtop [lindex [dict get $rs box] 3]
+        set prevcore [lindex [dict get $rs core] 3]
+    }
+    return [dict create rects $rects ends $ends box $box marks $marks \
+        corebot [lindex $cores 1] coretop [lindex $cores 3]]
+}
+
 # ----------------------------------------------------------------------
 # Common-centroid bulk-driven pair.
 # Devices a and b (dicts from mos_of): same type, w, l; gate and source shared.
@@ -950,31 +982,10 @@ proc ::sgm::lay::ccpair_draw {params} {
     }
     # stack the rows (bottom row of the cross first)
     set rowshapes [lreverse $rowshapes]
-    set rects {}
-    set marks {}
-    set box ""
-    set cores ""
-    set prevtop ""
-    foreach rs $rowshapes {
-        lassign [dict get $rs box] rx0 ry0 rx1 ry1
-        if {$prevtop eq ""} {
-            set dy [expr {-$ry0}]
-        } else {
-            set dy [expr {$prevtop + [rule row_gap] - $ry0}]
-            # n-wells of the two rows belong to different inputs
-            lassign [dict get $rs core] qx0 qy0
-            set dy [expr {max($dy, $prevcore + [rule nwell_sp] - $qy0)}]
-        }
-        set rs [shift_shape $rs 0 [ongrid $dy]]
-        lappend marks {*}[dict get $rs marks]
-        lappend rects {*}[dict get $rs rects]
-        lappend ends {*}[dict get $rs ends]
-        set box [union_box $box [dict get $rs box]]
-        set cores [union_box $cores [dict get $rs core]]
-        set prevtop [lindex [dict get $rs box] 3]
-        set prevcore [lindex [dict get $rs core] 3]
-    }
-    return [dict create rects $rects ends $ends box $box marks $marks corebot [lindex $cores 1] coretop [lindex $cores 3]]
+    # (the n-wells of the two rows belong to different inputs: stack_rows keeps them apart)
+    set st [stack_rows $rowshapes]
+    return [dict create rects [dict get $st rects] ends [concat $ends [dict get $st ends]] box [dict get $st box] \
+        marks [dict get $st marks] corebot [dict get $st corebot] coretop [dict get $st coretop]]
 }
 
 # ----------------------------------------------------------------------
@@ -1078,33 +1089,12 @@ proc ::sgm::lay::mosarray_draw {params} {
         if {[dict get $p ringnet] ni $bot} {lappend bot [dict get $p ringnet]}
         lappend rowshapes [row_draw [dict create blocks $blocks top $top bottom $bot]]
     }
-    set rects {}
-    set marks {}
-    set ends {}
-    set box ""
-    set cores ""
-    set prevtop ""
-    foreach rs $rowshapes {
-        lassign [dict get $rs box] rx0 ry0 rx1 ry1
-        if {$prevtop eq ""} {
-            set dy [expr {-$ry0}]
-        } else {
-            set dy [expr {$prevtop + [rule row_gap] - $ry0}]
-            lassign [dict get $rs core] qx0 qy0
-            set dy [expr {max($dy, $prevcore + [rule nwell_sp] - $qy0)}]
-        }
-        set rs [shift_shape $rs 0 [ongrid $dy]]
-        lappend marks {*}[dict get $rs marks]
-        lappend rects {*}[dict get $rs rects]
-        lappend ends {*}[dict get $rs ends]
-        set box [union_box $box [dict get $rs box]]
-        set cores [union_box $cores [dict get $rs core]]
-        set prevtop [lindex [dict get $rs box] 3]
-        set prevcore [lindex [dict get $rs core] 3]
-    }
+    set st [stack_rows $rowshapes]
+    set box [dict get $st box]
+    set marks [dict get $st marks]
     lappend marks [list "[join [dict keys $byname] /] ([dict get $p kind], [dict get $p ringnet] ring)" $box]
-    return [dict create rects $rects ends $ends box $box rows [llength $rowshapes] marks $marks \
-        corebot [lindex $cores 1] coretop [lindex $cores 3]]
+    return [dict create rects [dict get $st rects] ends [dict get $st ends] box $box rows [llength $rowshapes] \
+        marks $marks corebot [dict get $st corebot] coretop [dict get $st coretop]]
 }
 
 # ----------------------------------------------------------------------
