@@ -195,6 +195,15 @@ proc ::sgm::lay::rects_box {rects {layers {}}} {
     return $b
 }
 
+# Shift the named x and y fields of every dict in a list.
+proc ::sgm::lay::shift_fields {items dx dy xkeys ykeys} {
+    lmap it $items {
+        foreach k $xkeys {dict set it $k [expr {[dict get $it $k] + $dx}]}
+        foreach k $ykeys {dict set it $k [expr {[dict get $it $k] + $dy}]}
+        set it
+    }
+}
+
 # Move a whole shape dict: rects, box and every key that holds coordinates.
 proc ::sgm::lay::shift_shape {shape dx dy} {
     dict set shape rects [shift_rects [dict get $shape rects] $dx $dy]
@@ -203,76 +212,40 @@ proc ::sgm::lay::shift_shape {shape dx dy} {
             dict set shape $key [shift_box [dict get $shape $key] $dx $dy]
         }
     }
+    foreach {key xkeys ykeys} {stubs xc {y0 y1}  pads xc y  sides {x0 x1} {y0 y1}  ends {x0 x1} y} {
+        if {[dict exists $shape $key]} {
+            dict set shape $key [shift_fields [dict get $shape $key] $dx $dy $xkeys $ykeys]
+        }
+    }
     if {[dict exists $shape stubs]} {
-        set out {}
-        foreach s [dict get $shape stubs] {
-            dict set s xc [expr {[dict get $s xc] + $dx}]
-            dict set s y0 [expr {[dict get $s y0] + $dy}]
-            dict set s y1 [expr {[dict get $s y1] + $dy}]
-            if {[dict exists $s mcon]} {
-                lassign [dict get $s mcon] a b
-                dict set s mcon [list [expr {$a + $dy}] [expr {$b + $dy}]]
+        # a ring-corner stub also carries its mcon's y span
+        dict set shape stubs [lmap st [dict get $shape stubs] {
+            if {[dict exists $st mcon]} {
+                lassign [dict get $st mcon] lo hi
+                dict set st mcon [list [expr {$lo + $dy}] [expr {$hi + $dy}]]
             }
-            lappend out $s
-        }
-        dict set shape stubs $out
-    }
-    if {[dict exists $shape pads]} {
-        set out {}
-        foreach s [dict get $shape pads] {
-            dict set s xc [expr {[dict get $s xc] + $dx}]
-            dict set s y [expr {[dict get $s y] + $dy}]
-            lappend out $s
-        }
-        dict set shape pads $out
-    }
-    if {[dict exists $shape sides]} {
-        set out {}
-        foreach s [dict get $shape sides] {
-            dict set s x0 [expr {[dict get $s x0] + $dx}]
-            dict set s x1 [expr {[dict get $s x1] + $dx}]
-            dict set s y0 [expr {[dict get $s y0] + $dy}]
-            dict set s y1 [expr {[dict get $s y1] + $dy}]
-            lappend out $s
-        }
-        dict set shape sides $out
+            set st
+        }]
     }
     foreach key {corebot coretop} {
         if {[dict exists $shape $key]} {dict set shape $key [expr {[dict get $shape $key] + $dy}]}
     }
     if {[dict exists $shape sidepads]} {
-        set out {}
-        foreach sp [dict get $shape sidepads] {
+        dict set shape sidepads [lmap sp [dict get $shape sidepads] {
             dict set sp ring [shift_shape [dict get $sp ring] $dx $dy]
-            lappend out $sp
-        }
-        dict set shape sidepads $out
-    }
-    if {[dict exists $shape ends]} {
-        set out {}
-        foreach e [dict get $shape ends] {
-            dict set e y [expr {[dict get $e y] + $dy}]
-            dict set e x0 [expr {[dict get $e x0] + $dx}]
-            dict set e x1 [expr {[dict get $e x1] + $dx}]
-            lappend out $e
-        }
-        dict set shape ends $out
+        }]
     }
     if {[dict exists $shape marks]} {
-        set out {}
-        foreach mk [dict get $shape marks] {
-            lassign $mk text b
-            lappend out [list $text [shift_box $b $dx $dy]]
-        }
-        dict set shape marks $out
+        dict set shape marks [lmap mk [dict get $shape marks] {
+            lassign $mk text bx
+            list $text [shift_box $bx $dx $dy]
+        }]
     }
     if {[dict exists $shape pins]} {
-        set out {}
-        foreach p [dict get $shape pins] {
-            lassign $p net layer b
-            lappend out [list $net $layer [shift_box $b $dx $dy]]
-        }
-        dict set shape pins $out
+        dict set shape pins [lmap pn [dict get $shape pins] {
+            lassign $pn net layer bx
+            list $net $layer [shift_box $bx $dx $dy]
+        }]
     }
     return $shape
 }
