@@ -3,44 +3,19 @@
 # Each run gets a header: the kit's combined model library at the corner's process
 # (res and cap nominal: these decks hold no resistor or capacitor whose value matters),
 # .temp and .param vdd. Runs in build/design/NAME-CORNER/; prints each run's echo lines.
-# A deck that fails (ngspice exit status or an 'Error' line) stops the script with status 1.
+# A deck that fails at a corner (ngspice exit status or an 'error' line) is reported, the
+# other runs go on, and the script ends with status 1.
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists ::env(PDK_ROOT)]} {puts stderr "corners.tcl: PDK_ROOT is not set"; exit 1}
 set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file readable $lib]} {puts stderr "corners.tcl: no model library at $lib"; exit 1}
-
-proc corners {path} {
-    set fh [open $path]; set text [read $fh]; close $fh
-    set out {}
-    set in 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$in} {lappend out $cur}
-            set in [expr {$line eq {[[corner]]}}]
-            set cur [dict create]
-            continue
-        }
-        if {$in && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> k v]} {
-            dict set cur $k $v
-        }
-    }
-    if {$in} {lappend out $cur}
-    if {![llength $out]} {error "no \[\[corner\]\] in $path"}
-    foreach c $out {
-        foreach k {name process vdd temp} {
-            if {![dict exists $c $k]} {error "a corner in $path has no $k"}
-        }
-    }
-    return $out
-}
 
 source [file join $root secgm spice.tcl]
 
 set status 0
 foreach deck $argv {
     set name [file rootname [file tail $deck]]
-    foreach c [corners [file join $root signoff dsm.limits.toml]] {
+    foreach c [::secgm::spice::corners [file join $root signoff dsm.limits.toml]] {
         set cn [dict get $c name]
         set dir [file join $root build design $name-$cn]
         set header [list "* at $cn ([dict get $c process], [dict get $c vdd] V, [dict get $c temp] C)" \

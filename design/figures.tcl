@@ -1,10 +1,11 @@
 # figures.tcl RUNDIR BENCH... : a Markdown table of every figure the benches printed at each
 # corner of a signoff run (RUNDIR/spec/BENCH/CORNER/{run.log,post.log}), one row a figure,
-# one column a corner, for the project's reports. Mismatch samples are left out. A bench
+# one column a corner of the specification (signoff/dsm.limits.toml), for the project's reports. Mismatch samples are left out. A bench
 # folder with no corner, or a corner whose logs hold no figure, is an error.
 if {[llength $argv] < 2} {puts stderr "usage: tclsh design/figures.tcl RUNDIR BENCH..."; exit 1}
-source [file join [file dirname [file dirname [file normalize [info script]]]] secgm spice.tcl]
-set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root secgm spice.tcl]
+set corners [lmap c [::secgm::spice::corners [file join $root signoff dsm.limits.toml]] {dict get $c name}]
 set rundir [lindex $argv 0]
 foreach bench [lrange $argv 1 end] {
     set names {}

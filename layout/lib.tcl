@@ -927,7 +927,6 @@ proc ::sgm::lay::ccpair_draw {params} {
     lassign [lindex $segs 1] bn bd b1 b2
     set rows [list [list [list $ad "A1 $an" $a1] [list $bd "B1 $bn" $b1]] \
                    [list [list $bd "B2 $bn" $b2] [list $ad "A2 $an" $a2]]]
-    set ends {}
     set rowshapes {}
     foreach r $rows {
         set blocks {}
@@ -957,7 +956,7 @@ proc ::sgm::lay::ccpair_draw {params} {
     set rowshapes [lreverse $rowshapes]
     # (the n-wells of the two rows belong to different inputs: stack_rows keeps them apart)
     set st [stack_rows $rowshapes]
-    return [dict create rects [dict get $st rects] ends [concat $ends [dict get $st ends]] box [dict get $st box] \
+    return [dict create rects [dict get $st rects] ends [dict get $st ends] box [dict get $st box] \
         marks [dict get $st marks] corebot [dict get $st corebot] coretop [dict get $st coretop]]
 }
 

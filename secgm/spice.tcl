@@ -7,11 +7,14 @@
 #       DIR/.spiceinit = one thread, the project root on ngspice's sourcepath, and INIT lines.
 #   ::secgm::spice::run DIR -> ngspice's output; an exit status other than 0 or a line
 #       holding 'error' is an error {SECGM SPICE RUN}.
+#   ::secgm::spice::corners LIMITS -> the [[corner]] tables of a limits file, a dict each
+#       (name, process, vdd, temp at least; a corner lacking one is an error {SECGM SPICE
+#       CORNER}), in the file's order: the corners every per-corner run and report uses.
 #   ::secgm::spice::figures TEXT -> dict of every "name = number" line (nan and inf are not
 #       numbers: such a line gives no figure, so a reader of that name finds it missing).
 
 namespace eval ::secgm::spice {
-    namespace export write_run run figures
+    namespace export write_run run figures corners
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 package provide secgm::spice 0.1
@@ -59,4 +62,34 @@ proc ::secgm::spice::figures {text} {
         }
     }
     return $d
+}
+
+proc ::secgm::spice::corners {path} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$in} {lappend out $cur}
+            set in [expr {$line eq {[[corner]]}}]
+            set cur [dict create]
+            continue
+        }
+        if {$in && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> k v]} {
+            dict set cur $k $v
+        }
+    }
+    if {$in} {lappend out $cur}
+    if {![llength $out]} {
+        return -code error -errorcode {SECGM SPICE CORNER} "no \[\[corner\]\] in $path"
+    }
+    foreach c $out {
+        foreach k {name process vdd temp} {
+            if {![dict exists $c $k]} {
+                return -code error -errorcode {SECGM SPICE CORNER} "a corner in $path has no $k"
+            }
+        }
+    }
+    return $out
 }

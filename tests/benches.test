@@ -132,15 +132,14 @@ test cases-classes "stable passes, unstable and dead fail the OTA1 limits" -body
 
 # --- the VCMI table: each corner of the specification gets its value; another gets -1 V ---
 proc vcmi_at {vdd temp} {
-    set dir [file join [temporaryDirectory] vcmi-$vdd-$temp-[clock microseconds]]
-    file mkdir $dir
-    set fh [open [file join $dir run.sp] w]
-    puts $fh "* vcmi table test\n.param vdd=$vdd\n.temp $temp"
-    puts $fh ".include [file join $::root benches ota1_vcmi.inc]"
-    puts $fh "rload vcmi 0 1k\n.control\nop\necho \"vcmi_v = \$&v(vcmi)\"\n.endc\n.end"
+    set dir [file join [temporaryDirectory] vcmi-$vdd-$temp]
+    set deck [file join [temporaryDirectory] vcmi.sp]
+    set fh [open $deck w]
+    puts $fh "* vcmi table test\n.include benches/ota1_vcmi.inc\nrload vcmi 0 1k"
+    puts $fh ".control\nop\necho \"vcmi_v = \$&v(vcmi)\"\n.endc\n.end"
     close $fh
-    set log [exec ngspice -b [file join $dir run.sp] 2>@1]
-    return [dict get [::runbench::figures $log] vcmi_v]
+    ::secgm::spice::write_run $dir [list ".param vdd=$vdd" ".temp $temp"] $deck
+    return [dict get [::secgm::spice::figures [::secgm::spice::run $dir]] vcmi_v]
 }
 test vcmi-table "VCMI per corner from the committed table; an unknown corner gets -1 V" -body {
     set out {}

@@ -26,4 +26,18 @@ test missing-deck "a missing deck is an error" -body {
 test figures-parse "only 'name = number' lines are figures" -body {
     ::secgm::spice::figures "a_db = 1.5\nb = nan\nb2 = -inf\nc = word\n  d_v=2e-3  \nnot a figure\ne = 1 2"
 } -result {a_db 1.5 d_v 2e-3}
+proc limits {name text} {
+    set path [file join [temporaryDirectory] $name.toml]
+    set fh [open $path w]; puts -nonewline $fh $text; close $fh
+    return $path
+}
+test corners-read "the specification's corners, in order, other tables skipped" -body {
+    lmap c [::secgm::spice::corners [file join $::secgm::spice::root signoff dsm.limits.toml]] {dict get $c name}
+} -result {tt ss_cold ss_hot ff_cold ff_hot}
+test corners-missing-key "a corner without temp is an error" -body {
+    ::secgm::spice::corners [limits k "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n\[\[spec\]\]\nname = \"x\"\n"]
+} -returnCodes error -result {*has no temp} -match glob
+test corners-none "a file with no corner is an error" -body {
+    ::secgm::spice::corners [limits n "kind = \"analog\"\n"]
+} -returnCodes error -match glob -result {no *corner*}
 cleanupTests

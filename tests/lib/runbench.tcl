@@ -9,10 +9,6 @@ namespace eval ::runbench {
     variable root $::secgm::spice::root
 }
 
-proc ::runbench::figures {text} {
-    return [::secgm::spice::figures $text]
-}
-
 # run DECK MODEL POST ?VDD? ?TEMP? -> dict with the deck's and the post script's figures,
 # plus _dir (the run folder). POST is the post command's argument list after the script,
 # e.g. {benches/bode.tcl ac ota1_ac.txt}, or "" for none. A failed run is an error.
@@ -21,7 +17,7 @@ proc ::runbench::run {deck model post {vdd 1.2} {temp 27}} {
     set dir [file join [::tcltest::temporaryDirectory] run-[file rootname [file tail $deck]]-[file rootname [file tail $model]]-[clock microseconds]]
     set header [list ".param vdd=$vdd" ".temp $temp" ".include [file join $root $model]"]
     ::secgm::spice::write_run $dir $header [file join $root $deck]
-    set figs [figures [::secgm::spice::run $dir]]
+    set figs [::secgm::spice::figures [::secgm::spice::run $dir]]
     if {$post ne ""} {
         set env_dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
         set ::env(SIGNOFF_DIR) $dir
@@ -30,7 +26,7 @@ proc ::runbench::run {deck model post {vdd 1.2} {temp 27}} {
         } finally {
             if {$env_dir eq ""} {unset ::env(SIGNOFF_DIR)} else {set ::env(SIGNOFF_DIR) $env_dir}
         }
-        set figs [dict merge $figs [figures $plog]]
+        set figs [dict merge $figs [::secgm::spice::figures $plog]]
     }
     dict set figs _dir $dir
     return $figs

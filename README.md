@@ -37,6 +37,7 @@ the first-cut OTA1, at every corner), `make png` (the layout plot in docs/).
 | cells/sgm_ota1.spice | first-integrator bulk-driven OTA, first cut (docs/ota1-first-cut.md) |
 | layout/ | Magic Tcl generators: lib.tcl (common-centroid bulk-driven pair, guard rings, MIM cap), sgm_ota1.tcl |
 | benches/ | ngspice decks signoff runs (ota1_ac, ota1_int), their VCMI table, bode.tcl (gain and phase measures) |
+| secgm/spice.tcl | the tool's first piece: ngspice decks written and run, the specification's corners and printed figures read (design/ and the tests use it) |
 | design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, and figures.tcl (a signoff run's figures as a table) |
 | signoff/ | dsm.toml (cells, views, benches, faults), dsm.limits.toml (locked), pending (open items) |
 | tests/ | tcltest files; tests/cases (the project's own inputs); tests/faults (planted bugs) |
