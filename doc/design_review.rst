@@ -1,33 +1,171 @@
-# Review table
+Design review
+=============
 
-One row for each finding of the plan's design review (R1 to R11), naming the test or run
-that answers it, or 'not built yet' with its row in signoff/pending. Below it, the cases of
-the second review of the plan, each with the shortest simulation run for it and where it
-stands. Kept true as parts land.
+This table keeps the result of the design review of the secgm plan. Each row is one
+finding, with the failing case that showed it, its severity, the fix that was taken into
+the plan (or the reason for none), and the test or run that covers it. Where that test or
+run is not built yet, the row names its open item in ``signoff/pending``, which CI prints.
 
-## Design review, R1 to R11
+R1 to R11 come from the first review of the plan. S1 and S2 are cases 1 and 2 of the
+second review, which were simulated with ``make gmid`` on the first cut of sgm_ota1.
+R12 to R16 come from the review of the equation layer and sizing plan. The details and
+measured figures are given in "sgm_ota1: the first cut" and in the pending reasons.
 
-| id | finding (short) | answered by | state |
-|---|---|---|---|
-| R1 | mid-rail switches dead at ss_cold; boost and bootstrap break 1.8 V at ff | switch Ron bench over corners and node voltage, check-prediction Ron rows, overstress bench at ff_cold | not built yet: `secgm:switches`, `secgm:bench:switch_ron`, `secgm:bench:overstress`, `secgm:check-prediction` |
-| R2 | phase margin measured in the easier phase | benches/ota1_int.sp: both phase configurations (phi1: Cf1 only on INN, Cs2 and adder on OUT; phi2: Cs1 and Cf1), `pm_deg` the lesser; signoff rows ota1_pm and ota1_pm_mc at every corner and 30 samples; tests/benches.test runs the bench on stable, unstable and dead stand-ins | built for OTA1; OTA2 not built yet: `secgm:sgm_ota2`, `dsm:spec:ota2_pm` |
-| R3 | bulk-driven pair's source moves about 0.2 V over corners | benches/ota1_vcmi.inc: VCMI per corner (made by design/ota1_vcmi.sp) for a 0.20 V forward bias; ota1_ac prints vbs_fwd_v and vbs_fwd_min_v at every corner and sample, held between 0.1 and 0.3 V by the project's rows ota1_vbs_fwd_max and ota1_vbs_fwd_min in signoff/dsm.toml; its servo holds OUT at VCM (vout_v printed); tail headroom at ss_cold 0.19 V (design/ota1_vcmi.sp) | bench-side table only; the on-chip replica is not built yet: `secgm:sgm_vcmi` |
-| R4 | full-modulator transient costs about 4x the plan | mod bench timing | not built yet: `secgm:bench:mod` |
-| R5 | noise in the SNDR figure not valid at corners or in fault copies | mod deck's own .noise at its corner plus kT/C, one point against a hand calculation | not built yet: `secgm:bench:ota_noise`, `secgm:bench:mod`; first-cut OTA1 noise measured by design/ota1_noise.sp (second review, case 2 below) |
-| R6 | adder, comparator and DAC timing ambiguous | behavioural loop on the phase table; XSPICE twin bench | not built yet: `secgm:loop`, `secgm:arch-netlist`, `secgm:bench:twin` |
-| R7 | inner-net probes void runs in layout-fault copies | every probed net (TAIL, N0, N1) and every port labelled on metal in sgm_ota1's top cell (layout/sgm_ota1.tcl); the benches probe only v(xdut.tail); the measures print a number when a curve never crosses (R9) | built for sgm_ota1: the layout fault bulks_to_nwell_rail_gbw (LVS fails in its copy) is caught by spec:ota1_ugf in signoff's faults check, its benches reading v(xdut.tail) from the labelled net; the faults still to come: `secgm:fault:*` |
-| R8 | decimator inside the binding bench | sinc2 out of every signed-off bench, d_cosim in make test, Icarus RTL tests | not built yet: `secgm:sinc2` |
-| R9 | PM and UGF measures wrap, miss crossings, or print nothing | benches/bode.tcl (unwrapped phase, last crossing for ugf, least margin over crossings, count printed, ugf 0 and pm -180 with no crossing); tests/bode.test (peaks just above and below 0 dB, least margin in both orders, a phase past -180, garbled and missing inputs); tests/benches.test with tests/cases/amp_stable, amp_unstable, amp_dead | built |
-| R10 | tail_quarter patch crashes the run | XMT drawn with 8 fingers of 4 um (a multiple of 4); tests/faults/tail_quarter.patch cuts it to 2 fingers in the schematic, and the layout follows it; signoff fault entry tail_quarter, expected catch spec:ota1_ugf | built |
-| R11 | make test cannot hold transistor-level cross-checks | make test holds no transistor transient (it runs in seconds: ngspice only on behavioural stand-ins); the numpy cross-check of the transistor bitstream in .ci/run after signoff run | make test: built; the transistor-bitstream cross-check is not built yet: `secgm:xcheck-fft` |
+Severity is high where the failing case breaks a row of the specification, a budget or
+the catch of a fault, and medium where it costs time or robustness but no row.
 
-## Second review of the plan (cases read from the plan, then simulated here)
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
 
-Each case names the shortest simulation that was run for it, what it showed, and where it
-stands. Runs: `make gmid` (design/corners.tcl at every corner of the specification, on the
-schematic of sgm_ota1 as committed), on 2026-12-23.
-
-| case | what it claims | run and result | state |
-|---|---|---|---|
-| 1 | each DAC step drives OTA1's input well far past the 0.3 V forward-bias limit, and no bench sees it | design/ota1_kick.sp: OTA1 in its phi2 configuration (Cs1 0.5 pF, Cf1 1 pF, 0.05 pF at INN and OUT), static forward bias 0.20 V, the Cs1 bottom plate stepped by -0.45 V in 2 ns: the peak forward bias is 0.437 to 0.440 V at the five corners, back to 0.200 V within the phase. The case holds. With the same step spread over 50 ns the peak is 0.359 to 0.365 V, over 200 ns 0.243 to 0.252 V, over 500 ns 0.217 to 0.221 V (one-off runs of the same deck with its `tedge` parameter changed, every corner) | still open: the integrator, DAC and mod bench are not built. Rule carried in the pending rows `secgm:bench:mod` and `secgm:sgm_vcmi`: mod prints the peak transient forward bias of both OTAs' input wells, and the peak, not only the static value, is held to 0.3 V at every corner by VCMI, capacitor sizing and the DAC edge |
-| 2 | the SNDR noise term leaves out OTA1's wideband noise that sampling folds into the band | design/ota1_noise.sp at tt: OTA1's input-referred density is 686 nV/rtHz at 1 kHz and 207 nV/rtHz at 1 MHz; the phi2 integrator's noise bandwidth is 4.1 MHz; integrated 1 Hz to 1 kHz the continuous-time noise is 75 uV (flicker-dominated), of which the white part is 6.5 uV; the white noise folded by sampling at 256 kHz is 37 uV, 32 times the white in-band power (2 NBW / fs; 31 to 36 over the five corners). The case holds, with a larger factor than its 18 | still open: ota_noise and mod are not built. Rule carried in the pending rows `secgm:bench:ota_noise` and `secgm:bench:mod`: integrate OTA1 (and sgm_vcmi) white noise over the closed-loop noise bandwidth, divide by OSR, then add in-band flicker and kT/C; hold the folding once against a sampled transient with a known noise source. The first-cut OTA1 is noise-limited (pending row `secgm:ota1-noise`) |
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Transmission gate lvt+p 10/0.15 um at ss, -20 C, 1.14 V is 0.79 MOhm at 0.6 V and
+       2.4 MOhm at 0.65 V, where 0.5 pF in 1.8 us needs 200 kOhm or less. A bootstrapped
+       gate puts 2.0 V from gate to bulk at ff, 1.26 V.
+     - high
+     - Switches are sized by secgm at ss_cold at the node's worst voltage. A boost is
+       allowed only from a rail of 1.8 V or less at ff_cold, and no bootstrap is used.
+     - Not built yet: switch Ron bench, Ron rows of ``make check-prediction``, overstress
+       bench at ff_cold (``secgm:switches``, ``secgm:bench:switch_ron``,
+       ``secgm:bench:overstress``).
+   * - R2
+     - With k1 near 0.8 the bench's feedback factor is near 0.5, but in phi1 OTA1 sees 0.85
+       to 0.9 and the Cs2 and adder load. A Miller OTA with 60 deg at 0.5 has about 45 deg
+       there.
+     - high
+     - The integrator bench runs both phase configurations, and ``pm_deg`` is the lesser.
+     - ``benches/ota1_int.sp`` under the rows ota1_pm and ota1_pm_mc at every corner and
+       sample; ``tests/benches.test``. OTA2 is not built yet (``secgm:sgm_ota2``).
+   * - R3
+     - The bulk-driven pair's source moves about 0.2 V over corners. A fixed VCMI gives
+       0.42 V of forward bias cold or 0.15 V hot, and the tail gets 90 mV at ss_cold.
+     - high
+     - VCMI is set per corner for 0.20 V of forward bias, and the OTA bench's servo holds the
+       output at VCM. The on-chip replica sgm_vcmi will make VCMI.
+     - ``vbs_fwd_v`` and ``vbs_fwd_min_v`` of ``benches/ota1_ac.sp`` under the project's rows
+       ota1_vbs_fwd_max and ota1_vbs_fwd_min at every corner and sample. Replica not built
+       yet (``secgm:sgm_vcmi``).
+   * - R4
+     - A 108-device transistor proxy takes 0.1 s a cycle, so 8448 cycles take 14 to 17 min a
+       run and 15 runs overrun 120 min on 2 cores. Saving every vector takes about 2.8 GB a
+       run.
+     - high
+     - The record is 64 + 4096 cycles, only the needed vectors are saved, and CI is timed on
+       2 cores.
+     - Not built yet: timing of the mod bench (``secgm:bench:mod``). CI time on 2 cores is
+       given with every landing.
+   * - R5
+     - A fault runs the SNDR row alone, so a separate noise bench's result is missing there,
+       and a tt noise figure is wrong at ss_hot.
+     - high
+     - The mod deck runs ``.noise`` on an extracted OTA1 at its own corner, integrates 1 Hz
+       to 1 kHz and adds kT/C at the corner's temperature.
+     - Not built yet: one point against a hand calculation (``secgm:bench:ota_noise``,
+       ``secgm:bench:mod``).
+   * - R6
+     - One reading of the adder, comparator and DAC timing adds a cycle of loop delay. Then
+       x1 peaks at 3.56 instead of 1.34 full scales and the ideal SNDR falls from 85 to
+       76 dB.
+     - high
+     - A phase table fixes the timing, and the behavioural loop and the XSPICE netlist follow
+       it.
+     - Not built yet: swing report of the behavioural loop, twin bench (``secgm:loop``,
+       ``secgm:bench:twin``).
+   * - R7
+     - A layout fault fails LVS, so only labels of the top cell can be probed. A missing
+       vector voids the run, and a void is no catch.
+     - high
+     - Every probed net is labelled on metal in its cell's top level, and the measures print
+       a number when a curve never crosses.
+     - The fault bulks_to_nwell_rail_gbw, whose LVS fails, is caught by spec:ota1_ugf in
+       ``signoff run``, probing the labelled TAIL net. Other faults: ``secgm:fault:*``.
+   * - R8
+     - If the Verilator library is missing, d_cosim fails to load and every mod run is
+       voided.
+     - medium
+     - The sinc2 decimator is kept out of every signed-off bench and tested in ``make test``.
+     - Not built yet (``secgm:sinc2``).
+   * - R9
+     - A phase past -180 deg reads +160 deg, a gain peak crosses 0 dB twice, and a dead OTA
+       gives no figure.
+     - high
+     - ``benches/bode.tcl`` unwraps the phase, takes the last crossing for ugf and the least
+       margin for pm, prints the crossing count, and prints ugf 0 and pm -180 when there is
+       no crossing.
+     - ``tests/bode.test``; ``tests/benches.test`` on the stable, unstable, dead and
+       disconnected cases.
+   * - R10
+     - A tail_quarter patch that divides the finger width by 4 (1.6 um to 0.4 um) leaves a
+       size with no model, so the run crashes. A crash is no catch.
+     - medium
+     - The tail is drawn with 8 fingers of 4 um, and the patch cuts the finger count in
+       schematic and layout.
+     - The fault tail_quarter, caught by spec:ota1_ugf in ``signoff run``.
+   * - R11
+     - One transistor bitstream takes minutes, so a transistor cross-check does not fit the
+       budget of ``make test``.
+     - medium
+     - ``make test`` holds no transistor transient. The numpy cross-check of the transistor
+       bitstream runs in ``.ci/run`` after ``signoff run``.
+     - ``make test`` time in every CI run. Cross-check not built yet (``secgm:xcheck-fft``).
+   * - S1
+     - A -0.45 V DAC step in 2 ns drives OTA1's input well from 0.20 V to 0.44 V of forward
+       bias at every corner, and no bench sees it.
+     - high
+     - The peak, not only the static forward bias, must stay at 0.3 V or less, by VCMI,
+       capacitor sizing and the DAC edge (0.25 V with a 200 ns edge).
+     - ``design/ota1_kick.sp`` by ``make gmid``. Not built yet: peak in the mod bench and in
+       the replica's window (``secgm:bench:mod``, ``secgm:sgm_vcmi``).
+   * - S2
+     - The SNDR noise term leaves out OTA1's white noise that sampling folds into the band,
+       37 uV at tt, 32 times the white in-band power.
+     - high
+     - White noise is integrated over the closed-loop noise bandwidth and divided by OSR,
+       then in-band flicker and kT/C are added.
+     - ``design/ota1_noise.sp`` by ``make gmid``. Not built yet (``secgm:bench:ota_noise``,
+       ``secgm:bench:mod``, ``secgm:ota1-noise``).
+   * - R12
+     - Noise room was quoted without its margin. 0.106 V x 10^(-66/20) is 53 uV, not
+       106 uV, and the first cut's 84 uV then gives 60.0 dB, so the row fails by
+       construction.
+     - high
+     - Room is taken at the target plus margin, less a stated quantization and distortion
+       share, at each corner's temperature.
+     - Not built yet: equation-layer test at one hand point (``secgm:eqn``).
+   * - R13
+     - A one-device ``.noise`` run misses most of the OTA's noise. On the first cut the
+       mirror carries 87 % of the power, and one input device gives 26 uV against 84 uV.
+     - high
+     - ``.noise`` runs on the whole sized OTA, with each device's share printed.
+     - Not built yet: noise row of ``make check-prediction`` (``secgm:check-prediction``).
+   * - R14
+     - At ss_hot with 0.2 V static bias and a 100 ns DAC edge, the well junctions take 0.8
+       to 5.4 fC of 150 fC, signal dependent. A loop model falls from 81.2 to 68.5 dB.
+     - high
+     - The signal-dependent junction charge is bounded over the input range, and the
+       forward bias is chosen per corner (about 0.1 V hot). The sized netlist carries the
+       pair's diffusion areas.
+     - Not built yet: equation-layer junction-charge test, replica bench at the hot
+       corners, mod at ss_hot and ff_hot (``secgm:eqn``, ``secgm:sgm_vcmi``,
+       ``secgm:bench:mod``).
+   * - R15
+     - With gates of 0.58 um or longer, a mid-rail transmission gate is 46 to 52 MOhm at
+       ss_cold. 0.5 MOhm then needs about 1 mm of width a device and 5 pF of gate on INN.
+     - high
+     - The layout library learns 0.15 um gates for switches, and the sizer bounds switch
+       width and the capacitance it adds to INN.
+     - Not built yet: switch Ron bench, LVS of the drawn switches (``secgm:switches``,
+       ``secgm:bench:switch_ron``).
+   * - R16
+     - The 108-device proxy takes 7.1 min for 4160 cycles, over the 6 min budget, and the
+       extracted sgm_ota1 alone has 72 devices. Whole-block extractions were not counted.
+     - medium
+     - 64 cycles of the extracted sgm_dsm are timed first and the record is set from them.
+       Extractions are counted, and the SNDR faults run at tt only.
+     - Not built yet: timing of the mod bench (``secgm:bench:mod``). CI time on 2 cores is
+       given with every landing.

@@ -1,24 +1,18 @@
-# Plot a cell's layout to PNG with KLayout's layout view (no GUI).
-#   klayout -zz -r layout/plot.py -rd gds=build/extracted/sgm_ota1.gds \
-#       -rd png=docs/sgm_ota1_layout.png [-rd cell=sgm_ota1] [-rd width=1100] [-rd box=x0,y0,x1,y1] \
-#       [-rd marks=build/mag/sgm_ota1.marks]
-# marks: the generator's annotation file (x0 y0 x1 y1 text, um): segment and group
-# outlines with their names, and "dummy" gates, drawn as KLayout annotations.
-# Only wells, diffusion, taps (guard rings), poly, li and metals are shown, in
-# colours of this script's own; implant, marker and cut layers are hidden.
-# metal3/capm/metal4 (the MIM capacitor) are drawn as outlines.
+# Layout plot to PNG (KLayout)
 import os
 import pya
 
+# Read options given as -rd name=value
 gds = globals().get("gds", "build/extracted/sgm_ota1.gds")
-png = globals().get("png", "docs/sgm_ota1_layout.png")
+png = globals().get("png", "doc/sgm_ota1_layout.png")
 cellname = globals().get("cell", "")
 width = int(globals().get("width", "1100"))
 region = globals().get("box", "")
 marks = globals().get("marks", "")
 
-# (layer, datatype): (name, fill colour, frame colour, dither pattern, transparent)
-# dither 0 solid, 1 hollow, 2 dotted, 5 hatched "/"; the rest of the kit's layers hidden
+# Show wells, diffusion, taps, poly, li and metals only
+# Each entry is (name, fill colour, frame colour, dither pattern, transparent). Dither 1 is
+# hollow, so metal3, capm and metal4 of the MIM are drawn as outlines.
 STYLE = {
     (64, 20): ("nwell", 0xcfe8ff, 0x3070b0, 0, False),
     (65, 20): ("diff", 0x7ccf6a, 0x1e6b22, 0, False),
@@ -34,6 +28,8 @@ STYLE = {
     (68, 16): ("met1 pin", 0x000000, 0x000000, 1, True),
 }
 
+
+# Load the layout with these layers
 view = pya.LayoutView()
 index = view.load_layout(gds, True)
 layout = view.cellview(index).layout()
@@ -56,6 +52,7 @@ for key in order:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 
+# Set a plain white view
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
@@ -63,6 +60,8 @@ view.set_config("text-color", "#000000")
 view.set_config("default-text-size", "1.0")
 view.set_config("text-font", "0")
 
+
+# Draw the generator's marks: group outlines with names, and dummy gates
 cell = view.cellview(index).cell
 bbox = cell.dbbox()
 if not marks:
@@ -80,7 +79,7 @@ if marks:
         a.style = pya.Annotation.StyleLine
         a.fmt_x = a.fmt_y = ""
         if text == "dummy":
-            # a short stroke across the dummy gate, labelled D
+            # Stroke across the dummy gate, labelled D
             xc = (x0 + x1) / 2
             a.p1 = pya.DPoint(xc, y0 + 0.25 * (y1 - y0))
             a.p2 = pya.DPoint(xc, y0 + 0.75 * (y1 - y0))
@@ -92,6 +91,8 @@ if marks:
             a.outline = pya.Annotation.OutlineBox
             a.fmt = text
         view.insert_annotation(a)
+
+# Zoom and save
 if region:
     x0, y0, x1, y1 = (float(v) for v in region.split(","))
     bbox = pya.DBox(x0, y0, x1, y1)

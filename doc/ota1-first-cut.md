@@ -1,19 +1,28 @@
 # sgm_ota1: the first cut
 
-sgm_ota1 is the first integrator's bulk-driven OTA. This cut was sized before secgm
-exists, from a short gm/ID sweep and the closed-form estimates below, to carry the cell
-through layout and sign-off; secgm resizes it later (pending row `secgm:ota-sizing`). The schematic is cells/sgm_ota1.spice, the layout
-layout/sgm_ota1.tcl (docs/sgm_ota1_layout.md), the benches benches/ota1_ac.sp and
-benches/ota1_int.sp.
+sgm_ota1 is the first integrator's bulk-driven OTA. This cut was sized before the secgm
+sizer existed, from a short gm/ID sweep and the closed-form estimates below, to carry the
+cell through layout and sign-off. secgm will resize it (pending row `secgm:ota-sizing`).
+You find the schematic in cells/sgm_ota1.spice, the layout generator in
+layout/sgm_ota1.tcl (described in "sgm_ota1 layout"), and the benches in
+benches/ota1_ac.sp and benches/ota1_int.sp.
 
-Aims of the issue: DC gain >= 40 dB, UGF >= 2 MHz into 1 pF, PM >= 60 deg in
-first-integrator feedback, all at every corner, in at most 8 uA.
+The cell must give a DC gain of at least 40 dB, a UGF of at least 2 MHz into 1 pF and a
+phase margin of at least 60 deg in first-integrator feedback, at every corner and
+mismatch sample. The project's own rows add a supply current of at most 8 uA and a static
+forward bias of 0.1 to 0.3 V on the input pair.
 
 ## Circuit
 
-Two-stage Miller OTA, chosen over partial positive feedback: the gain aim is met with room
-by two plain stages, and there is no positive-feedback ratio to hold over corners and
-mismatch.
+The cell is a two-stage Miller OTA. It was chosen over partial positive feedback because
+two plain stages meet the gain row with room, and no positive-feedback ratio has to hold
+over corners and mismatch.
+
+Each device is written with `w` as one finger's width and `m` as the finger count, so the
+finger width stays fixed per device type (pfet_01v8 4 um, nfet_01v8_lvt 2 um). The layout
+generator reads these sizes from the schematic. The nets TAIL (pair source), N0 (mirror
+gate) and N1 (first-stage output) are labelled in the layout's top cell, so the benches
+can probe them.
 
 | device | model | finger w / L (um) | fingers | role |
 |---|---|---|---|---|
@@ -44,7 +53,8 @@ force 1 uA into the source of a pfet_01v8 whose gate is at 0 V, drain at 0.45 V 
   0.30 at L 0.5. L 2 gives no more gmb/ID and costs well area, which is input capacitance.
   So L = 1 um, with 12 fingers a device. 12 rather than 10 so that each of the
   common-centroid pair's four segments has an even finger count, and both of a segment's
-  end dummies sit on TAIL rather than on a drain (docs/sgm_ota1_layout.md).
+  end dummies sit on TAIL rather than on a drain ("sgm_ota1 layout", section "Dummies
+  and LVS").
 - **UGF.** UGF = gmb/(2 pi Cc). The weakest gmb is at the hot corners: about 5.2 uS at
   1 uA, gmb/ID 5.16 at 10 fingers, ss_hot. 2 MHz with room then needs Cc near 0.28 pF:
   a MIM of 11 x 11 um. The extracted ugf_mhz is at least 2.41 MHz (ss_hot).
@@ -66,14 +76,16 @@ force 1 uA into the source of a pfet_01v8 whose gate is at 0 V, drain at 0.45 V 
 ## Benches
 
 - **ota1_ac.** Open loop into 1 pF, with OUT held at VCM 0.6 V by a bench servo into INN.
-  The servo is clamped to +-0.2 V about VCMI. It prints:
+  The servo's low-pass corner is 1.6e-10 Hz, so the AC sweep sees the open loop. The servo
+  is clamped to +-0.2 V about VCMI, because without the clamp the operating point of the
+  extracted netlist at ss_cold lands with INN tens of volts below ground. It prints:
   - dc_gain_db, ugf_mhz, pm_ol_deg and crossings, through benches/bode.tcl;
   - vbs_fwd_v and vbs_fwd_min_v, the greater and lesser forward bias of the two inputs;
   - iin_na, idd_ua and vout_v.
 - **ota1_int.** The OTA in first-integrator feedback, its loop broken at OUT by a Tian
   probe, in both phase configurations (design review R2). Capacitors and why:
-  - **Cs1 0.5 pF.** 2kT/(Cs1 OSR) is 11 uV rms at 27 C, against about 106 uV of noise room
-    at 60 dB for a 0.15 V sine.
+  - **Cs1 0.5 pF.** 2kT/(Cs1 OSR) is 11 uV rms at 27 C. The noise room for a 0.15 V sine
+    is 106 uV at 60 dB, and 53 uV once the 6 dB margin is kept (design review R12).
   - **Cf1 1 pF.** This makes k1 0.5, so x1's peak of about 1.4 full scales is 0.21 V about
     VCM at -6 dBFS.
   - **phi1.** OUT carries 0.35 pF: Cs2 0.25 pF, plus the adder's Ca1 0.154 pF in series
@@ -136,11 +148,14 @@ Mismatch, 30 fixed-seed samples at tt, from the same run:
 | ota1_pm_mc | 65.6 deg | 68.8 deg |
 
 The rows ota1_gain, ota1_ugf and ota1_pm and their _mc rows are met at every corner and
-sample. The project's own rows in signoff/dsm.toml hold the issue's other aims at every
-corner: ota1_vbs_fwd_max (vbs_fwd_v at most 0.3 V), ota1_vbs_fwd_min (vbs_fwd_min_v at
-least 0.1 V) and ota1_idd (idd_ua at most 8 uA); they were added after the run above and
-first judged by the sign-off run of the commit that adds them. The same run found sgm_ota1 clean in DRC (Magic and the KLayout deck) and LVS; its
-area is 1436 um2.
+sample. The same run found sgm_ota1 clean in DRC (Magic and the KLayout deck) and LVS,
+with an area of 1436 um2.
+
+The project's own rows in signoff/dsm.toml were added after that run. They are
+ota1_vbs_fwd_max (vbs_fwd_v at most 0.3 V), ota1_vbs_fwd_min (vbs_fwd_min_v at least
+0.1 V) and ota1_idd (idd_ua at most 8 uA). `signoff run signoff/dsm.toml` at commit
+e1025b3 on 2026-12-23, in a clean clone, met them at every corner and sample, with a
+greatest forward bias of 0.2003 V, a least of 0.1997 V and a greatest idd of 5.47 uA.
 
 ## What the numbers say beyond the rows
 
@@ -167,25 +182,27 @@ area is 1436 um2.
   - the density is 686 nV/rtHz at 1 kHz and 207 nV/rtHz at 1 MHz;
   - from 1 Hz to 1 kHz the noise is 75 uV, mostly flicker;
   - the white noise that sampling folds into the band is 37 uV;
-  - together they leave little of the 106 uV room at 60 dB and none at the 70 dB stretch
-    row.
+  - together they give 84 uV, which is more than the 53 uV of room at 60 dB with its 6 dB
+    margin (design review R12), and far more than the room at the 70 dB stretch row.
   - The phi2 noise bandwidth it finds, 4.1 MHz, compares with a hand calculation of
     pi/2 x 2.0 MHz = 3.1 MHz, taking the schematic's phi2 loop UGF at tt (1.99 MHz) as
     the closed-loop bandwidth of a first-order loop. The difference is about 1.3 times:
     close enough to rule out a factor of 2.
-  - Open row `secgm:ota1-noise`; second review, case 2, in docs/review.md.
+  - Open row `secgm:ota1-noise`. See also row S2 of the design review table.
 - **DAC step.** design/ota1_kick.sp finds that a -0.45 V DAC step in 2 ns drives the input
   well's forward bias from 0.20 V to 0.44 V at every corner (0.25 V when the step takes 200 ns).
   - Hand bounds on the well's step: 0.45 x 0.5/1.55 = 0.15 V with OUT held, and about
     0.35 V with OUT following INN through Cf1. The simulated 0.24 V lies between them.
-  - Open rows `secgm:sgm_vcmi` and `secgm:bench:mod`; second review, case 1.
+  - Open rows `secgm:sgm_vcmi` and `secgm:bench:mod`. See also row S1 of the design
+    review table.
 - **Gate length.** The layout generator refuses gate lengths under 0.58 um, which leaves
   room for a via on every gate pad. secgm's sizing must keep to this, or the generator must
   learn shorter gates.
 
-## Not done here
+## Open items
 
-- The prediction of each device's gm and gmb from tables (plan step 2, `secgm:char`,
-  `secgm:lut`).
-- Noise, settling and the full modulator (`secgm:bench:*`).
-- The replica sgm_vcmi.
+These parts are not built yet and stand in `signoff/pending`:
+
+- the prediction of each device's gm and gmb from tables (`secgm:char`, `secgm:lut`)
+- noise, settling and the full modulator (`secgm:bench:*`)
+- the replica sgm_vcmi (`secgm:sgm_vcmi`)

@@ -1,13 +1,25 @@
 # sgm_ota1 layout
 
-Drawn by `layout/sgm_ota1.tcl` with the structures of `layout/lib.tcl` (Magic Tcl, SKY130A),
-from the schematic `cells/sgm_ota1.spice` alone: device names, w, l, m and nets are read
-from its `.subckt`, and the devices are sorted by what they are (bulk-driven input pfets:
-bulk neither source nor supply; current sources: pfets with bulk = source; nfets; the
-MIM), not by name. One flat cell, `build/mag/sgm_ota1.mag`.
+The layout of sgm_ota1 is drawn by `layout/sgm_ota1.tcl` with the structures of
+`layout/lib.tcl` (Magic Tcl, SKY130A), from the schematic `cells/sgm_ota1.spice` alone.
+Device names, w, l, m and nets are read from its `.subckt`. The devices are sorted by what
+they are, not by name:
+
+| group | how it is recognised |
+|---|---|
+| bulk-driven input pair | pfets whose bulk is not their source |
+| current sources | pfets whose bulk is their source |
+| mirror and second stage | nfets |
+| Miller capacitor | the cap_mim_m3_1 |
+
+The result is one flat cell, `build/mag/sgm_ota1.mag`. You draw it and plot it with:
 
     make layout          # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sgm_ota1.tcl
-    make png             # signoff extract, then klayout -zz -r layout/plot.py -> docs/sgm_ota1_layout.png
+    make png             # signoff extract, then klayout -zz -r layout/plot.py into doc/sgm_ota1_layout.png
+
+All coordinates in the generators are integer nanometres on the 5 nm grid. A drawing
+procedure returns a shape dict (rectangles, outer box and the structure's own keys) in
+place of painting, so the caller can measure and move a structure before it is painted.
 
 ![sgm_ota1 layout](sgm_ota1_layout.png)
 
@@ -26,9 +38,9 @@ top plate's outermost). The six ports are labelled as ports on their trunks, in 
 `.subckt` order; TAIL, N0 and N1 are plain labels on theirs. One ground: VSS is the only
 substrate tie.
 
-Size now: 31.13 x 46.12 um, 1436 um2 (signoff's `sgm_ota1.area_um2`); 260 fF of wiring
-capacitance in the extracted netlist (`sgm_ota1.wiring_fF`); from `make layout` and
-`signoff run signoff/dsm.toml` on 2026-12-23, on the schematic as committed with this file.
+The cell is 31.13 x 46.12 um, 1436 um2 (signoff's `sgm_ota1.area_um2`), with 260 fF of
+wiring capacitance in the extracted netlist (`sgm_ota1.wiring_fF`). These figures come
+from `make layout` and `signoff run signoff/dsm.toml` at commit e1025b3 on 2026-12-23.
 
 ## Dummies and LVS
 
