@@ -1,44 +1,11 @@
-# bode.tcl: gain and phase measures of a frequency response (design review R9)
-#
-# Reads what ngspice's `wrdata FILE vector` writes for one complex AC vector: one line per
-# frequency, "f re im", frequencies rising. From it:
-#   - magnitude in dB and the phase in degrees, unwrapped from the first point on (each step
-#     taken as the one within +-180 deg), so a phase past -180 keeps going down and never
-#     reads as +160;
-#   - every 0 dB crossing, found between neighbouring points and placed by linear
-#     interpolation of the dB gain in log frequency (the phase is interpolated alike);
-#   - the margin at a crossing is 180 + phase; pm is the least margin over all crossings,
-#     ugf the frequency of the last crossing; the crossing count is reported;
-#   - a response that never reaches 0 dB gives ugf 0 and pm -180 (a failing number, never
-#     a missing one); a response below 1e-20 (exactly zero: an input wired to nothing)
-#     reads as -400 dB;
-#   - a response whose gain is at or above 0 dB at the last point is undecided (the sweep
-#     ends before the last crossing) and is an error;
-#   - a response that is nearly real negative (phase within 30 deg of 180) with |T| > 1 at
-#     the first point is positive feedback at DC: pm -180 whatever its crossings say. (The
-#     project's OTA loops and open-loop gains are positive at DC; a loop meant to start at
-#     -180 deg, such as a double integrator, is not for this rule.)
-# Every input fault (missing file, a line that is not three numbers, fewer than two points,
-# frequencies not rising) is an error with errorcode {SECGM BODE ...}.
-# A bench that found its amplifier dead before any AC run (its DC servo could not hold the
-# output) writes FILE.fail, holding the reason, in place of FILE: measure_file then gives the
-# figures of a response that never reaches 0 dB (dc_gain_db -400, ugf 0, pm -180, 0
-# crossings) and prints the reason on stderr. Neither file is an error.
-#
-# Command line (a bench's post script; files are read from $SIGNOFF_DIR when it is set):
-#   tclsh benches/bode.tcl ac FILE
-#       open-loop response OUT/IN: dc_gain_db (first point), ugf_mhz, pm_ol_deg, crossings
-#   tclsh benches/bode.tcl loop FILE_PHI1 FILE_PHI2
-#       probe loop gains of both phase configurations (design review R2): pm_phi1_deg,
-#       pm_phi2_deg, pm_deg (the lesser), loop_ugf_phi1_mhz, loop_ugf_phi2_mhz,
-#       loop_ugf_mhz (the lesser), crossings_phi1, crossings_phi2, crossings (the greater)
+# Bode measures: gain, UGF and phase margin
 
 namespace eval ::bode {
     namespace export read_file measure measure_file
 }
 package provide bode 1.0
 
-# read_file PATH -> list of {f re im}
+# Read ngspice wrdata output of one complex vector: "f re im" a line
 proc ::bode::read_file {path} {
     if {![file readable $path]} {
         return -code error -errorcode {SECGM BODE MISSING} "bode: no readable file '$path'"
@@ -81,7 +48,7 @@ proc ::bode::read_file {path} {
     return $pts
 }
 
-# measure PTS -> dict: dc_gain_db ugf_hz pm_deg crossings
+# Measure dc_gain_db, ugf_hz, pm_deg and crossings of a response
 proc ::bode::measure {pts} {
     set pi [expr {acos(-1)}]
     set db {}
@@ -91,9 +58,13 @@ proc ::bode::measure {pts} {
     foreach p $pts {
         lassign $p f re im
         set mag [expr {hypot($re, $im)}]
-        # an exactly zero response (an input that reaches nothing) reads as -400 dB
+
+        # Read an exactly zero response (an input wired to nothing) as -400 dB
         set db_i [expr {$mag > 1e-20 ? 20.0 * log10($mag) : -400.0}]
         set deg [expr {$mag > 0 ? atan2($im, $re) * 180.0 / $pi : 0.0}]
+
+        # Unwrap the phase, each step taken within +-180 deg
+        # A phase past -180 deg then keeps going down and never reads as +160 deg.
         if {$last ne ""} {
             set step [expr {$deg - $last}]
             set step [expr {$step - 360.0 * round($step / 360.0)}]
@@ -105,10 +76,15 @@ proc ::bode::measure {pts} {
         lappend lf [expr {log10($f)}]
     }
     set n [llength $db]
+
+    # Refuse a sweep that ends before the last crossing
     if {[lindex $db end] >= 0} {
         return -code error -errorcode {SECGM BODE UNDECIDED} \
             "bode: gain is [format %.2f [lindex $db end]] dB at the sweep's last point; the last 0 dB crossing lies beyond it"
     }
+
+    # Find every 0 dB crossing, interpolated in log f
+    # ugf is the last crossing and pm the least margin (180 + phase) over all of them.
     set crossings 0
     set pm ""
     set ugf 0.0
@@ -126,10 +102,17 @@ proc ::bode::measure {pts} {
         set margin [expr {180.0 + $p0 + $t * ($p1 - $p0)}]
         if {$pm eq "" || $margin < $pm} {set pm $margin}
     }
+
+    # Give a curve that never crosses a failing number, not a missing one
     if {$crossings == 0} {
         set pm -180.0
         set ugf 0.0
     }
+
+    # Fail positive feedback at DC
+    # A response within 30 deg of 180 deg above 0 dB at the first point is positive
+    # feedback, whatever its crossings say. Loops meant to start at -180 deg, such as a
+    # double integrator, must not use this measure.
     lassign [lindex $pts 0] f0 re0 im0
     if {abs(atan2($im0, $re0)) > 150.0 * $pi / 180.0 && [lindex $db 0] > 0} {
         set pm -180.0
@@ -137,7 +120,10 @@ proc ::bode::measure {pts} {
     return [dict create dc_gain_db [lindex $db 0] ugf_hz $ugf pm_deg $pm crossings $crossings]
 }
 
-# measure_file PATH -> dict as measure; PATH.fail in place of PATH is a dead amplifier
+# Measure a response file, or a bench's .fail marker
+# A bench whose DC servo could not hold its output writes PATH.fail with the reason in
+# place of PATH. That amplifier is dead, so it gets the figures of a curve that never
+# reaches 0 dB.
 proc ::bode::measure_file {path} {
     if {![file exists $path] && [file readable $path.fail]} {
         set fh [open $path.fail]
@@ -152,6 +138,7 @@ proc ::bode::measure_file {path} {
     return [measure [read_file $path]]
 }
 
+# Find a bench's file in its signoff run folder
 proc ::bode::path {name} {
     if {[info exists ::env(SIGNOFF_DIR)] && [file pathtype $name] eq "relative"} {
         return [file join $::env(SIGNOFF_DIR) $name]
@@ -159,6 +146,7 @@ proc ::bode::path {name} {
     return $name
 }
 
+# Print the figures of an open-loop response or of both phases' loop gains
 proc ::bode::main {argv} {
     set mode [lindex $argv 0]
     switch -- $mode {
@@ -180,6 +168,8 @@ proc ::bode::main {argv} {
             set u2 [expr {[dict get $m2 ugf_hz] / 1e6}]
             set c1 [dict get $m1 crossings]
             set c2 [dict get $m2 crossings]
+
+            # Print each phase, then the lesser margin and UGF
             puts [format "pm_phi1_deg = %.4f" $pm1]
             puts [format "pm_phi2_deg = %.4f" $pm2]
             puts [format "pm_deg = %.4f" [expr {min($pm1, $pm2)}]]
@@ -196,6 +186,7 @@ proc ::bode::main {argv} {
     }
 }
 
+# Run as a bench's post script
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {::bode::main $argv} msg]} {
         puts stderr $msg

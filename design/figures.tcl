@@ -1,7 +1,4 @@
-# figures.tcl RUNDIR BENCH... : a Markdown table of every figure the benches printed at each
-# corner of a signoff run (RUNDIR/spec/BENCH/CORNER/{run.log,post.log}), one row a figure,
-# one column a corner of the specification (signoff/dsm.limits.toml), for the project's reports. Mismatch samples are left out. A bench
-# folder with no corner, or a corner whose logs hold no figure, is an error.
+# Figures of a signoff run, as a Markdown table
 if {[llength $argv] < 2} {puts stderr "usage: tclsh design/figures.tcl RUNDIR BENCH..."; exit 1}
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root secgm spice.tcl]
@@ -9,6 +6,8 @@ set corners [lmap c [::secgm::spice::corners [file join $root signoff dsm.limits
 set rundir [lindex $argv 0]
 foreach bench [lrange $argv 1 end] {
     set names {}
+
+    # Read each corner's logs, mismatch samples left out
     foreach c $corners {
         set dir [file join $rundir spec $bench $c]
         if {![file isdirectory $dir]} {puts stderr "figures.tcl: no run folder $dir"; exit 1}
@@ -25,6 +24,8 @@ foreach bench [lrange $argv 1 end] {
         }
         if {!$n} {puts stderr "figures.tcl: no figure in $dir"; exit 1}
     }
+
+    # Print one row a figure, one column a corner
     puts "| $bench | [join $corners { | }] |"
     puts "|---|[string repeat ---| [llength $corners]]"
     foreach k $names {

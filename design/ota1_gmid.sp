@@ -1,14 +1,11 @@
-* ota1_gmid: the short gm/ID sweep behind sgm_ota1's first cut (docs/ota1-first-cut.md)
-* Run at every corner of the specification by `make gmid` (design/corners.tcl puts the
-* model library, .temp and vdd in front). Operating points only; prints one line per device:
-*   pair:   pfet_01v8 driven on its bulk, gate at 0 V, drain 0.45 V, 1 uA forced into the
-*           source, bulk 0.20 V below the source (forward); 4 um fingers, L 0.5/1/2 um,
-*           2/5/10/20 fingers: source voltage (tail headroom = vdd - vs), gm/ID, gmb/ID, gds/ID
-*   mirror: nfet_01v8_lvt diode at 1 uA, 2 um fingers, 2 fingers, L 0.5/1/2: VGS, gm/ID, gds/ID
-*   source: pfet_01v8 diode at 0.25 uA a finger, L 1/2/4: VSG
+* ota1_gmid: gm/ID sweep for the first cut of sgm_ota1
 .param vfwd=0.2 ipair=1u
 vd d 0 0.45
-* pair, L 0.5
+
+* Pair devices: 1 uA into the source, gate at 0 V, bulk 0.20 V below the source
+* The E sources make the bulk follow the source, so every device keeps the same forward
+* bias whatever its source voltage. Fingers 2, 5, 10, 20 of 4 um at each L.
+* L 0.5
 i1 0 s1 {ipair}
 e1 b1 0 s1 0 1
 v1 b1 bb1 {vfwd}
@@ -25,7 +22,7 @@ i4 0 s4 {ipair}
 e4 b4 0 s4 0 1
 v4 b4 bb4 {vfwd}
 x4 d 0 s4 bb4 sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20
-* pair, L 1
+* L 1
 i5 0 s5 {ipair}
 e5 b5 0 s5 0 1
 v5 b5 bb5 {vfwd}
@@ -42,7 +39,7 @@ i8 0 s8 {ipair}
 e8 b8 0 s8 0 1
 v8 b8 bb8 {vfwd}
 x8 d 0 s8 bb8 sky130_fd_pr__pfet_01v8 w=4 l=1 m=20
-* pair, L 2
+* L 2
 i9 0 s9 {ipair}
 e9 b9 0 s9 0 1
 v9 b9 bb9 {vfwd}
@@ -59,14 +56,16 @@ i12 0 s12 {ipair}
 e12 b12 0 s12 0 1
 v12 b12 bb12 {vfwd}
 x12 d 0 s12 bb12 sky130_fd_pr__pfet_01v8 w=4 l=2 m=20
-* mirror: nfet_01v8_lvt diodes at 1 uA
+
+* Mirror devices: nfet_01v8_lvt diodes at 1 uA
 i21 0 g21 1u
 x21 g21 g21 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2
 i22 0 g22 1u
 x22 g22 g22 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2
 i23 0 g23 1u
 x23 g23 g23 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=2
-* current source: pfet_01v8 diodes, 0.5 uA in 2 fingers
+
+* Current sources: pfet_01v8 diodes, 0.5 uA in 2 fingers
 vdd vdd 0 {vdd}
 i31 g31 0 0.5u
 x31 g31 g31 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2
@@ -77,6 +76,8 @@ x33 g33 g33 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=2
 .control
 set num_threads=1
 op
+
+* Print source voltage, gm/ID, gmb/ID, gds/ID of each pair device
 let gm1 = @m.x1.msky130_fd_pr__pfet_01v8[gm]/1u
 let gmb1 = @m.x1.msky130_fd_pr__pfet_01v8[gmbs]/1u
 let gds1 = @m.x1.msky130_fd_pr__pfet_01v8[gds]/1u
@@ -125,6 +126,8 @@ let gm12 = @m.x12.msky130_fd_pr__pfet_01v8[gm]/1u
 let gmb12 = @m.x12.msky130_fd_pr__pfet_01v8[gmbs]/1u
 let gds12 = @m.x12.msky130_fd_pr__pfet_01v8[gds]/1u
 echo "pair L 2 fingers 20: vs $&v(s12) V, gm/ID $&gm12, gmb/ID $&gmb12, gds/ID $&gds12 1/V"
+
+* Print VGS, gm/ID, gds/ID of each mirror device
 let gm21 = @m.x21.msky130_fd_pr__nfet_01v8_lvt[gm]/1u
 let gds21 = @m.x21.msky130_fd_pr__nfet_01v8_lvt[gds]/1u
 echo "mirror nfet_01v8_lvt L 0.5 fingers 2 at 1 uA: vgs $&v(g21) V, gm/ID $&gm21, gds/ID $&gds21 1/V"
@@ -134,6 +137,8 @@ echo "mirror nfet_01v8_lvt L 1 fingers 2 at 1 uA: vgs $&v(g22) V, gm/ID $&gm22, 
 let gm23 = @m.x23.msky130_fd_pr__nfet_01v8_lvt[gm]/1u
 let gds23 = @m.x23.msky130_fd_pr__nfet_01v8_lvt[gds]/1u
 echo "mirror nfet_01v8_lvt L 2 fingers 2 at 1 uA: vgs $&v(g23) V, gm/ID $&gm23, gds/ID $&gds23 1/V"
+
+* Print VSG of each current source
 let vsg31 = v(vdd) - v(g31)
 echo "source pfet_01v8 L 1 fingers 2 at 0.5 uA: vsg $&vsg31 V"
 let vsg32 = v(vdd) - v(g32)

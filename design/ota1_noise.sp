@@ -1,26 +1,13 @@
-* ota1_noise: how much OTA1 noise sampling folds into the band (second review, case 2)
-* Run at every corner by `make gmid`. Two copies of sgm_ota1 (schematic):
-*   xa: open loop as in benches/ota1_ac.sp (1 pF, output held at VCM by the servo);
-*       .noise at OUT referred to INP gives the OTA's input-referred density S(f).
-*   xb: phi2 integrator as in benches/ota1_int.sp (Cs1 0.5 pF, Cf1 1 pF, 0.05 pF at INN and
-*       OUT) with a source vn in series with INP; AC from vn to OUT is the noise transfer H(f).
-*       (A continuous-time .noise of the integrator itself is not used: below about 1 kHz the
-*       forward-biased input junction, not a switched Cs1, sets INN's impedance there, and
-*       the open loop's noise reaches OUT.)
-* Prints, referred to OTA1's input:
-*   vn_1k_nv, vn_100k_nv, vn_1m_nv   S(f)^0.5 at 1 kHz, 100 kHz, 1 MHz, nV/rtHz
-*   vn_inband_uv                     S integrated 1 Hz to 1 kHz (the plan's continuous-time term)
-*   nbw_mhz                          integral of |H|^2 from 10 kHz to 1 GHz / |H(100 kHz)|^2
-*   vn_white_inband_uv               S(1 MHz) over 1 kHz, the white part of the CT term
-*   vn_folded_uv                     S(1 MHz) x nbw / OSR: the white noise that sampling at
-*                                    fs folds into the band (OSR 128)
-*   fold                             vn_folded^2 / vn_white_inband^2 = 2 nbw / fs
+* ota1_noise: OTA1 noise folded into the band by sampling
 .include cells/sgm_ota1.spice
 .include benches/ota1_vcmi.inc
 .param vcm=0.6 cs1=0.5p cf1=1p cpin=0.05p cpout=0.05p
 vdd vdd 0 {vdd}
+
+* Share 1 uA of bias, 0.5 uA to each OTA through its own 0 V source
 ib ibias 0 1u
-* --- xa: open loop ---
+
+* Open loop xa, for the input-referred density S(f)
 xa inpa inna outa ibiasa vdd 0 sgm_ota1
 vba ibiasa ibias 0
 cla outa 0 1p
@@ -28,7 +15,10 @@ vina inpa vcmi dc 0 ac 1
 rsva outa osva 1e9
 csva osva 0 1
 esva inna vcmi vol='max(-0.2, min(0.2, 1000*(v(osva)-vcm)))'
-* --- xb: phi2 integrator, vn in series with INP ---
+
+* Integrator xb in phi2, for the noise transfer H(f) from vn to OUT
+* A .noise run of the integrator itself is not used, because below about 1 kHz the
+* forward-biased input junction, not a switched Cs1, sets the impedance at INN.
 xb inpb innb outb ibiasb vdd 0 sgm_ota1
 vbb ibiasb ibias 0
 vn inpb vcmi dc 0 ac 0
@@ -40,17 +30,23 @@ rsvb outb osvb 1e9
 csvb osvb 0 1
 esvb svb vcmi vol='max(-0.2, min(0.2, 1000*(v(osvb)-vcm)))'
 lsvb svb innb 1e12
+
 .control
 set num_threads=1
 set sqrnoise
-* the two OTAs share ib (1 uA): each draws 0.5 uA through its own 0 V source
+
+* Sample S(f) at 1 kHz, 100 kHz and 1 MHz
 noise v(outa) vina dec 20 1 1e9
 setplot noise1
 let s = inoise_spectrum
 let s1k = s[60]
 let s100k = s[100]
 let s1m = s[120]
+
+* Integrate S(f) from 1 Hz to 1 kHz
 noise v(outa) vina dec 20 1 1e3
+
+* Find the noise bandwidth, integral of |H|^2 over |H(100 kHz)|^2
 alter @vina[acmag]=0
 alter @vn[acmag]=1
 ac dec 20 1e4 1e9
@@ -58,6 +54,9 @@ let h2 = mag(v(outb))^2
 let h0 = h2[20]
 let nbw = integ(h2)/h0
 let nbw_end = nbw[length(nbw)-1]
+
+* Fold the 1 MHz density over the noise bandwidth, divided by OSR 128
+* fold is vn_folded^2 / vn_white_inband^2, which is 2 nbw / fs.
 let vn_1k_nv = sqrt(noise1.s1k)*1e9
 let vn_100k_nv = sqrt(noise1.s100k)*1e9
 let vn_1m_nv = sqrt(noise1.s1m)*1e9

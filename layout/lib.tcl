@@ -1,39 +1,12 @@
-# secgm layout library: Magic Tcl generators for SKY130 analog structures.
-#
-# Style follows the kit's device generators (sky130A.tcl): each structure has a
-# NAME_defaults procedure and a NAME_draw procedure that takes a parameter dict,
-# merges it over the defaults ("dict merge") and draws.  All rule numbers live in
-# the one dict ::sgm::lay::rules; nothing else in the generators is a bare rule.
-#
-# Units: every coordinate and size is an integer number of nanometres (the
-# manufacturing grid is 5 nm).  A drawing procedure does not paint at once: it
-# returns a "shape" dict,
-#     rects  {{layer x0 y0 x1 y1} ...}      Magic layer names
-#     box    {x0 y0 x1 y1}                  outer extent of well/diffusion/ring
-#     ...    structure-specific keys (stubs, ends, pins)
-# so that a caller can measure a structure, move it (shift) and only then paint
-# it (paint_rects).  This keeps placement arithmetic out of Magic's edit box.
-#
-# Structures:
-#   read_subckt        the schematic's devices (LVS source), parsed
-#   island_draw        one diffusion strip of fingers with end dummies, contacts
-#   ring_draw          a plain guard ring (p+ tap to VSS or n+ tap in an n-well)
-#   block_draw         island + guard ring(s) (+ n-well), one placeable block
-#   row_draw           blocks side by side with their horizontal metal2 tracks
-#   ccpair_draw        common-centroid bulk-driven pair, each segment in its well
-#   mosarray_draw      interdigitated rows of devices sharing a source (mirrors,
-#                      current sources), each row in its plain guard ring
-#   mim_draw           cap_mim_m3_1 with both plates brought out
-#   trunk_draw         vertical metal1 trunks that join rows' tracks
+# Layout library: SKY130 analog structures (Magic Tcl)
 
 package require Tcl 8.6
 
 namespace eval ::sgm::lay {
     namespace export *
 
-    # ------------------------------------------------------------------
-    # Rules (nm).  SKY130 rule names in the comments.
-    # ------------------------------------------------------------------
+    # Set the design rules in nm
+    # All rule numbers live in this dict, and the drawing code reads them with rule.
     variable rules [dict create \
         grid            5    \
         sd_len          290  \
@@ -91,28 +64,37 @@ namespace eval ::sgm::lay {
         mim_m3_other_sp 1340 \
         mim_via3_sp     80   \
     ]
-    # sd_len        source/drain strip between gates or at an end: 0.06+0.17+0.06 (licon.11, diff/tap)
-    # cont          licon/mcon cut (licon.1, ct.1)
-    # cont_gate     licon to gate edge (licon.11); diff_sur licon enclosure by diff (licon.5a/c)
-    # li_sur        li enclosure of licon in one direction (li.5)
-    # mcon_m1_*     met1 enclosure of mcon (ct.4, m1.4/5)
-    # gate_ext      poly endcap over diffusion (poly.8)
-    # pc_center     gate edge to poly-contact centre: licon on poly to diff 0.19 (licon.14);
-    #               pc_center_p for pfets, 0.235 from p+ diffusion (licon.9 + psdm.5a), as the kit
-    # pc_diff_sp / pc_pdiff_sp  poly licon to any / to p+ diffusion or tap
-    # poly_sur      poly enclosure of poly licon (licon.8)
-    # pad_inset     gate met1 pad inset from the gate edges, so that it keeps m1_sp
-    #               from the source/drain met1 stubs (0.03 outside the gate edge)
-    # via1 / via2 / via3  drawn via area in Magic (cut plus built-in enclosure),
-    #               via1_m1/m2 etc. the extra metal the kit's via*_draw adds
-    # ring_w        guard-ring tap, contact and li width (as the kit's guard_ring_draw)
-    # diff_tap_sp   diffusion to tap (diff/tap.3); nwell_tap_sur (diff/tap.10 nsd in nwell),
-    # nwell_diff_sur pdiff in nwell (diff/tap.8); ptap_nwell_sp (diff/tap.11);
-    # nwell_sp      nwell to nwell (nwell.2a); ndiff_nwell_sp (diff/tap.9)
-    # m3_min_side   side of a square metal3 island that meets the metal3 area (m3.6, 0.24 um2)
-    # mim_tab_in    how far the top plate's metal4 tab starts inside the top plate
-    # mim_*         cap_mim_m3_1 as the kit draws it: m3 around capm 0.2 (capm.3 0.14),
-    #               mimcc inset 0.2 (capm.4), via2 off capm (capm.8), other m3 1.34 (capm.11)
+    # sd_len         source/drain strip between gates or at an end
+    #                0.06 + 0.17 + 0.06 (licon.11, diff/tap)
+    # cont           licon and mcon cut (licon.1, ct.1)
+    # cont_gate      licon to gate edge (licon.11)
+    # diff_sur       licon enclosure by diff (licon.5a/c)
+    # li_sur         li enclosure of licon in one direction (li.5)
+    # mcon_m1_x/y    met1 enclosure of mcon (ct.4, m1.4/5)
+    # gate_ext       poly endcap over diffusion (poly.8)
+    # pc_center      gate edge to poly contact centre, licon on poly 0.19 from diff (licon.14)
+    # pc_center_p    the same for pfets, 0.235 from p+ diffusion (licon.9, psdm.5a) as the kit
+    # pc_diff_sp     poly licon to diffusion
+    # pc_pdiff_sp    poly licon to p+ diffusion or tap
+    # poly_sur       poly enclosure of poly licon (licon.8)
+    # pad_inset      gate met1 pad inset from the gate edges
+    #                It keeps m1_sp from the source/drain met1 stubs, which reach 0.03 past
+    #                the gate edge.
+    # via1..via3     drawn via area in Magic, the cut with its built-in enclosure
+    # via1_m1 etc.   extra metal around a via, as the kit's via*_draw adds it
+    # ring_w         guard ring tap, contact and li width (as the kit's guard_ring_draw)
+    # diff_tap_sp    diffusion to tap (diff/tap.3)
+    # nwell_tap_sur  nsd tap enclosure by nwell (diff/tap.10)
+    # nwell_diff_sur pdiff enclosure by nwell (diff/tap.8)
+    # ptap_nwell_sp  p+ tap to nwell (diff/tap.11)
+    # nwell_sp       nwell to nwell (nwell.2a)
+    # ndiff_nwell_sp n+ diffusion to nwell (diff/tap.9)
+    # m3_min_side    side of a square metal3 island that meets the metal3 area (m3.6, 0.24 um2)
+    # mim_tab_in     how far the top plate's metal4 tab starts inside the plate
+    # mim_m3_sur     metal3 around capm, 0.2 as the kit draws it (capm.3 asks 0.14)
+    # mim_cc_in      mimcc inset in capm (capm.4)
+    # mim_via2_sp    via2 to capm (capm.8)
+    # mim_m3_other_sp capm to other metal3 (capm.11)
 
     variable types [dict create \
         pfet   {diff pdiff cont pdc gate pfet}    \
@@ -122,7 +104,7 @@ namespace eval ::sgm::lay {
         ntap   {diff nsd cont nsc}                \
         ptap   {diff psd cont psc}                \
     ]
-    # SPICE model -> Magic device type
+    # Map SPICE models to Magic types
     variable models [dict create \
         sky130_fd_pr__pfet_01v8      pfet    \
         sky130_fd_pr__nfet_01v8      nfet    \
@@ -131,32 +113,33 @@ namespace eval ::sgm::lay {
     ]
 }
 
+# Look up a rule
 proc ::sgm::lay::rule {key} {
     variable rules
     return [dict get $rules $key]
 }
 
-# ----------------------------------------------------------------------
-# Numbers and rectangles
-# ----------------------------------------------------------------------
-
-# um (string or number) -> nm on the 5 nm grid
+# Convert um to nm on the grid
+# Coordinates and sizes in this library are integer nm on the 5 nm manufacturing grid.
 proc ::sgm::lay::nm {um} {
     set g [rule grid]
     return [expr {int(round($um * 1000.0 / $g)) * $g}]
 }
 
+# Snap nm to the grid
 proc ::sgm::lay::ongrid {v} {
     set g [rule grid]
     return [expr {int(round(double($v) / $g)) * $g}]
 }
 
+# Make a rect with ordered corners
 proc ::sgm::lay::rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
     return [list $layer $x0 $y0 $x1 $y1]
 }
 
+# Move rects and boxes
 proc ::sgm::lay::shift_rects {rects dx dy} {
     set out {}
     foreach r $rects {
@@ -171,11 +154,13 @@ proc ::sgm::lay::shift_box {b dx dy} {
     return [list [expr {$x0+$dx}] [expr {$y0+$dy}] [expr {$x1+$dx}] [expr {$y1+$dy}]]
 }
 
+# Grow a box on every side
 proc ::sgm::lay::grow_box {b d} {
     lassign $b x0 y0 x1 y1
     return [list [expr {$x0-$d}] [expr {$y0-$d}] [expr {$x1+$d}] [expr {$y1+$d}]]
 }
 
+# Join two boxes
 proc ::sgm::lay::union_box {a b} {
     if {$a eq ""} {return $b}
     if {$b eq ""} {return $a}
@@ -184,7 +169,7 @@ proc ::sgm::lay::union_box {a b} {
     return [list [expr {min($ax0,$bx0)}] [expr {min($ay0,$by0)}] [expr {max($ax1,$bx1)}] [expr {max($ay1,$by1)}]]
 }
 
-# Bounding box of the rects, optionally of some layers only.
+# Bound rects, optionally on some layers only
 proc ::sgm::lay::rects_box {rects {layers {}}} {
     set b ""
     foreach r $rects {
@@ -195,7 +180,7 @@ proc ::sgm::lay::rects_box {rects {layers {}}} {
     return $b
 }
 
-# Shift the named x and y fields of every dict in a list.
+# Shift named fields of dicts
 proc ::sgm::lay::shift_fields {items dx dy xkeys ykeys} {
     lmap it $items {
         foreach k $xkeys {dict set it $k [expr {[dict get $it $k] + $dx}]}
@@ -204,7 +189,11 @@ proc ::sgm::lay::shift_fields {items dx dy xkeys ykeys} {
     }
 }
 
-# Move a whole shape dict: rects, box and every key that holds coordinates.
+# Move a whole shape
+# A draw procedure returns a shape dict instead of painting, so that a caller can
+# measure and move a structure before paint_rects. The dict holds rects as
+# {layer x0 y0 x1 y1} in Magic layer names, box as the outer extent of well, diffusion
+# or ring, and keys of the structure such as stubs, ends and pins.
 proc ::sgm::lay::shift_shape {shape dx dy} {
     dict set shape rects [shift_rects [dict get $shape rects] $dx $dy]
     foreach key {box core clear wellbox capm m4} {
@@ -218,7 +207,7 @@ proc ::sgm::lay::shift_shape {shape dx dy} {
         }
     }
     if {[dict exists $shape stubs]} {
-        # a ring-corner stub also carries its mcon's y span
+        # Shift ring corner mcon spans
         dict set shape stubs [lmap st [dict get $shape stubs] {
             if {[dict exists $st mcon]} {
                 lassign [dict get $st mcon] lo hi
@@ -250,11 +239,12 @@ proc ::sgm::lay::shift_shape {shape dx dy} {
     return $shape
 }
 
-# Paint rects into the current edit cell.
+# Format nm as Magic um
 proc ::sgm::lay::um {v} {
     return [format %.3fum [expr {$v / 1000.0}]]
 }
 
+# Paint rects into the edit cell
 proc ::sgm::lay::paint_rects {rects} {
     foreach r $rects {
         lassign $r l x0 y0 x1 y1
@@ -264,7 +254,8 @@ proc ::sgm::lay::paint_rects {rects} {
     }
 }
 
-# A label on metal: port index > 0 makes it a port (Magic numbers them).
+# Label a net on metal
+# A port index above 0 makes the label a port with that number.
 proc ::sgm::lay::label_at {text layer b {port 0}} {
     lassign $b x0 y0 x1 y1
     box values [um $x0] [um $y0] [um $x1] [um $y1]
@@ -274,11 +265,7 @@ proc ::sgm::lay::label_at {text layer b {port 0}} {
     }
 }
 
-# ----------------------------------------------------------------------
-# Schematic reader: the .subckt of one cell from a SPICE file.
-# Returns dict: ports {P ...} devices {NAME {nodes {...} model M params {k v ...}}}
-# ----------------------------------------------------------------------
-
+# Read a SPICE number
 proc ::sgm::lay::spice_value {text} {
     set t [string tolower [string trim $text]]
     if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?} $t -> num sfx]} {
@@ -289,11 +276,15 @@ proc ::sgm::lay::spice_value {text} {
     return [expr {double($num)}]
 }
 
+# Read the subcircuit of one cell
+# The dict returned holds ports, order and devices, and each device holds nodes, model
+# and params.
 proc ::sgm::lay::read_subckt {path cell} {
     set f [open $path r]
     set text [read $f]
     close $f
-    # join continuation lines, drop comments
+
+    # Join continuation lines, drop comments
     set lines {}
     foreach line [split $text \n] {
         set line [string trimright $line]
@@ -306,6 +297,8 @@ proc ::sgm::lay::read_subckt {path cell} {
             lappend lines $line
         }
     }
+
+    # Collect the ports and devices
     set inside 0
     set ports {}
     set devices [dict create]
@@ -346,7 +339,8 @@ proc ::sgm::lay::read_subckt {path cell} {
     return [dict create ports $ports devices $devices order $order]
 }
 
-# A MOS device from read_subckt, as numbers: d g s b type w l m (nm, count)
+# Convert a MOS device to numbers
+# The dict returned holds d g s b type, w and l in nm, and m.
 proc ::sgm::lay::mos_of {dev} {
     variable models
     set model [dict get $dev model]
@@ -359,22 +353,20 @@ proc ::sgm::lay::mos_of {dev} {
     if {[dict exists $p nf] && [spice_value [dict get $p nf]] != 1} {
         error "nf is not supported: write fingers as m"
     }
-    # a value written in metres (w=4e-6) reads as 0 nm: take it as metres
+    # Read a zero size as metres
+    # A value written in metres, such as w=4e-6, reads as 0 nm when taken as um.
     if {$w == 0} {set w [nm [expr {[spice_value [dict get $p w]] * 1e6}]]}
     if {$l == 0} {set l [nm [expr {[spice_value [dict get $p l]] * 1e6}]]}
     return [dict create d $d g $g s $s b $b type [dict get $models $model] w $w l $l m $m]
 }
 
-# ----------------------------------------------------------------------
-# Finger planning.
-# units: list of {dev D S count} where count is 1 or 2 fingers: a pair of
-# fingers shares its drain (S D S), a single is S D.  Returns islands, each
-# {nodes {n0 n1 ...} gates {{net dev} ...}} with a dummy at each end, and a
-# break (new island) wherever two fingers can't share a diffusion node.
-# A dummy has gate, source and drain on one net, so LVS drops it.
-# ----------------------------------------------------------------------
-
+# Plan fingers into islands
+# A unit {dev D S count} is a pair of fingers sharing its drain (S D S) or a single (S D).
+# Each island returned is {nodes {n0 n1 ...} gates {{net dev} ...}} with a dummy at each
+# end, and a new island starts wherever two fingers can't share a diffusion node.
+# A dummy ties gate, source and drain to one net. It conducts nothing and LVS drops it.
 proc ::sgm::lay::plan_fingers {units gatenet_of} {
+    # Split the units into fingers
     set fingers {}
     foreach u $units {
         lassign $u dev d s count
@@ -384,6 +376,8 @@ proc ::sgm::lay::plan_fingers {units gatenet_of} {
             lappend fingers [list $dev $s $d]
         }
     }
+
+    # Chain the fingers into islands
     set islands {}
     set nodes {}
     set gates {}
@@ -406,6 +400,8 @@ proc ::sgm::lay::plan_fingers {units gatenet_of} {
         lappend gates [list $g $dev]
         lappend nodes $b
     }
+
+    # Close the last island
     if {[llength $nodes]} {
         set last [lindex $nodes end]
         lappend gates [list $last ""]
@@ -415,8 +411,8 @@ proc ::sgm::lay::plan_fingers {units gatenet_of} {
     return $islands
 }
 
-# Order units so that each device's units are spread evenly along the row
-# (interdigitation): unit j of a device with n units sits near (j+0.5)/n.
+# Interdigitate the units
+# Unit j of a device with n units sits near (j + 0.5)/n along the row.
 proc ::sgm::lay::spread_units {devs} {
     set keyed {}
     set i 0
@@ -433,16 +429,12 @@ proc ::sgm::lay::spread_units {devs} {
     return $out
 }
 
-# ----------------------------------------------------------------------
-# island: one diffusion strip of fingers.
-# Local origin: diffusion's lower-left corner.  Gate contacts on "top" or
-# "bottom" per gate net (gateside dict net -> top|bottom; dummies: top).
-# Returns shape with stubs {net xc y0 y1 dummy} (met1 source/drain stubs over
-# the diffusion, to be carried to tracks by row_draw), pads {net xc y side}
-# (gate met1 pads that take a via1 to the gate bus), clear (the box a guard
-# ring must stay outside of).
-# ----------------------------------------------------------------------
-
+# Draw a diffusion island of fingers
+# The origin is the lower-left corner of the diffusion. gateside maps a gate net to top or
+# bottom for its contacts, and dummies take the top. The shape adds these keys:
+#   stubs  {net xc y0 y1 dummy}, met1 source/drain stubs that row_draw carries to tracks
+#   pads   {net xc y side}, gate met1 pads that take a via1 to the gate bus
+#   clear  the box a guard ring must stay outside of
 proc ::sgm::lay::island_defaults {} {
     return [dict create nodes {} gates {} w 4000 l 1000 type pfet gateside {}]
 }
@@ -470,17 +462,24 @@ proc ::sgm::lay::island_draw {params} {
     set ps [rule poly_sur]
     set inset [rule pad_inset]
     set v1 [rule via1]
+
+    # Check the finger size
+    # A gate must be long enough for a poly contact and for a via on its pad between the
+    # source/drain stubs.
     if {$l < [rule pc_min_l] || $l - 2 * $inset < $v1 + 2 * [rule via1_m1]} {
         error "gate length [expr {$l/1000.0}] um is too short for a gate pad with a via (needs [expr {($v1 + 2*[rule via1_m1] + 2*$inset)/1000.0}] um)"
     }
     if {$w < $c + 2 * $ds} {error "finger width [expr {$w/1000.0}] um is under one contact"}
     set k [llength $gates]
     if {[llength $nodes] != $k + 1} {error "island: [llength $nodes] nodes for $k gates"}
+
+    # Draw the diffusion
     set pitch [expr {$sd + $l}]
     set X [expr {($k + 1) * $sd + $k * $l}]
     set rects {}
     lappend rects [rect $diff 0 0 $X $w]
-    # source/drain: contact strip, li, mcon, met1 stub
+
+    # Draw source/drain contacts and stubs
     set stubs {}
     for {set i 0} {$i <= $k} {incr i} {
         set x0 [expr {$i * $pitch + $cg}]
@@ -494,7 +493,8 @@ proc ::sgm::lay::island_draw {params} {
         lappend stubs [dict create net [lindex $nodes $i] xc [expr {($x0 + $x1) / 2}] \
             y0 [expr {$ds - $my}] y1 [expr {$w - $ds + $my}] dummy $dummy]
     }
-    # gates
+
+    # Draw the gates and their pads
     set pads {}
     set marks {}
     set has_top 0
@@ -525,7 +525,7 @@ proc ::sgm::lay::island_draw {params} {
         lappend rects [rect $gtype $gx0 0 $gx1 $w]
         if {$gdev eq ""} {
             lappend marks [list dummy [list $gx0 0 $gx1 $w]]
-            # dummy: met1 bridge over the gate pad to both neighbouring stubs
+            # Bridge the dummy pad to both stubs
             set sl [lindex $stubs $j]
             set sr [lindex $stubs [expr {$j + 1}]]
             set bx0 [expr {[dict get $sl xc] - $c/2 - $mx}]
@@ -544,11 +544,15 @@ proc ::sgm::lay::island_draw {params} {
             lappend pads [dict create net $gnet xc $gc y $yg side $side]
         }
     }
+
+    # Draw the met1 stubs
     foreach s $stubs {
         set xc [dict get $s xc]
         lappend rects [rect m1 [expr {$xc - $c/2 - $mx}] [dict get $s y0] [expr {$xc + $c/2 + $mx}] [dict get $s y1]]
     }
-    # clearance box for a surrounding ring: diffusion to tap, poly to tap, li to li
+
+    # Find the clearance for a ring
+    # It keeps diffusion to tap, poly to tap and li to li.
     set dt [rule diff_tap_sp]
     set top [expr {$w + $dt}]
     set bot [expr {-$dt}]
@@ -564,13 +568,10 @@ proc ::sgm::lay::island_draw {params} {
         w $w width $X]
 }
 
-# ----------------------------------------------------------------------
-# ring: plain guard ring, a tap strip of ring_w around an inner box, with
-# contacts and li all round.  type ptap (p+ to the substrate) or ntap (n+,
-# inside an n-well that the caller draws).  Returns shape with sides: the four
-# strips {side x0 y0 x1 y1}, for taps to metal (ring_tap).
-# ----------------------------------------------------------------------
-
+# Draw a plain guard ring
+# A tap strip of ring_w with contacts and li runs round the inner box. Type ptap is p+ to
+# the substrate, and ntap is n+ inside an n-well that the caller draws. The shape adds
+# sides, the four strips {side x0 y0 x1 y1} that the taps to metal use.
 proc ::sgm::lay::ring_defaults {} {
     return [dict create inner {0 0 1000 1000} type ptap net VSS]
 }
@@ -588,6 +589,8 @@ proc ::sgm::lay::ring_draw {params} {
     set Y0 [expr {$y0 - $rw}]
     set X1 [expr {$x1 + $rw}]
     set Y1 [expr {$y1 + $rw}]
+
+    # Draw the four strips
     set sides [list \
         [dict create side bottom x0 $X0 y0 $Y0 x1 $X1 y1 $y0] \
         [dict create side top    x0 $X0 y0 $y1 x1 $X1 y1 $Y1] \
@@ -598,7 +601,8 @@ proc ::sgm::lay::ring_draw {params} {
         set b [list [dict get $s x0] [dict get $s y0] [dict get $s x1] [dict get $s y1]]
         lappend rects [rect $diff {*}$b] [rect li {*}$b]
     }
-    # contacts, kept off the corners
+
+    # Place contacts off the corners
     lappend rects [rect $cont [expr {$x0 + $ce}] $Y0 [expr {$x1 - $ce}] $y0]
     lappend rects [rect $cont [expr {$x0 + $ce}] $y1 [expr {$x1 - $ce}] $Y1]
     lappend rects [rect $cont $X0 [expr {$y0 + $ce}] $x0 [expr {$y1 - $ce}]]
@@ -606,8 +610,8 @@ proc ::sgm::lay::ring_draw {params} {
     return [dict create rects $rects box [list $X0 $Y0 $X1 $Y1] sides $sides net [dict get $p net]]
 }
 
-# Tap a ring to metal2 at height y on its left and right strips (side pads):
-# mcon + met1 + via1.  Returns rects.
+# Tap the ring sides to metal2
+# An mcon, met1 pad and via1 are placed at height y on the left and right strips.
 proc ::sgm::lay::ring_side_pads {ring y} {
     set rects {}
     set c [rule cont]
@@ -625,8 +629,9 @@ proc ::sgm::lay::ring_side_pads {ring y} {
     return $rects
 }
 
-# Corner stubs of a ring: met1 from the ring's bottom (or top) corners, to be
-# carried to a track.  Returns stub dicts like the island's.
+# Stub the ring corners
+# Met1 stubs at the bottom or top corners are returned as stub dicts like the island's,
+# for row_draw to carry to a track.
 proc ::sgm::lay::ring_corner_stubs {ring side} {
     set stubs {}
     set c [rule cont]
@@ -643,16 +648,14 @@ proc ::sgm::lay::ring_corner_stubs {ring side} {
     return $stubs
 }
 
-# ----------------------------------------------------------------------
-# block: an island with its guard ring(s).
-#   kind nwell   : pfet island, n+ ring (net), n-well around     (current sources)
-#   kind pwell   : nfet island, p+ ring (net)                    (nfets)
-#   kind bulkpair: pfet island, n+ ring (well net = the input), n-well,
-#                  p+ ring (sub net) around the well             (input segment)
-# ringtap: how each ring reaches metal: "bottom"/"top" corner stubs, or
-# "side" pads on the gate bus (same net) of side gateside.
-# ----------------------------------------------------------------------
-
+# Draw an island in its guard rings
+# The kind sets the rings:
+#   pwell     nfet island in a p+ ring on net (nfets)
+#   nwell     pfet island in an n+ ring on net, inside an n-well (current sources)
+#   bulkpair  pfet island in an n+ ring on wellnet, inside an n-well that is the input,
+#             then a p+ ring on subnet round the well (input segment)
+# ringtap and subtap say how each ring reaches metal: top or bottom corner stubs, or
+# side pads on the row gate bus of the same net.
 proc ::sgm::lay::block_defaults {} {
     return [dict create kind pwell island {} net VSS wellnet "" subnet VSS \
         ringtap bottom subtap side]
@@ -663,6 +666,8 @@ proc ::sgm::lay::block_draw {params} {
     set isl [island_draw [dict get $p island]]
     set rects [dict get $isl rects]
     set stubs [dict get $isl stubs]
+
+    # Draw the rings and well
     set rings {}
     switch [dict get $p kind] {
         pwell {
@@ -689,6 +694,8 @@ proc ::sgm::lay::block_draw {params} {
         }
         default {error "block kind [dict get $p kind]?"}
     }
+
+    # Collect the ring taps
     set sidepads {}
     foreach pair $rings {
         lassign $pair r how
@@ -703,14 +710,11 @@ proc ::sgm::lay::block_draw {params} {
         wellbox $wellbox sidepads $sidepads kind [dict get $p kind]]
 }
 
-# ----------------------------------------------------------------------
-# row: blocks side by side (x offsets given or packed), all with the same
-# finger width, and their metal2 tracks: one horizontal track per net above
-# (top) or below (bottom) the blocks, the gate buses at the gate-pad height.
-# Each stub is carried on met1 to its net's track and joined with a via1.
-# Returns shape with ends {net y x0 x1}: every metal2 run a trunk must reach.
-# ----------------------------------------------------------------------
-
+# Draw a row of blocks and its tracks
+# The blocks come placed side by side and must share one finger width, because a gate bus
+# runs at one pad height. Each net of top or bottom gets a horizontal metal2 track above
+# or below the blocks. The shape adds ends {net y x0 x1}, the metal2 runs that a trunk
+# must reach.
 proc ::sgm::lay::row_defaults {} {
     return [dict create blocks {} top {} bottom {}]
 }
@@ -730,8 +734,9 @@ proc ::sgm::lay::row_draw {params} {
     set pads {}
     set sidepads {}
     set core ""
-    set wells {}
     set marks {}
+
+    # Merge the blocks
     foreach b $blocks {
         lappend marks {*}[dict get $b marks]
         lappend rects {*}[dict get $b rects]
@@ -741,7 +746,8 @@ proc ::sgm::lay::row_draw {params} {
         set core [union_box $core [dict get $b box]]
     }
     lassign $core cx0 cy0 cx1 cy1
-    # track heights
+
+    # Place the tracks
     set ty [dict create]
     set i 0
     foreach net [dict get $p top] {
@@ -755,7 +761,8 @@ proc ::sgm::lay::row_draw {params} {
         incr i
     }
     set nbot $i
-    # gate buses: one per (net, side), at the pad height
+
+    # Collect a gate bus per net and side
     set buses [dict create]
     foreach pd $pads {
         set key [list [dict get $pd net] [dict get $pd side]]
@@ -769,7 +776,8 @@ proc ::sgm::lay::row_draw {params} {
         lappend rects [rect via1 [expr {$xc - $v1/2}] [expr {[dict get $pd y] - $v1/2}] \
                                  [expr {$xc + $v1/2}] [expr {[dict get $pd y] + $v1/2}]]
     }
-    # rings tapped by side pads on the gate bus of the same net
+
+    # Tap side-pad rings to their gate bus
     foreach sp $sidepads {
         set net [dict get $sp net]
         set key ""
@@ -783,6 +791,8 @@ proc ::sgm::lay::row_draw {params} {
         lassign [dict get $r box] rx0 ry0 rx1 ry1
         dict set buses $key [list $y [expr {min($bx0, $rx0 + [rule ring_w]/2)}] [expr {max($bx1, $rx1 - [rule ring_w]/2)}]]
     }
+
+    # Draw the gate buses
     set ends {}
     dict for {key v} $buses {
         lassign $v y bx0 bx1
@@ -791,7 +801,8 @@ proc ::sgm::lay::row_draw {params} {
         lappend rects [rect m2 $bx0 [expr {$y - $tw/2}] $bx1 [expr {$y + $tw/2}]]
         lappend ends [dict create net [lindex $key 0] y $y x0 $bx0 x1 $bx1]
     }
-    # stubs to tracks
+
+    # Carry the stubs to their tracks
     set span [dict create]
     foreach s $stubs {
         set net [dict get $s net]
@@ -802,7 +813,7 @@ proc ::sgm::lay::row_draw {params} {
         set y0 [expr {min([dict get $s y0], $y - $v1/2)}]
         set y1 [expr {max([dict get $s y1], $y + $v1/2)}]
         if {[dict exists $s ring]} {
-            # ring corner: mcon on the ring's li corner square
+            # Contact the ring corner li
             lassign [dict get $s mcon] my0 my1
             lappend rects [rect mcon [expr {$xc - $c/2}] $my0 [expr {$xc + $c/2}] $my1]
         }
@@ -816,9 +827,11 @@ proc ::sgm::lay::row_draw {params} {
             dict set span $net [list $xc $xc]
         }
     }
+
+    # Draw the tracks
     dict for {net y} $ty {
         if {![dict exists $span $net]} {
-            # a track that no stub of this row reaches: drop it
+            # Drop a track no stub reaches
             continue
         }
         lassign [dict get $span $net] a b
@@ -827,16 +840,18 @@ proc ::sgm::lay::row_draw {params} {
         lappend rects [rect m2 $x0 [expr {$y - $tw/2}] $x1 [expr {$y + $tw/2}]]
         lappend ends [dict create net $net y $y x0 $x0 x1 $x1]
     }
-    # extent: core plus tracks
+
+    # Bound the core and tracks
     set top [expr {$ntop ? $cy1 + $tg + $ntop * $tp - ($tp - $tw) : $cy1}]
     set bot [expr {$nbot ? $cy0 - $tg - $nbot * $tp + ($tp - $tw) : $cy0}]
     set box [list $cx0 [ongrid $bot] $cx1 [ongrid $top]]
     return [dict create rects $rects ends $ends core $core box $box marks $marks]
 }
 
-# stack_rows: rows (row_draw shapes, first at the bottom) stacked upwards, a row gap
-# between their extents and a well spacing between their cores (wells and rings of
-# neighbouring rows may be on different nets). Returns rects ends box marks corebot coretop.
+# Stack rows upwards
+# The rows are row_draw shapes, the first at the bottom. Their extents keep a row gap and
+# their cores a well spacing, because the wells and rings of neighbouring rows can be on
+# different nets. The shape adds corebot and coretop, the lower and upper core edges.
 proc ::sgm::lay::stack_rows {rowshapes} {
     set rects {}
     set marks {}
@@ -844,6 +859,8 @@ proc ::sgm::lay::stack_rows {rowshapes} {
     set box ""
     set cores ""
     set prevtop ""
+
+    # Lift each row above the last
     foreach rs $rowshapes {
         lassign [dict get $rs box] rx0 ry0 rx1 ry1
         if {$prevtop eq ""} {
@@ -866,32 +883,31 @@ proc ::sgm::lay::stack_rows {rowshapes} {
         corebot [lindex $cores 1] coretop [lindex $cores 3]]
 }
 
-# ----------------------------------------------------------------------
-# Common-centroid bulk-driven pair.
-# Devices a and b (dicts from mos_of): same type, w, l; gate and source shared.
-# Each device's fingers are split into two segments placed as a 2x2 cross:
-#      top row:     A1  B1
-#      bottom row:  B2  A2
-# Each segment is its own island with a dummy at each end, inside its own
-# n-well (the well is the device's bulk, i.e. the input), closed by an n+
-# ring (the well tap, on the input net) and then a p+ ring on subnet.
-# Tracks: drains above each row, source and the two well nets below; the gate
-# bus (on subnet, e.g. VSS) runs at the gate pads and takes the p+ rings.
-# Returns shape with ends (track runs for the trunks) and box.
-# ----------------------------------------------------------------------
-
+# Draw a common-centroid bulk-driven pair
+# Devices a and b come from mos_of and share type, w, l, gate and source. The fingers of
+# each are split into two segments in a 2x2 cross:
+#   A1 B1
+#   B2 A2
+# Each segment sits in a separate n-well, which is the device bulk and so the input, tapped
+# by an n+ ring on the input net and closed by a p+ ring on subnet. The gate bus on subnet
+# also takes the p+ rings.
 proc ::sgm::lay::ccpair_defaults {} {
     return [dict create a {} b {} aname A bname B subnet VSS]
 }
 
+# Draw one segment of the pair
 proc ::sgm::lay::_segment {dev name fingers subnet} {
     set d [dict get $dev d]
     set s [dict get $dev s]
     set g [dict get $dev g]
+
+    # Pair the fingers into units
     set units {}
     set left $fingers
     while {$left >= 2} {lappend units [list $name $d $s 2]; incr left -2}
     if {$left} {lappend units [list $name $d $s 1]}
+
+    # Draw the island in its well and rings
     set isl [lindex [plan_fingers $units [dict create $name $g]] 0]
     dict set isl w [dict get $dev w]
     dict set isl l [dict get $dev l]
@@ -908,14 +924,20 @@ proc ::sgm::lay::ccpair_draw {params} {
     set a [dict get $p a]
     set b [dict get $p b]
     set sub [dict get $p subnet]
+
+    # Check the two devices match
     foreach key {s g w l type} {
         if {[dict get $a $key] ne [dict get $b $key]} {error "ccpair: the two devices differ in $key"}
     }
+
+    # Refuse a gate off the substrate net
+    # The gate bus also ties the p+ rings, so a gate on another net would need its own track.
     if {[dict get $a g] ne $sub} {
-        # the gate bus also ties the p+ rings; a gate on another net needs its own track
         error "ccpair: gate [dict get $a g] is not the substrate net $sub"
     }
-    # fingers per segment: two segments per device (one if m = 1)
+
+    # Split each device into two segments
+    # A device with m = 1 gets a single segment.
     set segs {}
     foreach dev [list $a $b] name [list [dict get $p aname] [dict get $p bname]] {
         set m [dict get $dev m]
@@ -925,6 +947,8 @@ proc ::sgm::lay::ccpair_draw {params} {
     }
     lassign [lindex $segs 0] an ad a1 a2
     lassign [lindex $segs 1] bn bd b1 b2
+
+    # Draw the two rows of the cross
     set rows [list [list [list $ad "A1 $an" $a1] [list $bd "B1 $bn" $b1]] \
                    [list [list $bd "B2 $bn" $b2] [list $ad "A2 $an" $a2]]]
     set rowshapes {}
@@ -940,7 +964,7 @@ proc ::sgm::lay::ccpair_draw {params} {
             if {$prev eq ""} {
                 set dx [expr {-$bx0}]
             } else {
-                # wells of different nets: nwell spacing
+                # Keep wells of different nets apart
                 set dx [expr {[lindex $prev 2] + [rule nwell_sp] - $wx0}]
             }
             set blk [shift_shape $blk $dx 0]
@@ -952,23 +976,24 @@ proc ::sgm::lay::ccpair_draw {params} {
         set bottom [list [dict get $a s] [dict get $a b] [dict get $b b]]
         lappend rowshapes [row_draw [dict create blocks $blocks top $drains bottom $bottom]]
     }
-    # stack the rows (bottom row of the cross first)
+
+    # Stack the rows, bottom row first
+    # The n-wells of the two rows belong to different inputs, and stack_rows keeps them
+    # a well spacing apart.
     set rowshapes [lreverse $rowshapes]
-    # (the n-wells of the two rows belong to different inputs: stack_rows keeps them apart)
     set st [stack_rows $rowshapes]
     return [dict create rects [dict get $st rects] ends [dict get $st ends] box [dict get $st box] \
         marks [dict get $st marks] corebot [dict get $st corebot] coretop [dict get $st coretop]]
 }
 
-# ----------------------------------------------------------------------
-# Rows of fingers of several devices that share a source and a bulk
-# (current sources, mirrors), interdigitated, in rows of blocks with a
-# plain guard ring each.  devs: list of {name dev} (dev from mos_of).
-# kind nwell (pfets, n+ ring on ringnet in an n-well) or pwell (nfets, p+ ring).
-# nrows: rows to fold the fingers into.  top/bottom: track nets per row
-# (default: drains above, source below).
-# ----------------------------------------------------------------------
-
+# Draw interdigitated rows of devices
+# The devices share a source and a bulk, as current sources and mirrors do, and each
+# block of a row has a plain guard ring. The parameters are:
+#   devs        pairs of device name and mos_of dict
+#   kind        nwell for pfets in an n-well with an n+ ring on ringnet
+#               pwell for nfets in a p+ ring on ringnet
+#   nrows       rows to fold the fingers into
+#   top bottom  track nets of a row, by default the drains above and the source below
 proc ::sgm::lay::mosarray_defaults {} {
     return [dict create devs {} kind pwell ringnet VSS nrows 1 gateside {} top {} bottom {}]
 }
@@ -983,6 +1008,8 @@ proc ::sgm::lay::mosarray_draw {params} {
     set first [lindex $devs 1]
     set drains {}
     set gates {}
+
+    # Check the devices match and count their fingers
     foreach {name dev} $devs {
         foreach key {s b w l type} {
             if {[dict get $dev $key] ne [dict get $first $key]} {error "mosarray: $name differs in $key"}
@@ -995,13 +1022,16 @@ proc ::sgm::lay::mosarray_draw {params} {
         if {[dict get $dev d] ni $drains} {lappend drains [dict get $dev d]}
         if {[dict get $dev g] ni $gates} {lappend gates [dict get $dev g]}
     }
+
+    # Spread the finger pairs along the order
     set byname [dict create {*}$devs]
     set units {}
     foreach name [spread_units $spread] {
         set dev [dict get $byname $name]
         lappend units [list $name [dict get $dev d] [dict get $dev s] 2]
     }
-    # odd fingers: singles at the ends of the order, alternating
+
+    # Put odd singles at alternate ends
     set i 0
     foreach name $singles {
         set dev [dict get $byname $name]
@@ -1009,7 +1039,9 @@ proc ::sgm::lay::mosarray_draw {params} {
         if {$i % 2} {set units [linsert $units 0 $u]} else {lappend units $u}
         incr i
     }
-    # fold into rows of about equal finger count, breaking only between units
+
+    # Fold the units into rows
+    # Rows break only between units and hold about equal finger counts.
     set nrows [expr {max(1, min([dict get $p nrows], [llength $units]))}]
     set per [expr {int(ceil(double($total) / $nrows))}]
     set rowunits {}
@@ -1026,6 +1058,8 @@ proc ::sgm::lay::mosarray_draw {params} {
         incr count $n
     }
     if {[llength $cur]} {lappend rowunits $cur}
+
+    # Choose the track nets and gate sides
     set src [dict get $first s]
     set top [dict get $p top]
     set bottom [dict get $p bottom]
@@ -1035,6 +1069,8 @@ proc ::sgm::lay::mosarray_draw {params} {
     foreach g $gates {
         if {![dict exists $gateside $g]} {dict set gateside $g top}
     }
+
+    # Draw the rows of blocks
     set rowshapes {}
     foreach ru $rowunits {
         set islands [plan_fingers $ru $gatenet]
@@ -1056,11 +1092,15 @@ proc ::sgm::lay::mosarray_draw {params} {
             lappend blocks $blk
             set prev [dict get $blk box]
         }
-        # a row's ring net must have a track below (corner stubs)
+
+        # Give the ring net a track below
+        # The ring corner stubs reach metal on that track.
         set bot $bottom
         if {[dict get $p ringnet] ni $bot} {lappend bot [dict get $p ringnet]}
         lappend rowshapes [row_draw [dict create blocks $blocks top $top bottom $bot]]
     }
+
+    # Stack the rows
     set st [stack_rows $rowshapes]
     set box [dict get $st box]
     set marks [dict get $st marks]
@@ -1069,21 +1109,16 @@ proc ::sgm::lay::mosarray_draw {params} {
         marks $marks corebot [dict get $st corebot] coretop [dict get $st coretop]]
 }
 
-# ----------------------------------------------------------------------
-# MIM capacitor sky130_fd_pr__cap_mim_m3_1 with both plates brought out.
-# capm w x l with its lower-left corner at "at", on a metal3 bottom plate
-# (mim_m3_sur around), mimcc inset by mim_cc_in, metal4 top plate over it.
-#   bottom: metal2 tracks (list of y) of the bottom plate's net that run under
-#           the plate and past its right edge: each one inside the plate's
-#           height gets a metal3 tab out to a via2 just right of the plate.
-#   top:    {x y0 y1}: a metal4 tab from the top plate, right to x, where a
-#           via3 / metal3 island / via2 stack lands on metal2 (a trunk's via1
-#           below it makes a stacked via); its height is chosen in y0..y1
-#           clear of the bottom-plate tabs.
-# Returns rects, box (metal3 plate), capm, m4, taps (bottom y's used),
-# top (the y of the top-plate stack), marks.
-# ----------------------------------------------------------------------
-
+# Draw a MIM capacitor with both plates brought out
+# The cap_mim_m3_1 capm is w by l with its lower-left corner at "at", on a metal3 bottom
+# plate and under a metal4 top plate. The parameters that bring the plates out are:
+#   bottom  y of the metal2 tracks of the bottom plate net, which run under the plate and
+#           past its right edge. A track within the plate height gets a metal3 tab to a via2.
+#   top     {x y0 y1}, a metal4 tab from the top plate to x, where a via3, metal3 island
+#           and via2 land on metal2. Its height is the highest in y0..y1 clear of the
+#           bottom plate tabs, and a trunk via1 below makes a stacked via.
+# The box is the metal3 plate, and the shape adds capm, m4, taps (the bottom y used)
+# and top (the y of the top plate stack).
 proc ::sgm::lay::mim_defaults {} {
     return [dict create w 11000 l 11000 at {0 0} bottom {} top {}]
 }
@@ -1098,6 +1133,8 @@ proc ::sgm::lay::mim_draw {params} {
     set s [rule mim_m3_sur]
     set ci [rule mim_cc_in]
     set o [rule mim_m4_over]
+
+    # Draw the plates
     set rects {}
     set plate [list [expr {$x0 - $s}] [expr {$y0 - $s}] [expr {$x1 + $s}] [expr {$y1 + $s}]]
     lappend rects [rect m3 {*}$plate]
@@ -1106,7 +1143,8 @@ proc ::sgm::lay::mim_draw {params} {
     set m4 [list [expr {$x0 + $ci - $o}] [expr {$y0 + $ci - $o}] [expr {$x1 - $ci + $o}] [expr {$y1 - $ci + $o}]]
     lappend rects [rect m4 {*}$m4]
     lassign $plate bx0 by0 bx1 by1
-    # bottom plate: metal3 tabs to via2 on the tracks, right of the plate
+
+    # Tab the bottom plate to its tracks
     set xv [ongrid [expr {max($bx1, $x1 + [rule mim_via2_sp]) + [rule via2]}]]
     set h [expr {[rule via2]/2 + [rule via2_m3]}]
     set taps {}
@@ -1116,15 +1154,19 @@ proc ::sgm::lay::mim_draw {params} {
         lappend rects [rect m3 $bx0 [expr {$y - $h}] [expr {$xv + $h}] [expr {$y + $h}]]
         lappend taps $y
     }
-    # top plate: metal4 tab to a stacked via3/via2 over metal2
+
+    # Tab the top plate down to metal2
     set yt ""
     if {[llength [dict get $p top]]} {
         lassign [dict get $p top] xt ty0 ty1
         lassign $m4 m4x0 m4y0 m4x1 m4y1
-        set h3 [expr {[rule via3]/2 + [rule via2_m3]}]
+        set h3 [expr {[rule via3]/2 + [rule via3_m3]}]
         set h4 [expr {[rule via3]/2 + [rule via3_m4]}]
-        # the metal3 island: a square of at least the metal3 minimum area
+
+        # Size the metal3 island for its minimum area
         set hi [expr {max($h3, ([rule m3_min_side] + 1) / 2)}]
+
+        # Find a height clear of the bottom tabs
         set clear [expr {$hi + $h + [rule m3_sp]}]
         set lo [expr {max($m4y0 + $h4, $ty0 + $hi)}]
         for {set y [expr {min($m4y1 - $h4, $ty1 - $hi)}]} {$y >= $lo} {incr y -[rule grid]} {
@@ -1134,6 +1176,8 @@ proc ::sgm::lay::mim_draw {params} {
         }
         if {$yt eq ""} {error "mim: no room for the top-plate tab beside the bottom-plate tabs"}
         if {$xt - $hi - $x1 < [rule mim_m3_other_sp]} {error "mim: top-plate via stack too near the capacitor"}
+
+        # Draw the stack and the tab
         lappend rects {*}[via2_at $xt $yt]
         lappend rects {*}[via3_at $xt $yt]
         lappend rects [rect m3 [expr {$xt - $hi}] [expr {$yt - $hi}] [expr {$xt + $hi}] [expr {$yt + $hi}]]
@@ -1143,7 +1187,8 @@ proc ::sgm::lay::mim_draw {params} {
         marks [list [list "MIM [expr {$w/1000.0}] x [expr {$l/1000.0}]" [list $x0 $y0 $x1 $y1]]]]
 }
 
-# Via stacks, drawn as the kit's via*_draw: a via area and its metal.
+# Draw a via with its metal
+# Each via is drawn as the kit's via*_draw draws it, a via area and the metal around it.
 proc ::sgm::lay::via1_at {xc yc} {
     set v [rule via1]
     set h [expr {$v / 2}]
@@ -1168,13 +1213,9 @@ proc ::sgm::lay::via3_at {xc yc} {
         [rect m3 [expr {$xc-$h-[rule via3_m3]}] [expr {$yc-$h}] [expr {$xc+$h+[rule via3_m3]}] [expr {$yc+$h}]]]
 }
 
-# ----------------------------------------------------------------------
-# Trunks: one vertical metal1 line per net at x, joining every metal2 end of
-# that net (ends extended horizontally to the trunk, via1 at the crossing).
-# trunks: dict net -> x.  ends: list of end dicts.  Returns rects and pins
-# {net m1 box} (the trunk, for labels).
-# ----------------------------------------------------------------------
-
+# Draw the vertical metal1 trunks
+# The dict trunks gives the x of each net. Each metal2 end of a net is extended to its trunk
+# and joined by a via1, and the result adds pins {net m1 box}, the trunks for labels.
 proc ::sgm::lay::trunk_draw {trunks ends} {
     set rects {}
     set pins {}
@@ -1182,6 +1223,8 @@ proc ::sgm::lay::trunk_draw {trunks ends} {
     set trk [rule track_w]
     set v1 [rule via1]
     set ys [dict create]
+
+    # Extend the ends to the trunks
     foreach e $ends {
         set net [dict get $e net]
         if {![dict exists $trunks $net]} continue
@@ -1193,6 +1236,8 @@ proc ::sgm::lay::trunk_draw {trunks ends} {
         lappend rects [rect via1 [expr {$x - $v1/2}] [expr {$y - $v1/2}] [expr {$x + $v1/2}] [expr {$y + $v1/2}]]
         dict lappend ys $net $y
     }
+
+    # Draw the trunks
     dict for {net list} $ys {
         set x [dict get $trunks $net]
         set y0 [expr {[tcl::mathfunc::min {*}$list] - $trk/2}]

@@ -1,19 +1,4 @@
-# sgm_ota1 layout generator (Magic, SKY130).  Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sgm_ota1.tcl
-# Writes build/mag/sgm_ota1.mag (one flat cell) and exits.
-#
-# Everything is read from the schematic cells/sgm_ota1.spice: device names,
-# w, l, m, and the nets.  The devices are sorted by what they are, not by name:
-#   - the bulk-driven input pair: two pfets whose bulk is neither their source
-#     nor a supply (each sits in its own n-well, the well is the input);
-#   - the current sources: pfets whose bulk is their source (the supply);
-#   - the nfets (mirror and second stage), on the substrate net;
-#   - the MIM capacitor.
-# Floorplan, bottom to top: nfet rows (p+ guard ring), the 2x2 common-centroid
-# pair, the pfet current-source rows (n+ ring, VDD n-well), the MIM capacitor
-# over the current sources.  Rows carry their nets on horizontal metal2 tracks
-# to vertical metal1 trunks in a channel at each side; the ports and the
-# probed internal nets are labelled on the trunks.
+# sgm_ota1 layout generator (Magic, SKY130)
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -22,10 +7,16 @@ namespace path ::sgm::lay
 variable cell sgm_ota1
 variable root [file dirname [file dirname [file normalize [info script]]]]
 
+# Read the schematic
 set sch [read_subckt [file join $root cells $cell.spice] $cell]
 set ports [dict get $sch ports]
 
-# ---- sort the devices ----
+# Sort the devices
+# The devices are sorted by what they are, not by name:
+#   pair     the two bulk-driven input pfets, whose bulk is not their source
+#   sources  the current sources, pfets whose bulk is their source (the supply)
+#   nfets    mirror and second stage, on the substrate net
+#   caps     the MIM capacitor
 set pair {}
 set sources {}
 set nfets {}
@@ -55,10 +46,11 @@ set vdd [dict get [lindex $sources 1] b]
 set vss [dict get [lindex $nfets 1] b]
 puts "sgm_ota1: pair $aname/$bname, sources [dict keys $sources], nfets [dict keys $nfets], vdd $vdd vss $vss"
 
-# ---- the three groups ----
+# Draw the pair
 set pairshape [ccpair_draw [dict create a $a b $b aname $aname bname $bname subnet $vss]]
 
-# nfets: the first device's gate net gets its pads on top, the others below
+# Draw the nfet rows
+# The first gate net gets its pads on top of the row and the other one below.
 set ngates {}
 foreach {name m} $nfets {
     if {[dict get $m g] ni $ngates} {lappend ngates [dict get $m g]}
@@ -72,13 +64,20 @@ foreach g $ngates {
 if {[llength $ngates] > 2} {error "nfet rows take two gate nets at most"}
 set nshape [mosarray_draw [dict create devs $nfets kind pwell ringnet $vss gateside $nside]]
 
-# ---- stack the groups (nfets, pair, current sources), centred on one axis ----
+# Stack the groups on one axis
+# The floorplan from bottom to top is the nfet rows in a p+ ring to VSS, the 2x2
+# common-centroid pair, then the current-source rows in VDD n-wells with n+ rings, with the
+# MIM over them. Rows carry their nets on horizontal metal2 tracks to vertical metal1 trunks
+# in a channel at each side.
 proc stack_groups {groups} {
+    # Find the widest group
     set width 0
     foreach g $groups {
         lassign [dict get $g box] x0 y0 x1 y1
         set width [expr {max($width, $x1 - $x0)}]
     }
+
+    # Centre and lift each group
     set placed {}
     set prevtop ""
     foreach g $groups {
@@ -87,7 +86,7 @@ proc stack_groups {groups} {
         if {$prevtop eq ""} {
             set dy [expr {-$y0}]
         } else {
-            # metal tracks apart, and the wells and rings a well spacing apart
+            # Keep tracks a row gap and wells a well spacing apart
             set dy [expr {max($prevtop + [rule row_gap] - $y0, $prevcore + [rule nwell_sp] - [dict get $g corebot])}]
         }
         set g [shift_shape $g $dx [ongrid $dy]]
@@ -98,7 +97,7 @@ proc stack_groups {groups} {
     return [list $width $placed]
 }
 
-# ---- the whole cell for a number of current-source rows ----
+# Build the cell for nrows current-source rows
 proc build {nrows} {
     variable sources
     variable vdd
@@ -108,11 +107,13 @@ proc build {nrows} {
     variable caps
     variable a
     variable b
+
+    # Draw the current sources and stack the groups
     set pshape [mosarray_draw [dict create devs $sources kind nwell ringnet $vdd nrows $nrows]]
     lassign [stack_groups [list $nshape $pairshape $pshape]] width placed
-    lassign $placed nshape_p pairshape_p pshape
+    set pshape [lindex $placed 2]
 
-    # trunks: left and right channels
+    # Assign the nets to the channels
     set cc_top ""
     set cc_bot ""
     if {[llength $caps]} {
@@ -133,7 +134,7 @@ proc build {nrows} {
     lappend right [dict get $b b]
     if {$bd ni $right && $bd ni $left} {lappend right $bd}
     if {$cc_top ne ""} {
-        # the capacitor's top plate comes down the outermost trunk
+        # Move the top plate net to the outermost trunk
         set left [lsearch -all -inline -not -exact $left $cc_top]
         set right [lsearch -all -inline -not -exact $right $cc_top]
         lappend right $cc_top
@@ -142,6 +143,8 @@ proc build {nrows} {
         set left [lsearch -all -inline -not -exact $left $cc_bot]
         set right [linsert $right 1 $cc_bot]
     }
+
+    # Place the trunks
     set xl [expr {-[rule trunk_gap] - [rule trunk_w]/2}]
     set xr [expr {$width + [rule trunk_gap] + [rule trunk_w]/2}]
     set trunks [dict create]
@@ -156,21 +159,24 @@ proc build {nrows} {
         incr i
     }
 
+    # Merge the groups
     set rects {}
     set marks {}
     foreach g $placed {
         lappend rects {*}[dict get $g rects]
         lappend marks {*}[dict get $g marks]
     }
+
+    # Draw the MIM over the current sources
     if {[llength $caps]} {
-        # the MIM capacitor over the current sources
         set cdev [lindex $caps 1]
         set cp [dict get $cdev params]
         set cw [nm [spice_value [dict get $cp w]]]
         set cl [nm [spice_value [dict get $cp l]]]
         if {[dict exists $cp m] && [spice_value [dict get $cp m]] != 1} {error "MIM with m > 1 is not drawn"}
-        # bottom-plate net's tracks among the current sources; the plate is
-        # centred on the one nearest the middle, so that one crosses it
+
+        # Centre the plate on a bottom-plate track
+        # The track of that net nearest the middle of the current sources crosses the plate.
         lassign [dict get $pshape box] px0 py0 px1 py1
         set mid [expr {($py0 + $py1) / 2}]
         set ys {}
@@ -182,7 +188,8 @@ proc build {nrows} {
         foreach y $ys {
             if {abs($y - $mid) < abs($yc - $mid)} {set yc $y}
         }
-        # capm's right edge at the groups' right edge
+
+        # Align capm with the right edge of the groups
         set mx [ongrid [expr {$width - $cw - [rule mim_m3_sur]}]]
         set my [ongrid [expr {$yc - $cl / 2}]]
         set xt [dict get $trunks $cc_top]
@@ -193,6 +200,8 @@ proc build {nrows} {
         set yt [dict get $mim top]
         lappend ends [dict create net $cc_top y $yt x0 $xt x1 $xt]
     }
+
+    # Draw the trunks
     set tr [trunk_draw $trunks $ends]
     lappend rects {*}[dict get $tr rects]
     set bb [rects_box $rects]
@@ -201,7 +210,7 @@ proc build {nrows} {
         area [expr {($x1 - $x0) * ($y1 - $y0) / 1e6}] box $bb]
 }
 
-# current sources: the number of rows that gives the smallest cell
+# Choose the row count for the smallest cell
 set best ""
 set total 0
 foreach {name m} $sources {incr total [dict get $m m]}
@@ -216,6 +225,8 @@ for {set nr 1} {$nr <= min(8, $total)} {incr nr} {
     }
 }
 if {$best eq ""} {error "no floorplan fits"}
+
+# Report the floorplan
 set rects [dict get $best rects]
 set trunks [dict get $best trunks]
 set ad [dict get $a d]
@@ -224,11 +235,13 @@ lassign [dict get $best box] x0 y0 x1 y1
 puts "sgm_ota1: $bestrows current-source rows; trunks left [dict get $best left], right [dict get $best right]"
 puts [format "sgm_ota1: %.2f x %.2f um, %.0f um2" [expr {($x1-$x0)/1e3}] [expr {($y1-$y0)/1e3}] [dict get $best area]]
 
-# ---- paint ----
+# Paint the cell
 file mkdir [file join $root build mag]
 cd [file join $root build mag]
 drc off
-# start from an empty cell: an old file would be loaded and painted over
+
+# Start from an empty cell
+# An old file would otherwise be loaded and painted over.
 file delete -force $cell.mag
 load $cell -silent
 tech unlock *
@@ -236,7 +249,8 @@ snap internal
 box values 0 0 0 0
 paint_rects $rects
 
-# labels: ports on their trunks (numbered as the .subckt), probes plain
+# Label the ports and probes
+# Ports are numbered in .subckt order, and the probed internal nets get plain labels.
 set probes {}
 foreach net [list [dict get $a s] $ad $bd] {
     if {$net ni $ports && $net ni $probes} {lappend probes $net}
@@ -247,7 +261,8 @@ set k 0
 foreach pin $pins {
     lassign $pin net layer b
     lassign $b x0 y0 x1 y1
-    # labels staggered along the trunks, so that they don't overlap in a plot
+    # Stagger the labels along the trunks
+    # This keeps them from overlapping in a plot.
     incr k
     set yc [ongrid [expr {$y0 + ($y1 - $y0) * $k / ($n + 1)}]]
     set lb [list $x0 [expr {$yc - 100}] $x1 [expr {$yc + 100}]]
@@ -258,11 +273,15 @@ foreach pin $pins {
         label_at $net $layer $lb 0
     }
 }
+
+# Check that every port has a trunk
 foreach net $ports {
     if {![dict exists $trunks $net]} {error "port $net has no trunk"}
 }
+
+# Save the cell and its plot marks
+# Each line of the marks file holds x0 y0 x1 y1 in um and a text for layout/plot.py.
 save $cell
-# annotations for the plot (layout/plot.py): one line each, x0 y0 x1 y1 (um) and text
 set f [open $cell.marks w]
 foreach mk [dict get $best marks] {
     lassign $mk text b

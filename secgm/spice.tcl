@@ -1,17 +1,4 @@
-# secgm/spice.tcl: ngspice decks written and run, and their printed figures read.
-# Shared by the design sweeps (design/corners.tcl), the report (design/figures.tcl) and the
-# tests' bench runner (tests/lib/runbench.tcl). Plan step 2 grows it for the tables.
-#
-#   ::secgm::spice::write_run DIR HEADER DECK ?INIT?
-#       DIR/run.sp = a title line, the HEADER lines, then DECK's lines after its own title;
-#       DIR/.spiceinit = one thread, the project root on ngspice's sourcepath, and INIT lines.
-#   ::secgm::spice::run DIR -> ngspice's output; an exit status other than 0 or a line
-#       holding 'error' is an error {SECGM SPICE RUN}.
-#   ::secgm::spice::corners LIMITS -> the [[corner]] tables of a limits file, a dict each
-#       (name, process, vdd, temp at least; a corner lacking one is an error {SECGM SPICE
-#       CORNER}), in the file's order: the corners every per-corner run and report uses.
-#   ::secgm::spice::figures TEXT -> dict of every "name = number" line (nan and inf are not
-#       numbers: such a line gives no figure, so a reader of that name finds it missing).
+# secgm ngspice runner
 
 namespace eval ::secgm::spice {
     namespace export write_run run figures corners
@@ -19,6 +6,9 @@ namespace eval ::secgm::spice {
 }
 package provide secgm::spice 0.1
 
+# Write DIR/run.sp and its .spiceinit
+# run.sp is a title line, the header lines, then the deck after its own title. The
+# .spiceinit sets one thread and puts the project root on ngspice's sourcepath.
 proc ::secgm::spice::write_run {dir header deck {init {}}} {
     variable root
     set fh [open $deck]
@@ -38,6 +28,8 @@ proc ::secgm::spice::write_run {dir header deck {init {}}} {
     return [file join $dir run.sp]
 }
 
+# Run ngspice on DIR/run.sp and return its output
+# An exit status other than 0, or any line holding 'error', is an error.
 proc ::secgm::spice::run {dir} {
     set here [pwd]
     cd $dir
@@ -52,6 +44,8 @@ proc ::secgm::spice::run {dir} {
     return $log
 }
 
+# Read every "name = number" line into a dict
+# nan and inf are not numbers, so a reader of such a name finds it missing.
 proc ::secgm::spice::figures {text} {
     set d [dict create]
     foreach line [split $text \n] {
@@ -64,6 +58,8 @@ proc ::secgm::spice::figures {text} {
     return $d
 }
 
+# Read the [[corner]] tables of a limits file, in order
+# Every corner must give name, process, vdd and temp.
 proc ::secgm::spice::corners {path} {
     set fh [open $path]; set text [read $fh]; close $fh
     set out {}

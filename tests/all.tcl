@@ -1,17 +1,21 @@
-# all.tcl: runs every tests/*.test in its own tclsh, each with its own temporary folder
-# under build/test/, and ends on one line "N passed, M failed". A test file that crashes or
-# prints no tcltest summary counts as one failure. Exit status 1 if anything failed.
+# Test runner
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set passed 0
 set failed 0
+
+# Run each test file in its own tclsh and temporary folder
 foreach f [lsort [glob -directory $here *.test]] {
     set name [file rootname [file tail $f]]
+    puts "== $name"
+    flush stdout
     set tmp [file join $root build test $name]
     file delete -force $tmp
     file mkdir $tmp
     set code [catch {exec tclsh $f -tmpdir $tmp -verbose e 2>@1} out]
     puts $out
+
+    # Count a crash, or a file with no tcltest summary, as one failure
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
         incr passed $p
         incr failed $fl
@@ -21,5 +25,6 @@ foreach f [lsort [glob -directory $here *.test]] {
         incr failed
     }
 }
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

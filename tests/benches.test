@@ -1,8 +1,4 @@
-# benches.test: the OTA benches (benches/ota1_ac.sp, benches/ota1_int.sp) and their measures
-# (benches/bode.tcl), run on three stand-in amplifiers of tests/cases (stable, unstable, dead)
-# whose figures follow from their few numbers; and the per-corner VCMI table.
-# The expected figures are computed here from the models' poles, directly (magnitude by
-# formula, 0 dB point by bisection), not by the code under test.
+# OTA benches on stand-in amplifiers
 
 package require tcltest
 namespace import ::tcltest::*
@@ -11,16 +7,20 @@ source [file join [file dirname [info script]] lib runbench.tcl]
 set root $::runbench::root
 set pi [expr {acos(-1)}]
 
-# the stand-ins' numbers (tests/cases/amp_*.spice)
+# Stand-ins' numbers, as in tests/cases/amp_*.spice
+# The expected figures are computed here from these poles (magnitude by formula, 0 dB
+# point by bisection), not by the code under test.
 set models {
     stable   {a 1000 poles {3e3 9e6 1e15} vos 0.01  rinp 1e9 rinn 2e9}
     unstable {a 1000 poles {3e3 5e5 1e6}  vos -0.01 rinp 2e9 rinn 1e9}
     dead     {a 0.5  poles {3e3 9e6 1e15} vos 0.01  rinp 1e9 rinn 2e9}
 }
-# bench constants (benches/ota1_int.sp, benches/ota1_vcmi.inc at tt)
+
+# Bench constants at tt
 set cf1 1e-12; set cs1 0.5e-12; set cpin 0.05e-12
 set vcmi_tt 0.639; set vtail 0.85
 
+# Compute gain and phase of k*A(s) at f
 proc gain {m k f} {
     set g [expr {$k * [dict get $m a]}]
     foreach p [dict get $m poles] {set g [expr {$g / hypot(1.0, $f / $p)}]}
@@ -31,7 +31,8 @@ proc phase {m f} {
     foreach p [dict get $m poles] {set ph [expr {$ph - atan($f / $p) * 180.0 / $::pi}]}
     return $ph
 }
-# expected {ugf_hz pm_deg} of k*A(s): bisection on log f for |k A| = 1
+
+# Find ugf_hz and pm_deg of k*A(s) by bisection on log f
 proc expect {m k} {
     if {[gain $m $k 1.0] <= 1.0} {return {0.0 -180.0}}
     set lo 0.0; set hi 9.0
@@ -42,13 +43,15 @@ proc expect {m k} {
     set f [expr {pow(10, $lo)}]
     return [list $f [expr {180.0 + [phase $m $f]}]]
 }
+
+# Compare within a relative or an absolute tolerance
 proc near {got want rel abs} {
     expr {abs($got - $want) <= max($abs, $rel * abs($want))}
 }
 
 foreach {name m} $models {
     set case tests/cases/amp_$name.spice
-    # --- ota1_ac ---
+    # Run ota1_ac
     test ota1_ac-$name "ota1_ac prints the open-loop figures of the $name amplifier" -body {
         set r [::runbench::run benches/ota1_ac.sp $case {benches/bode.tcl ac ota1_ac.txt}]
         lassign [expect $m 1.0] ugf pm
@@ -76,7 +79,7 @@ foreach {name m} $models {
         set bad
     } -result {}
 
-    # --- ota1_int ---
+    # Run ota1_int
     test ota1_int-$name "ota1_int prints both phases' loop-gain figures of the $name amplifier" -body {
         set r [::runbench::run benches/ota1_int.sp $case \
                    {benches/bode.tcl loop ota1_int_phi1.txt ota1_int_phi2.txt}]
@@ -103,8 +106,8 @@ foreach {name m} $models {
     } -result {}
 }
 
-# An amplifier whose inputs reach nothing: the servo can't hold OUT, and both benches
-# print a dead amplifier's figures (through their .fail files), not a void run.
+# Run both benches on an amplifier whose inputs reach nothing
+# The servo can't hold OUT, so both benches must print a dead amplifier's figures.
 test ota1_ac-disconnected "ota1_ac prints failing figures when the servo can't hold OUT" -body {
     set r [::runbench::run benches/ota1_ac.sp tests/cases/amp_disconnected.spice {benches/bode.tcl ac ota1_ac.txt}]
     list [dict get $r dc_gain_db] [dict get $r ugf_mhz] [dict get $r pm_ol_deg] [dict get $r crossings] \
@@ -116,9 +119,9 @@ test ota1_int-disconnected "ota1_int prints failing figures when the servo can't
     list [dict get $r pm_deg] [dict get $r pm_phi1_deg] [dict get $r pm_phi2_deg] [dict get $r loop_ugf_mhz]
 } -result {-180.0000 -180.0000 -180.0000 0.000000}
 
-# The stand-ins' figures are what the models were built to give: the stable one passes the
-# specification's OTA limits, the unstable and dead ones fail them (a sanity check on the
-# cases themselves, so that a case can't silently drift into the other class).
+# Check the stand-ins' classes
+# The stable one must pass the OTA1 limits and the others fail them, so that a case
+# can't drift into the other class.
 test cases-classes "stable passes, unstable and dead fail the OTA1 limits" -body {
     set out {}
     foreach name {stable unstable dead} {
@@ -130,7 +133,8 @@ test cases-classes "stable passes, unstable and dead fail the OTA1 limits" -body
     set out
 } -result {stable 1 unstable 0 dead 0}
 
-# --- the VCMI table: each corner of the specification gets its value; another gets -1 V ---
+# Read the VCMI table at each corner and at three unknown ones
+# Print VCMI from the table at one vdd and temperature
 proc vcmi_at {vdd temp} {
     set dir [file join [temporaryDirectory] vcmi-$vdd-$temp]
     set deck [file join [temporaryDirectory] vcmi.sp]

@@ -1,7 +1,4 @@
-# bode.test: benches/bode.tcl on synthetic responses whose crossings and margins are known
-# by construction: a peak just above and just below 0 dB, the least margin over two
-# crossings given in both orders, a phase past -180 deg, positive feedback at DC, the
-# lesser of two phases in both orders, and inputs that must fail.
+# Bode measures on synthetic responses
 
 package require tcltest
 namespace import ::tcltest::*
@@ -9,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches bode.tcl]
 set pi [expr {acos(-1)}]
 
-# points from a list of {f db deg}: each as f re im
+# Make f re im points from {f db deg} rows
 proc synth {rows} {
     set pts {}
     foreach r $rows {
@@ -20,6 +17,7 @@ proc synth {rows} {
     }
     return $pts
 }
+# Write synthetic points to a file
 proc writefile {name rows} {
     set path [file join [temporaryDirectory] $name]
     set fh [open $path w]
@@ -27,9 +25,11 @@ proc writefile {name rows} {
     close $fh
     return $path
 }
+# Format one figure
 proc fig {m key} {format %.3f [dict get $m $key]}
 
-# one crossing between 1e6 (+6 dB, -100 deg) and 1e7 (-14 dB, -120 deg): t = 0.3
+# Measure crossings and margins known by construction
+# One crossing between 1e6 (+6 dB, -100 deg) and 1e7 (-14 dB, -120 deg) lies at t = 0.3.
 test one-crossing "crossing placed by interpolation in log f, margin at it" -body {
     set m [::bode::measure [synth {{1 40 0} {1e6 6 -100} {1e7 -14 -120}}]]
     list [fig $m ugf_hz] [fig $m pm_deg] [dict get $m crossings] [fig $m dc_gain_db]
@@ -45,7 +45,7 @@ test peak-just-below "a peak 0.01 dB below 0 dB never crosses: ugf 0, pm -180" -
     list [dict get $m crossings] [fig $m ugf_hz] [fig $m pm_deg]
 } -result {0 0.000 -180.000}
 
-# two downward crossings with a peak between: margins 80 and 30, in both orders
+# Two downward crossings with a peak between give margins 80 and 30, in both orders.
 test least-margin-last "pm is the least margin when the worse crossing is the last" -body {
     set m [::bode::measure [synth {{1 20 0} {10 -20 -100} {100 20 -130} {1000 -20 -170}}]]
     list [dict get $m crossings] [fig $m pm_deg] [fig $m ugf_hz]
@@ -88,11 +88,12 @@ test undecided "gain still above 0 dB at the sweep's end is an error" -body {
     ::bode::measure [synth {{1 40 0} {10 20 -90} {100 1 -90}}]
 } -returnCodes error -match glob -result {*beyond it*}
 
-# --- inputs ---
+# Refuse bad inputs
 test missing-file "a missing file fails" -body {
     ::bode::read_file [file join [temporaryDirectory] no-such-file.txt]
 } -returnCodes error -match glob -result {*no readable file*}
 
+# Write a raw text file
 proc rawfile {name text} {
     set path [file join [temporaryDirectory] $name]
     set fh [open $path w]; puts -nonewline $fh $text; close $fh
@@ -114,7 +115,7 @@ test not-rising "frequencies that do not rise fail" -body {
     ::bode::read_file [rawfile g5.txt "10 1 0\n1 0.5 0\n"]
 } -returnCodes error -match glob -result {*rising*}
 
-# --- the command line, as a post script runs it ---
+# Run the command line as a post script does
 proc post {args} {
     set script [file join $::root benches bode.tcl]
     if {[catch {exec tclsh $script {*}$args 2>@1} out]} {return "FAILED: $out"}

@@ -1,8 +1,9 @@
-# figures.test: design/figures.tcl, the report table of a signoff run's figures.
+# Report table of a signoff run
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# Make a run folder with the same logs at every corner
 proc fakerun {name corners {text "a_db = 1.5\nb_mhz = 2"}} {
     set dir [file join [temporaryDirectory] $name]
     foreach c $corners {
@@ -11,10 +12,14 @@ proc fakerun {name corners {text "a_db = 1.5\nb_mhz = 2"}} {
     }
     return $dir
 }
+
+# Print the table, or the failure
 proc table {dir} {
     if {[catch {exec tclsh [file join $::root design figures.tcl] $dir ota1_ac 2>@1} out]} {return "FAILED: $out"}
     return $out
 }
+
+# Check the table and its refusals
 test table "one row a figure, one column a corner" -body {
     set t [table [fakerun ok {tt ss_cold ss_hot ff_cold ff_hot}]]
     lrange [split $t \n] 0 3

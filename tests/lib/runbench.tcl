@@ -1,7 +1,4 @@
-# runbench.tcl: run a bench deck of benches/ outside signoff, on a stand-in for its cell,
-# the way signoff does (title line, .param vdd, .temp, the cell's netlist, the deck's body,
-# the project root on ngspice's sourcepath), then its post script; return the figures.
-# Used by the tests only; signoff runs the benches for sign-off.
+# Bench runner for tests
 
 source [file join [file dirname [file normalize [info script]]] .. .. secgm spice.tcl]
 
@@ -9,9 +6,9 @@ namespace eval ::runbench {
     variable root $::secgm::spice::root
 }
 
-# run DECK MODEL POST ?VDD? ?TEMP? -> dict with the deck's and the post script's figures,
-# plus _dir (the run folder). POST is the post command's argument list after the script,
-# e.g. {benches/bode.tcl ac ota1_ac.txt}, or "" for none. A failed run is an error.
+# Run a bench deck on a stand-in cell, then its post script, as signoff does
+# POST is the post command's words, e.g. {benches/bode.tcl ac ota1_ac.txt}, or "" for
+# none. The figures come back in a dict, with the run folder as _dir.
 proc ::runbench::run {deck model post {vdd 1.2} {temp 27}} {
     variable root
     set dir [file join [::tcltest::temporaryDirectory] run-[file rootname [file tail $deck]]-[file rootname [file tail $model]]-[clock microseconds]]
@@ -19,6 +16,8 @@ proc ::runbench::run {deck model post {vdd 1.2} {temp 27}} {
     ::secgm::spice::write_run $dir $header [file join $root $deck]
     set figs [::secgm::spice::figures [::secgm::spice::run $dir]]
     if {$post ne ""} {
+
+        # Point the post script at the run folder
         set env_dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
         set ::env(SIGNOFF_DIR) $dir
         try {
