@@ -4,7 +4,7 @@ SHELL    := /bin/bash
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/dsm.toml
 
-.PHONY: all ota1 test layout signoff faults gmid png clean
+.PHONY: all ota1 test char plots ota1-predict layout signoff faults gmid png clean
 
 # Run the OTA1 benches at tt on the schematic
 all: ota1
@@ -16,6 +16,23 @@ ota1:
 # Run every test
 test:
 	tclsh tests/all.tcl
+
+# Characterise every device at every corner into build/lut
+char:
+	bin/secgm char
+
+# Plot the tables at tt into doc/plots
+plots:
+	@test -d build/lut/sky130A/tt_t27 || { echo "make plots: no tables in build/lut; run make char first"; exit 1; }
+	tclsh secgm/plots.tcl build/lut build/plots
+	for d in pfet_01v8 nfet_01v8 nfet_01v8_lvt; do \
+	    gnuplot -e "dev='$$d'; dat='build/plots'; png='doc/plots/$$d.png'" secgm/char.gp || exit 1; \
+	done
+
+# Predict the first cut's gm and gmb from the tables at every corner
+ota1-predict:
+	@test -d build/lut/sky130A || { echo "make ota1-predict: no tables in build/lut; run make char first"; exit 1; }
+	tclsh design/ota1_predict.tcl build/lut
 
 # Draw every cell into build/mag
 layout:

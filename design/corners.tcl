@@ -14,11 +14,7 @@ foreach deck $argv {
         set dir [file join $root build design $name-$cn]
 
         # Put models, temperature and vdd in front of the deck
-        # res and cap stay nominal, because these decks hold no resistor or capacitor
-        # of the kit whose value matters.
-        set header [list "* at $cn ([dict get $c process], [dict get $c vdd] V, [dict get $c temp] C)" \
-            ".lib \"$lib\" [dict get $c process]" ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"]
-        ::secgm::spice::write_run $dir $header [file join $root $deck] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+        ::secgm::spice::write_run $dir [::secgm::spice::header $c $lib] [file join $root $deck] {"set ngbehavior=hsa" "set ng_nomodcheck"}
 
         # Run, and go on past a failed corner
         if {[catch {::secgm::spice::run $dir} log]} {

@@ -1,7 +1,7 @@
 # secgm ngspice runner
 
 namespace eval ::secgm::spice {
-    namespace export write_run run figures corners
+    namespace export write_run run figures corners header raw
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 package provide secgm::spice 0.1
@@ -29,11 +29,27 @@ proc ::secgm::spice::write_run {dir header deck {init {}}} {
 }
 
 # Run ngspice on DIR/run.sp and return its output
-# An exit status other than 0, or any line holding 'error', is an error.
-proc ::secgm::spice::run {dir} {
+# An exit status other than 0, or any line holding 'error', is an error. With a command
+# prefix ONLINE, each line is handed to it as ngspice prints it.
+proc ::secgm::spice::run {dir {online {}}} {
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b run.sp 2>@1} log]
+    set rc [catch {
+        if {![llength $online]} {
+            exec ngspice -b run.sp 2>@1
+        } else {
+            set pipe [open {|ngspice -b run.sp 2>@1} r]
+            set lines {}
+            while {[gets $pipe line] >= 0} {
+                lappend lines $line
+                {*}$online $line
+            }
+            if {[catch {close $pipe} msg]} {
+                error "[join $lines \n]\n$msg"
+            }
+            join $lines \n
+        }
+    } log]
     cd $here
     if {$rc} {
         return -code error -errorcode {SECGM SPICE RUN} "ngspice failed in $dir: $log"
@@ -42,6 +58,73 @@ proc ::secgm::spice::run {dir} {
         return -code error -errorcode {SECGM SPICE RUN} "ngspice reported an error in $dir: $bad"
     }
     return $log
+}
+
+# Read an ngspice binary raw file into a list of plots
+# Each plot is a dict of plotname, names (the vectors, sweep first) and data, a flat list
+# of doubles, point by point. Files written with appendwrite hold one plot after another.
+proc ::secgm::spice::raw {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {SECGM SPICE RAW} "no raw file $path"
+    }
+    set fh [open $path rb]
+    set bytes [read $fh]
+    close $fh
+
+    # Search a text copy and scan the bytes
+    # One value used both ways would be converted on every call, which is slow on a
+    # large file.
+    set text [encoding convertfrom iso8859-1 $bytes]
+    set plots {}
+    set at 0
+    set size [string length $text]
+    while {$at < $size} {
+        # Read the header up to "Binary:"
+        set end [string first "Binary:\n" $text $at]
+        if {$end < 0} {
+            return -code error -errorcode {SECGM SPICE RAW} "$path: a plot at byte $at has no 'Binary:' line"
+        }
+        set head [string range $text $at [expr {$end - 1}]]
+        set at [expr {$end + 8}]
+        set plot [dict create plotname {} names {}]
+        set nvar -1; set npoint -1; set flags {}
+        set invars 0
+        foreach line [split $head \n] {
+            if {$invars && [regexp {^\s+(\d+)\s+(\S+)\s+\S+} $line -> i name]} {
+                dict lappend plot names $name
+                continue
+            }
+            set invars 0
+            switch -regexp -matchvar m -- $line {
+                {^Plotname:\s*(.*)$}       {dict set plot plotname [lindex $m 1]}
+                {^Flags:\s*(.*)$}          {set flags [string trim [lindex $m 1]]}
+                {^No\. Variables:\s*(\d+)} {set nvar [lindex $m 1]}
+                {^No\. Points:\s*(\d+)}    {set npoint [lindex $m 1]}
+                {^Variables:}              {set invars 1}
+            }
+        }
+        if {$nvar < 1 || $npoint < 0 || [llength [dict get $plot names]] != $nvar} {
+            return -code error -errorcode {SECGM SPICE RAW} "$path: garbled header before byte $at"
+        }
+        if {$flags ne "real"} {
+            return -code error -errorcode {SECGM SPICE RAW} "$path: plot '[dict get $plot plotname]' is '$flags', not real"
+        }
+
+        # Read the points
+        set count [expr {$nvar * $npoint}]
+        if {$at + 8 * $count > $size} {
+            return -code error -errorcode {SECGM SPICE RAW} "$path: plot '[dict get $plot plotname]' is cut short"
+        }
+        binary scan $bytes @${at}q$count data
+        dict set plot data $data
+        dict set plot points $npoint
+        lappend plots $plot
+        set at [expr {$at + 8 * $count}]
+    }
+    if {![llength $plots]} {
+        return -code error -errorcode {SECGM SPICE RAW} "$path holds no plot"
+    }
+    return $plots
 }
 
 # Read every "name = number" line into a dict
@@ -88,4 +171,13 @@ proc ::secgm::spice::corners {path} {
         }
     }
     return $out
+}
+
+# Give the lines that put a corner's models, temperature and vdd in front of a deck
+# res and cap stay nominal, because the decks that use this hold no resistor or capacitor
+# of the kit whose value matters.
+proc ::secgm::spice::header {corner lib} {
+    dict with corner {
+        return [list "* at $name ($process, $vdd V, $temp C)" ".lib \"$lib\" $process" ".temp $temp" ".param vdd=$vdd"]
+    }
 }

@@ -49,4 +49,49 @@ test corners-missing-key "a corner without temp is an error" -body {
 test corners-none "a file with no corner is an error" -body {
     ::secgm::spice::corners [limits n "kind = \"analog\"\n"]
 } -returnCodes error -match glob -result {no *corner*}
+# Read raw files
+test raw-read "a binary raw file of two sweeps is read back, sweep first" -body {
+    set d [deck raw "* raw\nv1 a 0 0\nr1 a b 1k\nr2 b 0 3k\n.control\nset filetype=binary\nset appendwrite\ndc v1 0 2 1\nwrite out.raw v(b)\nalter r2 = 1k\ndc v1 0 2 1\nwrite out.raw v(b)\n.endc\n.end\n"]
+    set dir [file join [temporaryDirectory] raw]
+    ::secgm::spice::write_run $dir {} $d
+    ::secgm::spice::run $dir
+    set plots [::secgm::spice::raw [file join $dir out.raw]]
+    list [llength $plots] [dict get [lindex $plots 0] points] [llength [dict get [lindex $plots 0] names]] \
+        [lmap x [dict get [lindex $plots 0] data] {format %.4f $x}] [lmap x [dict get [lindex $plots 1] data] {format %.4f $x}]
+} -result {2 3 2 {0.0000 0.0000 1.0000 0.7500 2.0000 1.5000} {0.0000 0.0000 1.0000 0.5000 2.0000 1.0000}}
+test raw-cut-short "a raw file cut short is an error" -body {
+    set fh [open [file join [temporaryDirectory] raw out.raw] rb]; set b [read $fh]; close $fh
+    set fh [open [file join [temporaryDirectory] cut.raw] wb]; puts -nonewline $fh [string range $b 0 end-8]; close $fh
+    ::secgm::spice::raw [file join [temporaryDirectory] cut.raw]
+} -returnCodes error -errorCode {SECGM SPICE RAW} -match glob -result {*cut short}
+test raw-no-binary "a header with no 'Binary:' line is an error" -body {
+    set fh [open [file join [temporaryDirectory] text.raw] w]; puts $fh "Title: x\nFlags: real\nNo. Variables: 1\n"; close $fh
+    ::secgm::spice::raw [file join [temporaryDirectory] text.raw]
+} -returnCodes error -errorCode {SECGM SPICE RAW} -match glob -result {*no 'Binary:' line}
+test raw-complex "a complex plot is an error" -body {
+    set fh [open [file join [temporaryDirectory] c.raw] wb]
+    puts -nonewline $fh "Title: x\nPlotname: AC\nFlags: complex\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nBinary:\n[binary format q2 {1 0}]"
+    close $fh
+    ::secgm::spice::raw [file join [temporaryDirectory] c.raw]
+} -returnCodes error -errorCode {SECGM SPICE RAW} -match glob -result {*'complex', not real}
+test raw-missing "no raw file is an error" -body {
+    ::secgm::spice::raw [file join [temporaryDirectory] none.raw]
+} -returnCodes error -errorCode {SECGM SPICE RAW} -match glob -result {no raw file *}
+
+# Hand lines to a caller while ngspice runs
+test run-online "each line is handed over as it is printed" -body {
+    set d [deck online "* online\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho first line\necho second line\n.endc\n.end\n"]
+    set dir [file join [temporaryDirectory] online]
+    ::secgm::spice::write_run $dir {} $d
+    set ::seen {}
+    ::secgm::spice::run $dir {apply {{l} {if {[string match *line $l]} {lappend ::seen $l}}}}
+    set ::seen
+} -result {{first line} {second line}}
+test run-online-error "a failing run with a caller is still an error" -body {
+    set d [deck onbad "* bad\nr1 a 0 {undefined_param}\nv1 a 0 1\n.control\nop\n.endc\n.end\n"]
+    set dir [file join [temporaryDirectory] onbad]
+    ::secgm::spice::write_run $dir {} $d
+    ::secgm::spice::run $dir {apply {{l} {}}}
+} -returnCodes error -errorCode {SECGM SPICE RUN} -match glob -result {ngspice*}
+
 cleanupTests

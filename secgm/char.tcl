@@ -1,0 +1,258 @@
+# secgm characterisation tables
+
+namespace eval ::secgm::char {
+    namespace export modelfile temps deck parse write corner
+
+    # Devices and their finger widths (um)
+    # The models are binned in W and L, so the sizer changes finger counts and keeps
+    # these widths. pfet_01v8 and nfet_01v8_lvt keep the finger widths of sgm_ota1.
+    variable devices {
+        pfet_01v8     {type p w 4}
+        nfet_01v8     {type n w 2}
+        nfet_01v8_lvt {type n w 2}
+    }
+
+    # Grid (um, V)
+    # vsb below 0 is forward bias. vgs is swept from 0 to 1.275 V in 25 mV, so that
+    # 1.26 V lies inside the grid.
+    variable grid {
+        l   {0.15 0.18 0.25 0.35 0.5 0.58 0.75 1 1.5 2 3 4 6 8}
+        vsb {-0.4 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.1 0.2 0.4 0.7 1 1.26}
+        vds {0.01 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1 1.26}
+        vgs {0 1.275 0.025}
+    }
+
+    # Saved per device, in table order
+    variable params {id gm gmbs gds cgg vth}
+}
+package provide secgm::char 0.1
+if {![namespace exists ::secgm::spice]} {
+    source [file join [file dirname [file normalize [info script]]] spice.tcl]
+}
+
+# Find the kit's model library
+proc ::secgm::char::modelfile {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error -errorcode {SECGM CHAR KIT} "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        return -code error -errorcode {SECGM CHAR KIT} "no model library for kit '$kit' (looked for $path)"
+    }
+    return $path
+}
+
+# Pair each process of a limits file's corners with its temperatures, in order
+proc ::secgm::char::temps {limits} {
+    set out [dict create]
+    foreach c [::secgm::spice::corners $limits] {
+        set p [dict get $c process]
+        if {[dict exists $out $p] && [dict get $c temp] in [dict get $out $p]} continue
+        dict lappend out $p [dict get $c temp]
+    }
+    return $out
+}
+
+# List the VGS points of a grid
+proc ::secgm::char::vgs_points {grid} {
+    lassign [dict get $grid vgs] start stop step
+    set n [expr {int(round(($stop - $start) / $step)) + 1}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [format %g [expr {$start + $i * $step}]]
+    }
+    return $out
+}
+
+# Name a device's instance for one L of the grid
+proc ::secgm::char::instance {device index} {
+    return "x${device}_$index"
+}
+
+# Write the deck for one process
+# One instance per device and L sits on shared sources. A p device's gate and drain sit at
+# the negated sweep values and its bulk at +vsb, an n device's bulk at -vsb. So every
+# source value is a magnitude in the device's own sense, and vsb > 0 is reverse bias for
+# both types. Each dc sweep is appended to char.raw.
+proc ::secgm::char::deck {process temps modelfile devices grid} {
+    variable params
+    set lines [list "* secgm char: $process" ".lib \"$modelfile\" $process"]
+
+    # Add the sweep sources
+    lappend lines "vgs g 0 0" "vds d 0 0" "vsb sb 0 0"
+    lappend lines "egp gp 0 g 0 -1" "edp dp 0 d 0 -1" "ebn bn 0 sb 0 -1" "ebp bp 0 sb 0 1"
+
+    # Add the instances and their saved parameters
+    set saves {}
+    dict for {device spec} $devices {
+        set w [dict get $spec w]
+        set nodes [expr {[dict get $spec type] eq "p" ? "dp gp 0 bp" : "d g 0 bn"}]
+        set i 0
+        foreach l [dict get $grid l] {
+            set x [instance $device $i]
+            lappend lines "$x $nodes sky130_fd_pr__$device w=$w l=$l"
+            foreach p $params {
+                lappend saves "@m.$x.msky130_fd_pr__$device\[$p\]"
+            }
+            incr i
+        }
+    }
+    foreach s $saves {lappend lines ".save $s"}
+
+    # Sweep vgs for every temperature, vsb and vds
+    lassign [dict get $grid vgs] start stop step
+    lappend lines ".control" "set filetype=binary" "set appendwrite"
+    lappend lines "foreach t $temps" "  option temp = \$t"
+    lappend lines "  foreach v [dict get $grid vsb]" "    alter vsb dc = \$v"
+    lappend lines "    foreach d [dict get $grid vds]" "      alter vds dc = \$d"
+    lappend lines "      dc vgs $start $stop $step" "      write char.raw" "      destroy all" "    end" "  end"
+    lappend lines "  echo \"progress $process \$t C done\"" "end" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read char.raw into tables
+# Returns a dict keyed by device, temperature and L index, each a flat list of rows
+# vsb vds vgs id gm gmbs gds cgg vth in grid order. id and vth are magnitudes.
+proc ::secgm::char::parse {path temps devices grid} {
+    variable params
+    set plots [::secgm::spice::raw $path]
+    set vgs [vgs_points $grid]
+    set nvsb [llength [dict get $grid vsb]]
+    set nvds [llength [dict get $grid vds]]
+    set want [expr {[llength $temps] * $nvsb * $nvds}]
+    if {[llength $plots] != $want} {
+        return -code error -errorcode {SECGM CHAR PARSE} "$path holds [llength $plots] sweeps, not $want"
+    }
+
+    # Index the columns of the first plot
+    set names [dict get [lindex $plots 0] names]
+    set nvar [llength $names]
+    set column [dict create]
+    set i 0
+    foreach name $names {
+        if {[regexp {@m\.x(\w+)_(\d+)\.m\w+\[(\w+)\]} $name -> device index p]} {
+            dict set column $device,$index,$p $i
+        }
+        incr i
+    }
+
+    # Collect the rows of every sweep
+    set tables [dict create]
+    set k 0
+    foreach t $temps {
+        foreach vsb [dict get $grid vsb] {
+            foreach vds [dict get $grid vds] {
+                set plot [lindex $plots $k]
+                incr k
+                if {[dict get $plot names] ne $names || [dict get $plot points] != [llength $vgs]} {
+                    return -code error -errorcode {SECGM CHAR PARSE} "$path: sweep $k at $t C, vsb $vsb, vds $vds does not match the grid"
+                }
+                set data [dict get $plot data]
+                set j 0
+                foreach v $vgs {
+                    set base [expr {$j * $nvar}]
+                    if {abs([lindex $data $base] - $v) > 1e-9} {
+                        return -code error -errorcode {SECGM CHAR PARSE} "$path: sweep $k has vgs [lindex $data $base], not $v"
+                    }
+                    dict for {device spec} $devices {
+                        set sign [expr {[dict get $spec type] eq "p" ? -1.0 : 1.0}]
+                        set index 0
+                        foreach l [dict get $grid l] {
+                            set row [list $vsb $vds $v]
+                            foreach p $params {
+                                if {![dict exists $column $device,$index,$p]} {
+                                    return -code error -errorcode {SECGM CHAR PARSE} "$path has no $p of $device at L $l"
+                                }
+                                set x [lindex $data [expr {$base + [dict get $column $device,$index,$p]}]]
+                                if {$p in {id vth}} {set x [expr {abs($x)}]}
+                                lappend row $x
+                            }
+                            dict lappend tables $device,$t,$index {*}$row
+                            incr index
+                        }
+                    }
+                    incr j
+                }
+            }
+        }
+    }
+    return $tables
+}
+
+# Write the tables of one process into OUT
+# Every table is checked before the first file is written. Returns the files written.
+proc ::secgm::char::write {out tables info devices grid temps} {
+    set vgs [vgs_points $grid]
+    set rows [expr {[llength [dict get $grid vsb]] * [llength [dict get $grid vds]] * [llength $vgs]}]
+    dict for {device spec} $devices {
+        foreach t $temps {
+            for {set i 0} {$i < [llength [dict get $grid l]]} {incr i} {
+                if {![dict exists $tables $device,$t,$i] || [llength [dict get $tables $device,$t,$i]] != 9 * $rows} {
+                    return -code error -errorcode {SECGM CHAR PARSE} "table of $device at $t C, L [lindex [dict get $grid l] $i] is incomplete"
+                }
+            }
+        }
+    }
+
+    set files {}
+    foreach t $temps {
+        set dir [file join $out [dict get $info process]_t$t]
+        file mkdir $dir
+        dict for {device spec} $devices {
+            set i 0
+            foreach l [dict get $grid l] {
+                set path [file join $dir ${device}_l$l.tbl]
+                set fh [open $path.tmp w]
+                puts $fh "# secgm characterisation table"
+                puts $fh "# generator = secgm/char.tcl"
+                puts $fh "# command = [dict get $info command]"
+                puts $fh "# kit = [dict get $info kit]"
+                puts $fh "# model = [dict get $info model]"
+                puts $fh "# process = [dict get $info process]"
+                puts $fh "# temp = $t"
+                puts $fh "# device = sky130_fd_pr__$device"
+                puts $fh "# w = [dict get $spec w]"
+                puts $fh "# l = $l"
+                puts $fh "# vsb = [dict get $grid vsb]"
+                puts $fh "# vds = [dict get $grid vds]"
+                puts $fh "# vgs = $vgs"
+                puts $fh "# columns = vsb vds vgs id gm gmbs gds cgg vth"
+                puts $fh "# units = V V V A S S S F V"
+                puts $fh "# note = one finger; voltages, id and vth are magnitudes in the device's own sense; vsb > 0 is reverse bias"
+                foreach {a b c d e f g h k} [dict get $tables $device,$t,$i] {
+                    puts $fh [format "%g %g %g %.6g %.6g %.6g %.6g %.6g %.6g" $a $b $c $d $e $f $g $h $k]
+                }
+                close $fh
+                file rename -force $path.tmp $path
+                lappend files $path
+                incr i
+            }
+        }
+    }
+    return $files
+}
+
+# Characterise one process at its temperatures
+# The deck runs in RUNDIR; tables go to OUT only when ngspice and the parse succeed.
+proc ::secgm::char::corner {process temps rundir out kit command {devices {}} {grid {}} {online {}}} {
+    variable params
+    if {![dict size $devices]} {set devices $::secgm::char::devices}
+    if {![dict size $grid]} {set grid $::secgm::char::grid}
+    set model [modelfile $kit]
+
+    # Write and run the deck
+    file delete -force $rundir
+    file mkdir $rundir
+    set fh [open [file join $rundir deck.sp] w]
+    puts -nonewline $fh [deck $process $temps $model $devices $grid]
+    close $fh
+    ::secgm::spice::write_run $rundir {} [file join $rundir deck.sp] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+    ::secgm::spice::run $rundir $online
+
+    # Parse, write, and drop the raw file
+    set tables [parse [file join $rundir char.raw] $temps $devices $grid]
+    set info [dict create process $process kit $kit model $model command $command]
+    set files [write $out $tables $info $devices $grid $temps]
+    file delete [file join $rundir char.raw]
+    return $files
+}

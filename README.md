@@ -19,6 +19,7 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 - ngspice (45), Magic, Netgen and KLayout on PATH, and `PDK_ROOT` naming the folder that
   holds sky130A.
 - tclsh 8.6 with tcllib, make, and `rst2xml` from Debian's python3-docutils.
+- gnuplot, only for `make plots`.
 
 `.ci/run` installs the Debian packages and checks the rest.
 
@@ -29,6 +30,10 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 
 | command | what it does |
 |---|---|
+| `make char` | characterises pfet_01v8, nfet_01v8 and nfet_01v8_lvt at every corner into build/lut/ |
+| `bin/secgm lookup ...` | looks up ID/W, gm/ID, gmb/ID, gds/ID, fT, VGS, vth or Ron in the tables |
+| `make plots` | plots the tables at tt into doc/plots/ |
+| `make ota1-predict` | predicts gm and gmb of every sgm_ota1 device from the tables, against ngspice |
 | `make layout` | draws the Magic layouts into build/mag/ |
 | `make signoff` | draws the layouts, then runs the sign-off |
 | `make faults` | runs the planted faults alone |
@@ -42,11 +47,15 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | cells/sgm_ota1.spice | first-integrator bulk-driven OTA, first cut |
 | layout/ | Magic Tcl generators: lib.tcl (common-centroid bulk-driven pair, guard rings, MIM cap), sgm_ota1.tcl; plot.py (KLayout plot) |
 | benches/ | ngspice decks that signoff runs (ota1_ac, ota1_int), their VCMI table, and bode.tcl (gain and phase measures) |
-| secgm/spice.tcl | writes and runs ngspice decks, and reads the specification's corners and printed figures |
-| design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, and figures.tcl (a signoff run's figures as a table) |
+| bin/secgm | the command line: `char` and `lookup` |
+| secgm/char.tcl | writes and runs the characterisation decks and writes the tables |
+| secgm/lut.tcl | reads the tables, interpolates, and looks up by VGS or by gm/ID |
+| secgm/spice.tcl | writes and runs ngspice decks, and reads the specification's corners, printed figures and binary raw files |
+| secgm/plots.tcl, secgm/char.gp | plot data from the tables, and the gnuplot script |
+| design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, figures.tcl (a signoff run's figures as a table), and ota1_predict.tcl (sgm_ota1's gm and gmb from the tables) |
 | signoff/ | dsm.toml (cells, views, benches, faults), dsm.limits.toml (locked), pending (open items) |
-| tests/ | tcltest files; tests/cases (the project's own inputs); tests/faults (planted bugs) |
-| doc/ | design review table, first-cut report of sgm_ota1, layout notes and plot |
+| tests/ | tcltest files; tests/cases (the project's own inputs, cut-down tables among them); tests/faults (planted bugs) |
+| doc/ | design review table, characterisation tables and their plots, first-cut report of sgm_ota1, layout notes and plot |
 
 ## Results
 
