@@ -29,10 +29,13 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        gate puts 2.0 V from gate to bulk at ff, 1.26 V.
      - high
      - Switches are sized by secgm at ss_cold at the node's worst voltage. A boost is
-       allowed only from a rail of 1.8 V or less at ff_cold, and no bootstrap is used.
-     - Not built yet: switch Ron bench, Ron rows of ``make check-prediction``, overstress
-       bench at ff_cold (``secgm:switches``, ``secgm:bench:switch_ron``,
-       ``secgm:bench:overstress``).
+       allowed only from a rail of 1.8 V or less at ff_cold, and no bootstrap is used. The
+       characterisation tables reach VDS 10 mV and VSB 1.26 V, so ``bin/secgm lookup``
+       gives Ron at every corner.
+     - ``tests/char.test``: the grid's span, and Ron of nfet_01v8_lvt at VDS 10 mV against
+       an operating-point deck within 1 %. Not built yet: switch Ron bench, Ron rows of
+       ``make check-prediction``, overstress bench at ff_cold (``secgm:switches``,
+       ``secgm:bench:switch_ron``, ``secgm:bench:overstress``).
    * - R2
      - With k1 near 0.8 the bench's feedback factor is near 0.5, but in phi1 OTA1 sees 0.85
        to 0.9 and the Cs2 and adder load. A Miller OTA with 60 deg at 0.5 has about 45 deg
@@ -46,10 +49,15 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        0.42 V of forward bias cold or 0.15 V hot, and the tail gets 90 mV at ss_cold.
      - high
      - VCMI is set per corner for 0.20 V of forward bias, and the OTA bench's servo holds the
-       output at VCM. The on-chip replica sgm_vcmi will make VCMI.
+       output at VCM. The on-chip replica sgm_vcmi will make VCMI. The characterisation
+       tables cover every process and temperature of the specification's corners, with VSB
+       down to 0.4 V of forward bias.
      - ``vbs_fwd_v`` and ``vbs_fwd_min_v`` of ``benches/ota1_ac.sp`` under the project's rows
-       ota1_vbs_fwd_max and ota1_vbs_fwd_min at every corner and sample. Replica not built
-       yet (``secgm:sgm_vcmi``).
+       ota1_vbs_fwd_max and ota1_vbs_fwd_min at every corner and sample;
+       ``tests/char.test`` (the processes and temperatures taken from the specification);
+       ``make ota1-predict`` (gm and gmb of the forward-biased pair from the tables at every
+       corner, listed in "sgm_ota1: the first cut"). Replica not built yet
+       (``secgm:sgm_vcmi``).
    * - R4
      - A 108-device transistor proxy takes 0.1 s a cycle, so 8448 cycles take 14 to 17 min a
        run and 15 runs overrun 120 min on 2 cores. Saving every vector takes about 2.8 GB a
@@ -104,8 +112,11 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        size with no model, so the run crashes. A crash is no catch.
      - medium
      - The tail is drawn with 8 fingers of 4 um, and the patch cuts the finger count in
-       schematic and layout.
-     - The fault tail_quarter, caught by spec:ota1_ugf in ``signoff run``.
+       schematic and layout. The characterisation tables keep one finger width per device
+       type, named in each table's header, so the sizer changes finger counts only.
+     - The fault tail_quarter, caught by spec:ota1_ugf in ``signoff run``;
+       ``tests/char.test``, where a characterisation run at the 0.3 um pfet_01v8 finger
+       fails and writes no table.
    * - R11
      - One transistor bitstream takes minutes, so a transistor cross-check does not fit the
        budget of ``make test``.
