@@ -251,7 +251,9 @@ proc ::secgm::char::corner {process temps rundir out kit command {devices {}} {g
 
     # Parse, write, and drop the raw file
     set tables [parse [file join $rundir char.raw] $temps $devices $grid]
-    set info [dict create process $process kit $kit model $model command $command]
+    # Name the model file from $PDK_ROOT, so the header holds no path of this machine
+    set named [string map [list $::env(PDK_ROOT) {$PDK_ROOT}] $model]
+    set info [dict create process $process kit $kit model $named command $command]
     set files [write $out $tables $info $devices $grid $temps]
     file delete [file join $rundir char.raw]
     return $files

@@ -121,16 +121,18 @@ proc ::secgm::lut::table {path} {
 # Find a table folder and its L values
 proc ::secgm::lut::folder {dir kit process temp device} {
     set folder [file join $dir $kit ${process}_t[format %g $temp]]
-    set files [glob -nocomplain -directory $folder ${device}_l*.tbl]
-    if {![llength $files]} {
+
+    # Take only this device's files: nfet_01v8_l* also matches nfet_01v8_lvt_l*
+    set ls {}
+    foreach f [glob -nocomplain -directory $folder ${device}_l*.tbl] {
+        if {[regexp "^${device}_l(\[0-9.\]+)\\.tbl\$" [file tail $f] -> l]} {
+            lappend ls $l
+        }
+    }
+    if {![llength $ls]} {
         return -code error -errorcode {SECGM LUT MISSING} "no tables of $device for kit '$kit', $process at [format %g $temp] C in $dir (run bin/secgm char)"
     }
-    set ls {}
-    foreach f $files {
-        regexp {_l([0-9.eE+-]+)\.tbl$} $f -> l
-        lappend ls $l
-    }
-    return [list $folder [lsort -real $ls]]
+    return [list $folder [lsort -real -unique $ls]]
 }
 
 # Find where X sits in a sorted list: index below and fraction
@@ -183,12 +185,23 @@ proc ::secgm::lut::curves {dir kit device process temp l vds vsb} {
     foreach lw [weights [bracket L $l $ls]] {
         lassign $lw li lwt
         set table [table [file join $folder ${device}_l[lindex $ls $li].tbl]]
+
+        # Refuse a file whose header says it is another table
+        foreach {key want} [list device sky130_fd_pr__$device kit $kit process $process] {
+            if {[dict get $table $key] ne $want} {
+                return -code error -errorcode {SECGM LUT HEADER} "[dict get $table path]: $key is '[dict get $table $key]', not '$want'"
+            }
+        }
+        foreach {key want} [list temp $temp l [lindex $ls $li]] {
+            if {abs([dict get $table $key] - $want) > 1e-9} {
+                return -code error -errorcode {SECGM LUT HEADER} "[dict get $table path]: $key is [dict get $table $key], not $want"
+            }
+        }
         lappend parts [list $table $lwt]
     }
     set first [lindex $parts 0 0]
     set vgs [dict get $first vgs]
     set nvgs [llength $vgs]
-    set nvds [llength [dict get $first vds]]
 
     set out {}
     for {set i 0} {$i < $nvgs} {incr i} {
@@ -199,6 +212,7 @@ proc ::secgm::lut::curves {dir kit device process temp l vds vsb} {
             if {[dict get $table vgs] ne $vgs} {
                 return -code error -errorcode {SECGM LUT HEADER} "[dict get $table path]: its vgs grid differs from [dict get $first path]"
             }
+            set nvds [llength [dict get $table vds]]
             foreach sw [weights [bracket VSB $vsb [dict get $table vsb]]] {
                 lassign $sw si swt
                 foreach dw [weights [bracket VDS $vds [dict get $table vds]]] {

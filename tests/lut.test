@@ -33,14 +33,14 @@ proc near {a b {tol 1e-9}} {
     expr {abs($a - $b) <= $tol * max(abs($a), abs($b))}
 }
 
-# Hand-calculate the quantities of one row, for a finger width w
-proc hand {fields w} {
+# Compute the quantities of one row from its fields alone, for a finger width w
+proc fromrow {fields w} {
     lassign $fields id gm gmbs gds cgg vth
     return [dict create id_w [expr {$id / $w}] gm_id [expr {$gm / $id}] gmb_id [expr {$gmbs / $id}] \
         gds_id [expr {$gds / $id}] ft [expr {$gm / (2 * $::pi * $cgg)}] vth $vth ron_w [expr {$w / $gds}]]
 }
 
-# Compare every quantity of a lookup with a hand calculation
+# Compare every quantity of a lookup with the one computed from the rows
 proc agree {got want {tol 1e-9}} {
     set bad {}
     dict for {k v} $want {
@@ -50,7 +50,7 @@ proc agree {got want {tol 1e-9}} {
 }
 
 # Look up at grid points
-test grid-point-each-device "at a grid point every quantity is the row's, by hand" -body {
+test grid-point-each-device "at a grid point every quantity is the one computed from the row" -body {
     set bad {}
     foreach {device w l vsb vds vgs} {
         pfet_01v8     4 1 -0.2 0.6  0.85
@@ -58,7 +58,7 @@ test grid-point-each-device "at a grid point every quantity is the row's, by han
         nfet_01v8_lvt 2 1    0 0.01 0.5
     } {
         set got [look $device -l $l -vsb $vsb -vds $vds -vgs $vgs]
-        lappend bad {*}[agree $got [hand [row $device $l $vsb $vds $vgs] $w]]
+        lappend bad {*}[agree $got [fromrow [row $device $l $vsb $vds $vgs] $w]]
         if {[dict get $got vgs] != $vgs} {lappend bad "vgs [dict get $got vgs]"}
     }
     set bad
@@ -66,14 +66,14 @@ test grid-point-each-device "at a grid point every quantity is the row's, by han
 test grid-point-top-and-bottom "the grid's end points are inside it" -body {
     set a [look pfet_01v8 -l 2 -vsb 0.2 -vds 0.01 -vgs 1.275]
     set b [look pfet_01v8 -l 1 -vsb -0.2 -vds 0.6 -vgs 0]
-    concat [agree $a [hand [row pfet_01v8 2 0.2 0.01 1.275] 4]] [agree $b [hand [row pfet_01v8 1 -0.2 0.6 0] 4]]
+    concat [agree $a [fromrow [row pfet_01v8 2 0.2 0.01 1.275] 4]] [agree $b [fromrow [row pfet_01v8 1 -0.2 0.6 0] 4]]
 } -result {}
 
 # Interpolate between grid points
 # Ratios are linear and ID/W, fT and Ron are geometric between the two rows.
 proc halfway {r1 r2 w} {
-    set a [hand $r1 $w]
-    set b [hand $r2 $w]
+    set a [fromrow $r1 $w]
+    set b [fromrow $r2 $w]
     set out [dict create]
     foreach k {gm_id gmb_id gds_id vth} {dict set out $k [expr {([dict get $a $k] + [dict get $b $k]) / 2}]}
     foreach k {id_w ft ron_w} {dict set out $k [expr {sqrt([dict get $a $k] * [dict get $b $k])}]}
@@ -96,8 +96,8 @@ test between-l "halfway between two L" -body {
         [halfway [row nfet_01v8 1 0 0.6 0.7] [row nfet_01v8 2 0 0.6 0.7] 2]
 } -result {}
 test between-unequal "a quarter of the way weighs the near row three times" -body {
-    set a [hand [row pfet_01v8 2 0 0.6 1] 4]
-    set b [hand [row pfet_01v8 2 0 0.6 1.025] 4]
+    set a [fromrow [row pfet_01v8 2 0 0.6 1] 4]
+    set b [fromrow [row pfet_01v8 2 0 0.6 1.025] 4]
     set got [look pfet_01v8 -l 2 -vsb 0 -vds 0.6 -vgs 1.00625]
     list [near [dict get $got gm_id] [expr {0.75 * [dict get $a gm_id] + 0.25 * [dict get $b gm_id]}]] \
          [near [dict get $got id_w] [expr {[dict get $a id_w] ** 0.75 * [dict get $b id_w] ** 0.25}]]
@@ -108,7 +108,7 @@ test between-all "off the grid in every axis, each quantity lies within its 16 n
     foreach k {id_w gm_id gmb_id gds_id ft vth ron_w} {
         set lo Inf; set hi -Inf
         foreach l {1 2} {foreach vsb {-0.2 0} {foreach vds {0.01 0.6} {foreach vgs {0.9 0.925} {
-            set x [dict get [hand [row pfet_01v8 $l $vsb $vds $vgs] 4] $k]
+            set x [dict get [fromrow [row pfet_01v8 $l $vsb $vds $vgs] 4] $k]
             set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x)}]
         }}}}
         set x [dict get $got $k]
@@ -128,7 +128,7 @@ test gm-id-falling-side "by gm/ID the answer lies above the peak, and a higher g
     set lo [dict get [look pfet_01v8 -l 1 -vsb 0 -vds 0.6 -gm_id 10] vgs]
     set peak 0; set vpeak 0
     foreach vgs {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7} {
-        set g [dict get [hand [row pfet_01v8 1 0 0.6 $vgs] 4] gm_id]
+        set g [dict get [fromrow [row pfet_01v8 1 0 0.6 $vgs] 4] gm_id]
         if {$g > $peak} {set peak $g; set vpeak $vgs}
     }
     list [expr {$hi < $lo}] [expr {$hi > $vpeak}]
@@ -249,6 +249,30 @@ test garbled-lookup "a lookup through a garbled table fails, never answers" -bod
     ::secgm::lut::lookup -dir [file join [temporaryDirectory] lookword] -device pfet_01v8 -corner tt -temp 27 -l 1 -vsb 0 -vds 0.6 -vgs 0.9
 } -returnCodes error -errorCode {SECGM LUT ROW} -match glob -result *
 
+# Refuse a file that is another table
+test header-other-device "a file whose header names another device fails" -body {
+    doctor otherdev {
+        set i [lsearch -glob $lines "# device = *"]
+        lset lines $i "# device = sky130_fd_pr__nfet_01v8"
+        return $lines
+    }
+    ::secgm::lut::lookup -dir [file join [temporaryDirectory] otherdev] -device pfet_01v8 -corner tt -temp 27 -l 1 -vsb 0 -vds 0.6 -vgs 0.9
+} -returnCodes error -errorCode {SECGM LUT HEADER} -match glob -result {*device is 'sky130_fd_pr__nfet_01v8', not 'sky130_fd_pr__pfet_01v8'}
+test header-other-l "a file whose header names another L fails" -body {
+    doctor otherl {
+        set i [lsearch -glob $lines "# l = *"]
+        lset lines $i "# l = 2"
+        return $lines
+    }
+    ::secgm::lut::lookup -dir [file join [temporaryDirectory] otherl] -device pfet_01v8 -corner tt -temp 27 -l 1 -vsb 0 -vds 0.6 -vgs 0.9
+} -returnCodes error -errorCode {SECGM LUT HEADER} -match glob -result {*l is 2, not 1}
+test folder-own-device "nfet_01v8 finds its own L, not those of nfet_01v8_lvt" -body {
+    set dir [file join [temporaryDirectory] own sky130A tt_t27]
+    file mkdir $dir
+    file copy -force [file join $tt nfet_01v8_l1.tbl] [file join $tt nfet_01v8_lvt_l2.tbl] $dir
+    lindex [::secgm::lut::folder [file join [temporaryDirectory] own] sky130A tt 27 nfet_01v8] 1
+} -result 1
+
 # Take the lowest VGS on a bump
 test gm-id-bump "where gm/ID rises again above its peak, the lowest VGS is returned" -body {
     doctor bump {
@@ -289,7 +313,7 @@ foreach {name args} {
 set secgm [file join $here .. bin secgm]
 test cli-lookup "bin/secgm lookup prints one line per quantity asked" -body {
     set out [exec tclsh $secgm lookup -dir $cases -device pfet_01v8 -corner tt -temp 27 -l 1 -vds 0.6 -vsb 0 -vgs 1.0 gm_id vgs]
-    set want [dict get [hand [row pfet_01v8 1 0 0.6 1] 4] gm_id]
+    set want [dict get [fromrow [row pfet_01v8 1 0 0.6 1] 4] gm_id]
     list [regexp {^gm_id = (\S+)\nvgs = 1$} $out -> g] [near $g $want 1e-5]
 } -result {1 1}
 test cli-lookup-all "with no quantity, every quantity is printed" -body {
@@ -304,7 +328,7 @@ test cli-lookup-missing "a lookup with no table fails" -body {
 } -returnCodes error -match glob -result {*no tables of pfet_01v8*}
 
 # Remove the doctored copies
-foreach d {word short cut extra order now gridword cols lookword zero bump} {
+foreach d {word short cut extra order now gridword cols lookword zero bump otherdev otherl own} {
     file delete -force [file join [temporaryDirectory] $d]
 }
 cleanupTests

@@ -61,7 +61,7 @@ A table is text. Its header lines start with `#` and give `key = value`.
 | key | value |
 |---|---|
 | generator, command | secgm/char.tcl and the bin/secgm command that ran it |
-| kit, model | the kit and the model library file |
+| kit, model | the kit, and the model library file named from `$PDK_ROOT` |
 | process, temp | the corner's process and temperature (C) |
 | device, w, l | the device, its finger width and its L (um) |
 | vsb, vds, vgs | the grid, as lists |
