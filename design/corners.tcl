@@ -1,10 +1,8 @@
 # Design sweeps at every corner
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {![info exists ::env(PDK_ROOT)]} {puts stderr "corners.tcl: PDK_ROOT is not set"; exit 1}
-set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $lib]} {puts stderr "corners.tcl: no model library at $lib"; exit 1}
-
 source [file join $root secgm spice.tcl]
+source [file join $root secgm char.tcl]
+if {[catch {::secgm::char::modelfile sky130A} lib]} {puts stderr "corners.tcl: $lib"; exit 1}
 
 set status 0
 foreach deck $argv {

@@ -4,7 +4,7 @@ source [file join $root secgm spice.tcl]
 source [file join $root secgm char.tcl]
 source [file join $root secgm lut.tcl]
 set lut [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build lut]}]
-set lib [::secgm::char::modelfile sky130A]
+if {[catch {::secgm::char::modelfile sky130A} lib]} {puts stderr "ota1_predict: $lib"; exit 1}
 
 # Read the devices of the cell
 set devices {}
