@@ -6,16 +6,18 @@ source [file join $root secgm lut.tcl]
 set lut [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build lut]}]
 if {[catch {::secgm::char::modelfile sky130A} lib]} {puts stderr "ota1_predict: $lib"; exit 1}
 
-# Read the devices of the cell
+# Read the transistors of the cell
 set devices {}
-set fh [open [file join $root cells sgm_ota1.spice]]
-foreach line [split [read $fh] \n] {
-    if {[regexp -nocase {^(XM\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(\w+)\s+w=(\S+)\s+l=(\S+)\s+m=(\d+)} $line -> name model w l m]} {
-        lappend devices [string tolower $name] [dict create model $model w $w l $l m $m]
-    }
+set sch [::secgm::spice::subckt [file join $root cells sgm_ota1.spice] sgm_ota1]
+foreach name [dict get $sch order] {
+    set d [dict get $sch devices $name]
+    if {![regexp {^sky130_fd_pr__([np]fet\w*)$} [dict get $d model] -> model]} continue
+    set p [dict get $d params]
+    set m [expr {[dict exists $p m] ? int(round([::secgm::spice::value [dict get $p m]])) : 1}]
+    lappend devices [string tolower $name] [dict create model $model m $m \
+        w [format %g [::secgm::spice::value [dict get $p w]]] l [format %g [::secgm::spice::value [dict get $p l]]]]
 }
-close $fh
-if {![llength $devices]} {puts stderr "ota1_predict: no devices in cells/sgm_ota1.spice"; exit 1}
+if {![llength $devices]} {puts stderr "ota1_predict: no transistors in cells/sgm_ota1.spice"; exit 1}
 
 # Build the deck from the ota1_ac bench
 # The bench's circuit is kept and its control block is replaced by an operating point
@@ -42,12 +44,8 @@ set status 0
 foreach c [::secgm::spice::corners [file join $root signoff dsm.limits.toml]] {
     set cn [dict get $c name]
     set dir [file join $root build design ota1_predict-$cn]
-    file mkdir $dir
-    set fh [open [file join $dir deck.sp] w]
-    puts $fh [join $lines \n]
-    close $fh
     set header [concat [::secgm::spice::header $c $lib] [list ".include cells/sgm_ota1.spice"]]
-    ::secgm::spice::write_run $dir $header [file join $dir deck.sp] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+    ::secgm::spice::write_text $dir $header [join $lines \n] {"set ngbehavior=hsa" "set ng_nomodcheck"}
     if {[catch {::secgm::spice::run $dir} log]} {
         puts stderr "ota1_predict: $cn: $log"
         set status 1

@@ -1,6 +1,7 @@
 # Layout library: SKY130 analog structures (Magic Tcl)
 
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] secgm spice.tcl]
 
 namespace eval ::sgm::lay {
     namespace export *
@@ -265,80 +266,6 @@ proc ::sgm::lay::label_at {text layer b {port 0}} {
     }
 }
 
-# Read a SPICE number
-proc ::sgm::lay::spice_value {text} {
-    set t [string tolower [string trim $text]]
-    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?} $t -> num sfx]} {
-        error "can't read the number '$text'"
-    }
-    set scale [dict create a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
-    if {$sfx ne ""} {set num [expr {$num * [dict get $scale $sfx]}]}
-    return [expr {double($num)}]
-}
-
-# Read the subcircuit of one cell
-# The dict returned holds ports, order and devices, and each device holds nodes, model
-# and params.
-proc ::sgm::lay::read_subckt {path cell} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-
-    # Join continuation lines, drop comments
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
-        regsub {\s;.*$} $line {} line
-        regsub {\s\$.*$} $line {} line
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    # Collect the ports and devices
-    set inside 0
-    set ports {}
-    set devices [dict create]
-    set order {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            if {[string equal -nocase [lindex $words 1] $cell]} {
-                set inside 1
-                foreach w [lrange $words 2 end] {
-                    if {[string first = $w] < 0} {lappend ports $w}
-                }
-            }
-            continue
-        }
-        if {$head eq ".ends"} {
-            if {$inside} break
-            continue
-        }
-        if {!$inside || [string index $head 0] eq "."} continue
-        set name [lindex $words 0]
-        set params [dict create]
-        set rest {}
-        foreach w [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.+)$} $w -> k v]} {
-                dict set params [string tolower $k] $v
-            } else {
-                lappend rest $w
-            }
-        }
-        set model [lindex $rest end]
-        set nodes [lrange $rest 0 end-1]
-        dict set devices $name [dict create nodes $nodes model $model params $params]
-        lappend order $name
-    }
-    if {!$inside} {error "no .subckt $cell in $path"}
-    return [dict create ports $ports devices $devices order $order]
-}
-
 # Convert a MOS device to numbers
 # The dict returned holds d g s b type, w and l in nm, and m.
 proc ::sgm::lay::mos_of {dev} {
@@ -347,16 +274,16 @@ proc ::sgm::lay::mos_of {dev} {
     if {![dict exists $models $model]} {error "no Magic device type for $model"}
     lassign [dict get $dev nodes] d g s b
     set p [dict get $dev params]
-    set w [nm [spice_value [dict get $p w]]]
-    set l [nm [spice_value [dict get $p l]]]
-    set m [expr {[dict exists $p m] ? int(round([spice_value [dict get $p m]])) : 1}]
-    if {[dict exists $p nf] && [spice_value [dict get $p nf]] != 1} {
+    set w [nm [::secgm::spice::value [dict get $p w]]]
+    set l [nm [::secgm::spice::value [dict get $p l]]]
+    set m [expr {[dict exists $p m] ? int(round([::secgm::spice::value [dict get $p m]])) : 1}]
+    if {[dict exists $p nf] && [::secgm::spice::value [dict get $p nf]] != 1} {
         error "nf is not supported: write fingers as m"
     }
     # Read a zero size as metres
     # A value written in metres, such as w=4e-6, reads as 0 nm when taken as um.
-    if {$w == 0} {set w [nm [expr {[spice_value [dict get $p w]] * 1e6}]]}
-    if {$l == 0} {set l [nm [expr {[spice_value [dict get $p l]] * 1e6}]]}
+    if {$w == 0} {set w [nm [expr {[::secgm::spice::value [dict get $p w]] * 1e6}]]}
+    if {$l == 0} {set l [nm [expr {[::secgm::spice::value [dict get $p l]] * 1e6}]]}
     return [dict create d $d g $g s $s b $b type [dict get $models $model] w $w l $l m $m]
 }
 

@@ -8,7 +8,7 @@ variable cell sgm_ota1
 variable root [file dirname [file dirname [file normalize [info script]]]]
 
 # Read the schematic
-set sch [read_subckt [file join $root cells $cell.spice] $cell]
+set sch [::secgm::spice::subckt [file join $root cells $cell.spice] $cell]
 set ports [dict get $sch ports]
 
 # Sort the devices
@@ -171,9 +171,9 @@ proc build {nrows} {
     if {[llength $caps]} {
         set cdev [lindex $caps 1]
         set cp [dict get $cdev params]
-        set cw [nm [spice_value [dict get $cp w]]]
-        set cl [nm [spice_value [dict get $cp l]]]
-        if {[dict exists $cp m] && [spice_value [dict get $cp m]] != 1} {error "MIM with m > 1 is not drawn"}
+        set cw [nm [::secgm::spice::value [dict get $cp w]]]
+        set cl [nm [::secgm::spice::value [dict get $cp l]]]
+        if {[dict exists $cp m] && [::secgm::spice::value [dict get $cp m]] != 1} {error "MIM with m > 1 is not drawn"}
 
         # Centre the plate on a bottom-plate track
         # The track of that net nearest the middle of the current sources crosses the plate.

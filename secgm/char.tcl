@@ -242,11 +242,7 @@ proc ::secgm::char::corner {process temps rundir out kit command {devices {}} {g
 
     # Write and run the deck
     file delete -force $rundir
-    file mkdir $rundir
-    set fh [open [file join $rundir deck.sp] w]
-    puts -nonewline $fh [deck $process $temps $model $devices $grid]
-    close $fh
-    ::secgm::spice::write_run $rundir {} [file join $rundir deck.sp] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+    ::secgm::spice::write_text $rundir {} [deck $process $temps $model $devices $grid] {"set ngbehavior=hsa" "set ng_nomodcheck"}
     ::secgm::spice::run $rundir $online
 
     # Parse, write, and drop the raw file

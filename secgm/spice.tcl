@@ -1,19 +1,25 @@
 # secgm ngspice runner
 
 namespace eval ::secgm::spice {
-    namespace export write_run run figures corners header raw
+    namespace export write_run write_text run figures corners header raw value subckt
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 package provide secgm::spice 0.1
 
-# Write DIR/run.sp and its .spiceinit
+# Write DIR/run.sp and its .spiceinit from a deck file
+proc ::secgm::spice::write_run {dir header deck {init {}}} {
+    set fh [open $deck]
+    set text [read $fh]
+    close $fh
+    return [write_text $dir $header $text $init]
+}
+
+# Write DIR/run.sp and its .spiceinit from a deck's text
 # run.sp is a title line, the header lines, then the deck after its own title. The
 # .spiceinit sets one thread and puts the project root on ngspice's sourcepath.
-proc ::secgm::spice::write_run {dir header deck {init {}}} {
+proc ::secgm::spice::write_text {dir header text {init {}}} {
     variable root
-    set fh [open $deck]
-    set lines [split [read $fh] \n]
-    close $fh
+    set lines [split $text \n]
     file mkdir $dir
     set out [open [file join $dir run.sp] w]
     puts $out "* [lindex $lines 0] (run by secgm)"
@@ -180,4 +186,78 @@ proc ::secgm::spice::header {corner lib} {
     dict with corner {
         return [list "* at $name ($process, $vdd V, $temp C)" ".lib \"$lib\" $process" ".temp $temp" ".param vdd=$vdd"]
     }
+}
+
+# Read a SPICE number
+proc ::secgm::spice::value {text} {
+    set t [string tolower [string trim $text]]
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?} $t -> num sfx]} {
+        return -code error -errorcode {SECGM SPICE NETLIST} "can't read the number '$text'"
+    }
+    set scale [dict create a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+    if {$sfx ne ""} {set num [expr {$num * [dict get $scale $sfx]}]}
+    return [expr {double($num)}]
+}
+
+# Read the subcircuit of one cell
+# The dict returned holds ports, order and devices, and each device holds nodes, model
+# and params.
+proc ::secgm::spice::subckt {path cell} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+
+    # Join continuation lines, drop comments
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
+        regsub {\s;.*$} $line {} line
+        regsub {\s\$.*$} $line {} line
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # Collect the ports and devices
+    set inside 0
+    set ports {}
+    set devices [dict create]
+    set order {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {[string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+                foreach w [lrange $words 2 end] {
+                    if {[string first = $w] < 0} {lappend ports $w}
+                }
+            }
+            continue
+        }
+        if {$head eq ".ends"} {
+            if {$inside} break
+            continue
+        }
+        if {!$inside || [string index $head 0] eq "."} continue
+        set name [lindex $words 0]
+        set params [dict create]
+        set rest {}
+        foreach w [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $w -> k v]} {
+                dict set params [string tolower $k] $v
+            } else {
+                lappend rest $w
+            }
+        }
+        set model [lindex $rest end]
+        set nodes [lrange $rest 0 end-1]
+        dict set devices $name [dict create nodes $nodes model $model params $params]
+        lappend order $name
+    }
+    if {!$inside} {return -code error -errorcode {SECGM SPICE NETLIST} "no .subckt $cell in $path"}
+    return [dict create ports $ports devices $devices order $order]
 }

@@ -51,11 +51,7 @@ proc opdeck {} {
     }
     lappend lines ".endc" ".end"
     set dir [file join [temporaryDirectory] op]
-    file mkdir $dir
-    set fh [open [file join $dir deck.sp] w]
-    puts $fh [join $lines \n]
-    close $fh
-    ::secgm::spice::write_run $dir {} [file join $dir deck.sp] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+    ::secgm::spice::write_text $dir {} [join $lines \n] {"set ngbehavior=hsa" "set ng_nomodcheck"}
     set out [dict create]
     foreach {- device q v} [regexp -all -inline -line {^(\w+) (\w+) = (\S+)$} [::secgm::spice::run $dir]] {
         dict set out $device $q [expr {$q in {id vth} ? abs($v) : $v}]

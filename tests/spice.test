@@ -94,4 +94,27 @@ test run-online-error "a failing run with a caller is still an error" -body {
     ::secgm::spice::run $dir {apply {{l} {}}}
 } -returnCodes error -errorCode {SECGM SPICE RUN} -match glob -result {ngspice*}
 
+# Read netlists
+test value-suffixes "SPICE numbers with and without scale suffixes" -body {
+    lmap t {4 0.5u 1p 2meg 3k 1e-3 -2.5m} {format %g [::secgm::spice::value $t]}
+} -result {4 5e-07 1e-12 2e+06 3000 0.001 -0.0025}
+test value-word "a word is not a number" -body {
+    ::secgm::spice::value wide
+} -returnCodes error -errorCode {SECGM SPICE NETLIST} -result {can't read the number 'wide'}
+test subckt-read "the cell's devices, in order, with nodes, model and parameters" -body {
+    set s [::secgm::spice::subckt [file join $::secgm::spice::root cells sgm_ota1.spice] sgm_ota1]
+    set d [dict get $s devices XMP1]
+    list [dict get $s ports] [dict get $s order] [dict get $d nodes] [dict get $d model] [dict get $d params]
+} -result {{INP INN OUT IBIAS VDD VSS} {XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3 XCC} {N0 VSS TAIL INN} sky130_fd_pr__pfet_01v8 {w 4 l 1 m 12}}
+test subckt-continuation "continuation lines join, comments drop" -body {
+    set path [file join [temporaryDirectory] cont.spice]
+    set fh [open $path w]
+    puts $fh "* cell\n.subckt c a b\n* note\nx1 a b a b sky130_fd_pr__nfet_01v8\n+ w=2 l=1 ; width\n.ends"
+    close $fh
+    dict get [::secgm::spice::subckt $path c] devices x1 params
+} -result {w 2 l 1}
+test subckt-missing "a cell not in the file is an error" -body {
+    ::secgm::spice::subckt [file join $::secgm::spice::root cells sgm_ota1.spice] sgm_ota9
+} -returnCodes error -errorCode {SECGM SPICE NETLIST} -match glob -result {no .subckt sgm_ota9 in *}
+
 cleanupTests

@@ -50,7 +50,7 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | bin/secgm | the command line: `char` and `lookup` |
 | secgm/char.tcl | writes and runs the characterisation decks and writes the tables |
 | secgm/lut.tcl | reads the tables, interpolates, and looks up by VGS or by gm/ID |
-| secgm/spice.tcl | writes and runs ngspice decks, and reads the specification's corners, printed figures and binary raw files |
+| secgm/spice.tcl | writes and runs ngspice decks, and reads cell subcircuits, the specification's corners, printed figures and binary raw files |
 | secgm/plots.tcl, secgm/char.gp | plot data from the tables, and the gnuplot script |
 | design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, figures.tcl (a signoff run's figures as a table), and ota1_predict.tcl (sgm_ota1's gm and gmb from the tables) |
 | signoff/ | dsm.toml (cells, views, benches, faults), dsm.limits.toml (locked), pending (open items) |
