@@ -4,7 +4,7 @@ SHELL    := /bin/bash
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/dsm.toml
 
-.PHONY: all ota1 test char plots ota1-predict layout signoff faults gmid png clean
+.PHONY: all ota1 test char plots ota1-predict loop loop-plots layout signoff faults gmid png clean
 
 # Run the OTA1 benches at tt on the schematic
 all: ota1
@@ -33,6 +33,20 @@ plots:
 ota1-predict:
 	@test -d build/lut/sky130A || { echo "make ota1-predict: no tables in build/lut; run make char first"; exit 1; }
 	tclsh design/ota1_predict.tcl build/lut
+
+# Run the ideal loop's figures into build/loop
+loop:
+	mkdir -p build/loop
+	tclsh design/loop_table.tcl | tee build/loop/table.md
+	bin/secgm sweep -n 65536 -out build/loop/sweep_g.txt | tail -3
+	bin/secgm sweep -n 65536 -g 0 -out build/loop/sweep_g0.txt | tail -3
+	bin/secgm loop -n 65536 -psd build/loop/psd_g.txt > build/loop/psd_g.log
+	bin/secgm loop -n 65536 -g 0 -psd build/loop/psd_g0.txt > build/loop/psd_g0.log
+
+# Plot the loop's spectrum and sweep into doc/plots
+loop-plots:
+	@test -f build/loop/sweep_g0.txt || { echo "make loop-plots: no sweeps in build/loop; run make loop first"; exit 1; }
+	gnuplot -e "dat='build/loop'" secgm/loop.gp
 
 # Draw every cell into build/mag
 layout:

@@ -82,8 +82,11 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - high
      - A phase table fixes the timing, and the behavioural loop and the XSPICE netlist follow
        it.
-     - Not built yet: swing report of the behavioural loop, twin bench (``secgm:loop``,
-       ``secgm:bench:twin``).
+     - The behavioural loop (secgm/loop.tcl) follows the phase table. ``review-r6-swings``
+       in ``tests/loop.test`` holds x1 under 1.5 and x2 under 2.6 full scales at -6 dBFS,
+       and shows that one cycle of delay (``-delay 1``) takes them above 3 and 10 and costs
+       over 5 dB of SNDR; ``loop-by-hand`` checks four steps against a hand calculation.
+       The XSPICE netlist and twin bench are not built yet (``secgm:bench:twin``).
    * - R7
      - A layout fault fails LVS, so only labels of the top cell can be probed. A missing
        vector voids the run, and a void is no catch.
@@ -123,7 +126,9 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - medium
      - ``make test`` holds no transistor transient. The numpy cross-check of the transistor
        bitstream runs in ``.ci/run`` after ``signoff run``.
-     - ``make test`` time in every CI run. Cross-check not built yet (``secgm:xcheck-fft``).
+     - ``make test`` time in every CI run. The numpy cross-check (tests/xcheck_fft.py) runs
+       on behavioural bitstreams in ``tests/xcheck.test``; its run on the transistor
+       bitstream waits for the mod bench (``secgm:bench:mod``).
    * - S1
      - A -0.45 V DAC step in 2 ns drives OTA1's input well from 0.20 V to 0.44 V of forward
        bias at every corner, and no bench sees it.

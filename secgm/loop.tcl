@@ -1,0 +1,121 @@
+# secgm behavioural CIFF loop
+
+namespace eval ::secgm::loop {
+    namespace export sine run swings gains
+    variable keys {a1 a2 b1 b2 b3 c1 c2 g}
+}
+package provide secgm::loop 0.1
+
+# Make a sine input in full-scale units
+# SETTLE + N samples, AMP_DBFS relative to a full-scale amplitude of 1, BIN cycles in N
+# samples, starting at phase 0.
+proc ::secgm::loop::sine {amp_dbfs bin n settle} {
+    foreach {name x} [list amplitude $amp_dbfs bin $bin n $n settle $settle] {
+        if {![string is double -strict $x]} {
+            return -code error -errorcode {SECGM LOOP USAGE} "$name '$x' is not a number"
+        }
+    }
+    if {![string is integer -strict $n] || $n < 1 || ![string is integer -strict $settle] || $settle < 0} {
+        return -code error -errorcode {SECGM LOOP USAGE} "n '$n' and settle '$settle' must be counts"
+    }
+    set amp [expr {10 ** ($amp_dbfs / 20.0)}]
+    set w [expr {2 * acos(-1) * $bin / $n}]
+    set u {}
+    for {set i 0} {$i < $settle + $n} {incr i} {
+        lappend u [expr {$amp * sin($w * $i)}]
+    }
+    return $u
+}
+
+# Run the loop on an input list
+# Delaying integrators on the phase table: v[n] is decided from y[n] and acts in the same
+# cycle. With -delay 1 the DAC takes v[n-1] instead, the extra cycle of loop delay that
+# design review R6 warns against; it is kept only to show that cost. States start at 0.
+# Returns a dict of v, x1, x2 and y, one value per input sample.
+proc ::secgm::loop::run {coefficients u args} {
+    variable keys
+    set delay 0
+    foreach {k value} $args {
+        switch -- $k {
+            -delay {set delay $value}
+            default {return -code error -errorcode {SECGM LOOP USAGE} "unknown option '$k'"}
+        }
+    }
+    if {$delay ni {0 1}} {
+        return -code error -errorcode {SECGM LOOP USAGE} "-delay is 0 or 1, not '$delay'"
+    }
+    foreach k $keys {
+        if {![dict exists $coefficients $k]} {
+            return -code error -errorcode {SECGM LOOP COEFFICIENT} "no coefficient $k"
+        }
+        set value [dict get $coefficients $k]
+        if {![string is double -strict $value]} {
+            return -code error -errorcode {SECGM LOOP COEFFICIENT} "coefficient $k is '$value', not a number"
+        }
+        set $k $value
+    }
+
+    # Step the two integrators
+    set x1 0.0
+    set x2 0.0
+    set last 1
+    set vs {}
+    set x1s {}
+    set x2s {}
+    set ys {}
+    foreach un $u {
+        set y [expr {$a1 * $x1 + $a2 * $x2 + $b3 * $un}]
+        set v [expr {$y >= 0 ? 1 : -1}]
+        set dac [expr {$delay ? $last : $v}]
+        lappend vs $v
+        lappend x1s $x1
+        lappend x2s $x2
+        lappend ys $y
+        set next [expr {$x1 + $b1 * $un - $c1 * $dac - $g * $x2}]
+        set x2 [expr {$x2 + $c2 * $x1 + $b2 * $un}]
+        set x1 $next
+        set last $v
+    }
+    return [dict create v $vs x1 $x1s x2 $x2s y $ys]
+}
+
+# Peak and rms of the states in full-scale units
+# Peaks are taken over the whole run, start-up included; rms over the N samples after
+# SETTLE, the part the spectrum sees.
+proc ::secgm::loop::swings {result settle} {
+    set out [dict create]
+    foreach name {x1 x2} {
+        set values [dict get $result $name]
+        if {[llength $values] <= $settle} {
+            return -code error -errorcode {SECGM LOOP USAGE} "settle $settle leaves no samples of [llength $values]"
+        }
+        set peak 0.0
+        foreach x $values {
+            if {abs($x) > $peak} {set peak [expr {abs(double($x))}]}
+        }
+        set sum 0.0
+        foreach x [lrange $values $settle end] {
+            set sum [expr {$sum + $x * $x}]
+        }
+        dict set out ${name}_peak_fs $peak
+        dict set out ${name}_rms_fs [expr {sqrt($sum / ([llength $values] - $settle))}]
+    }
+    return $out
+}
+
+# Largest integrator gains that keep the peaks inside the output range
+# Integrator 1 swings k1 x1 FS about VCM and integrator 2 swings k1 k2 x2 FS, so
+# k1 <= RANGE / (x1 FS) and k2 <= RANGE / (k1 x2 FS), for the chosen K1 or else the
+# largest.
+proc ::secgm::loop::gains {x1_peak_fs x2_peak_fs fullscale range {k1 {}}} {
+    set inputs [list x1_peak_fs $x1_peak_fs x2_peak_fs $x2_peak_fs fullscale $fullscale out_range $range]
+    if {$k1 ne ""} {lappend inputs k1 $k1}
+    foreach {name x} $inputs {
+        if {![string is double -strict $x] || $x <= 0} {
+            return -code error -errorcode {SECGM LOOP USAGE} "$name must be a positive number, not '$x'"
+        }
+    }
+    set k1_max [expr {$range / ($x1_peak_fs * $fullscale)}]
+    if {$k1 eq ""} {set k1 $k1_max}
+    return [dict create k1_max $k1_max k2_max [expr {$range / ($k1 * $x2_peak_fs * $fullscale)}]]
+}

@@ -1,0 +1,127 @@
+# Behavioural CIFF loop and design inputs
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+foreach module {design loop spectrum} {
+    source [file join $here .. secgm $module.tcl]
+}
+
+# Compare lists of numbers to an absolute tolerance
+proc same {got want {tol 1e-12}} {
+    if {[llength $got] != [llength $want]} {return "[llength $got] values, not [llength $want]"}
+    foreach a $got b $want {
+        if {abs($a - $b) > $tol} {return "$got != $want"}
+    }
+    return ok
+}
+
+set table1 {a1 0.77 a2 0.22 b1 1 b2 0 b3 1 c1 1 c2 1 g 0.0002}
+
+# Read the design inputs
+test design-table1 "design/dsm.tcl holds the coefficients of the paper's Table I" -body {
+    dict get [::secgm::design::load] loop
+} -result $table1
+test design-missing "a missing design file is an error" -body {
+    ::secgm::design::load [file join [temporaryDirectory] no-such.tcl]
+} -returnCodes error -match glob -result {no design file*}
+test design-garbled "a design file that does more than set values is an error" -body {
+    ::secgm::design::load [makeFile "dict set design fs 1\nexec rm -rf /tmp/x" garbled.tcl]
+} -returnCodes error -match glob -result {*garbled.tcl: invalid command name "exec"}
+
+# Step the loop by hand
+# u = 0.5 from rest. n 0: y 0.5, v +1. n 1: x1 -0.5, y 0.115, v +1. n 2: x1 -1, x2 -0.5,
+# y -0.38, v -1. n 3: x1 -1 + 0.5 + 1 + 0.0002 x 0.5 = 0.5001, x2 -1.5,
+# y 0.77 x 0.5001 - 0.33 + 0.5 = 0.555077, v +1.
+test loop-by-hand "four steps of Table I's loop from rest" -body {
+    set r [::secgm::loop::run $table1 {0.5 0.5 0.5 0.5}]
+    list [dict get $r v] [same [dict get $r x1] {0 -0.5 -1.0 0.5001}] \
+        [same [dict get $r x2] {0 0 -0.5 -1.5}] [same [dict get $r y] {0.5 0.115 -0.38 0.555077}]
+} -result {{1 1 -1 1} ok ok ok}
+test loop-delay-by-hand "with one cycle of loop delay the DAC takes the previous decision" -body {
+    # n 2 still applies v[1] = +1: x1[3] = -1 + 0.5 - 1 + 0.0001 = -1.4999
+    set r [::secgm::loop::run $table1 {0.5 0.5 0.5 0.5} -delay 1]
+    list [dict get $r v] [same [dict get $r x1] {0 -0.5 -1.0 -1.4999}]
+} -result {{1 1 -1 -1} ok}
+test loop-b2 "b2 feeds the input into the second integrator" -body {
+    set r [::secgm::loop::run {a1 1 a2 1 b1 1 b2 1 b3 0 c1 1 c2 1 g 0} {0.5 0.5}]
+    same [dict get $r x2] {0 0.5}
+} -result ok
+test loop-dc-mean "a DC input comes out as the bits' mean (g = 0)" -body {
+    set u [lrepeat 4096 0.3]
+    set v [dict get [::secgm::loop::run [dict replace $table1 g 0] $u] v]
+    set sum 0
+    foreach b $v {incr sum $b}
+    expr {abs($sum / 4096.0 - 0.3) < 1e-3}
+} -result 1
+test loop-missing-coefficient "a missing coefficient is an error" -body {
+    ::secgm::loop::run [dict remove $table1 c2] {0.1}
+} -returnCodes error -result {no coefficient c2}
+test loop-garbled-coefficient "a coefficient that is not a number is an error" -body {
+    ::secgm::loop::run [dict replace $table1 a1 x] {0.1}
+} -returnCodes error -result {coefficient a1 is 'x', not a number}
+test loop-bad-delay "a delay other than 0 or 1 is an error" -body {
+    ::secgm::loop::run $table1 {0.1} -delay 2
+} -returnCodes error -result {-delay is 0 or 1, not '2'}
+
+# Make the input
+test sine-points "the sine reaches its amplitude at a quarter period" -body {
+    set u [::secgm::loop::sine [expr {20 * log10(0.5)}] 1 16 0]
+    same [lrange $u 0 4] [list 0 [expr {0.5 * sin(acos(-1) / 8)}] [expr {0.5 * sqrt(0.5)}] [expr {0.5 * sin(3 * acos(-1) / 8)}] 0.5] 1e-12
+} -result ok
+test sine-length "the sine holds settle + N samples" -body {
+    llength [::secgm::loop::sine -6 5 64 10]
+} -result 74
+test sine-bad-count "a record length that is not a count is an error" -body {
+    ::secgm::loop::sine -6 5 64.5 0
+} -returnCodes error -result {n '64.5' and settle '0' must be counts}
+
+# Measure the swings
+test swings-by-hand "peak over the whole run, rms after settling" -body {
+    set s [::secgm::loop::swings {x1 {0 -3 1 2} x2 {4 0 -1 1}} 2]
+    list [dict get $s x1_peak_fs] [same [dict get $s x1_rms_fs] [expr {sqrt(2.5)}]] \
+        [dict get $s x2_peak_fs] [same [dict get $s x2_rms_fs] 1]
+} -result {3.0 ok 4.0 ok}
+test swings-either-order "the peak is the greatest magnitude wherever it lies" -body {
+    set a [::secgm::loop::swings {x1 {-5 1 2 3} x2 {1 2 3 7}} 0]
+    set b [::secgm::loop::swings {x1 {3 2 1 -5} x2 {7 3 2 1}} 0]
+    list [dict get $a x1_peak_fs] [dict get $b x1_peak_fs] [dict get $a x2_peak_fs] [dict get $b x2_peak_fs]
+} -result {5.0 5.0 7.0 7.0}
+test swings-no-samples "a settle that leaves no samples is an error" -body {
+    ::secgm::loop::swings {x1 {1 2} x2 {1 2}} 2
+} -returnCodes error -result {settle 2 leaves no samples of 2}
+
+# Choose integrator gains
+# x1 1.5 FS and x2 2.5 FS of 0.3 V into +-0.3 V: k1 <= 0.3 / 0.45 = 0.6667, then
+# k2 <= 0.3 / (0.6667 x 0.75) = 0.6, or 0.3 / (0.5 x 0.75) = 0.8 with k1 0.5.
+test gains-by-hand "largest k1, and k2 at the largest and at a chosen k1" -body {
+    set a [::secgm::loop::gains 1.5 2.5 0.3 0.3]
+    set b [::secgm::loop::gains 1.5 2.5 0.3 0.3 0.5]
+    list [same [dict values $a] {0.666666666667 0.6} 1e-9] [same [dict values $b] {0.666666666667 0.8} 1e-9]
+} -result {ok ok}
+test gains-bad-input "a zero, negative or garbled input is an error" -body {
+    set out {}
+    foreach args {{0 2.5 0.3 0.3} {1.5 -1 0.3 0.3} {1.5 2.5 x 0.3} {1.5 2.5 0.3 0.3 0}} {
+        lappend out [catch {::secgm::loop::gains {*}$args}]
+    }
+    set out
+} -result {1 1 1 1}
+
+# Review R6: no extra loop delay
+# The paper's loop at -6 dBFS (g = 0) keeps x1 near 1.4 and x2 near 2.4 full scales; one
+# cycle of delay roughly triples x1, multiplies x2 about five times and costs SNDR.
+test review-r6-swings "the phase-table loop keeps its swings; one cycle of delay does not" -body {
+    set coefficients [dict replace $table1 g 0]
+    set u [::secgm::loop::sine -6 5 4096 256]
+    set out {}
+    foreach delay {0 1} {
+        set r [::secgm::loop::run $coefficients $u -delay $delay]
+        set s [::secgm::loop::swings $r 256]
+        dict set out $delay [list [dict get $s x1_peak_fs] [dict get $s x2_peak_fs] \
+            [dict get [::secgm::spectrum::sndr [lrange [dict get $r v] 256 end] 128 5] sndr_db]]
+    }
+    lassign [dict get $out 0] x1 x2 sndr
+    lassign [dict get $out 1] x1d x2d sndrd
+    list [expr {$x1 < 1.5 && $x2 < 2.6}] [expr {$x1d > 3 && $x2d > 10}] [expr {$sndr > $sndrd + 5}]
+} -result {1 1 1}
+
+cleanupTests

@@ -18,8 +18,9 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
   pending list, and it is not a sign-off.
 - ngspice (45), Magic, Netgen and KLayout on PATH, and `PDK_ROOT` naming the folder that
   holds sky130A.
-- tclsh 8.6 with tcllib, make, and `rst2xml` from Debian's python3-docutils.
-- gnuplot, only for `make plots`.
+- tclsh 8.6 with tcllib, make, `patch`, and `rst2xml` from Debian's python3-docutils.
+- python3 with numpy, for the spectrum cross-check in `make test` (tests/xcheck_fft.py).
+- gnuplot, only for `make plots` and `make loop-plots`.
 
 `.ci/run` installs the Debian packages and checks the rest.
 
@@ -33,6 +34,11 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | `make char` | characterises pfet_01v8, nfet_01v8 and nfet_01v8_lvt at every corner into build/lut/ |
 | `bin/secgm lookup ...` | looks up ID/W, gm/ID, gmb/ID, gds/ID, fT, VGS, vth or Ron in the tables |
 | `make plots` | plots the tables at tt into doc/plots/ |
+| `bin/secgm loop ...` | runs the ideal CIFF loop on a sine, prints SNDR and the integrator swings, writes the bitstream |
+| `bin/secgm sweep ...` | runs the loop over input amplitudes, prints SNDR, the peak and the dynamic range |
+| `bin/secgm sndr -in FILE` | measures SNDR and SNR of a bitstream file |
+| `make loop` | runs the ideal loop's table, sweeps and spectra into build/loop/ |
+| `make loop-plots` | plots the loop's spectrum and sweep into doc/plots/ |
 | `make ota1-predict` | predicts gm and gmb of every sgm_ota1 device from the tables, against ngspice |
 | `make layout` | draws the Magic layouts into build/mag/ |
 | `make signoff` | draws the layouts, then runs the sign-off |
@@ -47,15 +53,19 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | cells/sgm_ota1.spice | first-integrator bulk-driven OTA, first cut |
 | layout/ | Magic Tcl generators: lib.tcl (common-centroid bulk-driven pair, guard rings, MIM cap), sgm_ota1.tcl; plot.py (KLayout plot) |
 | benches/ | ngspice decks that signoff runs (ota1_ac, ota1_int), their VCMI table, and bode.tcl (gain and phase measures) |
-| bin/secgm | the command line: `char` and `lookup` |
+| bin/secgm | the command line: `char`, `lookup`, `loop`, `sweep` and `sndr` |
 | secgm/char.tcl | writes and runs the characterisation decks and writes the tables |
 | secgm/lut.tcl | reads the tables, interpolates, and looks up by VGS or by gm/ID |
+| secgm/loop.tcl | the behavioural CIFF loop on the phase table, its swings and the integrator gains they allow |
+| secgm/spectrum.tcl | coherent tone choice, Hann window, FFT (tcllib math::fourier), SNDR and SNR, peak SNDR and dynamic range of a sweep, bitstream files |
+| secgm/design.tcl | reads the design inputs |
 | secgm/spice.tcl | writes and runs ngspice decks, and reads cell subcircuits, the specification's corners, printed figures and binary raw files |
-| secgm/plots.tcl, secgm/char.gp | plot data from the tables, and the gnuplot script |
-| design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, figures.tcl (a signoff run's figures as a table), and ota1_predict.tcl (sgm_ota1's gm and gmb from the tables) |
+| secgm/plots.tcl, secgm/char.gp, secgm/loop.gp | plot data from the tables, and the gnuplot scripts |
+| design/dsm.tcl | the design's inputs: loop coefficients, fs, OSR, full scale, output range, k1 and k2 |
+| design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, figures.tcl (a signoff run's figures as a table), ota1_predict.tcl (sgm_ota1's gm and gmb from the tables), and loop_table.tcl (the ideal loop at -6 dBFS) |
 | signoff/ | dsm.toml (cells, views, benches, faults), dsm.limits.toml (locked), pending (open items) |
-| tests/ | tcltest files; tests/cases (the project's own inputs, cut-down tables among them); tests/faults (planted bugs) |
-| doc/ | design review table, characterisation tables and their plots, first-cut report of sgm_ota1, layout notes and plot |
+| tests/ | tcltest files; xcheck_fft.py (numpy SNDR); tests/cases (the project's own inputs, cut-down tables among them); tests/faults (planted bugs, the sign-off's and those the spectrum tests apply) |
+| doc/ | design review table, characterisation tables and their plots, the ideal loop report, first-cut report of sgm_ota1, layout notes and plot |
 
 ## Results
 
