@@ -186,7 +186,7 @@ proc ::secgm::spectrum::peak {sweep} {
 # Dynamic range of a sweep in dB
 # The input range from full scale (0 dBFS) down to where SNDR crosses 0 dB. The crossing
 # is taken above the highest-amplitude point at or below 0 dB, interpolated linearly to
-# the next point up, so idle tones at lower amplitudes cannot stretch it.
+# the next point up, so a lucky point at a lower amplitude cannot stretch it.
 proc ::secgm::spectrum::dr {sweep} {
     set sorted [points $sweep]
     set low -1

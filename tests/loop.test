@@ -42,6 +42,9 @@ test loop-delay-by-hand "with one cycle of loop delay the DAC takes the previous
     set r [::secgm::loop::run $table1 {0.5 0.5 0.5 0.5} -delay 1]
     list [dict get $r v] [same [dict get $r x1] {0 -0.5 -1.0 -1.4999}]
 } -result {{1 1 -1 -1} ok}
+test loop-zero-is-plus "y = 0 decides +1" -body {
+    lindex [dict get [::secgm::loop::run $table1 {0 0}] v] 0
+} -result 1
 test loop-b2 "b2 feeds the input into the second integrator" -body {
     set r [::secgm::loop::run {a1 1 a2 1 b1 1 b2 1 b3 0 c1 1 c2 1 g 0} {0.5 0.5}]
     same [dict get $r x2] {0 0.5}

@@ -177,7 +177,7 @@ test dr-by-hand "SNDR -5 dB at -100 dBFS and +5 dB at -90 dBFS cross 0 dB at -95
     set sweep {{-110 -15} {-100 -5} {-90 5} {-80 15}}
     list [::secgm::spectrum::dr $sweep] [::secgm::spectrum::dr [lreverse $sweep]]
 } -result {95.0 95.0}
-test dr-idle-tone "a dip below 0 dB above the first crossing sets the range" -body {
+test dr-dip "a dip below 0 dB above the first crossing sets the range" -body {
     set sweep {{-110 -10} {-100 5} {-90 -1} {-80 9} {-70 19}}
     list [::secgm::spectrum::dr $sweep] [::secgm::spectrum::dr [lreverse $sweep]]
 } -result {89.0 89.0}
@@ -236,5 +236,13 @@ test cli-sweep "secgm sweep prints the peak and the dynamic range" -body {
     set out [exec tclsh $secgm sweep -n 4096 -from -120 -to 0 -step 20]
     list [regexp -line {^peak_sndr_db = \S+$} $out] [regexp -line {^peak_amp_dbfs = \S+$} $out] [regexp -line {^dr_db = \S+$} $out]
 } -result {1 1 1}
+test cli-sweep-no-dr "secgm sweep that never reaches 0 dB fails after writing its table" -body {
+    set path [file join [temporaryDirectory] top.txt]
+    set code [catch {exec tclsh $secgm sweep -n 4096 -from -4 -to 0 -step 2 -out $path} message]
+    set rows [llength [lsearch -all -inline -not [split [string trim [read [set fh [open $path]]]] \n] #*]]
+    close $fh
+    file delete $path
+    list $code $rows [string match "*secgm: SNDR never falls to 0 dB*" $message]
+} -result {1 3 1}
 
 cleanupTests

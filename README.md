@@ -70,5 +70,7 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 ## Results
 
 The figures of sgm_ota1, extracted, at all five corners are given in "sgm_ota1: the first
-cut", section "Results, extracted, at every corner", with the run that made them. The rows of the modulator (sndr,
+cut", section "Results, extracted, at every corner", with the run that made them. The ideal
+loop's SNDR at -6 dBFS, its sweep and its integrator swings are given in "The ideal CIFF
+loop", with the runs that made them. The rows of the modulator (sndr,
 idd, area) and of OTA2 are not built yet, and stand in `signoff/pending`.
