@@ -85,7 +85,7 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - The behavioural loop (secgm/loop.tcl) follows the phase table. ``review-r6-swings``
        in ``tests/loop.test`` holds x1 under 1.5 and x2 under 2.6 full scales at -6 dBFS,
        and shows that one cycle of delay (``-delay 1``) takes them above 3 and 10 and costs
-       over 5 dB of SNDR; ``loop-by-hand`` checks four steps against a hand calculation.
+       over 5 dB of SNDR; ``loop-hand-steps`` checks four steps against a hand calculation.
        The XSPICE netlist and twin bench are not built yet (``secgm:bench:twin``).
    * - R7
      - A layout fault fails LVS, so only labels of the top cell can be probed. A missing

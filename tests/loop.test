@@ -28,16 +28,16 @@ test design-garbled "a design file that does more than set values is an error" -
     ::secgm::design::load [makeFile "dict set design fs 1\nexec rm -rf /tmp/x" garbled.tcl]
 } -returnCodes error -match glob -result {*garbled.tcl: invalid command name "exec"}
 
-# Step the loop by hand
+# Step the loop from rest against hand-calculated values
 # u = 0.5 from rest. n 0: y 0.5, v +1. n 1: x1 -0.5, y 0.115, v +1. n 2: x1 -1, x2 -0.5,
 # y -0.38, v -1. n 3: x1 -1 + 0.5 + 1 + 0.0002 x 0.5 = 0.5001, x2 -1.5,
 # y 0.77 x 0.5001 - 0.33 + 0.5 = 0.555077, v +1.
-test loop-by-hand "four steps of Table I's loop from rest" -body {
+test loop-hand-steps "four steps of Table I's loop from rest" -body {
     set r [::secgm::loop::run $table1 {0.5 0.5 0.5 0.5}]
     list [dict get $r v] [same [dict get $r x1] {0 -0.5 -1.0 0.5001}] \
         [same [dict get $r x2] {0 0 -0.5 -1.5}] [same [dict get $r y] {0.5 0.115 -0.38 0.555077}]
 } -result {{1 1 -1 1} ok ok ok}
-test loop-delay-by-hand "with one cycle of loop delay the DAC takes the previous decision" -body {
+test loop-delay-hand-steps "with one cycle of loop delay the DAC takes the previous decision" -body {
     # n 2 still applies v[1] = +1: x1[3] = -1 + 0.5 - 1 + 0.0001 = -1.4999
     set r [::secgm::loop::run $table1 {0.5 0.5 0.5 0.5} -delay 1]
     list [dict get $r v] [same [dict get $r x1] {0 -0.5 -1.0 -1.4999}]
@@ -79,7 +79,7 @@ test sine-bad-count "a record length that is not a count is an error" -body {
 } -returnCodes error -result {n '64.5' and settle '0' must be counts}
 
 # Measure the swings
-test swings-by-hand "peak over the whole run, rms after settling" -body {
+test swings-hand-values "peak over the whole run, rms after settling" -body {
     set s [::secgm::loop::swings {x1 {0 -3 1 2} x2 {4 0 -1 1}} 2]
     list [dict get $s x1_peak_fs] [same [dict get $s x1_rms_fs] [expr {sqrt(2.5)}]] \
         [dict get $s x2_peak_fs] [same [dict get $s x2_rms_fs] 1]
@@ -96,7 +96,7 @@ test swings-no-samples "a settle that leaves no samples is an error" -body {
 # Choose integrator gains
 # x1 1.5 FS and x2 2.5 FS of 0.3 V into +-0.3 V: k1 <= 0.3 / 0.45 = 0.6667, then
 # k2 <= 0.3 / (0.6667 x 0.75) = 0.6, or 0.3 / (0.5 x 0.75) = 0.8 with k1 0.5.
-test gains-by-hand "largest k1, and k2 at the largest and at a chosen k1" -body {
+test gains-hand-values "largest k1, and k2 at the largest and at a chosen k1" -body {
     set a [::secgm::loop::gains 1.5 2.5 0.3 0.3]
     set b [::secgm::loop::gains 1.5 2.5 0.3 0.3 0.5]
     list [same [dict values $a] {0.666666666667 0.6} 1e-9] [same [dict values $b] {0.666666666667 0.8} 1e-9]

@@ -173,7 +173,7 @@ test peak-garbled "an empty sweep or a garbled point is an error" -body {
 } -result {1 {the sweep is empty} 1 {sweep point '-3 n/a' is not an amplitude and an SNDR}}
 
 # Find the dynamic range
-test dr-by-hand "SNDR -5 dB at -100 dBFS and +5 dB at -90 dBFS cross 0 dB at -95 dBFS" -body {
+test dr-hand-values "SNDR -5 dB at -100 dBFS and +5 dB at -90 dBFS cross 0 dB at -95 dBFS" -body {
     set sweep {{-110 -15} {-100 -5} {-90 5} {-80 15}}
     list [::secgm::spectrum::dr $sweep] [::secgm::spectrum::dr [lreverse $sweep]]
 } -result {95.0 95.0}
@@ -236,6 +236,9 @@ test cli-sweep "secgm sweep prints the peak and the dynamic range" -body {
     set out [exec tclsh $secgm sweep -n 4096 -from -120 -to 0 -step 20]
     list [regexp -line {^peak_sndr_db = \S+$} $out] [regexp -line {^peak_amp_dbfs = \S+$} $out] [regexp -line {^dr_db = \S+$} $out]
 } -result {1 1 1}
+test cli-sweep-no-amp "secgm sweep refuses -amp" -body {
+    exec tclsh $secgm sweep -amp -6
+} -returnCodes error -match glob -result {secgm: unknown option '-amp'*}
 test cli-sweep-no-dr "secgm sweep that never reaches 0 dB fails after writing its table" -body {
     set path [file join [temporaryDirectory] top.txt]
     set code [catch {exec tclsh $secgm sweep -n 4096 -from -4 -to 0 -step 2 -out $path} message]

@@ -229,7 +229,7 @@ both integrators.
 | test file | what it checks |
 |---|---|
 | tests/loop.test | four loop steps against a hand calculation, with and without the delay; y = 0 decides +1; b2; a DC input's bit mean; swings and gains against hand values; design review R6 (swings of the phase-table loop and of the delayed one); bad coefficients, options and design files |
-| tests/spectrum.test | SNDR and SNR of known tones (DC and an out-of-band tone left out, band-edge bins counted) and SNDR of seeded white noise of known mean square, each within 0.1 dB of the hand value; two planted bugs (noise power doubled, signal and noise swapped) applied to a copy, each moving all three hand figures past 0.1 dB; a factor of 2 in noise power moving SNDR by 3.01 dB; the peak search in ascending, descending and shuffled order with the peak in the middle and at either end; the dynamic range by hand in both orders; each error of the table above; the command line |
+| tests/spectrum.test | SNDR and SNR of known tones (DC and an out-of-band tone left out, band-edge bins counted) and SNDR of seeded white noise of known mean square, each within 0.1 dB of the hand value; two planted bugs (noise power doubled, signal and noise swapped) applied to a copy, each moving all three hand figures past 0.1 dB; a factor of 2 in noise power moving SNDR by 3.01 dB; the peak search in ascending, descending and shuffled order with the peak in the middle and at either end; the dynamic range against a hand-calculated crossing in both orders; each error of the table above; the command line |
 | tests/xcheck.test | tests/xcheck_fft.py, numpy's SNDR of the same files, within 1 dB of the Tcl SNDR on four bitstreams (-46 dBFS near 40 dB, -6 dBFS at N 16384 and at N 4096 with g = 0, and 0 dBFS overloaded); its own errors for a missing, garbled, short or unfit file |
 
 The numpy check computes SNDR by the same definition with numpy's FFT and its own reader,
