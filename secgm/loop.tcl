@@ -56,6 +56,7 @@ proc ::secgm::loop::run {coefficients u args} {
     }
 
     # Step the two integrators
+    # With -delay 1 the DAC holds +1 before the first decision.
     set x1 0.0
     set x2 0.0
     set last 1
