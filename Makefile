@@ -1,8 +1,18 @@
 # secgm
 
-SHELL    := /bin/bash
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIG   := signoff/dsm.toml
+SHELL       := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG      := signoff/dsm.toml
+
+# Stop unless PDK_ROOT holds sky130A
+# Every recipe that needs the PDK starts with this line, so the reason is given in one line
+# before any tool starts.
+need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
+	    echo "make $@: PDK_ROOT is empty or not set, and it must name the folder that holds sky130A" >&2; exit 1; \
+	elif [ ! -d "$$PDK_ROOT/sky130A" ]; then \
+	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
+	fi
 
 .PHONY: all ota1 test char plots ota1-predict loop loop-plots layout signoff faults gmid png clean
 
@@ -10,65 +20,90 @@ CONFIG   := signoff/dsm.toml
 all: ota1
 
 ota1:
+	$(need_pdk)
 	signoff sim $(CONFIG) ota1_ac --corner tt --schematic --samples 0
 	signoff sim $(CONFIG) ota1_int --corner tt --schematic --samples 0
 
 # Run every test
 test:
+	$(need_pdk)
 	tclsh tests/all.tcl
 
 # Characterise every device at every corner into build/lut
 char:
+	$(need_pdk)
 	bin/secgm char
 
 # Plot the tables at tt into doc/plots
+# Each PNG is drawn under a temporary name and renamed when gnuplot succeeds.
 plots:
-	@test -d build/lut/sky130A/tt_t27 || { echo "make plots: no tables in build/lut; run make char first"; exit 1; }
+	@test -d build/lut/sky130A/tt_t27 || { echo "make plots: no tables in build/lut; run make char first" >&2; exit 1; }
 	tclsh secgm/plots.tcl build/lut build/plots
 	for d in pfet_01v8 nfet_01v8 nfet_01v8_lvt; do \
-	    gnuplot -e "dev='$$d'; dat='build/plots'; png='doc/plots/$$d.png'" secgm/char.gp || exit 1; \
+	    gnuplot -e "dev='$$d'; dat='build/plots'; png='doc/plots/$$d.tmp.png'" secgm/char.gp \
+	        || { rm -f doc/plots/$$d.tmp.png; exit 1; }; \
+	    mv doc/plots/$$d.tmp.png doc/plots/$$d.png; \
 	done
 
 # Predict the first cut's gm and gmb from the tables at every corner
 ota1-predict:
-	@test -d build/lut/sky130A || { echo "make ota1-predict: no tables in build/lut; run make char first"; exit 1; }
+	$(need_pdk)
+	@test -d build/lut/sky130A || { echo "make ota1-predict: no tables in build/lut; run make char first" >&2; exit 1; }
 	tclsh design/ota1_predict.tcl build/lut
 
 # Run the ideal loop's figures into build/loop
+# The old folder goes first, so a failed run leaves no sweep for loop-plots. The figures are
+# written into build/loop.tmp, which becomes build/loop when every step has passed.
 loop:
-	mkdir -p build/loop
-	tclsh design/loop_table.tcl | tee build/loop/table.md
-	bin/secgm sweep -n 65536 -out build/loop/sweep_g.txt | tail -3
-	bin/secgm sweep -n 65536 -g 0 -out build/loop/sweep_g0.txt | tail -3
-	bin/secgm loop -n 65536 -psd build/loop/psd_g.txt > build/loop/psd_g.log
-	bin/secgm loop -n 65536 -g 0 -psd build/loop/psd_g0.txt > build/loop/psd_g0.log
+	rm -rf build/loop build/loop.tmp
+	mkdir -p build/loop.tmp
+	tclsh design/loop_table.tcl | tee build/loop.tmp/table.md
+	bin/secgm sweep -n 65536 -out build/loop.tmp/sweep_g.txt | tail -3
+	bin/secgm sweep -n 65536 -g 0 -out build/loop.tmp/sweep_g0.txt | tail -3
+	bin/secgm loop -n 65536 -psd build/loop.tmp/psd_g.txt > build/loop.tmp/psd_g.log
+	bin/secgm loop -n 65536 -g 0 -psd build/loop.tmp/psd_g0.txt > build/loop.tmp/psd_g0.log
+	mv build/loop.tmp build/loop
 
 # Plot the loop's spectrum and sweep into doc/plots
+# loop.gp writes doc/plots/ under the folder it runs in, so it runs in build/loop-plots and
+# its PNGs move into doc/plots when both are drawn.
 loop-plots:
-	@test -f build/loop/sweep_g0.txt || { echo "make loop-plots: no sweeps in build/loop; run make loop first"; exit 1; }
-	gnuplot -e "dat='build/loop'" secgm/loop.gp
+	@test -f build/loop/sweep_g0.txt || { echo "make loop-plots: no sweeps in build/loop; run make loop first" >&2; exit 1; }
+	rm -rf build/loop-plots
+	mkdir -p build/loop-plots/doc/plots
+	cd build/loop-plots && gnuplot -e "dat='$(CURDIR)/build/loop'" $(CURDIR)/secgm/loop.gp
+	mv build/loop-plots/doc/plots/loop_psd.png build/loop-plots/doc/plots/loop_sweep.png doc/plots/
+	rm -rf build/loop-plots
 
 # Draw every cell into build/mag
+# The old cell goes first, so a failed run leaves nothing for signoff to judge.
 layout:
-	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set"; exit 1; }
+	rm -f build/mag/sgm_ota1.mag build/mag/sgm_ota1.marks
+	$(need_pdk)
+	@test -f $(MAGICRC) || { echo "make layout: no Magic rc file $(MAGICRC)" >&2; exit 1; }
 	mkdir -p build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sgm_ota1.tcl </dev/null
 
 # Sign off, faults included
 signoff: layout
+	$(need_pdk)
 	signoff run $(CONFIG)
 
 faults: layout
+	$(need_pdk)
 	signoff run $(CONFIG) --only faults
 
 # Run the design sweeps at every corner
 gmid:
+	$(need_pdk)
 	tclsh design/corners.tcl design/ota1_gmid.sp design/ota1_vcmi.sp design/ota1_kick.sp design/ota1_noise.sp
 
 # Plot the layout from the extracted GDS
 png: layout
+	$(need_pdk)
 	signoff extract $(CONFIG) sgm_ota1
-	klayout -zz -r layout/plot.py -rd png=doc/sgm_ota1_layout.png
+	klayout -zz -r layout/plot.py -rd png=doc/sgm_ota1_layout.tmp.png || { rm -f doc/sgm_ota1_layout.tmp.png; exit 1; }
+	mv doc/sgm_ota1_layout.tmp.png doc/sgm_ota1_layout.png
 
 clean:
 	rm -rf build

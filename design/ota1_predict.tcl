@@ -7,13 +7,17 @@ set lut [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build lut]}
 if {[catch {::secgm::char::modelfile sky130A} lib]} {puts stderr "ota1_predict: $lib"; exit 1}
 
 # Read the transistors of the cell
+# The reader refuses m=0 and any m that is not a whole count, so m is exact here.
 set devices {}
-set sch [::secgm::spice::subckt [file join $root cells sgm_ota1.spice] sgm_ota1]
+if {[catch {::secgm::spice::subckt [file join $root cells sgm_ota1.spice] sgm_ota1} sch]} {
+    puts stderr "ota1_predict: $sch"
+    exit 1
+}
 foreach name [dict get $sch order] {
     set d [dict get $sch devices $name]
     if {![regexp {^sky130_fd_pr__([np]fet\w*)$} [dict get $d model] -> model]} continue
     set p [dict get $d params]
-    set m [expr {[dict exists $p m] ? int(round([::secgm::spice::value [dict get $p m]])) : 1}]
+    set m [expr {[dict exists $p m] ? int([::secgm::spice::value [dict get $p m]]) : 1}]
     lappend devices [string tolower $name] [dict create model $model m $m \
         w [format %g [::secgm::spice::value [dict get $p w]]] l [format %g [::secgm::spice::value [dict get $p l]]]]
 }

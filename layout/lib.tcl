@@ -276,14 +276,18 @@ proc ::sgm::lay::mos_of {dev} {
     set p [dict get $dev params]
     set w [nm [::secgm::spice::value [dict get $p w]]]
     set l [nm [::secgm::spice::value [dict get $p l]]]
-    set m [expr {[dict exists $p m] ? int(round([::secgm::spice::value [dict get $p m]])) : 1}]
+    set m 1
+    if {[dict exists $p m]} {
+        set m [::secgm::spice::value [dict get $p m]]
+        if {$m < 1 || $m != floor($m)} {error "m=[dict get $p m] is not a whole count of at least 1"}
+        set m [expr {int($m)}]
+    }
     if {[dict exists $p nf] && [::secgm::spice::value [dict get $p nf]] != 1} {
         error "nf is not supported: write fingers as m"
     }
-    # Read a zero size as metres
-    # A value written in metres, such as w=4e-6, reads as 0 nm when taken as um.
-    if {$w == 0} {set w [nm [expr {[::secgm::spice::value [dict get $p w]] * 1e6}]]}
-    if {$l == 0} {set l [nm [expr {[::secgm::spice::value [dict get $p l]] * 1e6}]]}
+    # Refuse a size under 1 nm
+    # Cell sizes are in um, as the kit's scale reads them, so w=4e-6 is no device.
+    if {$w <= 0 || $l <= 0} {error "w=[dict get $p w] l=[dict get $p l] is under 1 nm: sizes are in um"}
     return [dict create d $d g $g s $s b $b type [dict get $models $model] w $w l $l m $m]
 }
 

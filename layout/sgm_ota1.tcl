@@ -1,11 +1,34 @@
 # sgm_ota1 layout generator (Magic, SKY130)
 
-source [file join [file dirname [file normalize [info script]]] lib.tcl]
+# Stop Magic with a one-line message and exit status 1
+# Magic prints an error raised at the top level of its script and still exits 0, so every
+# step below runs inside a catch that ends here.
+proc ::sgm_ota1_fail {message} {
+    puts stderr "sgm_ota1: [lindex [split [string trim $message] \n] 0]"
+    exit 1
+}
 
-namespace eval ::sgm::ota1 {
+# Check the technology
+# Without its rc file Magic starts in technology "minimum" and would save an empty cell.
+if {[tech name] ne "sky130A"} {
+    ::sgm_ota1_fail "Magic runs technology '[tech name]', not sky130A: it did not read PDK_ROOT's sky130A.magicrc"
+}
+
+# Read the layout library
+if {[catch {source [file join [file dirname [file normalize [info script]]] lib.tcl]} message]} {
+    ::sgm_ota1_fail $message
+}
+
+# Draw the cell
+if {[catch {namespace eval ::sgm::ota1 {
 namespace path ::sgm::lay
 variable cell sgm_ota1
 variable root [file dirname [file dirname [file normalize [info script]]]]
+
+# Remove the old cell and marks
+# A run that stops early must not leave them for signoff to judge.
+set out [file join $root build mag]
+file delete -force [file join $out $cell.mag] [file join $out $cell.marks]
 
 # Read the schematic
 set sch [::secgm::spice::subckt [file join $root cells $cell.spice] $cell]
@@ -28,7 +51,7 @@ foreach name [dict get $sch order] {
         lappend caps $name $dev
         continue
     }
-    set m [mos_of $dev]
+    if {[catch {mos_of $dev} m]} {error "$name: $m"}
     if {[string match *pfet* $model]} {
         if {[dict get $m b] eq [dict get $m s]} {
             lappend sources $name $m
@@ -40,6 +63,8 @@ foreach name [dict get $sch order] {
     }
 }
 if {[llength $pair] != 4} {error "expected two bulk-driven input devices, found [expr {[llength $pair]/2}]"}
+if {![llength $sources]} {error "no current-source pfet, whose bulk is its source"}
+if {![llength $nfets]} {error "no nfet"}
 if {[llength $caps] > 2} {error "one MIM capacitor expected"}
 lassign $pair aname a bname b
 set vdd [dict get [lindex $sources 1] b]
@@ -213,10 +238,12 @@ proc build {nrows} {
 # Choose the row count for the smallest cell
 set best ""
 set total 0
+set reasons {}
 foreach {name m} $sources {incr total [dict get $m m]}
 for {set nr 1} {$nr <= min(8, $total)} {incr nr} {
     if {[catch {build $nr} cand]} {
         puts "sgm_ota1: $nr current-source rows: $cand"
+        lappend reasons "$nr rows: [lindex [split $cand \n] 0]"
         continue
     }
     if {$best eq "" || [dict get $cand area] < [dict get $best area]} {
@@ -224,7 +251,7 @@ for {set nr 1} {$nr <= min(8, $total)} {incr nr} {
         set bestrows $nr
     }
 }
-if {$best eq ""} {error "no floorplan fits"}
+if {$best eq ""} {error "no floorplan fits ([join $reasons {, }])"}
 
 # Report the floorplan
 set rects [dict get $best rects]
@@ -235,16 +262,18 @@ lassign [dict get $best box] x0 y0 x1 y1
 puts "sgm_ota1: $bestrows current-source rows; trunks left [dict get $best left], right [dict get $best right]"
 puts [format "sgm_ota1: %.2f x %.2f um, %.0f um2" [expr {($x1-$x0)/1e3}] [expr {($y1-$y0)/1e3}] [dict get $best area]]
 
-# Paint the cell
-file mkdir [file join $root build mag]
-cd [file join $root build mag]
+# Paint the cell in an empty folder
+# The cell and its marks are written there and moved into build/mag only when both are
+# complete. An old file in the folder would be loaded and painted over.
+set tmp [file join $root build $cell.tmp]
+file delete -force $tmp
+file mkdir $tmp $out
+cd $tmp
 drc off
-
-# Start from an empty cell
-# An old file would otherwise be loaded and painted over.
-file delete -force $cell.mag
 load $cell -silent
 tech unlock *
+# Set the units before the snap, which Magic otherwise warns about
+units internal
 snap internal
 box values 0 0 0 0
 paint_rects $rects
@@ -282,12 +311,22 @@ foreach net $ports {
 # Save the cell and its plot marks
 # Each line of the marks file holds x0 y0 x1 y1 in um and a text for layout/plot.py.
 save $cell
+if {![file isfile $cell.mag]} {error "Magic saved no $cell.mag in $tmp"}
 set f [open $cell.marks w]
 foreach mk [dict get $best marks] {
     lassign $mk text b
     puts $f "[lmap v $b {format %.3f [expr {$v / 1000.0}]}] $text"
 }
 close $f
-puts "sgm_ota1: wrote [file join $root build mag $cell.mag]"
+
+# Move them into build/mag
+# The marks go first, so a cell in build/mag always has its marks beside it.
+cd $root
+file rename -force [file join $tmp $cell.marks] [file join $out $cell.marks]
+file rename -force [file join $tmp $cell.mag] [file join $out $cell.mag]
+file delete -force $tmp
+puts "sgm_ota1: wrote [file join $out $cell.mag]"
+}} message]} {
+    ::sgm_ota1_fail $message
 }
 quit -noprompt

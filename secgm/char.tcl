@@ -1,15 +1,16 @@
 # secgm characterisation tables
 
 namespace eval ::secgm::char {
-    namespace export modelfile temps deck parse write corner
+    namespace export modelfile temps names narrow deck parse write corner
 
-    # Devices and their finger widths (um)
+    # Devices, their finger widths and the widths their models bin (um)
     # The models are binned in W and L, so the sizer changes finger counts and keeps
-    # these widths. pfet_01v8 and nfet_01v8_lvt keep the finger widths of sgm_ota1.
+    # these widths. pfet_01v8 and nfet_01v8_lvt keep the finger widths of sgm_ota1. The
+    # kit's models bin each device from W 0.42 um up to, not including, 1010 um.
     variable devices {
-        pfet_01v8     {type p w 4}
-        nfet_01v8     {type n w 2}
-        nfet_01v8_lvt {type n w 2}
+        pfet_01v8     {type p w 4 wmin 0.42 wmax 1010}
+        nfet_01v8     {type n w 2 wmin 0.42 wmax 1010}
+        nfet_01v8_lvt {type n w 2 wmin 0.42 wmax 1010}
     }
 
     # Grid (um, V)
@@ -26,8 +27,10 @@ namespace eval ::secgm::char {
     variable params {id gm gmbs gds cgg vth}
 }
 package provide secgm::char 0.1
-if {![namespace exists ::secgm::spice]} {
-    source [file join [file dirname [file normalize [info script]]] spice.tcl]
+foreach module {spice check} {
+    if {![namespace exists ::secgm::$module]} {
+        source [file join [file dirname [file normalize [info script]]] $module.tcl]
+    }
 }
 
 # Find the kit's model library
@@ -51,6 +54,102 @@ proc ::secgm::char::temps {limits} {
         dict lappend out $p [dict get $c temp]
     }
     return $out
+}
+
+# Read a comma list of names, each one of KNOWN, none twice
+# WHAT says what the names must be, for the message.
+proc ::secgm::char::names {option text known what} {
+    set out {}
+    foreach name [split $text ,] {
+        if {$name ni $known} {
+            return -code error -errorcode {SECGM CHAR OPTION} "$option '$name' is not $what ([join $known {, }])"
+        }
+        if {$name in $out} {
+            return -code error -errorcode {SECGM VALUE REPEAT} "$option lists $name twice"
+        }
+        lappend out $name
+    }
+    if {![llength $out]} {
+        return -code error -errorcode {SECGM CHAR OPTION} "$option is empty"
+    }
+    return $out
+}
+
+# Check a run's -devices, -l, -vsb, -vds and -w, and give its devices and grid
+# OPTIONS holds each of them, empty where not given. Returns a dict of devices, grid, and
+# narrowed, which is 1 when the grid or a width differs from the full run's.
+proc ::secgm::char::narrow {options} {
+    variable devices
+    variable grid
+    set run $devices
+    if {[dict get $options -devices] ne ""} {
+        set run [dict create]
+        foreach name [names -devices [dict get $options -devices] [dict keys $devices] "a characterised device"] {
+            dict set run $name [dict get $devices $name]
+        }
+    }
+
+    # Check each axis against the full grid's span
+    # Values are written with %g, in the deck, the header and the file name, so two values
+    # that %g writes alike would name one table.
+    set chosen $grid
+    foreach {key name unit} {l L um vsb VSB V vds VDS V} {
+        set text [dict get $options -$key]
+        if {$text eq ""} continue
+        set full [dict get $grid $key]
+        set lo [lindex $full 0]
+        set hi [lindex $full end]
+        set why "the characterisation's $name axis spans $lo to $hi $unit"
+        set values [::secgm::check::numbers -$key $text -min $lo -why $why -max $hi -why $why]
+        set written {}
+        foreach x $values item [split $text ,] {
+            set g [format %g $x]
+            set i [lsearch -exact $written $g]
+            if {$i >= 0} {
+                return -code error -errorcode {SECGM VALUE REPEAT} "-$key lists [lindex [split $text ,] $i] and $item, which %g writes alike as $g, so they name one table"
+            }
+            lappend written $g
+        }
+        dict set chosen $key [lsort -real $written]
+    }
+
+    # Check each width against the span its models bin
+    set seen {}
+    foreach pair [split [dict get $options -w] ,] {
+        if {![regexp {^([^=]*)=(.*)$} $pair -> name text]} {
+            return -code error -errorcode {SECGM CHAR OPTION} "-w '$pair' is not DEVICE=W"
+        }
+        if {![dict exists $devices $name]} {
+            return -code error -errorcode {SECGM CHAR OPTION} "-w names '$name', which is not a characterised device ([join [dict keys $devices] {, }])"
+        }
+        if {![dict exists $run $name]} {
+            return -code error -errorcode {SECGM CHAR OPTION} "-w names $name, which -devices leaves out"
+        }
+        if {$name in $seen} {
+            return -code error -errorcode {SECGM VALUE REPEAT} "-w names $name twice"
+        }
+        lappend seen $name
+        set lo [dict get $run $name wmin]
+        set hi [dict get $run $name wmax]
+        set why "the kit's models bin $name from W $lo um up to, not including, $hi um"
+        set w [::secgm::check::number "-w $name" $text -min $lo -why $why -below $hi -why $why]
+        dict set run $name w [format %g $w]
+    }
+
+    # Tell a narrowed run from a full one
+    set differs 0
+    dict for {name spec} $run {
+        if {[dict get $spec w] != [dict get $devices $name w]} {set differs 1}
+    }
+    foreach key {l vsb vds} {
+        set a [dict get $chosen $key]
+        set b [dict get $grid $key]
+        if {[llength $a] != [llength $b]} {set differs 1; continue}
+        foreach x $a y $b {
+            if {$x != $y} {set differs 1}
+        }
+    }
+    return [dict create devices $run grid $chosen narrowed $differs]
 }
 
 # List the VGS points of a grid
@@ -180,56 +279,80 @@ proc ::secgm::char::parse {path temps devices grid} {
 }
 
 # Write the tables of one process into OUT
-# Every table is checked before the first file is written. Returns the files written.
+# Every table is made and checked before the first file is written, and each file is
+# written through a temporary name. A device's tables at other L in the same folder are
+# removed, so that a folder holds one run's L grid. Returns the files written.
 proc ::secgm::char::write {out tables info devices grid temps} {
     set vgs [vgs_points $grid]
     set rows [expr {[llength [dict get $grid vsb]] * [llength [dict get $grid vds]] * [llength $vgs]}]
-    dict for {device spec} $devices {
-        foreach t $temps {
-            for {set i 0} {$i < [llength [dict get $grid l]]} {incr i} {
-                if {![dict exists $tables $device,$t,$i] || [llength [dict get $tables $device,$t,$i]] != 9 * $rows} {
-                    return -code error -errorcode {SECGM CHAR PARSE} "table of $device at $t C, L [lindex [dict get $grid l] $i] is incomplete"
-                }
-            }
-        }
-    }
+    set ls [lmap l [dict get $grid l] {format %g $l}]
 
-    set files {}
+    # Make the text of every table
+    set texts [dict create]
     foreach t $temps {
-        set dir [file join $out [dict get $info process]_t$t]
-        file mkdir $dir
+        set temp [format %g $t]
+        set dir [file join $out [dict get $info process]_t$temp]
         dict for {device spec} $devices {
             set i 0
-            foreach l [dict get $grid l] {
-                set path [file join $dir ${device}_l$l.tbl]
-                set fh [open $path.tmp w]
-                puts $fh "# secgm characterisation table"
-                puts $fh "# generator = secgm/char.tcl"
-                puts $fh "# command = [dict get $info command]"
-                puts $fh "# kit = [dict get $info kit]"
-                puts $fh "# model = [dict get $info model]"
-                puts $fh "# process = [dict get $info process]"
-                puts $fh "# temp = $t"
-                puts $fh "# device = sky130_fd_pr__$device"
-                puts $fh "# w = [dict get $spec w]"
-                puts $fh "# l = $l"
-                puts $fh "# vsb = [dict get $grid vsb]"
-                puts $fh "# vds = [dict get $grid vds]"
-                puts $fh "# vgs = $vgs"
-                puts $fh "# columns = vsb vds vgs id gm gmbs gds cgg vth"
-                puts $fh "# units = V V V A S S S F V"
-                puts $fh "# note = one finger; voltages, id and vth are magnitudes in the device's own sense; vsb > 0 is reverse bias"
-                foreach {a b c d e f g h k} [dict get $tables $device,$t,$i] {
-                    puts $fh [format "%g %g %g %.6g %.6g %.6g %.6g %.6g %.6g" $a $b $c $d $e $f $g $h $k]
+            foreach l $ls {
+                if {![dict exists $tables $device,$t,$i] || [llength [dict get $tables $device,$t,$i]] != 9 * $rows} {
+                    return -code error -errorcode {SECGM CHAR PARSE} "table of $device at $t C, L $l is incomplete"
                 }
-                close $fh
-                file rename -force $path.tmp $path
-                lappend files $path
+                set lines [list "# secgm characterisation table" \
+                    "# generator = secgm/char.tcl" \
+                    "# command = [dict get $info command]" \
+                    "# kit = [dict get $info kit]" \
+                    "# model = [dict get $info model]" \
+                    "# process = [dict get $info process]" \
+                    "# temp = $temp" \
+                    "# device = sky130_fd_pr__$device" \
+                    "# w = [format %g [dict get $spec w]]" \
+                    "# l = $l" \
+                    "# l_grid = $ls" \
+                    "# vsb = [lmap x [dict get $grid vsb] {format %g $x}]" \
+                    "# vds = [lmap x [dict get $grid vds] {format %g $x}]" \
+                    "# vgs = $vgs" \
+                    "# columns = vsb vds vgs id gm gmbs gds cgg vth" \
+                    "# units = V V V A S S S F V" \
+                    "# note = one finger; voltages, id and vth are magnitudes in the device's own sense; vsb > 0 is reverse bias"]
+                set body {}
+                foreach {a b c d e f g h k} [dict get $tables $device,$t,$i] {
+                    lappend body [format "%g %g %g %.6g %.6g %.6g %.6g %.6g %.6g" $a $b $c $d $e $f $g $h $k]
+                }
+
+                # Refuse nan and inf from the models
+                set body [join $body \n]
+                if {[regexp -indices {[^-+0-9.e \n]} $body at]} {
+                    set row [regexp -all \n [string range $body 0 [lindex $at 0]]]
+                    return -code error -errorcode {SECGM CHAR PARSE} "table of $device at $t C, L $l holds '[lindex [split $body \n] $row]' in its row [expr {$row + 1}]"
+                }
+                dict set texts [file join $dir ${device}_l$l.tbl] "[join $lines \n]\n$body\n"
                 incr i
             }
         }
     }
-    return $files
+
+    # Write every table
+    dict for {path text} $texts {
+        file mkdir [file dirname $path]
+        set fh [open $path.tmp w]
+        puts -nonewline $fh $text
+        close $fh
+        file rename -force $path.tmp $path
+    }
+
+    # Remove a device's tables of another grid
+    foreach t $temps {
+        set dir [file join $out [dict get $info process]_t[format %g $t]]
+        foreach device [dict keys $devices] {
+            foreach path [glob -nocomplain -directory $dir ${device}_l*.tbl] {
+                if {[regexp "^${device}_l(\[^_\]+)\\.tbl\$" [file tail $path]] && ![dict exists $texts $path]} {
+                    file delete $path
+                }
+            }
+        }
+    }
+    return [dict keys $texts]
 }
 
 # Characterise one process at its temperatures
@@ -241,7 +364,10 @@ proc ::secgm::char::corner {process temps rundir out kit command {devices {}} {g
     set model [modelfile $kit]
 
     # Write and run the deck
-    file delete -force $rundir
+    # appendwrite adds to an old char.raw, so that file goes first. The folder itself is
+    # kept, because -run may name a folder that holds other files.
+    file mkdir $rundir
+    file delete [file join $rundir char.raw]
     ::secgm::spice::write_text $rundir {} [deck $process $temps $model $devices $grid] {"set ngbehavior=hsa" "set ng_nomodcheck"}
     ::secgm::spice::run $rundir $online
 

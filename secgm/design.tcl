@@ -3,15 +3,37 @@
 namespace eval ::secgm::design {
     namespace export load
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Inputs every design file must give, with their checks
+    # c2 divides g's bound in the loop, so it must be above 0.
+    variable rules {
+        fs        {number -above 0}
+        osr       {count -min 1}
+        fs_50hz   {number -above 0}
+        vcm       {number -above 0}
+        fullscale {number -above 0}
+        amp_dbfs  {number}
+        out_range {number -above 0}
+        k1        {number -above 0}
+        k2        {number -above 0}
+        g_drawn   {number -min 0}
+    }
+    variable coefficients {
+        a1 {number} a2 {number} b1 {number} b2 {number} b3 {number}
+        c1 {number} c2 {number -above 0} g {number -min 0}
+    }
 }
 package provide secgm::design 0.1
+if {![namespace exists ::secgm::check]} {
+    source [file join [file dirname [file normalize [info script]]] check.tcl]
+}
 
 # Read a design file into a dict
 # The file runs in a safe interpreter, so it can set values and nothing else.
 proc ::secgm::design::load {{path {}}} {
     variable root
     if {$path eq ""} {set path [file join $root design dsm.tcl]}
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         return -code error -errorcode {SECGM DESIGN MISSING} "no design file $path"
     }
     set fh [open $path]
@@ -26,6 +48,35 @@ proc ::secgm::design::load {{path {}}} {
         return -code error -errorcode {SECGM DESIGN GARBLED} "$path: $message"
     } finally {
         interp delete $safe
+    }
+
+    # Check every input
+    variable rules
+    variable coefficients
+    if {[catch {dict size $design}]} {
+        return -code error -errorcode {SECGM DESIGN GARBLED} "$path: design is not a dict"
+    }
+    foreach {name check} [list {*}$rules loop {}] {
+        if {![dict exists $design $name]} {
+            return -code error -errorcode {SECGM DESIGN MISSING} "$path gives no $name"
+        }
+    }
+    set loop [dict get $design loop]
+    if {[catch {dict size $loop}]} {
+        return -code error -errorcode {SECGM DESIGN GARBLED} "$path: loop is not a dict of coefficients"
+    }
+    foreach {name check} $coefficients {
+        if {![dict exists $loop $name]} {
+            return -code error -errorcode {SECGM DESIGN MISSING} "$path gives no loop coefficient $name"
+        }
+        if {[catch {::secgm::check::[lindex $check 0] "loop coefficient $name" [dict get $loop $name] {*}[lrange $check 1 end]} message]} {
+            return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
+        }
+    }
+    foreach {name check} $rules {
+        if {[catch {::secgm::check::[lindex $check 0] $name [dict get $design $name] {*}[lrange $check 1 end]} message]} {
+            return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
+        }
     }
     return $design
 }

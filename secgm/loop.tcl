@@ -5,19 +5,21 @@ namespace eval ::secgm::loop {
     variable keys {a1 a2 b1 b2 b3 c1 c2 g}
 }
 package provide secgm::loop 0.1
+if {![namespace exists ::secgm::check]} {
+    source [file join [file dirname [file normalize [info script]]] check.tcl]
+}
 
 # Make a sine input in full-scale units
 # SETTLE + N samples, AMP_DBFS relative to a full-scale amplitude of 1, BIN cycles in N
 # samples, starting at phase 0.
 proc ::secgm::loop::sine {amp_dbfs bin n settle} {
-    foreach {name x} [list amplitude $amp_dbfs bin $bin n $n settle $settle] {
-        if {![string is double -strict $x]} {
-            return -code error -errorcode {SECGM LOOP USAGE} "$name '$x' is not a number"
-        }
-    }
-    if {![string is integer -strict $n] || $n < 1 || ![string is integer -strict $settle] || $settle < 0} {
+    set amp_dbfs [::secgm::check::number amplitude $amp_dbfs]
+    set bin [::secgm::check::number bin $bin]
+    if {![regexp {^[0-9]+$} $n] || $n < 1 || ![regexp {^[0-9]+$} $settle]} {
         return -code error -errorcode {SECGM LOOP USAGE} "n '$n' and settle '$settle' must be counts"
     }
+    set n [scan $n %lld]
+    set settle [scan $settle %lld]
     set amp [expr {10 ** ($amp_dbfs / 20.0)}]
     set w [expr {2 * acos(-1) * $bin / $n}]
     set u {}
@@ -48,15 +50,15 @@ proc ::secgm::loop::run {coefficients u args} {
         if {![dict exists $coefficients $k]} {
             return -code error -errorcode {SECGM LOOP COEFFICIENT} "no coefficient $k"
         }
-        set value [dict get $coefficients $k]
-        if {![string is double -strict $value]} {
-            return -code error -errorcode {SECGM LOOP COEFFICIENT} "coefficient $k is '$value', not a number"
+        if {[catch {::secgm::check::number "coefficient $k" [dict get $coefficients $k]} value]} {
+            return -code error -errorcode {SECGM LOOP COEFFICIENT} $value
         }
         set $k $value
     }
 
     # Step the two integrators
-    # With -delay 1 the DAC holds +1 before the first decision.
+    # With -delay 1 the DAC holds +1 before the first decision. Tcl raises an error where a
+    # state would become NaN, which only a loop that has blown up reaches.
     set x1 0.0
     set x2 0.0
     set last 1
@@ -64,25 +66,32 @@ proc ::secgm::loop::run {coefficients u args} {
     set x1s {}
     set x2s {}
     set ys {}
-    foreach un $u {
-        set y [expr {$a1 * $x1 + $a2 * $x2 + $b3 * $un}]
-        set v [expr {$y >= 0 ? 1 : -1}]
-        set dac [expr {$delay ? $last : $v}]
-        lappend vs $v
-        lappend x1s $x1
-        lappend x2s $x2
-        lappend ys $y
-        set next [expr {$x1 + $b1 * $un - $c1 * $dac - $g * $x2}]
-        set x2 [expr {$x2 + $c2 * $x1 + $b2 * $un}]
-        set x1 $next
-        set last $v
+    set i 0
+    set code [catch {
+        foreach un $u {
+            set y [expr {$a1 * $x1 + $a2 * $x2 + $b3 * $un}]
+            set v [expr {$y >= 0 ? 1 : -1}]
+            set dac [expr {$delay ? $last : $v}]
+            lappend vs $v
+            lappend x1s $x1
+            lappend x2s $x2
+            lappend ys $y
+            set next [expr {$x1 + $b1 * $un - $c1 * $dac - $g * $x2}]
+            set x2 [expr {$x2 + $c2 * $x1 + $b2 * $un}]
+            set x1 $next
+            set last $v
+            incr i
+        }
+    }]
+    if {$code} {
+        return -code error -errorcode {SECGM LOOP UNSTABLE} "the states overflow at sample $i: the loop is unstable"
     }
     return [dict create v $vs x1 $x1s x2 $x2s y $ys]
 }
 
 # Peak and rms of the states in full-scale units
 # Peaks are taken over the whole run, start-up included; rms over the N samples after
-# SETTLE, the part the spectrum sees.
+# SETTLE, the part the spectrum sees. A state that is no longer finite is an error.
 proc ::secgm::loop::swings {result settle} {
     set out [dict create]
     foreach name {x1 x2} {
@@ -97,6 +106,9 @@ proc ::secgm::loop::swings {result settle} {
         set sum 0.0
         foreach x [lrange $values $settle end] {
             set sum [expr {$sum + $x * $x}]
+        }
+        if {$peak == Inf || $sum == Inf} {
+            return -code error -errorcode {SECGM LOOP UNSTABLE} "state $name overflows: the loop is unstable"
         }
         dict set out ${name}_peak_fs $peak
         dict set out ${name}_rms_fs [expr {sqrt($sum / ([llength $values] - $settle))}]

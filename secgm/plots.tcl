@@ -1,40 +1,46 @@
 # Plot data from the characterisation tables
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root secgm lut.tcl]
-lassign $argv lut out
-if {$lut eq "" || $out eq ""} {
+if {[llength $argv] != 2 || "" in $argv} {
     puts stderr "usage: tclsh secgm/plots.tcl LUTDIR OUTDIR"
     exit 1
 }
-file mkdir $out
+lassign $argv lut out
 set devices {pfet_01v8 nfet_01v8 nfet_01v8_lvt}
 set at {-corner tt -temp 27 -vds 0.6}
 
-# Look up one point; a point off the table gives no row
+# Stop with a one-line message
+proc fail {message} {
+    puts stderr "plots: [lindex [split [string trim $message] \n] 0]"
+    exit 1
+}
+
+# Look up one point
+# Only a gm/ID that the curve never reaches gives no point. Any other failure, a missing
+# table or a point off the grid among them, stops the script before a file is written.
 proc point {device args} {
     global lut at
     if {[catch {::secgm::lut::lookup -dir $lut -device $device {*}$at {*}$args} q]} {
-        if {[lindex $::errorCode 2] ne "RANGE"} {
-            puts stderr "plots: $device $args: $q"
-            exit 1
+        if {[lrange $::errorCode 0 2] ne {SECGM LUT GMID}} {
+            fail "$device $args: $q"
         }
         return {}
     }
     return $q
 }
 
-# Write one data file: blocks separated by two blank lines, one per curve
-proc dat {name blocks} {
-    global out
-    set fh [open [file join $out $name.dat] w]
+# Make one data file's text: blocks separated by two blank lines, one per curve
+proc dat {blocks} {
+    set text {}
     foreach {title rows} $blocks {
-        puts $fh "# $title"
-        foreach r $rows {puts $fh $r}
-        puts $fh "\n"
+        append text "# $title\n"
+        foreach r $rows {append text $r\n}
+        append text "\n\n"
     }
-    close $fh
+    return $text
 }
 
+set files [dict create]
 foreach device $devices {
     # ID/W and fT against gm/ID, several L
     set blocks {}
@@ -42,13 +48,13 @@ foreach device $devices {
         set rows {}
         for {set i 4} {$i <= 51} {incr i} {
             set q [point $device -l $l -vsb 0 -vgs [expr {$i * 0.025}]]
-            if {[llength $q] && [dict get $q gm_id] >= 2} {
+            if {[dict get $q gm_id] >= 2} {
                 lappend rows [format "%g %g %g" [dict get $q gm_id] [dict get $q id_w] [dict get $q ft]]
             }
         }
         lappend blocks "L $l um" $rows
     }
-    dat ${device}_l $blocks
+    dict set files ${device}_l [dat $blocks]
 
     # gmb/ID against gm/ID, several VSB, L 1
     set blocks {}
@@ -56,13 +62,13 @@ foreach device $devices {
         set rows {}
         for {set i 4} {$i <= 51} {incr i} {
             set q [point $device -l 1 -vsb $vsb -vgs [expr {$i * 0.025}]]
-            if {[llength $q] && [dict get $q gm_id] >= 2} {
+            if {[dict get $q gm_id] >= 2} {
                 lappend rows [format "%g %g" [dict get $q gm_id] [dict get $q gmb_id]]
             }
         }
         lappend blocks "VSB $vsb V" $rows
     }
-    dat ${device}_vsb $blocks
+    dict set files ${device}_vsb [dat $blocks]
 
     # gm/gds against L, several gm/ID
     set blocks {}
@@ -73,11 +79,26 @@ foreach device $devices {
             if {[llength $q]} {
                 lappend rows [format "%g %g" $l [expr {[dict get $q gm_id] / [dict get $q gds_id]}]]
             } else {
-                puts "plots: $device at gm/ID $g has no point at L $l"
+                puts "plots: $device does not reach gm/ID $g at L $l"
             }
         }
         lappend blocks "gm/ID $g" $rows
     }
-    dat ${device}_gain $blocks
-    puts "plots: $device data in $out"
+    dict set files ${device}_gain [dat $blocks]
+    puts "plots: $device looked up"
 }
+
+# Write the data files through temporary names
+if {[catch {
+    file mkdir $out
+    dict for {name text} $files {
+        set path [file join $out $name.dat]
+        set fh [open $path.tmp w]
+        puts -nonewline $fh $text
+        close $fh
+        file rename -force $path.tmp $path
+    }
+} message]} {
+    fail $message
+}
+puts "plots: [dict size $files] data files in $out"

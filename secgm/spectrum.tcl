@@ -91,11 +91,16 @@ proc ::secgm::spectrum::psd {samples} {
 # inclusive; bins 0 and 1 hold DC and its window leakage and are left out. SNR leaves out
 # the second and third harmonics' bins as well. signal_dbfs and noise_dbfs are relative
 # to the three-bin power of a sine of amplitude 1, 3 N^2 / 32.
+# Rounding in the FFT leaves about -320 dB of the record's whole power in every bin, so a
+# signal or noise below -250 dB of it counts as none, and the figure is undefined.
 proc ::secgm::spectrum::sndr {samples osr bin} {
     set n [llength $samples]
     set bin [check $n $osr $bin]
     set band [expr {$n / (2 * $osr)}]
     set p [power $samples]
+    set total 0.0
+    foreach x $p {set total [expr {$total + $x}]}
+    set floor [expr {1e-25 * $total}]
     set signal 0.0
     set noise 0.0
     set harmonics 0.0
@@ -109,8 +114,8 @@ proc ::secgm::spectrum::sndr {samples osr bin} {
             }
         }
     }
-    if {$signal <= 0 || $noise - $harmonics <= 0} {
-        return -code error -errorcode {SECGM SPECTRUM UNDECIDED} "signal power $signal, noise power $noise of which harmonics $harmonics: SNDR or SNR is undefined"
+    if {$signal <= $floor || $noise - $harmonics <= $floor} {
+        return -code error -errorcode {SECGM SPECTRUM UNDECIDED} "SNDR or SNR is undefined: the band holds signal power [format %.3g $signal] and noise power [format %.3g $noise], of which harmonics [format %.3g $harmonics], against a floor of [format %.3g $floor] (-250 dB of the record's power)"
     }
     set fullscale [expr {3.0 * $n * $n / 32}]
     return [dict create sndr_db [expr {10 * log10($signal / $noise)}] \
@@ -122,9 +127,10 @@ proc ::secgm::spectrum::sndr {samples osr bin} {
 
 # Read a bitstream file
 # Lines starting with # are header lines, "# key = value" among them kept in a dict.
-# Every other line must be +1, 1 or -1.
+# Every other line must be +1, 1 or -1. A header that gives n (and settle) must match the
+# count of bits, so a cut file is refused.
 proc ::secgm::spectrum::readbits {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         return -code error -errorcode {SECGM SPECTRUM MISSING} "no bitstream file $path"
     }
     set fh [open $path]
@@ -150,15 +156,31 @@ proc ::secgm::spectrum::readbits {path} {
     if {![llength $bits]} {
         return -code error -errorcode {SECGM SPECTRUM GARBLED} "$path holds no bits"
     }
+
+    # Hold the header's length against the bits
+    foreach key {n settle} {
+        if {[dict exists $header $key] && ![regexp {^[0-9]+$} [dict get $header $key]]} {
+            return -code error -errorcode {SECGM SPECTRUM GARBLED} "$path: header $key '[dict get $header $key]' is not a whole count"
+        }
+    }
+    if {[dict exists $header n]} {
+        set settle [expr {[dict exists $header settle] ? [scan [dict get $header settle] %lld] : 0}]
+        set want [expr {[scan [dict get $header n] %lld] + $settle}]
+        if {$want != [llength $bits]} {
+            return -code error -errorcode {SECGM SPECTRUM GARBLED} "$path holds [llength $bits] bits, but its header's n and settle give $want"
+        }
+    }
     return [dict create header $header bits $bits]
 }
 
 # Write a bitstream file, header lines first
+# The file is written under a temporary name and renamed once complete.
 proc ::secgm::spectrum::writebits {path bits header} {
-    set fh [open $path w]
+    set fh [open $path.tmp w]
     foreach line $header {puts $fh "# $line"}
     puts $fh [join $bits \n]
     close $fh
+    file rename -force $path.tmp $path
 }
 
 # Check a sweep of {amplitude sndr} pairs

@@ -35,35 +35,62 @@ proc ::secgm::spice::write_text {dir header text {init {}}} {
 }
 
 # Run ngspice on DIR/run.sp and return its output
-# An exit status other than 0, or any line holding 'error', is an error. With a command
-# prefix ONLINE, each line is handed to it as ngspice prints it.
+# An exit status other than 0, or any line holding 'error', is an error, whose first line
+# gives the cause that ngspice printed. The whole output is written to DIR/ngspice.log.
+# With a command prefix ONLINE, each line is handed to it as ngspice prints it.
 proc ::secgm::spice::run {dir {online {}}} {
+    set log [file join $dir ngspice.log]
     set here [pwd]
-    cd $dir
+    if {[catch {cd $dir} message]} {
+        return -code error -errorcode {SECGM SPICE RUN} "ngspice can't run in $dir: $message"
+    }
+    set lines {}
     set rc [catch {
-        if {![llength $online]} {
-            exec ngspice -b run.sp 2>@1
-        } else {
-            set pipe [open {|ngspice -b run.sp 2>@1} r]
-            set lines {}
-            while {[gets $pipe line] >= 0} {
-                lappend lines $line
-                {*}$online $line
-            }
-            if {[catch {close $pipe} msg]} {
-                error "[join $lines \n]\n$msg"
-            }
-            join $lines \n
+        set pipe [open {|ngspice -b run.sp 2>@1} r]
+        while {[gets $pipe line] >= 0} {
+            lappend lines $line
+            if {[llength $online]} {{*}$online $line}
         }
-    } log]
+        close $pipe
+    } status]
+    if {$rc && [info exists pipe]} {catch {close $pipe}}
     cd $here
-    if {$rc} {
-        return -code error -errorcode {SECGM SPICE RUN} "ngspice failed in $dir: $log"
+    set fh [open $log w]
+    puts -nonewline $fh [join $lines \n]\n
+    close $fh
+    set text [join $lines \n]
+    if {!$rc && ![regexp -nocase {error} $text]} {
+        return $text
     }
-    if {[regexp -nocase -line {^.*error.*$} $log bad]} {
-        return -code error -errorcode {SECGM SPICE RUN} "ngspice reported an error in $dir: $bad"
+
+    # Find the cause
+    # ngspice names a bad netlist line first and gives the cause on the line after it. Its
+    # closing remarks (fatal error, simulation interrupted, empty netlist) are no cause.
+    set cause {}
+    set n [llength $lines]
+    for {set i 0} {$i < $n && $cause eq ""} {incr i} {
+        set line [string trim [lindex $lines $i]]
+        if {[regexp {^Error on line (\d+)} $line -> number]} {
+            set echo [regexp -all -inline {\S+} [lindex $lines $i+1]]
+            set cause [string trim [lindex $lines $i+2]]
+            if {[regexp {(?:^|\s)l=\s*(\S+)} [lindex $lines $i+1] -> l] && [regexp {(?:^|\s)w=\s*(\S+)} [lindex $lines $i+1] -> w]
+                    && [string is double -strict $l] && [string is double -strict $w]} {
+                append cause " for [lindex $echo 0] ([lindex $echo 5]) at w [format %g $w], l [format %g $l]"
+            } else {
+                append cause " (netlist line $number: [string range [join $echo] 0 79])"
+            }
+        } elseif {[regexp {^Netlist line no\. (\d+):} $line -> number]} {
+            set cause "[string trim [lindex $lines $i+1]] (netlist line $number)"
+        } elseif {[regexp -nocase {error} $line]
+                && ![regexp -nocase {^(ERROR: fatal error in ngspice|Simulation interrupted due to error|Error: incomplete or empty netlist)} $line]} {
+            set cause $line
+        }
     }
-    return $log
+    if {$cause eq ""} {
+        set cause [expr {$rc ? [lindex [split $status \n] 0] : "a line holds 'error'"}]
+    }
+    set what [expr {$rc ? "failed" : "reported an error"}]
+    return -code error -errorcode {SECGM SPICE RUN} "ngspice $what in $dir: $cause (whole log in $log)"
 }
 
 # Read an ngspice binary raw file into a list of plots
@@ -189,9 +216,11 @@ proc ::secgm::spice::header {corner lib} {
 }
 
 # Read a SPICE number
+# Letters after the scale, as in 4um or 1pf, are units that SPICE ignores. Anything else
+# after the number, such as the x10 of 0x10, is refused.
 proc ::secgm::spice::value {text} {
     set t [string tolower [string trim $text]]
-    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?} $t -> num sfx]} {
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?[a-z]*$} $t -> num sfx]} {
         return -code error -errorcode {SECGM SPICE NETLIST} "can't read the number '$text'"
     }
     set scale [dict create a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
@@ -201,15 +230,23 @@ proc ::secgm::spice::value {text} {
 
 # Read the subcircuit of one cell
 # The dict returned holds ports, order and devices, and each device holds nodes, model
-# and params.
+# and params. Sizes stay as written, but every w and l must read as a number above 0 and
+# every m as a whole count of at least 1.
 proc ::secgm::spice::subckt {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error -errorcode {SECGM SPICE NETLIST} "no readable cell file $path"
+    }
     set f [open $path r]
     set text [read $f]
     close $f
 
     # Join continuation lines, drop comments
+    # Each line keeps the number of its first line in the file.
     set lines {}
+    set numbers {}
+    set n 0
     foreach line [split $text \n] {
+        incr n
         set line [string trimright $line]
         if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
         regsub {\s;.*$} $line {} line
@@ -218,15 +255,17 @@ proc ::secgm::spice::subckt {path cell} {
             lset lines end "[lindex $lines end] $rest"
         } else {
             lappend lines $line
+            lappend numbers $n
         }
     }
 
     # Collect the ports and devices
     set inside 0
+    set ended 0
     set ports {}
     set devices [dict create]
     set order {}
-    foreach line $lines {
+    foreach line $lines n $numbers {
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
@@ -239,11 +278,18 @@ proc ::secgm::spice::subckt {path cell} {
             continue
         }
         if {$head eq ".ends"} {
-            if {$inside} break
+            if {$inside} {
+                set ended 1
+                break
+            }
             continue
         }
         if {!$inside || [string index $head 0] eq "."} continue
         set name [lindex $words 0]
+        set where "$path line $n: $name"
+        if {[dict exists $devices $name]} {
+            return -code error -errorcode {SECGM SPICE NETLIST} "$where is a second device of that name"
+        }
         set params [dict create]
         set rest {}
         foreach w [lrange $words 1 end] {
@@ -253,11 +299,28 @@ proc ::secgm::spice::subckt {path cell} {
                 lappend rest $w
             }
         }
+
+        # Check the sizes
+        # A device with m=0 would vanish from the layout and from any count without a word.
+        foreach key {w l m} {
+            if {![dict exists $params $key]} continue
+            set v [dict get $params $key]
+            if {[catch {value $v} x] || !($x < Inf)} {
+                return -code error -errorcode {SECGM SPICE NETLIST} "$where $key=$v is not a number"
+            }
+            if {$key eq "m" && ($x < 1 || $x != floor($x))} {
+                return -code error -errorcode {SECGM SPICE NETLIST} "$where m=$v is not a whole count of at least 1"
+            }
+            if {$x <= 0} {
+                return -code error -errorcode {SECGM SPICE NETLIST} "$where $key=$v is not above 0"
+            }
+        }
         set model [lindex $rest end]
         set nodes [lrange $rest 0 end-1]
         dict set devices $name [dict create nodes $nodes model $model params $params]
         lappend order $name
     }
     if {!$inside} {return -code error -errorcode {SECGM SPICE NETLIST} "no .subckt $cell in $path"}
+    if {!$ended} {return -code error -errorcode {SECGM SPICE NETLIST} "$path: .subckt $cell has no .ends"}
     return [dict create ports $ports devices $devices order $order]
 }

@@ -4,6 +4,18 @@ set root [file dirname $here]
 set passed 0
 set failed 0
 
+# Check the PDK
+# Several test files run ngspice on the kit's models, so no file runs without it.
+set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+if {$pdk eq ""} {
+    puts stderr "tests/all.tcl: PDK_ROOT is empty or not set, and it must name the folder that holds sky130A"
+    exit 1
+}
+if {![file isdirectory [file join $pdk sky130A]]} {
+    puts stderr "tests/all.tcl: PDK_ROOT '$pdk' holds no sky130A"
+    exit 1
+}
+
 # Run each test file in its own tclsh and temporary folder
 foreach f [lsort [glob -directory $here *.test]] {
     set name [file rootname [file tail $f]]

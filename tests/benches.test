@@ -136,12 +136,8 @@ test cases-classes "stable passes, unstable and dead fail the OTA1 limits" -body
 # Read the VCMI table at each corner and at three unknown ones
 # Print VCMI from the table at one vdd and temperature
 proc vcmi_at {vdd temp} {
-    set dir [file join [temporaryDirectory] vcmi-$vdd-$temp]
-    set deck [file join [temporaryDirectory] vcmi.sp]
-    set fh [open $deck w]
-    puts $fh "* vcmi table test\n.include benches/ota1_vcmi.inc\nrload vcmi 0 1k"
-    puts $fh ".control\nop\necho \"vcmi_v = \$&v(vcmi)\"\n.endc\n.end"
-    close $fh
+    set dir [makeDirectory vcmi-$vdd-$temp]
+    set deck [makeFile "* vcmi table test\n.include benches/ota1_vcmi.inc\nrload vcmi 0 1k\n.control\nop\necho \"vcmi_v = \$&v(vcmi)\"\n.endc\n.end" vcmi.sp]
     ::secgm::spice::write_run $dir [list ".param vdd=$vdd" ".temp $temp"] $deck
     return [dict get [::secgm::spice::figures [::secgm::spice::run $dir]] vcmi_v]
 }
@@ -153,4 +149,8 @@ test vcmi-table "VCMI per corner from the committed table; an unknown corner get
     set out
 } -result {0.639 0.749 0.538 0.723 0.511 -1.000 -1.000 -1.000}
 
+# Remove the bench runs
+foreach dir [glob -nocomplain -directory [temporaryDirectory] -type d run-*] {
+    file delete -force $dir
+}
 cleanupTests

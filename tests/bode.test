@@ -19,11 +19,7 @@ proc synth {rows} {
 }
 # Write synthetic points to a file
 proc writefile {name rows} {
-    set path [file join [temporaryDirectory] $name]
-    set fh [open $path w]
-    foreach p [synth $rows] {puts $fh [join $p " "]}
-    close $fh
-    return $path
+    return [makeFile [join [lmap p [synth $rows] {join $p " "}] \n] $name]
 }
 # Format one figure
 proc fig {m key} {format %.3f [dict get $m $key]}
@@ -95,9 +91,7 @@ test missing-file "a missing file fails" -body {
 
 # Write a raw text file
 proc rawfile {name text} {
-    set path [file join [temporaryDirectory] $name]
-    set fh [open $path w]; puts -nonewline $fh $text; close $fh
-    return $path
+    return [makeFile $text $name]
 }
 test garbled-word "a word in a number column fails" -body {
     ::bode::read_file [rawfile g1.txt "1 1 0\n10 abc 0\n"]
@@ -142,21 +136,18 @@ test ac-garbled "a garbled file fails the post script" -body {
     post ac [rawfile g6.txt "1 1 0\n10 0.5 x\n"]
 } -match glob -result {FAILED:*not a number*}
 test fail-marker "FILE.fail in place of FILE gives a dead amplifier's figures" -body {
-    set dir [file join [temporaryDirectory] fm]
-    file mkdir $dir
+    set dir [makeDirectory fm]
     set fh [open [file join $dir r.txt.fail] w]; puts $fh "servo failed: test"; close $fh
     set f [::runbench_figs [post ac [file join $dir r.txt]]]
     list [dict get $f dc_gain_db] [dict get $f ugf_mhz] [dict get $f pm_ol_deg] [dict get $f crossings]
 } -result {-400.0000 0.000000 -180.0000 0}
 test fail-marker-empty "an empty FILE.fail (no reason) fails the post script" -body {
-    set dir [file join [temporaryDirectory] fe]
-    file mkdir $dir
+    set dir [makeDirectory fe]
     close [open [file join $dir r.txt.fail] w]
     post ac [file join $dir r.txt]
 } -match glob -result {FAILED:*gives no reason*}
 test fail-marker-loses "FILE beside a FILE.fail is measured: the marker never hides a response" -body {
-    set dir [file join [temporaryDirectory] fb]
-    file mkdir $dir
+    set dir [makeDirectory fb]
     set fh [open [file join $dir r.txt.fail] w]; puts $fh "stale"; close $fh
     file copy $good1 [file join $dir r.txt]
     dict get [::runbench_figs [post ac [file join $dir r.txt]]] pm_ol_deg

@@ -5,7 +5,15 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. secgm char.tcl]
 source [file join $here .. secgm lut.tcl]
 set cases [file join $here cases lut]
+set secgm [file join $here .. bin secgm]
 set pi [expr {acos(-1)}]
+
+# Find the kit's models
+# Every ngspice test below needs them, so without them the file stops with one line.
+if {[catch {::secgm::char::modelfile sky130A} lib]} {
+    puts stderr "char.test: $lib"
+    exit 1
+}
 
 # Points held against the operating-point deck
 # One per device, each with its own L, bias sense and VDS: the p device forward biased,
@@ -20,8 +28,7 @@ set points {
 # Real node voltages of each polarity, no controlled sources, one op analysis. It prints
 # "DEVICE PARAM = value" lines, which are read back into a dict.
 proc opdeck {} {
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines [list "* op deck" ".lib \"$lib\" tt" ".temp 27"]
+    set lines [list "* op deck" ".lib \"$::lib\" tt" ".temp 27"]
     set k 0
     dict for {device p} $::points {
         dict with p {
@@ -109,14 +116,18 @@ puts "char.test: small characterisation run"
 set small {l {1 2} vsb {-0.2 0.2} vds {0.01 0.6} vgs {0 1.275 0.025}}
 set out [file join [temporaryDirectory] lut]
 test run-small "a run writes one table per device and L, and they match the deck within 1 %" -body {
+    # A file of the run folder's own survives the run
+    file mkdir [file join [temporaryDirectory] run]
+    close [open [file join [temporaryDirectory] run keep.txt] w]
     set files [::secgm::char::corner tt 27 [file join [temporaryDirectory] run] $out sky130A test {} $small]
-    list [llength $files] [within1 [file join $out tt_t27]] [file exists [file join [temporaryDirectory] run char.raw]]
-} -result {6 {} 0}
+    list [llength $files] [within1 [file join $out tt_t27]] [file exists [file join [temporaryDirectory] run char.raw]] \
+        [file exists [file join [temporaryDirectory] run keep.txt]] [file exists [file join [temporaryDirectory] run ngspice.log]]
+} -result {6 {} 0 1 1}
 test run-small-header "the table's header names generator, model file, corner, temperature, width and grid" -body {
     set t [::secgm::lut::table [file join $out tt_t27 pfet_01v8_l2.tbl]]
-    list [dict get $t generator] [file tail [dict get $t model]] [dict get $t process] [dict get $t temp] \
-        [dict get $t w] [dict get $t l] [dict get $t vsb] [dict get $t vds] [llength [dict get $t vgs]]
-} -result {secgm/char.tcl sky130.lib.spice tt 27 4 2 {-0.2 0.2} {0.01 0.6} 52}
+    set numbers [lmap key {temp w l l_grid vsb vds} {lmap x [dict get $t $key] {format %g $x}}]
+    list [dict get $t generator] [file tail [dict get $t model]] [dict get $t process] {*}$numbers [llength [dict get $t vgs]]
+} -result {secgm/char.tcl sky130.lib.spice tt 27 4 2 {1 2} {-0.2 0.2} {0.01 0.6} 52}
 
 # Refuse a device size with no model
 # pfet_01v8 has no model bin at a 0.3 um finger (design review R10).
@@ -127,6 +138,13 @@ test run-no-model "an ngspice error fails the run, and no table is written" -bod
     list $code [string match {*could not find a valid modelname*} $msg] [glob -nocomplain -directory $bad -type f *] \
         [glob -nocomplain -directory [file join $bad tt_t27] *]
 } -result {1 1 {} {}}
+test run-no-model-first-line "the error's first line gives ngspice's cause, the device and its size, and the log" -body {
+    set log [file join [temporaryDirectory] runbad ngspice.log]
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    list [llength [split $msg \n]] $msg [string match {*could not find a valid modelname*} $text]
+} -result [list 1 "ngspice failed in [file join [temporaryDirectory] runbad]: could not find a valid modelname for m.xpfet_01v8_0.msky130_fd_pr__pfet_01v8 (pshort_model) at w 0.3, l 1 (whole log in [file join [temporaryDirectory] runbad ngspice.log])" 1]
 
 # Refuse a kit that is not there
 test run-nokit "kit 'nokit' fails before ngspice starts" -body {
@@ -138,6 +156,215 @@ test run-nokit-cli "bin/secgm char -kit nokit fails" -body {
 test run-unknown-corner "a process that is not a corner of the specification fails" -body {
     exec tclsh [file join $here .. bin secgm] char -corners tt,fs -out [file join [temporaryDirectory] fs]
 } -returnCodes error -match glob -result {*'fs' is not a process*}
+
+# Hold the model bins that -w allows against the kit
+# The kit's models bin each device from W 0.42 um up to, not including, 1010 um. Decks
+# run at once, one ngspice process each, because ngspice stops at the first size with no
+# model. Returns each deck's exit status and whether it found no model.
+proc decks {decks} {
+    set pipes {}
+    foreach {name instances} $decks {
+        set dir [file join [temporaryDirectory] $name]
+        set text "* $name\n.lib \"$::lib\" tt\nvg g 0 0.9\nvd d 0 0.6\n[join $instances \n]\n.control\nop\n.endc\n.end\n"
+        ::secgm::spice::write_text $dir {} $text {"set ngbehavior=hsa" "set ng_nomodcheck"}
+        lappend pipes $name [open [list | sh -c {cd "$1" && exec ngspice -b run.sp 2>&1} sh $dir] r]
+    }
+    set out {}
+    foreach {name pipe} $pipes {
+        set text [read $pipe]
+        set rc [catch {close $pipe}]
+        lappend out $name $rc [string match {*could not find a valid modelname*} $text]
+    }
+    return $out
+}
+test models-bin-limits "each device has a model at W 0.42 and 1009.99 um, and none at 0.4199 and 1010 um" -body {
+    set ok {}
+    set i 0
+    foreach device {pfet_01v8 nfet_01v8 nfet_01v8_lvt} {
+        foreach w {0.42 1009.99} {
+            lappend ok "x[incr i] d g 0 0 sky130_fd_pr__$device w=$w l=1"
+        }
+    }
+    decks [list wok $ok \
+        wlow-pfet_01v8     {"x1 d g 0 0 sky130_fd_pr__pfet_01v8 w=0.4199 l=1"} \
+        wlow-nfet_01v8     {"x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.4199 l=1"} \
+        wlow-nfet_01v8_lvt {"x1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.4199 l=1"} \
+        whigh-pfet_01v8    {"x1 d g 0 0 sky130_fd_pr__pfet_01v8 w=1010 l=1"}]
+} -result {wok 0 0 wlow-pfet_01v8 1 1 wlow-nfet_01v8 1 1 wlow-nfet_01v8_lvt 1 1 whigh-pfet_01v8 1 1}
+test models-bin-table "char.tcl's width limits are those the decks hold" -body {
+    lmap {device spec} $::secgm::char::devices {list $device [dict get $spec wmin] [dict get $spec wmax]}
+} -result {{pfet_01v8 0.42 1010} {nfet_01v8 0.42 1010} {nfet_01v8_lvt 0.42 1010}}
+
+# Run the command line and give its exit status, its count of stderr lines and the first
+proc cli {args} {
+    set err [file join [temporaryDirectory] stderr.txt]
+    set rc 0
+    if {[catch {exec {*}$args 2> $err} out]} {
+        set rc [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : "crash"}]
+    }
+    set fh [open $err]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+    file delete $err
+    return "exit $rc, [llength $lines] line: [lindex $lines 0]"
+}
+
+# Refuse bad options before any work starts
+# Each case is one option just past its limit, or a list, name or number that is not
+# allowed. The run's -out and -run folders must not be made.
+set never [file join [temporaryDirectory] never]
+foreach {name args result} {
+    l-below         {-l 0.1499}                   {-l 0.1499 must be at least 0.15: the characterisation's L axis spans 0.15 to 8 um}
+    l-0.1           {-l 0.1}                      {-l 0.1 must be at least 0.15: *}
+    l-zero          {-l 0}                        {-l 0 must be at least 0.15: *}
+    l-above         {-l 8.001}                    {-l 8.001 must be at most 8: the characterisation's L axis spans 0.15 to 8 um}
+    l-100           {-l 100}                      {-l 100 must be at most 8: *}
+    vsb-below       {-vsb -0.4001}                {-vsb -0.4001 must be at least -0.4: the characterisation's VSB axis spans -0.4 to 1.26 V}
+    vsb-above       {-vsb 1.2601}                 {-vsb 1.2601 must be at most 1.26: *}
+    vsb-minus-5     {-vsb -5}                     {-vsb -5 must be at least -0.4: *}
+    vds-below       {-vds 0.0099}                 {-vds 0.0099 must be at least 0.01: the characterisation's VDS axis spans 0.01 to 1.26 V}
+    vds-above       {-vds 1.2601}                 {-vds 1.2601 must be at most 1.26: *}
+    vds-negative    {-vds -0.5,0}                 {-vds -0.5 must be at least 0.01: *}
+    w-pfet-below    {-w pfet_01v8=0.4199}         {-w pfet_01v8 0.4199 must be at least 0.42: the kit's models bin pfet_01v8 from W 0.42 um up to, not including, 1010 um}
+    w-nfet-below    {-w nfet_01v8=0.4199}         {-w nfet_01v8 0.4199 must be at least 0.42: *}
+    w-lvt-below     {-w nfet_01v8_lvt=0.4199}     {-w nfet_01v8_lvt 0.4199 must be at least 0.42: *}
+    w-pfet-0.1      {-w pfet_01v8=0.1}            {-w pfet_01v8 0.1 must be at least 0.42: *}
+    w-pfet-top      {-w pfet_01v8=1010}           {-w pfet_01v8 1010 must be below 1010: *}
+    l-repeat        {-l 1,1}                      {-l lists 1 twice}
+    l-repeat-text   {-l 1,1.0}                    {-l lists 1.0 twice}
+    l-alike         {-l 1.0000001,1.0000002}      {-l lists 1.0000001 and 1.0000002, which %g writes alike as 1, so they name one table}
+    vsb-repeat      {-vsb 0,-0.2,0.0}             {-vsb lists 0.0 twice}
+    vds-repeat      {-vds 0.6,0.60}               {-vds lists 0.60 twice}
+    devices-repeat  {-devices pfet_01v8,pfet_01v8} {-devices lists pfet_01v8 twice}
+    devices-unknown {-devices pfet_3v3}           {-devices 'pfet_3v3' is not a characterised device (pfet_01v8, nfet_01v8, nfet_01v8_lvt)}
+    corners-repeat  {-corners tt,tt}              {-corners lists tt twice}
+    corners-sf      {-corners sf}                 {-corners 'sf' is not a process of the specification's corners (tt, ss, ff)}
+    corners-gap     {-corners tt,,ss}             {-corners '' is not a process *}
+    w-twice         {-w nfet_01v8=2,nfet_01v8=3}  {-w names nfet_01v8 twice}
+    w-form          {-w pfet_01v8}                {-w 'pfet_01v8' is not DEVICE=W}
+    w-left-out      {-devices pfet_01v8 -w nfet_01v8=2} {-w names nfet_01v8, which -devices leaves out}
+    w-unknown       {-w pfet_3v3=2}               {-w names 'pfet_3v3', which is not a characterised device *}
+    l-nan           {-l nan}                      {-l 'nan' is not a number}
+    vsb-inf         {-vsb inf}                    {-vsb 'inf' is not a number}
+    vds-hex         {-vds 0x1}                    {-vds '0x1' is not a number}
+    l-padded        {-l { 1}}                     {-l ' 1' is not a number}
+    l-gap           {-l 1,,2}                     {-l '' is not a number}
+    l-overflow      {-l 1e999}                    {-l 1e999 is too large for a double}
+    w-inf           {-w pfet_01v8=inf}            {-w pfet_01v8 'inf' is not a number}
+    l-empty         {-l {}}                       {option '-l' needs a value}
+    option-unknown  {-width 4}                    {unknown option '-width' (options: *)}
+    option-twice    {-l 1 -l 2}                   {option '-l' is given twice}
+    word            {tt}                          {takes no words: tt}
+    kit             {-kit nokit}                  {no model library for kit 'nokit'*}
+    kit-path        {-kit ../nokit}               {-kit '../nokit' is not a plain folder name}
+} {
+    test cli-refuse-$name "bin/secgm char refuses with one line before any work: $args" -body {
+        file delete -force $never
+        set r [cli tclsh $secgm char -out [file join $never out] -run [file join $never run] {*}$args]
+        list $r [file exists $never]
+    } -match glob -result [list "exit 1, 1 line: secgm: char: $result" 0]
+}
+
+# Keep the full tables whole
+# A run narrowed in its grid or a width must not write into build/lut, whatever the path
+# that names it.
+foreach {name args} {
+    l        {-l 1}
+    vsb      {-vsb 0}
+    vds      {-vds 0.6}
+    w        {-w pfet_01v8=2}
+    absolute {-l 1 -out ROOT/build/lut}
+    dotted   {-l 1 -out ROOT/build/../build/lut}
+} {
+    test cli-refuse-narrowed-$name "a narrowed run into build/lut is refused: $args" -body {
+        set root [file normalize [file join $here ..]]
+        cli tclsh $secgm char -run [file join $never run] {*}[string map [list ROOT $root] $args]
+    } -match glob -result {exit 1, 1 line: secgm: char: a run narrowed by -l, -vsb, -vds or -w must name an -out other than *, which holds the full tables}
+}
+test cli-refuse-narrowed-link "a narrowed run into build/lut through a link is refused" -body {
+    set link [file join [temporaryDirectory] buildlink]
+    file delete $link
+    file link -symbolic $link [file normalize [file join $here .. build]]
+    cli tclsh $secgm char -l 1 -run [file join $never run] -out [file join $link lut]
+} -match glob -result {exit 1, 1 line: secgm: char: a run narrowed by -l, -vsb, -vds or -w must name an -out other than */buildlink/lut, which holds the full tables}
+test cli-refuse-out-file "an -out inside a file is refused" -body {
+    set file [file join [temporaryDirectory] afile]
+    close [open $file w]
+    cli tclsh $secgm char -out [file join $file out]
+} -match glob -result {exit 1, 1 line: secgm: char: -out */afile/out: */afile is not a folder that can be written}
+test cli-refuse-no-pdk "without PDK_ROOT char fails with one line" -body {
+    cli env -u PDK_ROOT tclsh $secgm char -corners tt -out [file join $never out] -run [file join $never run]
+} -result {exit 1, 1 line: secgm: char: PDK_ROOT is not set}
+
+# Tell a narrowed run from a full one
+proc narrow {args} {
+    set o [dict create -devices {} -l {} -vsb {} -vds {} -w {}]
+    foreach {k v} $args {dict set o $k $v}
+    ::secgm::char::narrow $o
+}
+test narrow-none "a run with no option is the full run" -body {
+    set r [narrow]
+    list [dict get $r narrowed] [expr {[dict get $r grid] eq $::secgm::char::grid}] [dict keys [dict get $r devices]]
+} -result {0 1 {pfet_01v8 nfet_01v8 nfet_01v8_lvt}}
+test narrow-devices "a run narrowed in devices only writes full tables" -body {
+    set r [narrow -devices nfet_01v8_lvt,pfet_01v8]
+    list [dict get $r narrowed] [dict keys [dict get $r devices]]
+} -result {0 {nfet_01v8_lvt pfet_01v8}}
+test narrow-whole-list "the whole L grid listed in another order is the full run" -body {
+    dict get [narrow -l 8,6,4,3,2,1.5,1,0.75,0.58,0.5,0.35,0.25,0.18,0.15 -w pfet_01v8=4.0] narrowed
+} -result 0
+test narrow-l "a run narrowed in L is narrowed, its values sorted and written with %g" -body {
+    set r [narrow -l 2.00,1.0]
+    list [dict get $r narrowed] [dict get $r grid l]
+} -result {1 {1 2}}
+test narrow-limits "values at each limit are taken" -body {
+    set r [narrow -l 0.15,8 -vsb -0.4,1.26 -vds 0.01,1.26 -w pfet_01v8=0.42,nfet_01v8=1009.99]
+    list [dict get $r narrowed] [dict get $r grid l] [dict get $r grid vsb] [dict get $r grid vds] \
+        [dict get $r devices pfet_01v8 w] [dict get $r devices nfet_01v8 w] [dict get $r devices nfet_01v8_lvt w]
+} -result {1 {0.15 8} {-0.4 1.26} {0.01 1.26} 0.42 1009.99 2}
+
+# Run a narrowed width through the command line
+# -l 1.0 names the table of L 1, and the lookup reads a 2 um table only when asked for 2 um.
+puts "char.test: a 2 um pfet_01v8 run"
+set wide [file join [temporaryDirectory] wide]
+test cli-width "char -w pfet_01v8=2 -l 1.0 writes pfet_01v8_l1.tbl of w 2 and L grid 1" -body {
+    exec tclsh $secgm char -corners tt -devices pfet_01v8 -w pfet_01v8=2 -l 1.0 -vsb -0.2,0 -vds 0.6 \
+        -out $wide -run [file join [temporaryDirectory] widerun]
+    set t [::secgm::lut::header [file join $wide sky130A tt_t27 pfet_01v8_l1.tbl]]
+    list [lmap f [glob -directory [file join $wide sky130A tt_t27] *] {file tail $f}] \
+        [format %g [dict get $t w]] [format %g [dict get $t l]] [lmap x [dict get $t l_grid] {format %g $x}]
+} -result {pfet_01v8_l1.tbl 2 1 1}
+test cli-width-lookup "a lookup of the 2 um table with -w 2 gives the row's current over 2 um" -body {
+    set q [::secgm::lut::lookup -dir $wide -device pfet_01v8 -corner tt -temp 27 -w 2 -l 1 -vds 0.6 -vsb -0.2 -vgs 0.85]
+    set fh [open [file join $wide sky130A tt_t27 pfet_01v8_l1.tbl]]
+    regexp -line {^-0.2 0.6 0.85 (\S+) } [read $fh] -> id
+    close $fh
+    expr {abs([dict get $q id_w] - $id / 2.0) <= 1e-9 * $id}
+} -result 1
+test cli-width-default "a lookup of the 2 um table without -w fails" -body {
+    ::secgm::lut::lookup -dir $wide -device pfet_01v8 -corner tt -temp 27 -l 1 -vds 0.6 -vsb -0.2 -vgs 0.85
+} -returnCodes error -errorCode {SECGM LUT HEADER} -match glob -result {*pfet_01v8_l1.tbl: w is 2 um, not the 4 um asked for (-w)}
+
+# Give the cause when ngspice fails in a child
+# A stand-in ngspice on PATH fails at once, so that each process's child fails after its
+# options are taken. The last line names the cause, and no table is written.
+set fakebin [file join [temporaryDirectory] fakebin]
+file mkdir $fakebin
+set fh [open [file join $fakebin ngspice] w]
+puts $fh "#!/bin/sh\necho 'Error: the stand-in ngspice of char.test fails'\nexit 1"
+close $fh
+file attributes [file join $fakebin ngspice] -permissions 0755
+foreach {name corners result} {
+    one tt    {exit 1, 1 line: secgm: char: tt: ngspice failed in */tt: Error: the stand-in ngspice of char.test fails (whole log in */tt/ngspice.log)}
+    two tt,ss {exit 1, 1 line: secgm: char: ??: ngspice failed in */??: Error: the stand-in ngspice of char.test fails (whole log in */??/ngspice.log) (?? failed too)}
+} {
+    test cli-ngspice-fails-$name "a failing ngspice gives its cause on the one stderr line: -corners $corners" -body {
+        file delete -force $never
+        set r [cli env PATH=$fakebin:$::env(PATH) tclsh $secgm char -corners $corners -devices pfet_01v8 -l 1 -vsb 0 -vds 0.6 \
+            -out [file join $never out] -run [file join $never run]]
+        list $r [file exists [file join $never out]]
+    } -match glob -result [list $result 0]
+}
 
 # Cover the specification and the plan's grid
 test temps-of-spec "each process of the specification's corners runs at its own temperatures" -body {
@@ -202,8 +429,39 @@ test write-incomplete "tables short of the grid are refused before any file is w
     list [catch {::secgm::char::write $dir $t {process tt kit k model m command c} $fdev $fgrid 27} msg] $msg [file exists $dir]
 } -result {1 {table of pfet_01v8 at 27 C, L 1 is incomplete} 0}
 
+# Write tables
+# Made-up tables of pfet_01v8 at two L, from the fake raw file.
+proc fake2 {} {
+    set t [::secgm::char::parse [fakeraw [file join [temporaryDirectory] f5.raw] 2] 27 $::fdev $::fgrid]
+    dict set t pfet_01v8,27,1 [dict get $t pfet_01v8,27,0]
+    return $t
+}
+set finfo {process tt kit sky130A model m command c}
+test write-format "L 1.0 and 2.50 are written as 1 and 2.5 in file names and header" -body {
+    set dir [file join [temporaryDirectory] fmt]
+    set files [::secgm::char::write $dir [fake2] $finfo $fdev [dict replace $fgrid l {1.0 2.50}] 27]
+    set fh [open [file join $dir tt_t27 pfet_01v8_l2.5.tbl]]
+    set text [read $fh]
+    close $fh
+    list [lmap f $files {file tail $f}] [regexp -all -inline -line {^# (?:temp|l|l_grid) = .*$} $text]
+} -result {{pfet_01v8_l1.tbl pfet_01v8_l2.5.tbl} {{# temp = 27} {# l = 2.5} {# l_grid = 1 2.5}}}
+test write-other-grid "a run of another L grid removes the device's tables of the old one, and no other file" -body {
+    set dir [file join [temporaryDirectory] regrid]
+    ::secgm::char::write $dir [fake2] $finfo $fdev [dict replace $fgrid l {1 2}] 27
+    foreach name {pfet_01v8_lvt_l2.tbl nfet_01v8_l2.tbl notes.txt} {close [open [file join $dir tt_t27 $name] w]}
+    ::secgm::char::write $dir [fake2] $finfo $fdev [dict replace $fgrid l {1}] 27
+    lsort [lmap f [glob -directory [file join $dir tt_t27] *] {file tail $f}]
+} -result {nfet_01v8_l2.tbl notes.txt pfet_01v8_l1.tbl pfet_01v8_lvt_l2.tbl}
+test write-inf "a table holding inf is refused before any file is written" -body {
+    set t [fake2]
+    dict set t pfet_01v8,27,1 [lreplace [dict get $t pfet_01v8,27,1] 13 13 Inf]
+    set dir [file join [temporaryDirectory] inf]
+    list [catch {::secgm::char::write $dir $t $finfo $fdev [dict replace $fgrid l {1 2}] 27} msg] $msg [file exists $dir]
+} -result {1 {table of pfet_01v8 at 27 C, L 2 holds '0 0.6 0.025 1e-06 inf 1e-06 1e-06 1e-06 1e-06' in its row 2} 0}
+
 # Remove what the runs left
-foreach d {op run runbad runnokit lut bad nokit fs partial f.raw f1.raw f2.raw f3.raw f4.raw} {
+foreach d {op run runbad runnokit lut bad nokit fs partial f.raw f1.raw f2.raw f3.raw f4.raw f5.raw
+        fmt regrid inf never wide widerun fakebin afile buildlink wok wlow-pfet_01v8 wlow-nfet_01v8 wlow-nfet_01v8_lvt whigh-pfet_01v8} {
     file delete -force [file join [temporaryDirectory] $d]
 }
 cleanupTests

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Make a run folder with the same logs at every corner
 proc fakerun {name corners {text "a_db = 1.5\nb_mhz = 2"}} {
-    set dir [file join [temporaryDirectory] $name]
+    set dir [makeDirectory $name]
     foreach c $corners {
         file mkdir [file join $dir spec ota1_ac $c]
         set fh [open [file join $dir spec ota1_ac $c run.log] w]; puts $fh $text; close $fh

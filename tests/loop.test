@@ -21,12 +21,51 @@ set table1 {a1 0.77 a2 0.22 b1 1 b2 0 b3 1 c1 1 c2 1 g 0.0002}
 test design-table1 "design/dsm.tcl holds the coefficients of the paper's Table I" -body {
     dict get [::secgm::design::load] loop
 } -result $table1
-test design-missing "a missing design file is an error" -body {
-    ::secgm::design::load [file join [temporaryDirectory] no-such.tcl]
-} -returnCodes error -match glob -result {no design file*}
+test design-missing "a missing design file, or a folder in its place, is an error" -body {
+    list [catch {::secgm::design::load [file join [temporaryDirectory] no-such.tcl]} a] $a \
+        [catch {::secgm::design::load [temporaryDirectory]} b] $b
+} -match glob -result {1 {no design file*no-such.tcl} 1 {no design file *}}
 test design-garbled "a design file that does more than set values is an error" -body {
     ::secgm::design::load [makeFile "dict set design fs 1\nexec rm -rf /tmp/x" garbled.tcl]
 } -returnCodes error -match glob -result {*garbled.tcl: invalid command name "exec"}
+
+# Copy design/dsm.tcl with one line changed
+# PATTERN picks the line; an empty LINE drops it.
+proc design_with {pattern line} {
+    set fh [open [file join $::here .. design dsm.tcl]]
+    set lines [split [read $fh] \n]
+    close $fh
+    set i [lsearch -regexp $lines $pattern]
+    if {$i < 0} {error "no line $pattern in design/dsm.tcl"}
+    set lines [expr {$line eq "" ? [lreplace $lines $i $i] : [lreplace $lines $i $i $line]}]
+    return [makeFile [join $lines \n] design.tcl]
+}
+
+# Refuse design inputs of the wrong kind
+# Each is one line of design/dsm.tcl changed, just past its rule.
+foreach {name pattern line message} {
+    osr-zero   {^dict set design osr}   {dict set design osr 0}        {*design.tcl: osr 0 must be at least 1}
+    osr-frac   {^dict set design osr}   {dict set design osr 128.5}    {*design.tcl: osr '128.5' is not a whole count}
+    fs-zero    {^dict set design fs }   {dict set design fs 0}         {*design.tcl: fs 0 must be above 0}
+    fs-nan     {^dict set design fs }   {dict set design fs NaN}       {*design.tcl: fs 'NaN' is not a number}
+    fullscale  {fullscale}              {dict set design fullscale -0.3} {*design.tcl: fullscale -0.3 must be above 0}
+    k2-zero    {^dict set design k2}    {dict set design k2 0}         {*design.tcl: k2 0 must be above 0}
+    g-drawn    {g_drawn}                {dict set design g_drawn -1}   {*design.tcl: g_drawn -1 must be at least 0}
+    no-k1      {^dict set design k1}    {}                             {*design.tcl gives no k1}
+    no-loop    {^dict set design loop}  {}                             {*design.tcl gives no loop}
+    c2-zero    {^dict set design loop}  {dict set design loop {a1 0.77 a2 0.22 b1 1 b2 0 b3 1 c1 1 c2 0 g 0.0002}} {*design.tcl: loop coefficient c2 0 must be above 0}
+    g-negative {^dict set design loop}  {dict set design loop {a1 0.77 a2 0.22 b1 1 b2 0 b3 1 c1 1 c2 1 g -0.0002}} {*design.tcl: loop coefficient g -0.0002 must be at least 0}
+    no-b3      {^dict set design loop}  {dict set design loop {a1 0.77 a2 0.22 b1 1 b2 0 c1 1 c2 1 g 0.0002}} {*design.tcl gives no loop coefficient b3}
+    a1-inf     {^dict set design loop}  {dict set design loop {a1 Inf a2 0.22 b1 1 b2 0 b3 1 c1 1 c2 1 g 0.0002}} {*design.tcl: loop coefficient a1 'Inf' is not a number}
+    loop-odd   {^dict set design loop}  {dict set design loop {a1 0.77 a2}} {*design.tcl: loop is not a dict of coefficients}
+} {
+    test design-value-$name "a design file with a bad input is refused: $line" -body {
+        ::secgm::design::load [design_with $pattern $line]
+    } -returnCodes error -match glob -result $message
+}
+test design-value-ok "the unchanged design file passes its checks" -body {
+    dict get [::secgm::design::load [design_with {^dict set design osr} {dict set design osr 128}]] osr
+} -result 128
 
 # Step the loop from rest against hand-calculated values
 # u = 0.5 from rest. n 0: y 0.5, v +1. n 1: x1 -0.5, y 0.115, v +1. n 2: x1 -1, x2 -0.5,
@@ -61,10 +100,26 @@ test loop-missing-coefficient "a missing coefficient is an error" -body {
 } -returnCodes error -result {no coefficient c2}
 test loop-garbled-coefficient "a coefficient that is not a number is an error" -body {
     ::secgm::loop::run [dict replace $table1 a1 x] {0.1}
-} -returnCodes error -result {coefficient a1 is 'x', not a number}
+} -returnCodes error -result {coefficient a1 'x' is not a number}
 test loop-bad-delay "a delay other than 0 or 1 is an error" -body {
     ::secgm::loop::run $table1 {0.1} -delay 2
 } -returnCodes error -result {-delay is 0 or 1, not '2'}
+test loop-nan-coefficient "a coefficient of nan or inf is an error" -body {
+    list [catch {::secgm::loop::run [dict replace $table1 a1 nan] {0.1}} a] $a \
+        [catch {::secgm::loop::run [dict replace $table1 g Inf] {0.1}} b] $b
+} -result {1 {coefficient a1 'nan' is not a number} 1 {coefficient g 'Inf' is not a number}}
+
+# Stop a loop that blows up
+# c2 = 1e308 takes x2 to -1e308 at sample 2; at sample 5 y = a1 x1 + a2 x2 meets +Inf
+# and -Inf, which Tcl refuses. c1 = 1e308 keeps every state finite but squares past the
+# double range, so the swings refuse the rms.
+test loop-unstable-overflow "states that overflow stop the loop, naming the sample" -body {
+    ::secgm::loop::run [dict replace $table1 c2 1e308 g 0] [lrepeat 10 0.1]
+} -returnCodes error -errorCode {SECGM LOOP UNSTABLE} -result {the states overflow at sample 5: the loop is unstable}
+test loop-unstable-swings "states too large to square are refused by the swings" -body {
+    set r [::secgm::loop::run [dict replace $table1 c1 1e308 g 0] {0.1 0.1 0.1}]
+    ::secgm::loop::swings $r 0
+} -returnCodes error -errorCode {SECGM LOOP UNSTABLE} -result {state x1 overflows: the loop is unstable}
 
 # Make the input
 test sine-points "the sine reaches its amplitude at a quarter period" -body {
@@ -77,6 +132,12 @@ test sine-length "the sine holds settle + N samples" -body {
 test sine-bad-count "a record length that is not a count is an error" -body {
     ::secgm::loop::sine -6 5 64.5 0
 } -returnCodes error -result {n '64.5' and settle '0' must be counts}
+test sine-not-finite "an amplitude or bin of nan or inf is an error" -body {
+    lmap args {{NaN 5 64 0} {-inf 5 64 0} {-6 inf 64 0}} {
+        catch {::secgm::loop::sine {*}$args} message
+        set message
+    }
+} -result {{amplitude 'NaN' is not a number} {amplitude '-inf' is not a number} {bin 'inf' is not a number}}
 
 # Measure the swings
 test swings-hand-values "peak over the whole run, rms after settling" -body {

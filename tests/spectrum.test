@@ -152,7 +152,42 @@ test sndr-garbled-sample "a sample that is not a number is an error" -body {
 } -returnCodes error -result {sample 7 is 'x', not a number}
 test sndr-no-noise "a record with no noise in the band is undecided, an error" -body {
     ::secgm::spectrum::sndr [lrepeat 64 0.0] 2 3
-} -returnCodes error -match glob -result {*SNDR or SNR is undefined}
+} -returnCodes error -match glob -result {SNDR or SNR is undefined*}
+
+# Refuse records with no tone or no noise
+# A constant or alternating bitstream leaves only FFT rounding, about -320 dB of the
+# record's power, in the band.
+test sndr-no-tone "all +1, all -1 and alternating bits are undefined, never a figure" -body {
+    set alternate {}
+    for {set i 0} {$i < 4096} {incr i} {lappend alternate [expr {$i % 2 ? 1 : -1}]}
+    lmap bits [list [lrepeat 4096 1] [lrepeat 4096 -1] $alternate] {
+        list [catch {::secgm::spectrum::sndr $bits 128 5} message] [string match {SNDR or SNR is undefined*} $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+# Hold the floor, -250 dB of the record's power, from both sides
+# N 4096, OSR 128: DC 1 puts 5 N^2 / 16 in bins 0 and 1, and a sine of amplitude A at
+# bin 5 puts 3 A^2 N^2 / 32 in bins 4 to 6, 0.3 A^2 of the record. The floor 1e-25 is
+# then met at A = 5.8e-13. Each case has a second tone of 0.01 at bin 13, clear of the
+# harmonics' bins, so only the small tone decides. A tone twice above is measured, and
+# one twice below is none.
+proc floorcase {signal noise} {
+    set out {}
+    for {set i 0} {$i < 4096} {incr i} {
+        lappend out [expr {1 + $signal * sin(2 * $::pi * 5 * $i / 4096) + $noise * sin(2 * $::pi * 13 * $i / 4096)}]
+    }
+    return $out
+}
+test sndr-floor-signal "a signal twice above the floor is measured; twice below it, none" -body {
+    set above [dict get [::secgm::spectrum::sndr [floorcase 1.15e-12 0.01] 128 5] sndr_db]
+    set below [catch {::secgm::spectrum::sndr [floorcase 2.9e-13 0.01] 128 5} message]
+    list [format %.1f $above] $below [string match {SNDR or SNR is undefined*} $message]
+} -result {-198.8 1 1}
+test sndr-floor-noise "noise twice above the floor is measured; twice below it, none" -body {
+    set above [dict get [::secgm::spectrum::sndr [floorcase 0.01 1.15e-12] 128 5] sndr_db]
+    set below [catch {::secgm::spectrum::sndr [floorcase 0.01 2.9e-13] 128 5} message]
+    list [format %.1f $above] $below [string match {SNDR or SNR is undefined*} $message]
+} -result {198.8 1 1}
 
 # Find the peak
 set sweeps {
@@ -196,6 +231,9 @@ test read-roundtrip "a written bitstream reads back with its header" -body {
 test read-missing "a missing bitstream file is an error" -body {
     ::secgm::spectrum::readbits [file join [temporaryDirectory] no-such.txt]
 } -returnCodes error -match glob -result {no bitstream file*no-such.txt}
+test read-folder "a folder in place of a bitstream file is an error naming it" -body {
+    ::secgm::spectrum::readbits [temporaryDirectory]
+} -returnCodes error -result "no bitstream file [temporaryDirectory]"
 test read-garbled "a line that is not +1 or -1 is an error naming the line" -body {
     set out {}
     foreach bad {0 0.5 1e0 x {+1 -1}} {
@@ -208,6 +246,39 @@ test read-garbled "a line that is not +1 or -1 is an error naming the line" -bod
 test read-empty "a file with no bits is an error" -body {
     ::secgm::spectrum::readbits [makeFile "# bin = 5" empty.txt]
 } -returnCodes error -match glob -result {*empty.txt holds no bits}
+
+# Hold the header's length against the bits
+test read-header-length "n and settle of the header must give the count of bits" -body {
+    set out {}
+    foreach {n settle bits} {4 2 6  4 2 5  4 2 7  4 {} 4  4 {} 3  4 {} 6} {
+        set text "# n = $n\n"
+        if {$settle ne ""} {append text "# settle = $settle\n"}
+        append text [join [lrepeat $bits 1] \n]
+        set path [makeFile $text length.txt]
+        lappend out [catch {::secgm::spectrum::readbits $path} message]
+    }
+    list $out $message
+} -result {{0 1 1 0 1 1} {*length.txt holds 6 bits, but its header's n and settle give 4}} -match glob
+test read-header-garbled "a header n or settle that is not a whole count is an error" -body {
+    lmap header {{n = 4.5} {n = -4} {settle = x}} {
+        catch {::secgm::spectrum::readbits [makeFile "# $header\n1\n-1\n1\n1" count.txt]} message
+        string match "*count.txt: header * is not a whole count" $message
+    }
+} -result {1 1 1}
+
+# Write through a temporary name
+test write-no-folder "a write into a missing folder fails and leaves nothing" -body {
+    set dir [file join [temporaryDirectory] no-such]
+    list [catch {::secgm::spectrum::writebits [file join $dir bits.txt] {1 -1} {}}] [file exists $dir]
+} -result {1 0}
+test write-no-temporary "a written file leaves no temporary file beside it" -body {
+    set dir [file join [temporaryDirectory] written]
+    file mkdir $dir
+    ::secgm::spectrum::writebits [file join $dir bits.txt] {1 -1} {"made by: a test"}
+    set files [lsort [glob -tails -directory $dir *]]
+    file delete -force $dir
+    set files
+} -result bits.txt
 
 # Run the command line
 test cli-loop "secgm loop writes the bitstream and prints sndr_db; secgm sndr reads it back" -body {
@@ -222,30 +293,30 @@ test cli-loop "secgm loop writes the bitstream and prints sndr_db; secgm sndr re
 } -result {1 1 17408 1024}
 test cli-bad-n "secgm loop with an N that is not a power of two fails with the reason" -body {
     exec tclsh $secgm loop -n 5000
-} -returnCodes error -match glob -result {secgm: N '5000' is not a power of two*}
+} -returnCodes error -match glob -result {secgm: loop: N '5000' is not a power of two*}
 test cli-bad-bin "secgm loop with a tone bin that is not coherent fails with the reason" -body {
     exec tclsh $secgm loop -n 4096 -bin 4.5
-} -returnCodes error -result {secgm: tone bin 4.5 is not coherent: N 4096 samples must hold a whole number of cycles}
+} -returnCodes error -result {secgm: loop: tone bin 4.5 is not coherent: N 4096 samples must hold a whole number of cycles}
 test cli-sndr-missing "secgm sndr on a missing file fails" -body {
     exec tclsh $secgm sndr -in [file join [temporaryDirectory] no-such.txt]
-} -returnCodes error -match glob -result {secgm: no bitstream file*}
+} -returnCodes error -match glob -result {secgm: sndr: no bitstream file*}
 test cli-sndr-no-bin "secgm sndr on a file with no tone bin fails" -body {
     exec tclsh $secgm sndr -in [makeFile "1\n-1" nobin.txt]
-} -returnCodes error -match glob -result {secgm: *nobin.txt: no bin in its header; give -bin}
+} -returnCodes error -match glob -result {secgm: sndr: *nobin.txt: no bin in its header; give -bin}
 test cli-sweep "secgm sweep prints the peak and the dynamic range" -body {
     set out [exec tclsh $secgm sweep -n 4096 -from -120 -to 0 -step 20]
     list [regexp -line {^peak_sndr_db = \S+$} $out] [regexp -line {^peak_amp_dbfs = \S+$} $out] [regexp -line {^dr_db = \S+$} $out]
 } -result {1 1 1}
 test cli-sweep-no-amp "secgm sweep refuses -amp" -body {
     exec tclsh $secgm sweep -amp -6
-} -returnCodes error -match glob -result {secgm: unknown option '-amp'*}
+} -returnCodes error -match glob -result {secgm: sweep: unknown option '-amp'*}
 test cli-sweep-no-dr "secgm sweep that never reaches 0 dB fails after writing its table" -body {
     set path [file join [temporaryDirectory] top.txt]
     set code [catch {exec tclsh $secgm sweep -n 4096 -from -4 -to 0 -step 2 -out $path} message]
     set rows [llength [lsearch -all -inline -not [split [string trim [read [set fh [open $path]]]] \n] #*]]
     close $fh
     file delete $path
-    list $code $rows [string match "*secgm: SNDR never falls to 0 dB*" $message]
+    list $code $rows [string match "*secgm: sweep: SNDR never falls to 0 dB*" $message]
 } -result {1 3 1}
 
 cleanupTests

@@ -20,7 +20,8 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
   holds sky130A.
 - tclsh 8.6 with tcllib, make, `patch`, and `rst2xml` from Debian's python3-docutils.
 - python3 with numpy, for the spectrum cross-check in `make test` (tests/xcheck_fft.py).
-- gnuplot, only for `make plots` and `make loop-plots`.
+- gnuplot, only for `make plots` and `make loop-plots`. On Debian it is installed with
+  `apt-get install gnuplot-nox`. `.ci/run` does not need it.
 
 `.ci/run` installs the Debian packages and checks the rest.
 
@@ -46,6 +47,13 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | `make gmid` | runs the design sweeps behind the first-cut OTA1 at every corner |
 | `make png` | plots the layout into doc/ |
 
+Every make target stops at its first failing step, with a non-zero exit. A file that a
+later step reads (the layout and its marks, the loop's table, sweeps and spectra, and the
+plots) is written under a temporary name and takes its place only when its step succeeds,
+and a failed `make layout` or `make loop` leaves none of the old ones. The targets that
+need the PDK stop first, with one line, when `PDK_ROOT` does not name a folder that holds
+sky130A.
+
 ## Contents
 
 | path | what |
@@ -53,7 +61,8 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | cells/sgm_ota1.spice | first-integrator bulk-driven OTA, first cut |
 | layout/ | Magic Tcl generators: lib.tcl (common-centroid bulk-driven pair, guard rings, MIM cap), sgm_ota1.tcl; plot.py (KLayout plot) |
 | benches/ | ngspice decks that signoff runs (ota1_ac, ota1_int), their VCMI table, and bode.tcl (gain and phase measures) |
-| bin/secgm | the command line: `char`, `lookup`, `loop`, `sweep` and `sndr` |
+| bin/secgm | the command line: `char`, `lookup`, `loop`, `sweep` and `sndr`. Every option is checked before any work starts, and a refused input prints one line that names the option, file or line and the cause; "Characterisation tables" and "The ideal CIFF loop" list what each command refuses |
+| secgm/check.tcl | the checks of numbers and counts that every option and input file goes through (plain decimals only, finite, inside their bounds, no repeats) |
 | secgm/char.tcl | writes and runs the characterisation decks and writes the tables |
 | secgm/lut.tcl | reads the tables, interpolates, and looks up by VGS or by gm/ID |
 | secgm/loop.tcl | the behavioural CIFF loop on the phase table, its swings and the integrator gains they allow |
@@ -64,7 +73,7 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | design/dsm.tcl | the design's inputs: loop coefficients, fs, OSR, full scale, output range, k1 and k2 |
 | design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, figures.tcl (a signoff run's figures as a table), ota1_predict.tcl (sgm_ota1's gm and gmb from the tables), and loop_table.tcl (the ideal loop at -6 dBFS) |
 | signoff/ | dsm.toml (cells, views, benches, faults), dsm.limits.toml (locked), pending (open items) |
-| tests/ | tcltest files; xcheck_fft.py (numpy SNDR); tests/cases (the project's own inputs, cut-down tables among them); tests/faults (planted bugs, the sign-off's and those the spectrum tests apply) |
+| tests/ | tcltest files, among them make.test (make targets and the layout generator on bad inputs, in a copy of the tree) and secgm.test (the command line's refusals); xcheck_fft.py (numpy SNDR); tests/cases (the project's own inputs, cut-down tables among them); tests/faults (planted bugs, the sign-off's and those the spectrum tests apply) |
 | doc/ | design review table, characterisation tables and their plots, the ideal loop report, first-cut report of sgm_ota1, layout notes and plot |
 
 ## Results

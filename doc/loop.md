@@ -51,14 +51,60 @@ The loop runs SETTLE + N cycles on a sine and measures the last N. It prints
 | k1_max, k2_max | the largest gains that keep this run's peaks inside the output range, k2_max at the chosen k1 |
 | loop_s, fft_s | time taken by the loop and by the spectrum |
 
-The bitstream file holds one value, +1 or -1, a line, after `#` header lines that give the
-command, N, SETTLE, the tone bin and OSR. `-psd FILE` writes the spectrum, one line a bin.
-Options you leave out come from design/dsm.tcl.
+The bitstream file holds one decision a line, written as 1 or -1, after `#` header lines
+that give the command, N, SETTLE, the tone bin, OSR and fs. The reader also takes +1.
+`-psd FILE` writes the spectrum, one line a bin. Options you leave out come from
+design/dsm.tcl. Every output file is written under a temporary name and renamed once it
+is complete, so a failed run never leaves a half-written file.
 
-`bin/secgm sweep` runs the loop from `-from` to `-to` dBFS in steps of `-step` dB. It prints
-a row per amplitude (SNDR and both peaks), then peak_sndr_db, peak_amp_dbfs and dr_db.
+`bin/secgm sweep` runs the loop from `-from` to `-to` dBFS in steps of `-step` dB. `-to`
+must lie a whole number of steps above `-from`, so the sweep ends exactly on `-to`. It
+prints a row per amplitude (SNDR and both peaks), then peak_sndr_db, peak_amp_dbfs and
+dr_db. With `-out`, the table is written once every amplitude has run, before the peak and
+the dynamic range are found.
+
 `bin/secgm sndr -in FILE` measures a bitstream file. It takes the tone bin, OSR and
-SETTLE from the file's header unless you give them.
+SETTLE from the file's header unless you give them, and fs for `-psd` likewise. A header
+that gives N (and SETTLE) must match the number of bits in the file, so a file that was
+cut short is refused.
+
+An amplitude above 0 dBFS runs, because an overload study is a fair use, but the command
+prints a note on stderr that the input overloads the loop and still exits 0.
+
+### What the commands refuse
+
+Every option is checked before the loop runs. A refused input prints one line on stderr
+that names the option, file or line and the cause, and the command exits 1 without
+writing any file.
+
+| option or input | accepted | reason for the bound |
+|---|---|---|
+| any number | plain decimal with an optional exponent | nan, inf, hex such as 0x10, padded text and overflow to infinity are refused |
+| any count | decimal digits; 010 is ten | signs, fractions and exponents are refused |
+| an unknown option, one given twice, one with no value or with another option as its value | refused | |
+| `-amp`, `-from`, `-to` | -300 to +20 dBFS | below -300 dBFS a tone is lost in the double-precision states; above 0 dBFS the note on overload is printed |
+| `-n` | a power of two from 16 to 1048576 | the spectrum needs a power of two; `bin/secgm loop -n 1048576 -settle 0` took 43 s on one core, 40 s of it in the FFT (2026-12-23) |
+| `-settle` | 0 to 1048576 | |
+| `-osr` | 1 or more, putting the band edge on a whole bin | |
+| `-bin` | an odd whole bin, as in "How SNDR is measured" | |
+| `-fs` | above 0 | |
+| `-k1`, `-k2` | above 0 | |
+| `-g` | 0 to tan(pi/OSR)^2 / c2, 6.026e-4 at OSR 128 | a negative g makes the resonator's zeros real, and a larger g puts its zero, atan(sqrt(g c2)) radians a sample, above the band edge pi/OSR |
+| `-delay` | 0 or 1 | |
+| `-step` | above 0, a whole number of steps from `-from` to `-to`, at least 1 and at most 1000 steps | |
+| `-out`, `-psd` | a file in an existing, writable folder, not a folder, not the same file twice | |
+| `sndr -fs` | only with `-psd`, where it sets the frequencies | |
+| `sndr -settle` | at most the file's bits less 16 | |
+| `-design` | a readable design file whose inputs pass the checks below | |
+
+The design file is checked when it is read. It must give fs, fs_50hz, VCM, full scale,
+the output range, k1 and k2 above 0, OSR as a count of 1 or more, amp_dbfs and g_drawn as
+numbers (g_drawn at least 0), and every loop coefficient as a number, with c2 above 0 and
+g at least 0. The message names the file and the input.
+
+A loop whose states overflow the double range stops with an error that names the sample,
+and the swings refuse a state too large to square. No option inside its bounds reaches
+this with Table I's coefficients, but a design file with other coefficients can.
 
 ## How SNDR is measured
 
@@ -76,6 +122,10 @@ secgm/spectrum.tcl measures every bitstream the same way:
   N/(2 OSR) inclusive. Bins 0 and 1 hold DC and its window leakage and are not counted.
   SNR also leaves out bins 2K-1 to 2K+1 and 3K-1 to 3K+1.
 - dBFS is relative to the three-bin power of a full-scale sine, 3 N^2 / 32.
+- Rounding in the FFT leaves about -320 dB of the record's whole power in every bin. A
+  signal, or a noise less harmonics, below -250 dB of the record's power therefore counts
+  as none, and SNDR and SNR are undefined. A record of all +1 bits, all -1 bits, or bits
+  that alternate is refused this way, never given a figure.
 
 The peak search returns the greatest SNDR of a sweep and its amplitude, in whatever order
 the sweep is given. The dynamic range is the input range from full scale down to where
@@ -91,11 +141,12 @@ Each of these is an error that names its cause, never a figure:
 | missing bitstream file | no bitstream file PATH |
 | a line other than +1, 1 or -1 | PATH line L: 'TEXT' is not +1 or -1 |
 | a file with no bits | PATH holds no bits |
+| a header whose N and SETTLE differ from the bits held | PATH holds B bits, but its header's n and settle give C |
 | N not a power of two | N 'N' is not a power of two of 16 or more |
 | tone at a fractional bin | tone bin K is not coherent |
 | even tone bin | tone bin K is even |
 | tone on the DC bins, or third harmonic outside the band | tone bin K: its bins ... must clear the DC bins ... |
-| no noise or no signal in the band | SNDR or SNR is undefined |
+| no signal, or no noise, in the band | SNDR or SNR is undefined |
 | a sweep that never falls to 0 dB | SNDR never falls to 0 dB in the sweep |
 | a sweep still at or below 0 dB at its top | SNDR is at or below 0 dB at the sweep's highest amplitude |
 
@@ -228,8 +279,10 @@ both integrators.
 
 | test file | what it checks |
 |---|---|
-| tests/loop.test | four loop steps against a hand calculation, with and without the delay; y = 0 decides +1; b2; a DC input's bit mean; swings and gains against hand values; design review R6 (swings of the phase-table loop and of the delayed one); bad coefficients, options and design files |
-| tests/spectrum.test | SNDR and SNR of known tones (DC and an out-of-band tone left out, band-edge bins counted) and SNDR of seeded white noise of known mean square, each within 0.1 dB of the hand value; two planted bugs (noise power doubled, signal and noise swapped) applied to a copy, each moving all three hand figures past 0.1 dB; a factor of 2 in noise power moving SNDR by 3.01 dB; the peak search in ascending, descending and shuffled order with the peak in the middle and at either end; the dynamic range against a hand-calculated crossing in both orders; each error of the table above; the command line |
+| tests/loop.test | four loop steps against a hand calculation, with and without the delay; y = 0 decides +1; b2; a DC input's bit mean; swings and gains against hand values; design review R6 (swings of the phase-table loop and of the delayed one); bad coefficients (nan and inf among them), a loop that overflows, and each design input just past its rule |
+| tests/secgm.test | the command line: each refusal of "What the commands refuse" and its one-line message, the overload note with exit 0, a sweep that ends on `-to`, g and the amplitude just inside and just past their bounds |
+| tests/check.test | the value checks behind every option: each bound just inside and just past, nan, inf, hex, padded and octal-looking text, repeats in a list |
+| tests/spectrum.test | SNDR and SNR of known tones (DC and an out-of-band tone left out, band-edge bins counted) and SNDR of seeded white noise of known mean square, each within 0.1 dB of the hand value; two planted bugs (noise power doubled, signal and noise swapped) applied to a copy, each moving all three hand figures past 0.1 dB; a factor of 2 in noise power moving SNDR by 3.01 dB; the peak search in ascending, descending and shuffled order with the peak in the middle and at either end; the dynamic range against a hand-calculated crossing in both orders; each error of the table above; the undefined-SNDR floor with a tone and a noise each twice above and twice below it; all +1, all -1 and alternating bits; a header whose N differs from the bits; the command line |
 | tests/xcheck.test | tests/xcheck_fft.py, numpy's SNDR of the same files, within 1 dB of the Tcl SNDR on four bitstreams (-46 dBFS near 40 dB, -6 dBFS at N 16384 and at N 4096 with g = 0, and 0 dBFS overloaded); its own errors for a missing, garbled, short or unfit file |
 
 The numpy check computes SNDR by the same definition with numpy's FFT and its own reader,
