@@ -12,14 +12,15 @@ proc fail {message} {
 
 # Run bin/secgm and return its output
 # The first line that the command writes on stderr is its reason, so that line alone is
-# given when the command fails.
+# given when the command fails. stderr goes to a file, which no amount of output fills.
 proc secgm {args} {
     global root
-    lassign [chan pipe] errin errout
-    set code [catch {exec tclsh [file join $root bin secgm] {*}$args 2>@ $errout} out]
-    close $errout
-    set err [string trim [read $errin]]
-    close $errin
+    close [file tempfile errpath]
+    set code [catch {exec tclsh [file join $root bin secgm] {*}$args 2> $errpath} out]
+    set fh [open $errpath]
+    set err [string trim [read $fh]]
+    close $fh
+    file delete $errpath
     if {$code} {
         if {$err eq ""} {set err "loop_table: secgm $args failed: $out"}
         fail $err
