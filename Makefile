@@ -14,7 +14,7 @@ need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
 	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
 	fi
 
-.PHONY: all ota1 test char plots ota1-predict loop loop-plots layout signoff faults gmid png clean
+.PHONY: all ota1 test char plots analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid png clean
 
 # Run the OTA1 benches at tt on the schematic
 all: ota1
@@ -45,11 +45,26 @@ plots:
 	    mv doc/plots/$$d.tmp.png doc/plots/$$d.png; \
 	done
 
-# Predict the first cut's gm and gmb from the tables at every corner
-ota1-predict:
+# Write the OTA1 benches' includes from the design inputs
+bench-inc:
+	tclsh design/bench_inc.tcl
+
+# Analyse sgm_ota1 from the tables at every corner
+# The report is written under a temporary name and renamed when the analysis has passed.
+analyse:
 	$(need_pdk)
-	@test -d build/lut/sky130A || { echo "make ota1-predict: no tables in build/lut; run make char first" >&2; exit 1; }
-	tclsh design/ota1_predict.tcl build/lut
+	@test -d build/lut/sky130A || { echo "make analyse: no tables in build/lut; run make char first" >&2; exit 1; }
+	bin/secgm analyse ota1 | tee build/analyse-ota1.md.tmp
+	mv build/analyse-ota1.md.tmp build/analyse-ota1.md
+
+# Check the prediction against ngspice and the benches at every corner
+# The layout comes first, because the report puts the extracted netlist's figures at tt
+# beside the schematic's.
+check-prediction: layout
+	$(need_pdk)
+	@test -d build/lut/sky130A || { echo "make check-prediction: no tables in build/lut; run make char first" >&2; exit 1; }
+	bin/secgm check ota1 | tee build/check-prediction.md.tmp
+	mv build/check-prediction.md.tmp build/check-prediction.md
 
 # Run the ideal loop's figures into build/loop
 # The old folder goes first, so a failed run leaves no sweep for loop-plots. The figures are

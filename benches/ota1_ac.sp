@@ -1,10 +1,10 @@
 * ota1_ac: sgm_ota1 open loop into 1 pF
 .include benches/ota1_vcmi.inc
-.param vcm=0.6
+.include benches/ota1_loads.inc
 vdd vdd 0 {vdd}
-ib ibias 0 0.5u
+ib ibias 0 {ibias}
 xdut inp inn out ibias vdd 0 sgm_ota1
-cl out 0 1p
+cl out 0 {cload}
 
 * Drive INP
 vin inp_s vcmi dc 0 ac 1

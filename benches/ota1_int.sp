@@ -1,14 +1,14 @@
 * ota1_int: sgm_ota1 loop gain in first-integrator feedback, both phases
 .include benches/ota1_vcmi.inc
+.include benches/ota1_loads.inc
 
 * Integrator capacitors and parasitics
 * phi1: Cs1 is away sampling VIN, so INN sees Cf1 and cpin only (feedback factor 0.95).
 * OUT carries Cs2 0.25 pF and the adder, Ca1 0.154 pF in series with about 0.2 pF.
 * phi2: Cs1 and Cf1 on INN (feedback factor 0.65), OUT unloaded but for cpout.
-.param vcm=0.6 cs1=0.5p cf1=1p cl_phi1=0.35p cpin=0.05p cpout=0.05p
 .param phase=1
 vdd vdd 0 {vdd}
-ib ibias 0 0.5u
+ib ibias 0 {ibias}
 xdut inp inn x ibias vdd 0 sgm_ota1
 vinp inp vcmi 0
 

@@ -1,13 +1,14 @@
 * ota1_kick: peak forward bias of OTA1's input well on a DAC step
 .include cells/sgm_ota1.spice
 .include benches/ota1_vcmi.inc
+.include benches/ota1_loads.inc
 
 * Step from VIN 0.75 V to VREFN 0.3 V in tedge
 * This is the largest downward step at -6 dBFS of a +-0.3 V full scale, with the edge of
 * an ideal DAC switch.
-.param vcm=0.6 cs1=0.5p cf1=1p cpin=0.05p cpout=0.05p vin=0.75 vref=0.3 tedge=2n
+.param vin=0.75 vref=0.3 tedge=2n
 vdd vdd 0 {vdd}
-ib ibias 0 0.5u
+ib ibias 0 {ibias}
 xdut inp inn out ibias vdd 0 sgm_ota1
 vinp inp vcmi 0
 

@@ -1,7 +1,7 @@
 * ota1_noise: OTA1 noise folded into the band by sampling
 .include cells/sgm_ota1.spice
 .include benches/ota1_vcmi.inc
-.param vcm=0.6 cs1=0.5p cf1=1p cpin=0.05p cpout=0.05p
+.include benches/ota1_loads.inc
 vdd vdd 0 {vdd}
 
 * Share 1 uA of bias, 0.5 uA to each OTA through its own 0 V source

@@ -8,8 +8,10 @@ run is not built yet, the row names its open item in ``signoff/pending``, which 
 
 R1 to R11 come from the first review of the plan. S1 and S2 are cases 1 and 2 of the
 second review, which were simulated with ``make gmid`` on the first cut of sgm_ota1.
-R12 to R16 come from the review of the equation layer and sizing plan. The details and
-measured figures are given in "sgm_ota1: the first cut" and in the pending reasons.
+R12 to R16 come from the review of the equation layer and sizing plan, and R17 to R20 from
+the review of the modulator step's plan (levels, references and phases). The details and
+measured figures are given in "sgm_ota1: the first cut", "sgm_ota1: analysis and sizing
+trade-off" and in the pending reasons.
 
 Severity is high where the failing case breaks a row of the specification, a budget or
 the catch of a fault, and medium where it costs time or robustness but no row.
@@ -55,9 +57,9 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - ``vbs_fwd_v`` and ``vbs_fwd_min_v`` of ``benches/ota1_ac.sp`` under the project's rows
        ota1_vbs_fwd_max and ota1_vbs_fwd_min at every corner and sample;
        ``tests/char.test`` (the processes and temperatures taken from the specification);
-       ``make ota1-predict`` (gm and gmb of the forward-biased pair from the tables at every
-       corner, listed in "sgm_ota1: the first cut"). Replica not built yet
-       (``secgm:sgm_vcmi``).
+       ``make check-prediction`` (the pair's source solved from the tables with its gate at
+       VSS and its bulk at each corner's VCMI, and its gm and gmb, against ngspice at every
+       corner). Replica not built yet (``secgm:sgm_vcmi``).
    * - R4
      - A 108-device transistor proxy takes 0.1 s a cycle, so 8448 cycles take 14 to 17 min a
        run and 15 runs overrun 120 min on 2 cores. Saving every vector takes about 2.8 GB a
@@ -152,13 +154,23 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - high
      - Room is taken at the target plus margin, less a stated quantization and distortion
        share, at each corner's temperature.
-     - Not built yet: equation-layer test at one hand point (``secgm:eqn``).
+     - ``room-r12`` in ``tests/eqn.test``: 0.3 V full scale at -6 dBFS, 60 dB plus 6 dB,
+       gives 53.3 uV, and ``room-share``, ``room-limit`` and ``room-ota`` take the ideal
+       loop's share and kT/C at the corner's temperature. ``bin/secgm analyse ota1`` prints
+       the room (52.1 uV after the ideal loop's 79.7 dB) beside the predicted noise at every
+       corner, and "sgm_ota1: analysis and sizing trade-off" tabulates it against current
+       and full scale.
    * - R13
      - A one-device ``.noise`` run misses most of the OTA's noise. On the first cut the
        mirror carries 87 % of the power, and one input device gives 26 uV against 84 uV.
      - high
      - ``.noise`` runs on the whole sized OTA, with each device's share printed.
-     - Not built yet: noise row of ``make check-prediction`` (``secgm:check-prediction``).
+     - ``bin/secgm analyse ota1`` runs ``.noise`` on the whole OTA and prints each device's
+       share of the band's noise and of the white floor (the mirror carries 87 % of the
+       band's power at tt). The noise row of ``make check-prediction`` holds the predicted
+       in-band noise against the same ``.noise`` folded over the ota1_int bench's phi2 loop
+       at every corner, in ``.ci/run``. ``tests/ota.test`` covers the reader on good,
+       garbled and incomplete ngspice output.
    * - R14
      - At ss_hot with 0.2 V static bias and a 100 ns DAC edge, the well junctions take 0.8
        to 5.4 fC of 150 fC, signal dependent. A loop model falls from 81.2 to 68.5 dB.
@@ -166,9 +178,15 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - The signal-dependent junction charge is bounded over the input range, and the
        forward bias is chosen per corner (about 0.1 V hot). The sized netlist carries the
        pair's diffusion areas.
-     - Not built yet: equation-layer junction-charge test, replica bench at the hot
-       corners, mod at ss_hot and ff_hot (``secgm:eqn``, ``secgm:sgm_vcmi``,
-       ``secgm:bench:mod``).
+     - ``junction-charge-hand``, ``junction-span`` and ``junction-bound-hand`` in
+       ``tests/eqn.test`` (the signal-dependent charge over the input range and both DAC
+       levels, against its bound), with ``junction-offset-hand`` (7.8 nA into 0.5 pF at
+       256 kHz is 60.9 mV), ``junction-r14`` (the review's static 29.5 fC and its
+       signal-dependent charges within a factor of 1.5) and the peak-bias tests. The
+       peak-bias equation reads low against design/ota1_kick.sp (``kick-between-bounds`` in
+       ``tests/ota.test``, ``secgm:eqn-peak-bias``). Not built yet: diffusion areas of the
+       pair in the sized netlist (``secgm:ota-sizing``), replica bench at the hot corners
+       and mod at ss_hot and ff_hot (``secgm:sgm_vcmi``, ``secgm:bench:mod``).
    * - R15
      - With gates of 0.58 um or longer, a mid-rail transmission gate is 46 to 52 MOhm at
        ss_cold. 0.5 MOhm then needs about 1 mm of width a device and 5 pF of gate on INN.
@@ -185,3 +203,43 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        Extractions are counted, and the SNDR faults run at tt only.
      - Not built yet: timing of the mod bench (``secgm:bench:mod``). CI time on 2 cores is
        given with every landing.
+   * - R17
+     - A ``.noise`` run from 1 Hz to 1 kHz sees S_w x 1 kHz, not S_w NBW/OSR. The first cut
+       reads 76.5 uV against 84.4 uV, and a white-dominated OTA would read 67.6 dB where it
+       gives 58.4 dB.
+     - high
+     - The noise term adds S_w (pi/2) beta GBW / OSR, with S_w from the same ``.noise``
+       above the flicker corner and beta GBW from the phi2 loop.
+     - ``inband-r17`` and ``white-hand`` in ``tests/eqn.test``; the noise row of ``make
+       check-prediction``, which folds the white floor over the ota1_int bench's phi2 loop
+       UGF at every corner. Not built yet: ota_noise and mod benches
+       (``secgm:bench:ota_noise``, ``secgm:bench:mod``).
+   * - R18
+     - The mod bench probes the pair's common source inside sgm_ota1. Under a layout fault
+       only sgm_dsm's top labels exist, ngspice finds no such vector, and both SNDR faults
+       void.
+     - high
+     - Every net the mod bench probes is a port of its cell, joined at sgm_dsm's top to a
+       net labelled there.
+     - Not built yet: ``signoff run --only faults`` on both SNDR faults
+       (``secgm:bench:mod``, ``secgm:fault:bulks_to_nwell_rail_sndr``,
+       ``secgm:fault:cs1_halved_sndr``).
+   * - R19
+     - At 0.70 to 0.88 ms per device and cycle, about 310 simulated devices take 15 to
+       19 min for 4160 cycles, and 7 runs overrun the CI budget on 2 cores.
+     - high
+     - The record stays 64 + 4096 cycles. Wide fingers, the noise circuit after the
+       transient, and a project netlist of sgm_dsm with parallel fingers as one instance
+       with m = N bring the count down.
+     - Not built yet: 64-cycle timing with the device count, and the merged netlist held
+       against the plain extraction (``secgm:bench:mod``, ``secgm:layout:sgm_dsm``). CI time
+       on 2 cores is given with every landing.
+   * - R20
+     - Six inverters at L 0.15 take 279 to 299 ps at ff -20 C and 247 to 252 ps at
+       ff 85 C, so a clock generator that just meets its lower bounds at ff_cold is 12 to
+       30 % short at ff_hot.
+     - high
+     - Every lower time bound holds at every corner, and ff_hot binds. ss_cold keeps the
+       upper bounds.
+     - Not built yet: clock generator and twin benches at every corner
+       (``secgm:sgm_clkgen``, ``secgm:bench:twin``).

@@ -17,6 +17,17 @@ namespace eval ::secgm::design {
         k1        {number -above 0}
         k2        {number -above 0}
         g_drawn   {number -min 0}
+        sndr_target {number}
+        sndr_margin {number -min 0}
+        nonoverlap {number -min 0}
+        ibias     {number -above 0}
+        cs1       {number -above 0}
+        cf1       {number -above 0}
+        cs2       {number -above 0}
+        cl_phi1   {number -min 0}
+        cpin      {number -min 0}
+        cpout     {number -min 0}
+        cload     {number -above 0}
     }
     variable coefficients {
         a1 {number} a2 {number} b1 {number} b2 {number} b3 {number}
@@ -56,7 +67,7 @@ proc ::secgm::design::load {{path {}}} {
     if {[catch {dict size $design}]} {
         return -code error -errorcode {SECGM DESIGN GARBLED} "$path: design is not a dict"
     }
-    foreach {name check} [list {*}$rules loop {}] {
+    foreach {name check} [list {*}$rules loop {} vcmi {}] {
         if {![dict exists $design $name]} {
             return -code error -errorcode {SECGM DESIGN MISSING} "$path gives no $name"
         }
@@ -77,6 +88,23 @@ proc ::secgm::design::load {{path {}}} {
         if {[catch {::secgm::check::[lindex $check 0] $name [dict get $design $name] {*}[lrange $check 1 end]} message]} {
             return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
         }
+    }
+
+    # Check VCMI, one level per corner
+    set vcmi [dict get $design vcmi]
+    if {[catch {dict size $vcmi}] || ![dict size $vcmi]} {
+        return -code error -errorcode {SECGM DESIGN GARBLED} "$path: vcmi is not a dict of corner names and levels"
+    }
+    dict for {corner level} $vcmi {
+        if {[catch {::secgm::check::number "vcmi of $corner" $level -above 0} message]} {
+            return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
+        }
+    }
+
+    # Check that k1 is the capacitor ratio
+    set ratio [expr {[dict get $design cs1] / double([dict get $design cf1])}]
+    if {abs([dict get $design k1] - $ratio) > 1e-9 * $ratio} {
+        return -code error -errorcode {SECGM DESIGN VALUE} "$path: k1 [dict get $design k1] is not cs1/cf1 = [format %g $ratio]"
     }
     return $design
 }

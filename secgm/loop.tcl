@@ -33,19 +33,27 @@ proc ::secgm::loop::sine {amp_dbfs bin n settle} {
 # Delaying integrators on the phase table: v[n] is decided from y[n] and acts in the same
 # cycle. With -delay 1 the DAC takes v[n-1] instead, the extra cycle of loop delay that
 # design review R6 warns against; it is kept only to show that cost. States start at 0.
+# -leak1 and -leak2 give each integrator's pole and scale, x[n+1] = pole x[n] + scale
+# (inputs), as an OTA of finite gain makes them. The default {1 1} is the ideal integrator.
 # Returns a dict of v, x1, x2 and y, one value per input sample.
 proc ::secgm::loop::run {coefficients u args} {
     variable keys
     set delay 0
+    set leak1 {1 1}
+    set leak2 {1 1}
     foreach {k value} $args {
         switch -- $k {
             -delay {set delay $value}
+            -leak1 {set leak1 $value}
+            -leak2 {set leak2 $value}
             default {return -code error -errorcode {SECGM LOOP USAGE} "unknown option '$k'"}
         }
     }
     if {$delay ni {0 1}} {
         return -code error -errorcode {SECGM LOOP USAGE} "-delay is 0 or 1, not '$delay'"
     }
+    lassign [leak -leak1 $leak1] p1 e1
+    lassign [leak -leak2 $leak2] p2 e2
     foreach k $keys {
         if {![dict exists $coefficients $k]} {
             return -code error -errorcode {SECGM LOOP COEFFICIENT} "no coefficient $k"
@@ -55,6 +63,15 @@ proc ::secgm::loop::run {coefficients u args} {
         }
         set $k $value
     }
+
+    # Fold each integrator's scale into its input coefficients
+    # With the default scale 1 every product and sum is the one the ideal loop forms, so
+    # the ideal loop's results do not move by a bit.
+    set b1 [expr {$e1 * $b1}]
+    set c1 [expr {$e1 * $c1}]
+    set g [expr {$e1 * $g}]
+    set c2 [expr {$e2 * $c2}]
+    set b2 [expr {$e2 * $b2}]
 
     # Step the two integrators
     # With -delay 1 the DAC holds +1 before the first decision. Tcl raises an error where a
@@ -76,8 +93,8 @@ proc ::secgm::loop::run {coefficients u args} {
             lappend x1s $x1
             lappend x2s $x2
             lappend ys $y
-            set next [expr {$x1 + $b1 * $un - $c1 * $dac - $g * $x2}]
-            set x2 [expr {$x2 + $c2 * $x1 + $b2 * $un}]
+            set next [expr {$p1 * $x1 + $b1 * $un - $c1 * $dac - $g * $x2}]
+            set x2 [expr {$p2 * $x2 + $c2 * $x1 + $b2 * $un}]
             set x1 $next
             set last $v
             incr i
@@ -87,6 +104,22 @@ proc ::secgm::loop::run {coefficients u args} {
         return -code error -errorcode {SECGM LOOP UNSTABLE} "the states overflow at sample $i: the loop is unstable"
     }
     return [dict create v $vs x1 $x1s x2 $x2s y $ys]
+}
+
+# Read an integrator's pole and scale
+# The pole must lie above 0 and at most 1, because above 1 the integrator grows on its own.
+proc ::secgm::loop::leak {name value} {
+    if {[catch {llength $value} count] || $count != 2} {
+        return -code error -errorcode {SECGM LOOP USAGE} "$name '$value' is not a pole and a scale"
+    }
+    lassign $value pole scale
+    if {[catch {
+        list [::secgm::check::number "$name pole" $pole -above 0 -max 1] \
+            [::secgm::check::number "$name scale" $scale -above 0]
+    } out]} {
+        return -code error -errorcode {SECGM LOOP USAGE} $out
+    }
+    return $out
 }
 
 # Peak and rms of the states in full-scale units

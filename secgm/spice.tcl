@@ -1,7 +1,7 @@
 # secgm ngspice runner
 
 namespace eval ::secgm::spice {
-    namespace export write_run write_text run figures corners header raw value subckt
+    namespace export write_run write_text run figures corners specs header corner_header raw value subckt
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 package provide secgm::spice 0.1
@@ -206,6 +206,36 @@ proc ::secgm::spice::corners {path} {
     return $out
 }
 
+# Read the [[spec]] rows of a limits file
+# Returns a dict of row name to its keys. Numbers stay as written.
+proc ::secgm::spice::specs {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {SECGM SPICE SPEC} "no limits file $path"
+    }
+    set fh [open $path]; set text [read $fh]; close $fh
+    set out [dict create]
+    set in 0
+    set cur {}
+    foreach line [concat [split $text \n] {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$in} {
+                if {![dict exists $cur name]} {
+                    return -code error -errorcode {SECGM SPICE SPEC} "a \[\[spec\]\] in $path has no name"
+                }
+                dict set out [dict get $cur name] $cur
+            }
+            set in [expr {$line eq {[[spec]]}}]
+            set cur [dict create]
+            continue
+        }
+        if {$in && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> k v]} {
+            dict set cur $k [string trim $v]
+        }
+    }
+    return $out
+}
+
 # Give the lines that put a corner's models, temperature and vdd in front of a deck
 # res and cap stay nominal, because the decks that use this hold no resistor or capacitor
 # of the kit whose value matters.
@@ -213,6 +243,40 @@ proc ::secgm::spice::header {corner lib} {
     dict with corner {
         return [list "* at $name ($process, $vdd V, $temp C)" ".lib \"$lib\" $process" ".temp $temp" ".param vdd=$vdd"]
     }
+}
+
+# Give the lines that load a corner's models with its own resistor and capacitor corner
+# The kit's .lib sections load nominal resistors and capacitors, so this loads the same
+# files one by one with the corner's res and cap ("high", "low", or nominal when absent),
+# as signoff does. Every file must exist under the kit's combined models.
+proc ::secgm::spice::corner_header {corner lib} {
+    set dir [file dirname $lib]
+    set process [dict get $corner process]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
+    foreach {key value} [list res $res cap $cap] {
+        if {$value ni {nom high low}} {
+            return -code error -errorcode {SECGM SPICE CORNER} "corner [dict get $corner name]: $key '$value' is not high, low or nominal"
+        }
+    }
+    set rescap [dict create nom typical high high low low]
+    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
+        continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+        continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_[dict get $rescap $res]__cap_[dict get $rescap $cap].spice \
+        rescap/res_[dict get $rescap $res]__cap_[dict get $rescap $cap]__lin.spice]
+    set lines [list "* at [dict get $corner name] ($process, [dict get $corner vdd] V, [dict get $corner temp] C, res $res, cap $cap)" \
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach f $files {
+        set path [file join $dir $f]
+        if {![file isfile $path]} {
+            return -code error -errorcode {SECGM SPICE CORNER} "corner [dict get $corner name]: the kit has no model file $path"
+        }
+        lappend lines ".include \"$path\""
+    }
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return $lines
 }
 
 # Read a SPICE number

@@ -149,6 +149,23 @@ test vcmi-table "VCMI per corner from the committed table; an unknown corner get
     set out
 } -result {0.639 0.749 0.538 0.723 0.511 -1.000 -1.000 -1.000}
 
+# Keep the bench includes in step with the design inputs
+test bench-inc-current "the committed includes equal those design/bench_inc.tcl writes from design/dsm.tcl" -body {
+    set dir [makeDirectory bench-inc]
+    exec tclsh [file join $root design bench_inc.tcl] -out $dir
+    lmap f {ota1_vcmi.inc ota1_loads.inc} {
+        expr {[viewFile [file join $dir $f]] eq [viewFile [file join $root benches $f]]}
+    }
+} -result {1 1}
+test bench-inc-no-corner "a design with no vcmi for a corner of the specification writes nothing" -body {
+    set dir [makeDirectory bench-inc-bad]
+    set text [viewFile [file join $root design dsm.tcl]]
+    regsub -line {^dict set design vcmi .*$} $text {dict set design vcmi {tt 0.639}} text
+    set design [makeFile $text design-no-corner.tcl]
+    list [catch {exec tclsh [file join $root design bench_inc.tcl] -out $dir -design $design 2>@1} out] \
+        [lindex [split $out \n] 0] [glob -nocomplain -directory $dir *]
+} -match glob -result {1 {bench_inc: *design-no-corner.tcl gives no vcmi for corner ss_cold} {}}
+
 # Remove the bench runs
 foreach dir [glob -nocomplain -directory [temporaryDirectory] -type d run-*] {
     file delete -force $dir

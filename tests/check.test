@@ -1,4 +1,4 @@
-# Value checks
+# Value checks and the prediction comparison
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -81,5 +81,69 @@ test numbers-empty "an empty list or an empty item is refused" -body {
 test numbers-bounds "every item is held to the bounds" -body {
     try_check numbers -vsb -0.4,-5 -min -0.4
 } -result {{SECGM VALUE RANGE} {-vsb -5 must be at least -0.4}}
+
+# Run a script and give its error code and message
+proc try_check_script {script} {
+    if {![catch {uplevel 1 $script} message options]} {return "no error: $message"}
+    return [list [lrange [dict get $options -errorcode] 0 2] $message]
+}
+
+# Compare predictions with measurements
+proc doctored {factors} {
+    set rows {}
+    foreach f $factors {
+        lappend rows [dict create corner tt item XMP2 figure gmb predicted [expr {5.5e-6 * $f}] measured 5.5e-6]
+    }
+    return $rows
+}
+test prediction-edge "19.99 % off passes and 20.01 % fails, above and below" -body {
+    list [dict get [::secgm::check::prediction [doctored {1.1999 0.8001}] 20] pass] \
+        [dict get [::secgm::check::prediction [doctored {1.2001}] 20] pass] \
+        [dict get [::secgm::check::prediction [doctored {0.7999}] 20] pass]
+} -result {1 0 0}
+test prediction-19 "a prediction 19 % off either way passes" -body {
+    set c [::secgm::check::prediction [doctored {1.19 0.81}] 20]
+    list [dict get $c pass] [format %.1f [dict get $c worst]]
+} -result {1 19.0}
+test prediction-21 "a prediction 21 % off fails, above and below" -body {
+    list [dict get [::secgm::check::prediction [doctored {1.21}] 20] pass] \
+        [dict get [::secgm::check::prediction [doctored {0.79}] 20] pass] \
+        [dict get [::secgm::check::prediction [doctored {1.0 0.79}] 20] pass]
+} -result {0 0 0}
+test prediction-factor-2 "a factor of 2 fails either way" -body {
+    list [dict get [::secgm::check::prediction [doctored {2.0}] 20] pass] \
+        [dict get [::secgm::check::prediction [doctored {0.5}] 20] pass]
+} -result {0 0}
+test prediction-worst-both-orders "the worst row and the median are the same in both orders" -body {
+    set rows [list [dict create corner tt item A figure gm predicted 1.05 measured 1.0] \
+        [dict create corner ss_hot item B figure gm predicted 0.88 measured 1.0] \
+        [dict create corner ff_hot item C figure gm predicted 1.02 measured 1.0]]
+    set a [::secgm::check::prediction $rows 20]
+    set b [::secgm::check::prediction [lreverse $rows] 20]
+    list [dict get $a worst_row item] [dict get $b worst_row item] [format %.1f [dict get $a median]] [format %.1f [dict get $b median]]
+} -result {B B 5.0 5.0}
+test prediction-bad-rows "missing, garbled and zero measurements fail, and so does an empty list" -body {
+    list [try_check_script {::secgm::check::prediction [list {corner tt item A figure gm predicted 1}] 20}] \
+        [try_check_script {::secgm::check::prediction [list {corner tt item A figure gm predicted 1 measured nan}] 20}] \
+        [try_check_script {::secgm::check::prediction [list {corner tt item A figure gm predicted 1 measured 0}] 20}] \
+        [try_check_script {::secgm::check::prediction {} 20}]
+} -result {{{SECGM CHECK PREDICTION} {a row has no measured: corner tt item A figure gm predicted 1}} {{SECGM CHECK PREDICTION} {measured gm of A at tt 'nan' is not a number}} {{SECGM CHECK PREDICTION} {measured gm of A at tt is 0, so its error is not defined}} {{SECGM CHECK PREDICTION} {no rows to compare}}}
+test median-even "the median of an even count is the mean of the middle two, in any order" -body {
+    list [::secgm::check::median {4 1 3 2}] [::secgm::check::median {1 2 3 4}] [::secgm::check::median {5}]
+} -result {2.5 2.5 5}
+test summary-both-orders "the summary's worst row is the same in both orders" -body {
+    set rows [list [dict create corner tt item A figure gm predicted 1.05 measured 1.0] \
+        [dict create corner ss_hot item B figure gm predicted 0.9 measured 1.0]]
+    set a [::secgm::check::summary [dict get [::secgm::check::prediction $rows 20] rows]]
+    set b [::secgm::check::summary [dict get [::secgm::check::prediction [lreverse $rows] 20] rows]]
+    list [dict get $a gm worst_row item] [dict get $b gm worst_row item]
+} -result {B B}
+test summary-by-figure "the summary gives each figure's worst row" -body {
+    set rows [list [dict create corner tt item A figure gm predicted 1.05 measured 1.0] \
+        [dict create corner tt item A figure gmb predicted 0.9 measured 1.0] \
+        [dict create corner ss_hot item B figure gm predicted 0.97 measured 1.0]]
+    set s [::secgm::check::summary [dict get [::secgm::check::prediction $rows 20] rows]]
+    list [dict keys $s] [dict get $s gm worst_row item] [format %.1f [dict get $s gm worst]] [dict get $s gmb rows]
+} -result {{gm gmb} A 5.0 1}
 
 cleanupTests

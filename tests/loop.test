@@ -109,6 +109,73 @@ test loop-nan-coefficient "a coefficient of nan or inf is an error" -body {
         [catch {::secgm::loop::run [dict replace $table1 g Inf] {0.1}} b] $b
 } -result {1 {coefficient a1 'nan' is not a number} 1 {coefficient g 'Inf' is not a number}}
 
+# Step the ideal loop as it was stepped before leaky integrators
+proc ideal_run {coefficients u} {
+    dict with coefficients {}
+    set x1 0.0
+    set x2 0.0
+    set out [dict create v {} x1 {} x2 {} y {}]
+    foreach un $u {
+        set y [expr {$a1 * $x1 + $a2 * $x2 + $b3 * $un}]
+        set v [expr {$y >= 0 ? 1 : -1}]
+        dict lappend out v $v
+        dict lappend out x1 $x1
+        dict lappend out x2 $x2
+        dict lappend out y $y
+        set next [expr {$x1 + $b1 * $un - $c1 * $v - $g * $x2}]
+        set x2 [expr {$x2 + $c2 * $x1 + $b2 * $un}]
+        set x1 $next
+    }
+    return $out
+}
+
+# Leave the ideal loop exactly as it was
+# The coefficients are given as doubles, as the loop reads them.
+test leak-default-exact "without -leak1 and -leak2, or with {1 1}, the states match the ideal loop to the bit" -body {
+    set coefficients [dict map {k value} $table1 {expr {double($value)}}]
+    set u [::secgm::loop::sine -6 5 4096 256]
+    set want [ideal_run $coefficients $u]
+    list [expr {[::secgm::loop::run $table1 $u] eq $want}] \
+        [expr {[::secgm::loop::run $table1 $u -leak1 {1 1} -leak2 {1.0 1.0}] eq $want}]
+} -result {1 1}
+
+# Step a leaky loop against hand-calculated values
+# u = 0.5, -leak1 {0.5 0.8}, -leak2 {0.9 0.5}. n 0: y 0.5, v +1; x1 = 0.8 (0.5 - 1) = -0.4,
+# x2 0. n 1: y = 0.77 x -0.4 + 0.5 = 0.192, v +1; x1 = 0.5 x -0.4 + 0.8 x -0.5 = -0.6,
+# x2 = 0.5 x -0.4 = -0.2. n 2: y = -0.462 - 0.044 + 0.5 = -0.006, v -1;
+# x1 = -0.3 + 0.8 (0.5 + 1 + 0.0002 x 0.2) = 0.900032, x2 = 0.9 x -0.2 + 0.5 x -0.6 = -0.48.
+# n 3: y = 0.77 x 0.900032 - 0.22 x 0.48 + 0.5 = 1.08742464, v +1.
+test leak-hand-steps "four steps of a loop with both integrators leaky" -body {
+    set r [::secgm::loop::run $table1 {0.5 0.5 0.5 0.5} -leak1 {0.5 0.8} -leak2 {0.9 0.5}]
+    list [dict get $r v] [same [dict get $r x1] {0 -0.4 -0.6 0.900032}] \
+        [same [dict get $r x2] {0 0 -0.2 -0.48}] [same [dict get $r y] {0.5 0.192 -0.006 1.08742464}]
+} -result {{1 1 -1 1} ok ok ok}
+test leak-pole-decay "with no input a leaky state decays by its pole each step" -body {
+    # c2 = 1 feeds x1 into x2, so x1 is held at 0 by c1 = 0 and x2 starts from b2 u = 1
+    set r [::secgm::loop::run {a1 0 a2 1 b1 0 b2 1 b3 0 c1 0 c2 1 g 0} {1 0 0 0} -leak2 {0.5 1}]
+    same [dict get $r x2] {0 1 0.5 0.25}
+} -result ok
+
+# Refuse a bad leak
+foreach {name leak message} {
+    pole-above  {1.000001 1} {-leak1 pole 1.000001 must be at most 1}
+    pole-zero   {0 1}        {-leak1 pole 0 must be above 0}
+    pole-nan    {nan 1}      {-leak1 pole 'nan' is not a number}
+    scale-zero  {0.5 0}      {-leak1 scale 0 must be above 0}
+    one-number  {0.5}        {-leak1 '0.5' is not a pole and a scale}
+    three       {0.5 1 1}    {-leak1 '0.5 1 1' is not a pole and a scale}
+} {
+    test leak-bad-$name "a bad -leak1 is refused: $leak" -body {
+        ::secgm::loop::run $table1 {0.1} -leak1 $leak
+    } -returnCodes error -errorCode {SECGM LOOP USAGE} -result $message
+}
+test leak-bad-garbled "a -leak1 that is not a list is refused" -body {
+    ::secgm::loop::run $table1 {0.1} -leak1 "\{0.5"
+} -returnCodes error -errorCode {SECGM LOOP USAGE} -result "-leak1 '\{0.5' is not a pole and a scale"
+test leak-bad-leak2 "a bad -leak2 is refused, naming it" -body {
+    ::secgm::loop::run $table1 {0.1} -leak2 {1.5 1}
+} -returnCodes error -errorCode {SECGM LOOP USAGE} -result {-leak2 pole 1.5 must be at most 1}
+
 # Stop a loop that blows up
 # c2 = 1e308 takes x2 to -1e308 at sample 2; at sample 5 y = a1 x1 + a2 x2 meets +Inf
 # and -Inf, which Tcl refuses. c1 = 1e308 keeps every state finite but squares past the

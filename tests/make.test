@@ -182,15 +182,16 @@ test layout-minimum-tech "an rc file that loads no technology fails the generato
 } -result {fails {one line} {}}
 
 # Refuse a missing PDK in every target that needs it
-# all runs ota1, and signoff, faults and png stop in their layout prerequisite. The copy
+# all runs ota1, and signoff, faults, png and check-prediction stop in their layout
+# prerequisite. The copy
 # holds no test files, so a make test that went on would not run this file again.
 set nokit [makeDirectory pdk-nokit]
 file mkdir [file join $nokit nokit]
 set pdktree [tree pdk]
 foreach f [glob -directory [file join $pdktree tests] *.test] {file delete $f}
-foreach target {all ota1 test char layout signoff faults gmid png ota1-predict} {
-    set name [expr {[dict exists {all ota1 signoff layout faults layout png layout} $target]
-        ? [dict get {all ota1 signoff layout faults layout png layout} $target] : $target}]
+foreach target {all ota1 test char layout signoff faults gmid png analyse check-prediction} {
+    set name [expr {[dict exists {all ota1 signoff layout faults layout png layout check-prediction layout} $target]
+        ? [dict get {all ota1 signoff layout faults layout png layout check-prediction layout} $target] : $target}]
     test pdk-$target "make $target refuses PDK_ROOT unset, empty or with no sky130A, in one line" -body {
         list {*}[refused [make_in $pdktree unset $target] \
                      "make $name: PDK_ROOT is empty or not set, and it must name the folder that holds sky130A"] \
@@ -263,13 +264,18 @@ test png-klayout-fails "a failing klayout fails make png and leaves the old PNG"
         [glob -nocomplain -directory [file join $dir doc] *.tmp.png]
 } -result {fails {one line} 1 {}}
 
-# Refuse m=0 in the prediction too
-test ota1-predict-m0 "a device with m=0 fails make ota1-predict with the file, line and device" -body {
-    set dir [tree predict]
+# Refuse m=0 in the analysis too, before any loop or table work
+test analyse-m0 "a device with m=0 fails make analyse with the file, line and device" -body {
+    set dir [tree analyse]
     file copy -force [file join $cases sgm_ota1_m0.spice] [file join $dir cells sgm_ota1.spice]
     file mkdir [file join $dir build lut sky130A]
-    refused [make_in $dir $pdk ota1-predict] \
-        "ota1_predict: */cells/sgm_ota1.spice line 15: XMN3 m=0 is not a whole count of at least 1"
+    refused [make_in $dir $pdk analyse] \
+        "secgm: analyse: */cells/sgm_ota1.spice line 15: XMN3 m=0 is not a whole count of at least 1"
 } -result {fails {one line}}
+test analyse-no-tables "make analyse without tables fails in one line and writes no report" -body {
+    set dir [tree analyse-nolut]
+    list {*}[refused [make_in $dir $pdk analyse] "make analyse: no tables in build/lut; run make char first"] \
+        [glob -nocomplain -directory [file join $dir build] analyse-ota1.md*]
+} -result {fails {one line} {}}
 
 cleanupTests

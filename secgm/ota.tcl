@@ -1,0 +1,905 @@
+# secgm OTA analysis
+
+namespace eval ::secgm::ota {
+    namespace export devices mim solve smallsignal figures response crossing crossings deck measure parse analysis rows
+    variable pi [expr {acos(-1)}]
+    variable boltzmann 1.380649e-23
+
+    # The two-stage Miller OTA with a bulk-driven pair
+    # Nodes are drain, gate, source and bulk, or the capacitor's two plates, top first.
+    variable ota1 {
+        XMB  {nodes {IBIAS IBIAS VDD VDD} type p role {bias diode}}
+        XMT  {nodes {TAIL IBIAS VDD VDD} type p role tail}
+        XMP1 {nodes {N0 VSS TAIL INN} type p role {pair, INN}}
+        XMP2 {nodes {N1 VSS TAIL INP} type p role {pair, INP}}
+        XMN1 {nodes {N0 N0 VSS VSS} type n role {mirror diode}}
+        XMN2 {nodes {N1 N0 VSS VSS} type n role mirror}
+        XMN3 {nodes {OUT N1 VSS VSS} type n role {second stage}}
+        XMP3 {nodes {OUT IBIAS VDD VDD} type p role {second-stage load}}
+        XCC  {nodes {N1 OUT} type c role {Miller capacitor}}
+    }
+    variable ports {INP INN OUT IBIAS VDD VSS}
+    variable models {
+        sky130_fd_pr__pfet_01v8     {type p device pfet_01v8}
+        sky130_fd_pr__nfet_01v8     {type n device nfet_01v8}
+        sky130_fd_pr__nfet_01v8_lvt {type n device nfet_01v8_lvt}
+        sky130_fd_pr__cap_mim_m3_1  {type c device cap_mim_m3_1}
+    }
+
+    # Frequencies of the open-loop and loop sweeps (Hz)
+    variable sweep {fmin 1.0 fmax 1e10 per_decade 50}
+
+    # Band in which the white floor of the input noise is sought (Hz)
+    # Below it flicker noise still rises, and above it the second stage's noise, referred
+    # through the falling gain, does.
+    variable white_band {1e4 1e7}
+}
+package provide secgm::ota 0.1
+foreach module {check spice char lut} {
+    if {![namespace exists ::secgm::$module]} {
+        source [file join [file dirname [file normalize [info script]]] $module.tcl]
+    }
+}
+
+# Read the cell's devices and check them against the topology
+# Returns a dict of device name (upper case) to model, device, type, role, w, l and m.
+proc ::secgm::ota::devices {path {cell sgm_ota1}} {
+    variable ota1
+    variable ports
+    variable models
+    set sch [::secgm::spice::subckt $path $cell]
+    set got [lmap p [dict get $sch ports] {string toupper $p}]
+    if {$got ne $ports} {
+        return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $cell has ports [join $got], not [join $ports]"
+    }
+    set found [dict create]
+    dict for {name d} [dict get $sch devices] {
+        dict set found [string toupper $name] $d
+    }
+    set out [dict create]
+    dict for {name want} $ota1 {
+        if {![dict exists $found $name]} {
+            return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $cell has no device $name ([dict get $want role])"
+        }
+        set d [dict get $found $name]
+        set nodes [lmap n [dict get $d nodes] {string toupper $n}]
+        if {$nodes ne [dict get $want nodes]} {
+            return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name ([dict get $want role]) joins [join $nodes], not [join [dict get $want nodes]]"
+        }
+        set model [string tolower [dict get $d model]]
+        if {![dict exists $models $model] || [dict get $models $model type] ne [dict get $want type]} {
+            return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name ([dict get $want role]) is a $model, which the analysis does not take there"
+        }
+        set params [dict get $d params]
+        foreach key [dict keys $params] {
+            if {$key ni {w l m}} {
+                return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name gives $key, which the analysis does not take into account (w, l and m only)"
+            }
+        }
+        set entry [dict create model $model device [dict get $models $model device] type [dict get $want type] role [dict get $want role]]
+        foreach key {w l m} {
+            if {[dict exists $params $key]} {
+                dict set entry $key [::secgm::spice::value [dict get $params $key]]
+            } elseif {$key eq "m"} {
+                dict set entry m 1
+            } else {
+                return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name gives no $key"
+            }
+        }
+        dict set out $name $entry
+        dict unset found $name
+    }
+    if {[dict size $found]} {
+        return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $cell holds [join [dict keys $found] {, }], which the two-stage analysis does not know"
+    }
+    return $out
+}
+
+# Give a MIM capacitor's value at a corner (F)
+# The kit's model is ca (w + dw) (l + dw) with ca and dw from the corner's capacitor
+# parameter file, where corner_factor is 1.
+proc ::secgm::ota::mim {lib corner w l m} {
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
+    set path [file join [file dirname $lib] continuous parameters_cap_$cap.spice]
+    if {![file isfile $path]} {
+        return -code error -errorcode {SECGM OTA MODEL} "no capacitor parameters $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    foreach name {ca dw} {
+        set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+        if {![regexp -line "^\\.param sw_cap_mim_$name = \\{($number)\\+corner_factor\\*($number)\\}" $text -> base step]} {
+            return -code error -errorcode {SECGM OTA MODEL} "$path: can't read sw_cap_mim_$name"
+        }
+        set $name [expr {$base + $step}]
+    }
+    return [expr {$ca * ($w + $dw * 1e6) * ($l + $dw * 1e6) * $m}]
+}
+
+# Look up one device at an operating point
+# Returns the lookup's quantities with id (A) for all its fingers.
+proc ::secgm::ota::at {ctx dev vgs vds vsb} {
+    set q [::secgm::lut::lookup -dir [dict get $ctx dir] -device [dict get $dev device] \
+        -corner [dict get $ctx process] -temp [dict get $ctx temp] -w [format %g [dict get $dev w]] \
+        -l [format %g [dict get $dev l]] -vgs $vgs -vds $vds -vsb $vsb]
+    dict set q id [expr {[dict get $q id_w] * [dict get $dev w] * [dict get $dev m]}]
+    return $q
+}
+
+# Give the VSB and VDS ranges of a device's tables
+proc ::secgm::ota::grid {ctx dev} {
+    lassign [::secgm::lut::folder [dict get $ctx dir] sky130A [dict get $ctx process] [dict get $ctx temp] \
+        [dict get $dev device]] folder ls files
+    set h [::secgm::lut::header [lindex $files 0]]
+    set vsb [dict get $h vsb]
+    set vds [dict get $h vds]
+    return [dict create vsb_min [lindex $vsb 0] vsb_max [lindex $vsb end] vds_min [lindex $vds 0] vds_max [lindex $vds end]]
+}
+
+# Give a device's current, 0 where the table has none
+proc ::secgm::ota::current {ctx dev vgs vds vsb} {
+    if {[catch {at $ctx $dev $vgs $vds $vsb} q options]} {
+        if {[lrange [dict get $options -errorcode] 0 2] eq {SECGM LUT VALUE}} {return 0.0}
+        return -options $options $q
+    }
+    return [dict get $q id]
+}
+
+# Find by bisection where a rising function of x crosses 0
+# FN is a command prefix that takes x. Both ends must bracket the crossing.
+proc ::secgm::ota::bisect {what fn lo hi {tol 1e-7}} {
+    set flo [{*}$fn $lo]
+    set fhi [{*}$fn $hi]
+    if {$flo > 0 || $fhi < 0} {
+        return -code error -errorcode {SECGM OTA SOLVE} "$what has no solution between [format %.4g $lo] and [format %.4g $hi] V"
+    }
+    while {$hi - $lo > $tol} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        if {[{*}$fn $mid] < 0} {set lo $mid} else {set hi $mid}
+    }
+    return [expr {0.5 * ($lo + $hi)}]
+}
+
+# Current error of a device at VGS, for a diode (VDS = VGS) when VDS is empty
+proc ::secgm::ota::miss {ctx dev target vds vsb vgs} {
+    set d [expr {$vds eq "" ? $vgs : $vds}]
+    return [expr {[current $ctx $dev $vgs $d $vsb] - $target}]
+}
+
+# Pair balance at a TAIL voltage
+# XMP2's current, from its bulk at VCMI, against the current that the mirror can take
+# when XMN1 carries the rest of the tail's. It rises with V(TAIL).
+proc ::secgm::ota::balance {ctx devs vsgb vn1 vt} {
+    set vdd [dict get $ctx vdd]
+    set it [current $ctx [dict get $devs XMT] $vsgb [expr {$vdd - $vt}] 0]
+    set i2 [current $ctx [dict get $devs XMP2] $vt [expr {$vt - $vn1}] [expr {[dict get $ctx vcmi] - $vt}]]
+    set i1 [expr {$it - $i2}]
+    if {$i1 <= 0} {return 1.0}
+    set vn0 [bisect "XMN1 at [format %.4g $i1] A" [list ::secgm::ota::miss $ctx [dict get $devs XMN1] $i1 {} 0] 0.01 [dict get $ctx vdd]]
+    return [expr {$i2 - [current $ctx [dict get $devs XMN2] $vn0 $vn1 0]}]
+}
+
+# Solve the operating point with OUT held at VCM and INP at VCMI
+# The bias diode sets VSG of the tail and of XMP3, XMP3's current sets V(N1) through XMN3,
+# and the pair's source V(TAIL) balances the pair's two halves against the mirror. INN
+# then sits where XMP1 carries the rest of the tail's current, as the benches' servo
+# leaves it. Returns node voltages and each device's vgs, vds, vsb and id, all as
+# magnitudes in the device's own sense (vsb < 0 is forward bias).
+proc ::secgm::ota::solve {ctx devs} {
+    set vdd [dict get $ctx vdd]
+    set vcm [dict get $ctx vcm]
+    set vcmi [dict get $ctx vcmi]
+    set ibias [dict get $ctx ibias]
+
+    # Bias diode and second stage
+    set vsgb [bisect "XMB at IBIAS" [list ::secgm::ota::miss $ctx [dict get $devs XMB] $ibias {} 0] 0.01 [dict get $ctx vdd]]
+    set i3 [current $ctx [dict get $devs XMP3] $vsgb [expr {$vdd - $vcm}] 0]
+    if {$i3 <= 0} {
+        return -code error -errorcode {SECGM OTA SOLVE} "XMP3 carries no current at VSG [format %.4g $vsgb] V"
+    }
+    set vn1 [bisect "XMN3 at [format %.4g $i3] A" [list ::secgm::ota::miss $ctx [dict get $devs XMN3] $i3 $vcm 0] 0.0 $vdd]
+
+    # Pair source
+    # V(TAIL) is sought where the tables hold both the pair and the tail.
+    set pair [grid $ctx [dict get $devs XMP2]]
+    set tail [grid $ctx [dict get $devs XMT]]
+    set lo [expr {max($vn1 + [dict get $pair vds_min], $vcmi - [dict get $pair vsb_max], $vdd - [dict get $tail vds_max])}]
+    set hi [expr {min($vdd - [dict get $tail vds_min], $vcmi - [dict get $pair vsb_min])}]
+    set vt [bisect "V(TAIL)" [list ::secgm::ota::balance $ctx $devs $vsgb $vn1] $lo $hi]
+    set it [current $ctx [dict get $devs XMT] $vsgb [expr {$vdd - $vt}] 0]
+    set i2 [current $ctx [dict get $devs XMP2] $vt [expr {$vt - $vn1}] [expr {$vcmi - $vt}]]
+    set i1 [expr {$it - $i2}]
+    set vn0 [bisect "XMN1 at [format %.4g $i1] A" [list ::secgm::ota::miss $ctx [dict get $devs XMN1] $i1 {} 0] 0.01 [dict get $ctx vdd]]
+
+    # INN, from XMP1's current
+    # A higher well is a higher threshold, so the current falls as vsb rises. The well is
+    # sought within 0.1 V of XMP2's, because the benches' servo only trims the balance.
+    if {$vt - $vn0 < [dict get $pair vds_min]} {
+        return -code error -errorcode {SECGM OTA SOLVE} "XMP1 has [format %.3g [expr {$vt - $vn0}]] V across it: the pair is out of saturation"
+    }
+    set fn [list apply {{ctx dev i1 vt vn0 vsb} {
+        expr {$i1 - [::secgm::ota::current $ctx $dev $vt [expr {$vt - $vn0}] $vsb]}
+    }} $ctx [dict get $devs XMP1] $i1 $vt $vn0]
+    set vsb2 [expr {$vcmi - $vt}]
+    set vsb1 [bisect "XMP1's well within 0.1 V of XMP2's" $fn [expr {max($vsb2 - 0.1, [dict get $pair vsb_min])}] \
+        [expr {min($vsb2 + 0.1, [dict get $pair vsb_max])}]]
+
+    set ops [dict create \
+        XMB  [list vgs $vsgb vds $vsgb vsb 0.0] \
+        XMT  [list vgs $vsgb vds [expr {$vdd - $vt}] vsb 0.0] \
+        XMP1 [list vgs $vt vds [expr {$vt - $vn0}] vsb $vsb1] \
+        XMP2 [list vgs $vt vds [expr {$vt - $vn1}] vsb [expr {$vcmi - $vt}]] \
+        XMN1 [list vgs $vn0 vds $vn0 vsb 0.0] \
+        XMN2 [list vgs $vn0 vds $vn1 vsb 0.0] \
+        XMN3 [list vgs $vn1 vds $vcm vsb 0.0] \
+        XMP3 [list vgs $vsgb vds [expr {$vdd - $vcm}] vsb 0.0]]
+    set nodes [dict create TAIL $vt N0 $vn0 N1 $vn1 INN [expr {$vt + $vsb1}] INP $vcmi OUT $vcm \
+        IBIAS [expr {$vdd - $vsgb}]]
+    return [dict create ops $ops nodes $nodes currents [dict create ibias $ibias tail $it pair1 $i1 pair2 $i2 stage2 $i3]]
+}
+
+# Give each transistor's small-signal figures at its operating point
+# Returns per device id, gm, gmb, gds (A, S) and cgg (F), with vgs, vds and vsb.
+proc ::secgm::ota::smallsignal {ctx devs op} {
+    variable pi
+    set out [dict create]
+    dict for {name o} [dict get $op ops] {
+        set q [at $ctx [dict get $devs $name] [dict get $o vgs] [dict get $o vds] [dict get $o vsb]]
+        set id [dict get $q id]
+        set gm [expr {[dict get $q gm_id] * $id}]
+        dict set out $name [dict merge $o [dict create id $id gm $gm gmb [expr {[dict get $q gmb_id] * $id}] \
+            gds [expr {[dict get $q gds_id] * $id}] cgg [expr {$gm / (2 * $pi * [dict get $q ft])}]]]
+    }
+    return $out
+}
+
+# Complex arithmetic on {re im} pairs
+proc ::secgm::ota::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+proc ::secgm::ota::csub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]}
+proc ::secgm::ota::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc ::secgm::ota::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+# Give the small-signal model's parameters
+# Gm is the pair's bulk transconductance, the mean of both halves. N1 carries XMN3's gate,
+# and OUT the load. The mirror adds a pole-zero pair at gm/C of N0 and twice that.
+proc ::secgm::ota::model {ss cc} {
+    set gm1 [expr {0.5 * ([dict get $ss XMP1 gmb] + [dict get $ss XMP2 gmb])}]
+    return [dict create gm1 $gm1 \
+        g1 [expr {[dict get $ss XMP2 gds] + [dict get $ss XMN2 gds]}] \
+        c1 [dict get $ss XMN3 cgg] \
+        gm2 [dict get $ss XMN3 gm] \
+        g2 [expr {[dict get $ss XMN3 gds] + [dict get $ss XMP3 gds]}] \
+        cc $cc \
+        wm [expr {[dict get $ss XMN1 gm] / ([dict get $ss XMN1 cgg] + [dict get $ss XMN2 cgg])}]]
+}
+
+# Give the open-loop gain from INP to OUT at F (Hz) with C2 (F) on OUT, as {re im}
+# Two nodes, N1 and OUT, joined by Cc, with the mirror's pole-zero pair in front. The
+# sign is taken so that the gain at DC is positive.
+proc ::secgm::ota::response {m c2 f} {
+    variable pi
+    dict with m {}
+    set s [list 0.0 [expr {2 * $pi * $f}]]
+    set mirror [cdiv [cadd {1.0 0.0} [cmul $s [list [expr {0.5 / $wm}] 0.0]]] [cadd {1.0 0.0} [cmul $s [list [expr {1.0 / $wm}] 0.0]]]]
+    set d2 [cadd [list $g2 0.0] [cmul $s [list [expr {$c2 + $cc}] 0.0]]]
+    set n2 [csub [cmul $s [list $cc 0.0]] [list $gm2 0.0]]
+    set y11 [csub [cadd [list $g1 0.0] [cmul $s [list [expr {$c1 + $cc}] 0.0]]] [cdiv [cmul [cmul $s [list $cc 0.0]] $n2] $d2]]
+    set v1 [cdiv [cmul [list $gm1 0.0] $mirror] $y11]
+    set v2 [cmul $v1 [cdiv $n2 $d2]]
+    return [list [expr {-[lindex $v2 0]}] [expr {-[lindex $v2 1]}]]
+}
+
+# Find the unity-gain crossing of BETA times the gain with C2 on OUT
+proc ::secgm::ota::crossing {m c2 beta} {
+    set x [crossings [list ::secgm::ota::response $m $c2] $beta]
+    dict set x dc [expr {$beta * [lindex [response $m $c2 0.0] 0]}]
+    return $x
+}
+
+# Find the 0 dB crossings of BETA times a response
+# FN is a command prefix that takes f (Hz) and gives {re im}. The phase is unwrapped from
+# the sweep's first point. ugf is the last downward 0 dB crossing and pm the least margin
+# over every crossing; with no crossing ugf is 0 and pm -180, as the benches print.
+proc ::secgm::ota::crossings {fn beta} {
+    variable sweep
+    variable pi
+    dict with sweep {}
+    set n [expr {int(round(log10($fmax / $fmin) * $per_decade))}]
+    set last {}
+    set count 0
+    set ugf 0.0
+    set least {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set f [expr {$fmin * 10 ** (double($i) / $per_decade)}]
+        lassign [{*}$fn $f] re im
+        set mag [expr {$beta * hypot($re, $im)}]
+        set ph [expr {atan2($im, $re) * 180 / $pi}]
+        if {[llength $last]} {
+            lassign $last f0 mag0 ph0
+            set step [expr {$ph - $ph0}]
+            set ph [expr {$ph0 + $step - 360.0 * round($step / 360.0)}]
+            if {($mag0 >= 1) != ($mag >= 1)} {
+                incr count
+                set fc [refine $fn $beta $f0 $f]
+                lassign [{*}$fn $fc] rc ic
+                set pc [expr {atan2($ic, $rc) * 180 / $pi - $ph0}]
+                set pc [expr {$ph0 + $pc - 360.0 * round($pc / 360.0)}]
+                set margin [expr {180.0 + $pc}]
+                if {$mag < 1} {set ugf $fc}
+                if {$least eq "" || $margin < $least} {set least $margin}
+            }
+        }
+        set last [list $f $mag $ph]
+    }
+    return [dict create ugf $ugf pm [expr {$count ? $least : -180.0}] crossings $count]
+}
+
+# Narrow a crossing between F0 and F1 by bisection on log f
+proc ::secgm::ota::refine {fn beta f0 f1} {
+    lassign [{*}$fn $f0] re im
+    set above [expr {$beta * hypot($re, $im) >= 1}]
+    for {set i 0} {$i < 50} {incr i} {
+        set f [expr {sqrt($f0 * $f1)}]
+        lassign [{*}$fn $f] re im
+        if {($beta * hypot($re, $im) >= 1) == $above} {set f0 $f} else {set f1 $f}
+    }
+    return [expr {sqrt($f0 * $f1)}]
+}
+
+# Give the OTA's figures from its small-signal model
+# Open loop into the specification's load, and the loop gain in both integrator phases:
+# phi1 with Cf1 and cpin on INN and Cs2 and the adder on OUT, phi2 with Cs1 added on INN.
+# Each loop's load on OUT is the phase's load plus Cf1 in series with INN's capacitance.
+proc ::secgm::ota::figures {m loads} {
+    variable pi
+    dict with loads {}
+    dict with m {}
+    set out [dict create gbw [expr {$gm1 / (2 * $pi * $cc)}] \
+        dc_gain [expr {$gm1 / $g1 * $gm2 / $g2}]]
+    set phases [dict create ol [list 1.0 $cload] \
+        phi1 [list [expr {$cf1 / ($cf1 + $cpin)}] [expr {$cl_phi1 + $cpout + $cf1 * $cpin / ($cf1 + $cpin)}]] \
+        phi2 [list [expr {$cf1 / ($cf1 + $cs1 + $cpin)}] [expr {$cpout + $cf1 * ($cs1 + $cpin) / ($cf1 + $cs1 + $cpin)}]]]
+    dict for {phase bc} $phases {
+        lassign $bc beta c2
+        set x [crossing $m $c2 $beta]
+        dict set out $phase [dict create beta $beta c2 $c2 ugf [dict get $x ugf] pm [dict get $x pm] \
+            crossings [dict get $x crossings] \
+            p2 [expr {$gm2 * $cc / (2 * $pi * ($c1 * $c2 + $cc * ($c1 + $c2)))}]]
+    }
+    return $out
+}
+
+# Make the measurement deck from the ota1_ac bench
+# The bench's circuit is kept and its control block replaced: an operating point that
+# prints each device's figures and node voltages, then .noise referred to INP, once over
+# the white band and once over the signal band. The bench's VCMI table and its bias and
+# load parameters give way to the analysis's own CTX (vcmi, vcm, ibias, loads), so that
+# ngspice and the tables see the same design.
+proc ::secgm::ota::deck {bench devs band ctx} {
+    variable white_band
+    set fh [open $bench]
+    set lines [split [read $fh] \n]
+    close $fh
+    set cut [lsearch -exact $lines .control]
+    if {$cut < 0} {
+        return -code error -errorcode {SECGM OTA DECK} "$bench has no .control"
+    }
+    set out [lrange $lines 0 [expr {$cut - 1}]]
+
+    # Put the analysis's own levels in place of the bench's includes
+    set params [list vcm=[format %.6g [dict get $ctx vcm]] ibias=[format %.6g [dict get $ctx ibias]]]
+    dict for {key value} [dict get $ctx loads] {lappend params $key=[format %.6g $value]}
+    foreach {include line} [list benches/ota1_vcmi.inc "vvcmi vcmi 0 [format %.6g [dict get $ctx vcmi]]" \
+            benches/ota1_loads.inc ".param [join $params]"] {
+        set i [lsearch -exact $out ".include $include"]
+        if {$i < 0} {
+            return -code error -errorcode {SECGM OTA DECK} "$bench has no line '.include $include'"
+        }
+        lset out $i $line
+    }
+    lappend out .control "set sqrnoise" op
+    dict for {name d} $devs {
+        if {[dict get $d type] eq "c"} continue
+        set at "@m.xdut.[string tolower $name].m[dict get $d model]"
+        foreach q {id gm gmbs gds vgs vds vbs} {
+            lappend out "echo \"dev [string tolower $name] $q = \$&$at\[$q\]\""
+        }
+    }
+    foreach node {tail n0 n1} {
+        lappend out "echo \"node $node = \$&v(xdut.$node)\""
+    }
+    lappend out "echo \"node inn = \$&v(inn)\"" "echo \"node out = \$&v(out)\""
+    lassign $white_band f1 f2
+    lappend out "noise v(out) vin dec 10 $f1 $f2 1" "setplot noise1" \
+        "wrdata noise_white.txt inoise_spectrum onoise_spectrum [join [lmap {name d} $devs {
+            expr {[dict get $d type] eq "c" ? [continue] : "onoise.m.xdut.[string tolower $name].m[dict get $d model]"}
+        }]]" \
+        "noise v(out) vin dec 20 [lindex $band 0] [lindex $band 1] 1" \
+        "print all" .endc .end
+    return [join $out \n]
+}
+
+# Read the measurement run's output
+# Every device's seven figures and every node must be there as numbers, OUT within 10 mV
+# of VCM, and the band's noise run must give a total above 0 and each device's share. Returns a dict of
+# ops, nodes, inband (V2), device shares of it, and the white spectrum's rows.
+proc ::secgm::ota::parse {log devs white vcm} {
+    set ops [dict create]
+    set nodes [dict create]
+    set inband [dict create]
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {[regexp {^dev (\w+) (\w+) = (.*)$} $line -> name q v]} {
+            dict set ops [string toupper $name] $q [::secgm::check::number "ngspice's $q of [string toupper $name]" [string trim $v]]
+        } elseif {[regexp {^node (\w+) = (.*)$} $line -> name v]} {
+            dict set nodes [string toupper $name] [::secgm::check::number "ngspice's v($name)" [string trim $v]]
+        } elseif {[regexp {^inoise_total(?:\.m\.xdut\.(\w+)\.m(sky130_fd_pr__\w+))? = (\S+)$} $line -> name model v]} {
+            set key [expr {$name eq "" ? "total" : [string toupper $name]}]
+            dict set inband $key [::secgm::check::number "ngspice's in-band noise of $key" $v -min 0]
+        }
+    }
+    dict for {name d} $devs {
+        if {[dict get $d type] eq "c"} continue
+        foreach q {id gm gmbs gds vgs vds vbs} {
+            if {![dict exists $ops $name $q]} {
+                return -code error -errorcode {SECGM OTA PARSE} "ngspice printed no $q of $name"
+            }
+        }
+        if {![dict exists $inband $name]} {
+            return -code error -errorcode {SECGM OTA PARSE} "ngspice printed no in-band noise of $name"
+        }
+    }
+    foreach node {TAIL N0 N1 INN OUT} {
+        if {![dict exists $nodes $node]} {
+            return -code error -errorcode {SECGM OTA PARSE} "ngspice printed no v($node)"
+        }
+    }
+    if {![dict exists $inband total]} {
+        return -code error -errorcode {SECGM OTA PARSE} "ngspice printed no in-band noise total"
+    }
+    if {[dict get $inband total] <= 0} {
+        return -code error -errorcode {SECGM OTA PARSE} "ngspice's in-band noise total is [dict get $inband total], so there is no noise to share"
+    }
+
+    # Refuse an operating point where the servo lost OUT
+    # The benches allow 10 mV; a railed OTA's noise and gm mean nothing.
+    if {abs([dict get $nodes OUT] - $vcm) > 0.01} {
+        return -code error -errorcode {SECGM OTA SERVO} "ngspice holds OUT at [dict get $nodes OUT] V, not VCM [format %g $vcm] V: the servo lost it"
+    }
+    return [dict create ops $ops nodes $nodes inband $inband white [whiteread $white $devs]]
+}
+
+# Read the white band's spectra written by wrdata
+# wrdata writes a frequency and a value for each vector on every row, and lines that start
+# with * are comments. Returns a list of
+# rows: frequency, input density, output density and a dict of each device's output
+# density (V2/Hz).
+proc ::secgm::ota::whiteread {path devs} {
+    if {![file readable $path]} {
+        return -code error -errorcode {SECGM OTA PARSE} "ngspice wrote no noise spectrum $path"
+    }
+    set names [lmap {name d} $devs {expr {[dict get $d type] eq "c" ? [continue] : $name}}]
+    set fh [open $path]
+    set rows {}
+    set n 0
+    while {[gets $fh line] >= 0} {
+        incr n
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+        if {[llength $words] != 2 * (2 + [llength $names])} {
+            close $fh
+            return -code error -errorcode {SECGM OTA PARSE} "$path line $n has [llength $words] columns, not [expr {2 * (2 + [llength $names])}]"
+        }
+        set values {}
+        foreach {f v} $words {
+            if {[catch {::secgm::check::number "$path line $n" $v} x] || [catch {::secgm::check::number "$path line $n" $f} fx]} {
+                close $fh
+                return -code error -errorcode {SECGM OTA PARSE} "$path line $n: '$line' does not read as numbers"
+            }
+            lappend values $x
+        }
+        set shares [dict create]
+        foreach name $names v [lrange $values 2 end] {dict set shares $name $v}
+        lappend rows [list $fx [lindex $values 0] [lindex $values 1] $shares]
+    }
+    close $fh
+    if {![llength $rows]} {
+        return -code error -errorcode {SECGM OTA PARSE} "$path holds no spectrum"
+    }
+    return $rows
+}
+
+# Find the white floor: the least input density in the white band
+# Returns the frequency, the density (V2/Hz) and each device's share of the output density
+# there.
+proc ::secgm::ota::floor {rows} {
+    set best {}
+    foreach row $rows {
+        if {$best eq "" || [lindex $row 1] < [lindex $best 1]} {set best $row}
+    }
+    lassign $best f sin sout devices
+    set shares [dict create]
+    dict for {name v} $devices {
+        dict set shares $name [expr {$sout > 0 ? $v / $sout : 0.0}]
+    }
+    return [dict create f $f sw $sin shares $shares]
+}
+
+# Run the measurement deck at one corner
+proc ::secgm::ota::measure {dir corner lib bench cell devs band ctx} {
+    set header [concat [::secgm::spice::corner_header $corner $lib] [list ".include $cell"]]
+    ::secgm::spice::write_text $dir $header [deck $bench $devs $band $ctx] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+    file delete [file join $dir noise_white.txt]
+    set log [::secgm::spice::run $dir]
+    return [parse $log $devs [file join $dir noise_white.txt] [dict get $ctx vcm]]
+}
+
+# Analyse the OTA at one corner
+# CTX holds the tables' folder (dir), and the design's ibias, vcm and loads. Returns the
+# solved operating point, each device's small-signal figures, the model's figures and the
+# noise that .noise of the whole OTA gives at ngspice's own operating point.
+proc ::secgm::ota::corner {ctx devs corner lib bench cell rundir band} {
+    set ctx [dict merge $ctx [dict create process [dict get $corner process] temp [dict get $corner temp] \
+        vdd [dict get $corner vdd]]]
+    set op [solve $ctx $devs]
+    set ss [smallsignal $ctx $devs $op]
+    set xcc [dict get $devs XCC]
+    set cc [mim $lib $corner [dict get $xcc w] [dict get $xcc l] [dict get $xcc m]]
+    set m [model $ss $cc]
+    set fig [figures $m [dict get $ctx loads]]
+    set meas [measure $rundir $corner $lib $bench $cell $devs $band $ctx]
+
+    # Split the band's noise into white and flicker
+    # The white floor's power in the band is taken out, because the folded white term
+    # counts it.
+    set white [floor [dict get $meas white]]
+    set sw [dict get $white sw]
+    lassign $band f1 f2
+    set total [dict get $meas inband total]
+    set flicker [expr {$total - $sw * ($f2 - $f1)}]
+    if {$flicker < 0} {
+        return -code error -errorcode {SECGM OTA NOISE} "the band's noise, [format %.4g $total] V2, is below its white floor's part, [format %.4g [expr {$sw * ($f2 - $f1)}]] V2: the spectrum is not read right"
+    }
+    set shares [dict create]
+    dict for {name v} [dict get $meas inband] {
+        if {$name ne "total"} {dict set shares $name [expr {$total > 0 ? $v / $total : 0.0}]}
+    }
+    return [dict create corner $corner ctx $ctx op $op ss $ss cc $cc model $m figures $fig measured $meas \
+        noise [dict create sw $sw f_white [dict get $white f] white_shares [dict get $white shares] \
+            band $total flicker $flicker band_shares $shares]]
+}
+
+# Run one bench through signoff sim and read each corner's figures
+# signoff prints a line "BENCH CORNER: name=value, ..." for every corner it runs. One
+# corner runs alone; a list runs every corner of the specification at once. A failed run,
+# an unreadable figure, or a named corner with no line is an error. EXTRACTED runs the
+# bench on the extracted netlist.
+proc ::secgm::ota::simulate {root bench corners {extracted 0}} {
+    set command [list signoff sim signoff/dsm.toml $bench --samples 0]
+    if {!$extracted} {lappend command --schematic}
+    if {[llength $corners] == 1} {lappend command --corner [lindex $corners 0]}
+    set here [pwd]
+    cd $root
+    set code [catch {exec {*}$command 2>@1} text]
+    cd $here
+    if {$code} {
+        set first [lsearch -inline -regexp [split $text \n] {\S}]
+        return -code error -errorcode {SECGM OTA SIGNOFF} "[join $command] failed: $first"
+    }
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {![regexp "^$bench (\\w+): (.*)\$" $line -> corner rest]} continue
+        foreach pair [split $rest ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value]
+                    || [catch {::secgm::check::number "$bench $key at $corner" $value} x]} {
+                return -code error -errorcode {SECGM OTA SIGNOFF} "[join $command]: can't read '[string trim $pair]' at $corner"
+            }
+            dict set out $corner $key $x
+        }
+    }
+    foreach name $corners {
+        if {![dict exists $out $name]} {
+            return -code error -errorcode {SECGM OTA SIGNOFF} "[join $command] printed no figures at $name"
+        }
+    }
+    return $out
+}
+
+# Give the noise budget and settling of one analysed corner
+# S_w and flicker come from .noise of the whole OTA; the white floor folds over the phi2
+# loop's noise bandwidth (LOOP_UGF, the predicted one unless given). Noise powers are V2.
+proc ::secgm::ota::budget {result design {loop_ugf {}}} {
+    set corner [dict get $result corner]
+    set fig [dict get $result figures]
+    if {$loop_ugf eq ""} {set loop_ugf [dict get $fig phi2 ugf]}
+    set noise [dict get $result noise]
+    set terms [::secgm::eqn::inband_noise -temp [dict get $corner temp] -cs [dict get $design cs1] \
+        -osr [dict get $design osr] -sw [dict get $noise sw] -beta_gbw $loop_ugf -flicker [dict get $noise flicker]]
+    return $terms
+}
+
+# Analyse OTA1 at the given corners
+# O holds root, cell, lut, run (a folder for the ngspice runs), design (a loaded design)
+# and corners (corner dicts of the specification). Returns devices, band and each corner's
+# result.
+proc ::secgm::ota::analysis {o} {
+    set root [dict get $o root]
+    set design [dict get $o design]
+    set lib [::secgm::char::modelfile sky130A]
+    set devs [devices [dict get $o cell]]
+    set band [list 1.0 [expr {[dict get $design fs] / (2.0 * [dict get $design osr])}]]
+    set loads [dict create]
+    foreach key {cload cs1 cf1 cpin cpout cl_phi1} {dict set loads $key [dict get $design $key]}
+    set ctx [dict create dir [dict get $o lut] vcm [dict get $design vcm] ibias [dict get $design ibias] loads $loads]
+    set results [dict create]
+    foreach corner [dict get $o corners] {
+        set name [dict get $corner name]
+        if {![dict exists $design vcmi $name]} {
+            return -code error -errorcode {SECGM OTA DESIGN} "the design gives no vcmi for corner $name"
+        }
+        dict set ctx vcmi [dict get $design vcmi $name]
+        if {[catch {corner $ctx $devs $corner $lib [file join $root benches ota1_ac.sp] \
+                [dict get $o cell] [file join [dict get $o run] $name] $band} r options]} {
+            return -options $options "$name: $r"
+        }
+        dict set results $name $r
+    }
+    return [dict create devices $devs band $band results $results]
+}
+
+# Build the prediction check's rows
+# Each transistor's gm and gmb against ngspice's operating point, and the OTA's ugf, loop
+# UGF in both phases, DC gain and in-band noise against the benches. The measured noise
+# folds the same white floor and flicker over the ota1_int bench's phi2 loop UGF, so its row
+# checks the folding and the noise bandwidth, not S_w or flicker. DC gain is compared in V/V.
+proc ::secgm::ota::rows {analysis design ac int} {
+    set out {}
+    dict for {name r} [dict get $analysis results] {
+        dict for {dev d} [dict get $r ss] {
+            if {![dict exists $r measured ops $dev gm] || ![dict exists $r measured ops $dev gmbs]} {
+                return -code error -errorcode {SECGM OTA PARSE} "ngspice gave no gm and gmbs of $dev at $name"
+            }
+            set m [dict get $r measured ops $dev]
+            lappend out [dict create corner $name item $dev figure gm predicted [dict get $d gm] measured [dict get $m gm]]
+            lappend out [dict create corner $name item $dev figure gmb predicted [dict get $d gmb] measured [dict get $m gmbs]]
+        }
+        foreach {figure key} {ugf ugf_mhz dc_gain dc_gain_db} {
+            if {![dict exists $ac $name $key]} {
+                return -code error -errorcode {SECGM OTA SIGNOFF} "ota1_ac printed no $key at $name"
+            }
+        }
+        foreach key {loop_ugf_phi1_mhz loop_ugf_phi2_mhz} {
+            if {![dict exists $int $name $key]} {
+                return -code error -errorcode {SECGM OTA SIGNOFF} "ota1_int printed no $key at $name"
+            }
+        }
+        set fig [dict get $r figures]
+        lappend out [dict create corner $name item OTA figure ugf predicted [dict get $fig ol ugf] \
+            measured [expr {[dict get $ac $name ugf_mhz] * 1e6}]]
+        foreach phase {phi1 phi2} {
+            lappend out [dict create corner $name item OTA figure loop_ugf_$phase predicted [dict get $fig $phase ugf] \
+                measured [expr {[dict get $int $name loop_ugf_${phase}_mhz] * 1e6}]]
+        }
+        lappend out [dict create corner $name item OTA figure dc_gain predicted [dict get $fig dc_gain] \
+            measured [expr {10 ** ([dict get $ac $name dc_gain_db] / 20.0)}]]
+        set predicted [dict get [budget $r $design] total]
+        set measured [dict get [budget $r $design [expr {[dict get $int $name loop_ugf_phi2_mhz] * 1e6}]] total]
+        lappend out [dict create corner $name item OTA figure noise predicted [expr {sqrt($predicted)}] \
+            measured [expr {sqrt($measured)}]]
+    }
+    return $out
+}
+
+# Format a table row
+proc ::secgm::ota::row {args} {
+    return "| [join $args { | }] |"
+}
+
+# Write the prediction check's report
+# Returns the lines: one row per device, figure and corner, a summary per figure, the
+# median and worst, then the verdict.
+proc ::secgm::ota::check_report {compared extra} {
+    set units {gm {uS 1e6} gmb {uS 1e6} ugf {MHz 1e-6} loop_ugf_phi1 {MHz 1e-6} loop_ugf_phi2 {MHz 1e-6}
+        dc_gain {V/V 1} noise {uV 1e6}}
+    set lines [list "## Predicted against ngspice, schematic, every corner" "" \
+        [row corner item figure unit predicted measured error] [row --- --- --- --- --- --- ---]]
+    foreach r [dict get $compared rows] {
+        lassign [dict get $units [dict get $r figure]] unit scale
+        lappend lines [row [dict get $r corner] [dict get $r item] [dict get $r figure] $unit \
+            [format %.4g [expr {[dict get $r predicted] * $scale}]] [format %.4g [expr {[dict get $r measured] * $scale}]] \
+            [format %+.2f%% [dict get $r error]]]
+    }
+    lappend lines "" [row figure rows "median abs error" "worst abs error" "worst at"] [row --- --- --- --- ---]
+    dict for {figure s} [::secgm::check::summary [dict get $compared rows]] {
+        set w [dict get $s worst_row]
+        lappend lines [row $figure [dict get $s rows] [format %.2f%% [dict get $s median]] \
+            [format %.2f%% [dict get $s worst]] "[dict get $w item] at [dict get $w corner]"]
+    }
+    set w [dict get $compared worst_row]
+    lappend lines "" {*}$extra "" \
+        "median abs error = [format %.3f [dict get $compared median]] %" \
+        "worst abs error = [format %.3f [dict get $compared worst]] % ([dict get $w figure] of [dict get $w item] at [dict get $w corner])" \
+        "rows = [llength [dict get $compared rows]]"
+    return $lines
+}
+
+# Give the corner where a figure is least (or greatest)
+proc ::secgm::ota::binds {values {greatest 0}} {
+    set best {}
+    dict for {name v} $values {
+        if {$best eq "" || ($greatest ? $v > [lindex $best 1] : $v < [lindex $best 1])} {
+            set best [list $name $v]
+        }
+    }
+    return $best
+}
+
+# Write the analysis report
+# NEEDS holds the design-wide needs: qd_db (the ideal loop's SNDR), gain_db (the least DC
+# gain from the integrator leak), and the specification's ugf_min (MHz), gain_min (dB) and
+# pm_min (deg).
+proc ::secgm::ota::analysis_report {analysis design needs} {
+    variable pi
+    set results [dict get $analysis results]
+    set devs [dict get $analysis devices]
+    set lines {}
+
+    # Operating points
+    lappend lines "## Operating points from the tables" "" \
+        [row corner device role fingers "W/L (um)" "ID (uA)" "VGS (V)" "VDS (V)" "VSB (V)" "gm (uS)" "gmb (uS)" "gds (nS)" "cgg (fF)"] \
+        [row --- --- --- --- --- --- --- --- --- --- --- --- ---]
+    dict for {name r} $results {
+        dict for {dev d} [dict get $r ss] {
+            set s [dict get $devs $dev]
+            lappend lines [row $name $dev [dict get $s role] [format %g [dict get $s m]] \
+                "[format %g [dict get $s w]]/[format %g [dict get $s l]]" \
+                [format %.4g [expr {[dict get $d id] * 1e6}]] [format %.4f [dict get $d vgs]] \
+                [format %.4f [dict get $d vds]] [format %+.4f [dict get $d vsb]] \
+                [format %.4g [expr {[dict get $d gm] * 1e6}]] [format %.4g [expr {[dict get $d gmb] * 1e6}]] \
+                [format %.4g [expr {[dict get $d gds] * 1e9}]] [format %.4g [expr {[dict get $d cgg] * 1e15}]]]
+        }
+    }
+
+    # Nodes and bias
+    lappend lines "" "## Nodes and bias" "" \
+        [row corner "V(TAIL) (V)" "V(N0) (V)" "V(N1) (V)" "VCMI (V)" "forward bias (V)" "tail VDS (V)" "INN - VCMI (mV)" "V(TAIL) ngspice (V)"] \
+        [row --- --- --- --- --- --- --- --- ---]
+    dict for {name r} $results {
+        set n [dict get $r op nodes]
+        lappend lines [row $name [format %.4f [dict get $n TAIL]] [format %.4f [dict get $n N0]] [format %.4f [dict get $n N1]] \
+            [format %.3f [dict get $n INP]] [format %.4f [expr {[dict get $n TAIL] - [dict get $n INP]}]] \
+            [format %.4f [expr {[dict get $r ctx vdd] - [dict get $n TAIL]}]] \
+            [format %+.3f [expr {1e3 * ([dict get $n INN] - [dict get $n INP])}]] \
+            [format %.4f [dict get $r measured nodes TAIL]]]
+    }
+
+    # OTA figures
+    lappend lines "" "## OTA figures from the tables" "" \
+        [row corner "Cc (fF)" "GBW (MHz)" "UGF 1 pF (MHz)" "PM 1 pF (deg)" "DC gain (dB)" "p2 1 pF (MHz)" \
+            "loop UGF phi1 (MHz)" "PM phi1 (deg)" "p2 phi1 (MHz)" "loop UGF phi2 (MHz)" "PM phi2 (deg)" "p2 phi2 (MHz)"] \
+        [row --- --- --- --- --- --- --- --- --- --- --- --- ---]
+    set gbw [dict create]
+    set ugf [dict create]
+    set pm [dict create]
+    set gain [dict create]
+    dict for {name r} $results {
+        set f [dict get $r figures]
+        dict set gbw $name [dict get $f gbw]
+        dict set ugf $name [dict get $f ol ugf]
+        dict set pm $name [expr {min([dict get $f phi1 pm], [dict get $f phi2 pm])}]
+        dict set gain $name [expr {20 * log10([dict get $f dc_gain])}]
+        lappend lines [row $name [format %.1f [expr {[dict get $r cc] * 1e15}]] [format %.3f [expr {[dict get $f gbw] / 1e6}]] \
+            [format %.3f [expr {[dict get $f ol ugf] / 1e6}]] [format %.1f [dict get $f ol pm]] \
+            [format %.2f [dict get $gain $name]] [format %.2f [expr {[dict get $f ol p2] / 1e6}]] \
+            [format %.3f [expr {[dict get $f phi1 ugf] / 1e6}]] [format %.1f [dict get $f phi1 pm]] [format %.2f [expr {[dict get $f phi1 p2] / 1e6}]] \
+            [format %.3f [expr {[dict get $f phi2 ugf] / 1e6}]] [format %.1f [dict get $f phi2 pm]] [format %.2f [expr {[dict get $f phi2 p2] / 1e6}]]]
+    }
+
+    # Noise
+    set fs [dict get $design fs]
+    set osr [dict get $design osr]
+    set room [::secgm::eqn::noise_room -fullscale [dict get $design fullscale] -amp_dbfs [dict get $design amp_dbfs] \
+        -sndr [dict get $design sndr_target] -margin [dict get $design sndr_margin] -qd_db [dict get $needs qd_db]]
+    set ps [dict get $room signal]
+    lassign [dict get $analysis band] f1 f2
+    lappend lines "" "## In-band noise referred to the input" "" \
+        "S_w and flicker come from .noise of the whole OTA in the ota1_ac configuration, at ngspice's own operating point." \
+        "The white floor is the least input density from 10 kHz to 10 MHz. It folds over the phi2 loop's noise bandwidth," \
+        "pi/2 times its predicted UGF, divided by OSR $osr. Flicker is the [format %g $f1] Hz to [format %g $f2] Hz integral less the white floor's part of it." \
+        "kT/C is 2kT/(Cs1 OSR) with Cs1 [format %g [expr {[dict get $design cs1] * 1e12}]] pF at the corner's temperature. The room is the signal at" \
+        "[dict get $design amp_dbfs] dBFS of [dict get $design fullscale] V less [format %g [expr {[dict get $design sndr_target] + [dict get $design sndr_margin]}]] dB, less the ideal loop's [format %.1f [dict get $needs qd_db]] dB of quantization and distortion." \
+        "" [row corner "S_w (nV/rtHz)" "at (kHz)" "flicker (uV)" "white folded (uV)" "kT/C (uV)" "total (uV)" "room (uV)" "SNDR allowed (dB)"] \
+        [row --- --- --- --- --- --- --- --- ---]
+    set noise [dict create]
+    set shares {}
+    dict for {name r} $results {
+        set t [budget $r $design]
+        set n [dict get $r noise]
+        dict set noise $name [expr {sqrt([dict get $t total])}]
+        set sndr [expr {10 * log10($ps / ([dict get $t total] + [dict get $room qd]))}]
+        lappend lines [row $name [format %.1f [expr {sqrt([dict get $n sw]) * 1e9}]] [format %.0f [expr {[dict get $n f_white] / 1e3}]] \
+            [format %.1f [expr {sqrt([dict get $t flicker]) * 1e6}]] [format %.1f [expr {sqrt([dict get $t white]) * 1e6}]] \
+            [format %.1f [expr {sqrt([dict get $t ktc]) * 1e6}]] [format %.1f [expr {[dict get $noise $name] * 1e6}]] \
+            [format %.1f [expr {sqrt([dict get $room room]) * 1e6}]] [format %.1f $sndr]]
+        dict for {dev share} [dict get $n band_shares] {
+            lappend shares [row $name $dev [dict get $devs $dev role] [format %.1f%% [expr {100 * $share}]] \
+                [format %.1f%% [expr {100 * [dict get $n white_shares $dev]}]]]
+        }
+    }
+    lappend lines "" "Each device's share of the noise power, in the band and at the white floor:" "" \
+        [row corner device role "band share" "white share"] [row --- --- --- --- ---] {*}$shares
+
+    # Settling and gain
+    # The largest step is k1 (|u| + 1) FS at the design's amplitude. The slew rate is the
+    # lesser of the tail current into Cc and, for a rising output, what XMP3 has left for
+    # phi2's load once it also carries the tail current through Cc.
+    set u [expr {10 ** ([dict get $design amp_dbfs] / 20.0)}]
+    set step [::secgm::eqn::step -k1 [dict get $design k1] -u $u -fullscale [dict get $design fullscale]]
+    set bits [::secgm::eqn::bits -sndr [expr {[dict get $design sndr_target] + [dict get $design sndr_margin]}]]
+    lappend lines "" "## Settling and gain" "" \
+        "The largest step is [format %.3f $step] V, settled to 2^-([format %.2f $bits] + 1) of it in T/2 less a [format %g [expr {[dict get $design nonoverlap] * 1e9}]] ns non-overlap." \
+        "The least DC gain is the one whose integrator leak costs at most 0.5 dB of in-band quantization noise in the loop's linear model, [format %.1f [dict get $needs gain_db]] dB, or the specification's [format %g [dict get $needs gain_min]] dB where that is more." \
+        "The settling need is a GBW, and the specification's is a UGF into 1 pF, so the table gives both." \
+        "" [row corner "slew rate (V/us)" "GBW for settling (MHz)" "GBW (MHz)" "UGF 1 pF needed (MHz)" "UGF 1 pF (MHz)" "settling error (V)" "DC gain needed (dB)" "DC gain (dB)"] \
+        [row --- --- --- --- --- --- --- --- ---]
+    dict for {name r} $results {
+        set f [dict get $r figures]
+        set currents [dict get $r op currents]
+        set sr [expr {min([dict get $currents tail] / [dict get $r cc], ([dict get $currents stage2] - [dict get $currents tail]) / [dict get $f phi2 c2])}]
+        if {$sr <= 0} {
+            return -code error -errorcode {SECGM OTA SLEW} "$name: XMP3's [format %.3g [dict get $currents stage2]] A does not exceed the tail's [format %.3g [dict get $currents tail]] A, so the output can't rise"
+        }
+        set need [::secgm::eqn::gbw_settle -step $step -sr $sr -beta [dict get $f phi2 beta] -phase [expr {0.5 / $fs}] \
+            -nonoverlap [dict get $design nonoverlap] -bits $bits]
+        set settle [::secgm::eqn::settle -step $step -sr $sr -beta_gbw [dict get $f phi2 ugf] \
+            -time [expr {0.5 / $fs - [dict get $design nonoverlap]}]]
+        set needed [expr {max([dict get $needs gain_min], [dict get $needs gain_db])}]
+        lappend lines [row $name [format %.3f [expr {$sr / 1e6}]] [format %.3f [expr {$need / 1e6}]] \
+            [format %.3f [expr {[dict get $f gbw] / 1e6}]] [format %g [dict get $needs ugf_min]] \
+            [format %.3f [expr {[dict get $f ol ugf] / 1e6}]] \
+            [format %.3g [dict get $settle error_v]] [format %.1f $needed] [format %.2f [dict get $gain $name]]]
+    }
+
+    # Input well forward bias on the largest DAC step
+    # The step is VIN at its crest to the far reference, FS (1 + 10^(amp/20)). The kick is
+    # the step through Cs1 against Cf1 and INN's parasitic with OUT held, shaped by the DAC
+    # edge and the phi2 loop's time constant.
+    set dv [expr {[dict get $design fullscale] * (1 + $u)}]
+    lappend lines "" "## Input well forward bias" "" \
+        "The largest DAC step is [format %.3f $dv] V. The kick assumes OUT held while INN recovers with the phi2 loop's time constant, and the peak must stay at 0.3 V or less." \
+        "" [row corner "static (V)" "loop tau (ns)" "kick, 2 ns edge (V)" "peak, 2 ns edge (V)" "kick, 200 ns edge (V)" "peak, 200 ns edge (V)"] \
+        [row --- --- --- --- --- --- ---]
+    dict for {name r} $results {
+        set static [expr {[dict get $r op nodes TAIL] - [dict get $r op nodes INP]}]
+        set tau [expr {1.0 / (2 * $pi * [dict get $r figures phi2 ugf])}]
+        set cells [list $name [format %.4f $static] [format %.1f [expr {$tau * 1e9}]]]
+        foreach edge {2e-9 200e-9} {
+            set p [::secgm::eqn::peak_bias -static $static -dv $dv -cs [dict get $design cs1] -cf [dict get $design cf1] \
+                -cin [dict get $design cpin] -tau_edge $edge -tau_ota $tau -limit 0.3]
+            lappend cells [format %.3f [dict get $p kick]] "[format %.3f [dict get $p peak]][expr {[dict get $p pass] ? "" : " (over 0.3)"}]"
+        }
+        lappend lines [row {*}$cells]
+    }
+
+    # Binding corners
+    lassign [binds $ugf] c v
+    set b1 [row "UGF into 1 pF" $c [format "%.3f MHz" [expr {$v / 1e6}]]]
+    lassign [binds $pm] c v
+    set b2 [row "PM, the lesser phase" $c [format "%.1f deg" $v]]
+    lassign [binds $gain] c v
+    set b3 [row "DC gain" $c [format "%.2f dB" $v]]
+    lassign [binds $noise 1] c v
+    set b4 [row "in-band noise" $c [format "%.1f uV" [expr {$v * 1e6}]]]
+    lappend lines "" "## Binding corners" "" [row figure corner value] [row --- --- ---] $b1 $b2 $b3 $b4
+    return $lines
+}

@@ -1,0 +1,405 @@
+# OTA analysis and the prediction check
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+foreach module {ota design eqn} {
+    source [file join $root secgm $module.tcl]
+}
+set lib [::secgm::char::modelfile sky130A]
+set cut [file join $cases lut-ota]
+set cell [file join $root cells sgm_ota1.spice]
+set devs [::secgm::ota::devices $cell]
+set tt {name tt process tt vdd 1.2 temp 27}
+set ctx_tt {vcmi 0.639 vcm 0.6 ibias 0.5e-6 loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}}
+
+# Give the error code and message of a failing script
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {return "no error: $message"}
+    return [list [lrange [dict get $options -errorcode] 0 2] $message]
+}
+
+# Read the ngspice case's figures
+proc measured {} {
+    ::secgm::ota::parse [::tcltest::viewFile [file join $::cases ota1_op.out]] $::devs [file join $::cases ota1_white.txt] 0.6
+}
+
+# Make a stand-in for a tool in a folder for PATH
+proc stand_in {tool body} {
+    set bin [makeDirectory stub-$tool]
+    set path [file join $bin $tool]
+    set fh [open $path w]
+    puts $fh "#!/bin/sh\n$body"
+    close $fh
+    file attributes $path -permissions 0755
+    return $bin
+}
+
+# Run SCRIPT with BIN in front of PATH
+proc with_path {bin script} {
+    set keep $::env(PATH)
+    set ::env(PATH) "$bin:$keep"
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::env(PATH) $keep
+    }
+}
+
+# Read the OTA's design inputs
+# Each case is design/dsm.tcl with one line changed, just past its rule.
+proc design_with {pattern line} {
+    set lines [split [viewFile [file join $::root design dsm.tcl]] \n]
+    set i [lsearch -regexp $lines $pattern]
+    if {$i < 0} {error "no line $pattern in design/dsm.tcl"}
+    set lines [expr {$line eq "" ? [lreplace $lines $i $i] : [lreplace $lines $i $i $line]}]
+    return [makeFile [join $lines \n] design-case.tcl]
+}
+test design-inputs "design/dsm.tcl gives the OTA's bias, VCMI per corner and loads" -body {
+    set d [::secgm::design::load]
+    list [dict get $d ibias] [dict keys [dict get $d vcmi]] [dict get $d cs1] [dict get $d cf1] [dict get $d k1]
+} -result {0.5e-6 {tt ss_cold ss_hot ff_cold ff_hot} 0.5e-12 1e-12 0.5}
+test design-k1-ratio "a k1 that is not cs1/cf1 is refused" -body {
+    failure {::secgm::design::load [design_with {^dict set design cf1 } {dict set design cf1 1.1e-12}]}
+} -match glob -result {{SECGM DESIGN VALUE} {*design-case.tcl: k1 0.5 is not cs1/cf1 = 0.454545}}
+test design-vcmi-garbled "a VCMI that is not a number is refused, naming its corner" -body {
+    failure {::secgm::design::load [design_with {^dict set design vcmi } {dict set design vcmi {tt 0.639 ss_cold nan}}]}
+} -match glob -result {{SECGM DESIGN VALUE} {*design-case.tcl: vcmi of ss_cold 'nan' is not a number}}
+test design-vcmi-odd "a VCMI list that is not corner and level pairs is refused" -body {
+    failure {::secgm::design::load [design_with {^dict set design vcmi } {dict set design vcmi {tt 0.639 ss_cold}}]}
+} -match glob -result {{SECGM DESIGN GARBLED} {*design-case.tcl: vcmi is not a dict of corner names and levels}}
+test design-ibias-negative "a negative IBIAS is refused" -body {
+    failure {::secgm::design::load [design_with {^dict set design ibias } {dict set design ibias -0.5e-6}]}
+} -match glob -result {{SECGM DESIGN VALUE} {*design-case.tcl: ibias -0.5e-6 must be above 0}}
+test design-no-cload "a design without the open-loop load is refused" -body {
+    failure {::secgm::design::load [design_with {^dict set design cload } {}]}
+} -match glob -result {{SECGM DESIGN MISSING} {*design-case.tcl gives no cload}}
+
+# Read the cell against the topology
+test devices-first-cut "the first cut's devices, fingers and sizes are read" -body {
+    list [dict keys $devs] [dict get $devs XMP1 m] [dict get $devs XMP1 w] [dict get $devs XMP1 l] \
+        [dict get $devs XMP1 device] [dict get $devs XCC w] [dict get $devs XMN3 device]
+} -result {{XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3 XCC} 12.0 4.0 1.0 pfet_01v8 11.0 nfet_01v8_lvt}
+test devices-missing "a cell without XMN2 is refused, naming the device and its role" -body {
+    failure {::secgm::ota::devices [file join $cases sgm_ota1_no_xmn2.spice]}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*sgm_ota1_no_xmn2.spice: sgm_ota1 has no device XMN2 (mirror)}}
+test devices-nodes "a device on the wrong nodes is refused with both node lists" -body {
+    failure {::secgm::ota::devices [file join $cases sgm_ota1_nodes.spice]}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*XMN2 (mirror) joins N0 N0 VSS VSS, not N1 N0 VSS VSS}}
+test devices-extra "a device the analysis does not know is refused" -body {
+    failure {::secgm::ota::devices [file join $cases sgm_ota1_extra.spice]}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*sgm_ota1 holds XMX, which the two-stage analysis does not know}}
+test devices-unknown-parameter "a device parameter the analysis does not use is refused" -body {
+    set text [string map {{XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=6} {XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=6 nf=2}} [viewFile $cell]]
+    failure {::secgm::ota::devices [makeFile $text nf.spice]}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*nf.spice: XMN3 gives nf, which the analysis does not take into account (w, l and m only)}}
+test devices-no-file "a missing cell file is refused" -body {
+    failure {::secgm::ota::devices [file join $cases no-such.spice]}
+} -match glob -result {{SECGM SPICE NETLIST} {no readable cell file *no-such.spice}}
+
+# Give the Miller capacitor at each capacitor corner
+# The kit's model is ca (w + dw)(l + dw): nominal 2e-15 x 11.15^2 = 248.645 fF, high
+# 2.23e-15 x 11.245^2 = 2.23e-15 x 126.450 = 281.984 fF, low 1.78e-15 x 11.055^2 =
+# 1.78e-15 x 122.213 = 217.539 fF.
+test mim-corners "the MIM value follows the corner's capacitor parameters" -body {
+    lmap cap {{} high low} {
+        set c [dict create name x process tt vdd 1.2 temp 27]
+        if {$cap ne ""} {dict set c cap $cap}
+        format %.3f [expr {[::secgm::ota::mim $lib $c 11 11 1] * 1e15}]
+    }
+} -result {248.645 281.984 217.539}
+test mim-twice "two capacitors in parallel give twice the value" -body {
+    expr {[::secgm::ota::mim $lib $tt 11 11 2] / [::secgm::ota::mim $lib $tt 11 11 1]}
+} -result 2.0
+test mim-no-parameters "a capacitor corner with no parameter file is refused" -body {
+    failure {::secgm::ota::mim $lib [dict merge $tt {cap nokit}] 11 11 1}
+} -match glob -result {{SECGM OTA MODEL} {no capacitor parameters *parameters_cap_nokit.spice}}
+
+# Hand models of the small-signal response
+# One dominant pole: gm1/Cc = 2 pi 1 MHz x 1 pF, second stage fast and stiff, mirror pole
+# far out. DC gain = gm1/g1 x gm2/g2 = 6.2832e-6/1e-9 x 1/1e-6 = 6.2832e9; the UGF is
+# 1 MHz and the margin 90 deg.
+set pole {gm1 6.283185307e-6 g1 1e-9 c1 1e-18 gm2 1.0 g2 1e-6 cc 1e-12 wm 1e15}
+test response-dc "the DC gain of the hand model is gm1/g1 gm2/g2, positive" -body {
+    lassign [::secgm::ota::response $pole 1e-12 0.0] re im
+    list [format %.5g $re] [expr {abs($im) < 1e-9}]
+} -result {6.2832e+09 1}
+test crossing-one-pole "one dominant pole crosses once at gm1/(2 pi Cc) with 90 deg" -body {
+    set x [::secgm::ota::crossing $pole 1e-12 1.0]
+    list [format %.4f [expr {[dict get $x ugf] / 1e6}]] [format %.1f [dict get $x pm]] [dict get $x crossings]
+} -result {1.0000 90.0 1}
+test crossing-beta "a feedback factor of 0.5 halves the loop's crossing" -body {
+    set x [::secgm::ota::crossing $pole 1e-12 0.5]
+    format %.4f [expr {[dict get $x ugf] / 1e6}]
+} -result 0.5000
+test crossing-dead "a dead amplifier never crosses: ugf 0 and pm -180" -body {
+    set x [::secgm::ota::crossing [dict replace $pole gm1 1e-30] 1e-12 1.0]
+    list [dict get $x ugf] [dict get $x pm] [dict get $x crossings]
+} -result {0.0 -180.0 0}
+
+# Two poles at the same frequency, each 1 MHz: the loop gain 10 (1 + s/p)^-2 crosses where
+# (1 + x^2) = 10, x = 3, at 3 MHz, with a margin of 180 - 2 atan(3) = 36.87 deg. The
+# mirror's pole-zero pair is used as a plain pole by a zero far out: a model whose
+# mirror pole is p and whose second-stage pole is p gives this when Cc is tiny.
+test crossing-two-poles "two equal poles give the hand margin of 36.87 deg" -body {
+    set w [expr {2 * acos(-1) * 1e6}]
+    # Stage 1: gm1 10e-6, g1 1e-6, c1 g1/w; stage 2 gain 1 with its pole at w; no Cc
+    set m [dict create gm1 10e-6 g1 1e-6 c1 [expr {1e-6 / $w}] gm2 1e-6 g2 1e-6 cc 1e-30 wm 1e30]
+    set x [::secgm::ota::crossing $m [expr {1e-6 / $w}] 1.0]
+    list [format %.4f [expr {[dict get $x ugf] / 1e6}]] [format %.2f [dict get $x pm]]
+} -result {3.0000 36.87}
+
+# Three crossings: |T| = (f1/f) (1 + (f/f2)^2) / (1 + (f/f3)^2) with f1 1 kHz, f2 2 kHz,
+# f3 100 kHz falls through 0 dB near 1 kHz, rises through it again, and falls through it
+# near 4 MHz. The crossings are found here by a plain scan of |T| at 2000 points a decade,
+# and the margins from the phase -90 + 2 atan(f/f2) - 2 atan(f/f3).
+proc bumpy {f} {
+    set s [list 0.0 [expr {$f / 1e3}]]
+    set a [::secgm::ota::cdiv {1.0 0.0} $s]
+    set z [::secgm::ota::cadd {1.0 0.0} [list 0.0 [expr {$f / 2e3}]]]
+    set p [::secgm::ota::cadd {1.0 0.0} [list 0.0 [expr {$f / 1e5}]]]
+    return [::secgm::ota::cmul $a [::secgm::ota::cdiv [::secgm::ota::cmul $z $z] [::secgm::ota::cmul $p $p]]]
+}
+test crossing-three "three crossings: ugf is the last downward one, pm the least margin" -body {
+    set found {}
+    set before {}
+    for {set i 0} {$i <= 16000} {incr i} {
+        set f [expr {10 ** ($i / 2000.0)}]
+        lassign [bumpy $f] re im
+        set above [expr {hypot($re, $im) >= 1}]
+        if {$before ne "" && $above != $before} {lappend found $f}
+        set before $above
+    }
+    set margins [lmap f $found {expr {90 + 2 * atan($f / 2e3) * 180 / acos(-1) - 2 * atan($f / 1e5) * 180 / acos(-1)}}]
+    set x [::secgm::ota::crossings bumpy 1.0]
+    list [llength $found] [dict get $x crossings] \
+        [expr {abs([dict get $x ugf] / [lindex $found end] - 1) < 2e-3}] \
+        [expr {abs([dict get $x pm] - [tcl::mathfunc::min {*}$margins]) < 0.1}]
+} -result {3 3 1 1}
+
+# Give the phases' feedback factors and loads
+# phi1: beta = 1/(1 + 0.05) = 0.95238, load 0.35 + 0.05 + 1 x 0.05/1.05 = 0.44762 pF.
+# phi2: beta = 1/(1 + 0.55) = 0.64516, load 0.05 + 1 x 0.55/1.55 = 0.40484 pF. With one
+# dominant pole the loop crosses at beta GBW.
+test figures-phases "each phase's feedback factor, load and loop UGF follow the hand values" -body {
+    set loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}
+    set f [::secgm::ota::figures $pole $loads]
+    list [format %.5f [dict get $f phi1 beta]] [format %.5f [expr {[dict get $f phi1 c2] * 1e12}]] \
+        [format %.5f [dict get $f phi2 beta]] [format %.5f [expr {[dict get $f phi2 c2] * 1e12}]] \
+        [format %.4f [expr {[dict get $f phi2 ugf] / 1e6}]] [format %.4f [expr {[dict get $f gbw] / 1e6}]]
+} -result {0.95238 0.44762 0.64516 0.40484 0.6452 1.0000}
+
+# Add the noise terms of one corner
+# kT/C 2 x 1.380649e-23 x 300.15 / (0.5e-12 x 128) = 1.2950e-10, white
+# 4e-14 x pi/2 x 2e6 / 128 = 9.8175e-10, flicker 5e-9: 6.1112e-9 V2 in all.
+test budget-hand "a corner's noise terms add up to the hand total" -body {
+    set result {corner {temp 27} figures {phi2 {ugf 3e6}} noise {sw 4e-14 flicker 5e-9}}
+    set t [::secgm::ota::budget $result {cs1 0.5e-12 osr 128} 2e6]
+    list [format %.4e [dict get $t ktc]] [format %.4e [dict get $t white]] [format %.4e [dict get $t total]]
+} -result {1.2950e-10 9.8175e-10 6.1112e-09}
+test budget-predicted "without a loop UGF the budget folds over the predicted phi2 loop" -body {
+    set result {corner {temp 27} figures {phi2 {ugf 2e6}} noise {sw 4e-14 flicker 5e-9}}
+    format %.4e [dict get [::secgm::ota::budget $result {cs1 0.5e-12 osr 128}] white]
+} -result 9.8175e-10
+
+# Pick the binding corner
+test binds-both-orders "the least and the greatest are found in both orders" -body {
+    set a {tt 3.1 ss_hot 2.6 ff_hot 3.3}
+    set b {ff_hot 3.3 ss_hot 2.6 tt 3.1}
+    list [::secgm::ota::binds $a] [::secgm::ota::binds $b] [::secgm::ota::binds $a 1] [::secgm::ota::binds $b 1]
+} -result {{ss_hot 2.6} {ss_hot 2.6} {ff_hot 3.3} {ff_hot 3.3}}
+
+# Solve the first cut at tt on the cut-down tables
+# The reference is ngspice's operating point of the same netlist in the ota1_ac bench,
+# kept in tests/cases/ota1_op.out. The cut-down tables hold VDS 0.01, 0.2, 0.4 ... 1.26 V,
+# so the lookup interpolates more coarsely than on the full tables.
+test solve-tt "the solved nodes lie within 2 mV and every gm and gmb within 2 % of ngspice's" -body {
+    set ctx [dict create dir $cut process tt temp 27 vdd 1.2 vcm 0.6 vcmi 0.639 ibias 0.5e-6]
+    set op [::secgm::ota::solve $ctx $devs]
+    set ss [::secgm::ota::smallsignal $ctx $devs $op]
+    set m [measured]
+    set out {}
+    foreach node {TAIL N0 N1 INN} {
+        set d [expr {abs([dict get $op nodes $node] - [dict get $m nodes $node])}]
+        if {$d > 2e-3} {lappend out "$node off by [format %.4f $d] V"}
+    }
+    dict for {dev d} $ss {
+        foreach {q r} {gm gm gmb gmbs} {
+            set e [expr {abs([dict get $d $q] / [dict get $m ops $dev $r] - 1)}]
+            if {$e > 0.02} {lappend out "$dev $q off by [format %.2f [expr {100 * $e}]] %"}
+        }
+    }
+    set out
+} -result {}
+test solve-no-current "an IBIAS the bias diode can't carry is refused" -body {
+    set ctx [dict create dir $cut process tt temp 27 vdd 1.2 vcm 0.6 vcmi 0.639 ibias 1.0]
+    failure {::secgm::ota::solve $ctx $devs}
+} -match glob -result {{SECGM OTA SOLVE} {XMB at IBIAS has no solution between *}}
+test solve-missing-tables "a corner without tables is refused" -body {
+    set ctx [dict create dir $cut process ss temp -20 vdd 1.14 vcm 0.6 vcmi 0.749 ibias 0.5e-6]
+    lindex [failure {::secgm::ota::solve $ctx $devs}] 0
+} -result {SECGM LUT MISSING}
+
+# Read ngspice's output
+test parse-good "the case's operating point, nodes and in-band noise are read" -body {
+    set m [measured]
+    list [dict keys [dict get $m ops]] [dict get $m ops XMN3 gm] [dict get $m nodes TAIL] \
+        [dict get $m inband total] [llength [dict get $m white]]
+} -result {{XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3} 6.39803e-5 0.838815 5.566021e-9 6}
+test parse-garbled "a garbled value fails, naming the device and figure" -body {
+    failure {::secgm::ota::parse [viewFile [file join $cases ota1_op_garbled.out]] $devs [file join $cases ota1_white.txt] 0.6}
+} -match glob -result {{SECGM VALUE TYPE} {ngspice's gm of XMN3 '6.39e-05x' is not a number}}
+test parse-missing-device "output with no lines of XMN2 fails" -body {
+    failure {::secgm::ota::parse [viewFile [file join $cases ota1_op_no_xmn2.out]] $devs [file join $cases ota1_white.txt] 0.6}
+} -result {{SECGM OTA PARSE} {ngspice printed no id of XMN2}}
+test parse-no-noise "output without the band's noise fails" -body {
+    set text [join [lsearch -all -inline -not -regexp [split [viewFile [file join $cases ota1_op.out]] \n] {^inoise_total =}] \n]
+    failure {::secgm::ota::parse $text $devs [file join $cases ota1_white.txt] 0.6}
+} -result {{SECGM OTA PARSE} {ngspice printed no in-band noise total}}
+test parse-servo "an operating point with OUT away from VCM fails" -body {
+    set text [regsub -line {^node out = .*$} [viewFile [file join $cases ota1_op.out]] {node out = 1.15}]
+    failure {::secgm::ota::parse $text $devs [file join $cases ota1_white.txt] 0.6}
+} -result {{SECGM OTA SERVO} {ngspice holds OUT at 1.15 V, not VCM 0.6 V: the servo lost it}}
+test parse-servo-edge "OUT 9 mV from VCM passes, 11 mV fails" -body {
+    list [catch {::secgm::ota::parse [regsub -line {^node out = .*$} [viewFile [file join $cases ota1_op.out]] {node out = 0.609}] $devs [file join $cases ota1_white.txt] 0.6}] \
+        [catch {::secgm::ota::parse [regsub -line {^node out = .*$} [viewFile [file join $cases ota1_op.out]] {node out = 0.611}] $devs [file join $cases ota1_white.txt] 0.6}]
+} -result {0 1}
+test parse-zero-noise "a band noise total of 0 fails" -body {
+    set text [regsub -line {^inoise_total = .*$} [viewFile [file join $cases ota1_op.out]] {inoise_total = 0}]
+    failure {::secgm::ota::parse $text $devs [file join $cases ota1_white.txt] 0.6}
+} -result {{SECGM OTA PARSE} {ngspice's in-band noise total is 0.0, so there is no noise to share}}
+test white-short "a spectrum row with a column missing fails, naming its line" -body {
+    failure {::secgm::ota::whiteread [file join $cases ota1_white_short.txt] $devs}
+} -match glob -result {{SECGM OTA PARSE} {*ota1_white_short.txt line 4 has 18 columns, not 20}}
+test white-missing "a missing spectrum file fails" -body {
+    failure {::secgm::ota::whiteread [file join $cases no-such.txt] $devs}
+} -match glob -result {{SECGM OTA PARSE} {ngspice wrote no noise spectrum *no-such.txt}}
+
+# Find the white floor
+# The least input density wins, whichever order the rows come in.
+test floor-both-orders "the least density is found in both orders" -body {
+    set rows {{1e4 3e-14 6e-14 {A 3e-14 B 3e-14}} {1e5 2e-14 4e-14 {A 1e-14 B 3e-14}} {1e6 2.5e-14 5e-14 {A 2e-14 B 3e-14}}}
+    set a [::secgm::ota::floor $rows]
+    set b [::secgm::ota::floor [lreverse $rows]]
+    list [dict get $a f] [dict get $a sw] [dict get $a shares] [expr {$a eq $b}]
+} -result {1e5 2e-14 {A 0.25 B 0.75} 1}
+
+# Make the measurement deck
+test deck-levels "the deck takes VCMI, IBIAS and the loads from the analysis, not the bench's includes" -body {
+    set ctx [dict replace $ctx_tt vcmi 0.6 ibias 1e-6]
+    set text [::secgm::ota::deck [file join $root benches ota1_ac.sp] $devs {1.0 1000.0} $ctx]
+    list [regexp -line {^vvcmi vcmi 0 0.6$} $text] [regexp -line {^\.param vcm=0.6 ibias=1e-06 cload=1e-12 } $text] \
+        [regexp {\.include benches/} $text] [regexp -line {^noise v\(out\) vin dec 20 1.0 1000.0 1$} $text]
+} -result {1 1 0 1}
+test deck-no-include "a bench without the VCMI include is refused" -body {
+    set bench [makeFile "* no vcmi\n.include benches/ota1_loads.inc\nxdut inp inn out ibias vdd 0 sgm_ota1\n.control\nop\n.endc\n.end" no-vcmi.sp]
+    failure {::secgm::ota::deck $bench $devs {1.0 1000.0} $ctx_tt}
+} -match glob -result {{SECGM OTA DECK} {*no-vcmi.sp has no line '.include benches/ota1_vcmi.inc'}}
+
+# Run ngspice for the measurement
+test measure-tt "the measurement deck runs at tt and agrees with the case" -body {
+    set dir [makeDirectory measure-tt]
+    set m [::secgm::ota::measure $dir $tt $lib [file join $root benches ota1_ac.sp] $cell $devs {1.0 1000.0} $ctx_tt]
+    set ref [measured]
+    list [expr {abs([dict get $m nodes TAIL] - [dict get $ref nodes TAIL]) < 1e-5}] \
+        [expr {abs([dict get $m inband total] / [dict get $ref inband total] - 1) < 1e-3}]
+} -result {1 1}
+test measure-failed-run "a failed ngspice run fails the measurement" -body {
+    set bin [stand_in ngspice {echo "stand-in ngspice fails" >&2; exit 1}]
+    set dir [makeDirectory measure-failed]
+    lindex [with_path $bin {failure {::secgm::ota::measure $dir $tt $lib [file join $root benches ota1_ac.sp] $cell $devs {1.0 1000.0} $ctx_tt}}] 0
+} -result {SECGM SPICE RUN}
+test measure-garbled-run "an ngspice that prints garbled figures fails the measurement" -body {
+    set bin [stand_in ngspice {echo "dev xmb id = 1.2.3"; exit 0}]
+    set dir [makeDirectory measure-garbled]
+    with_path $bin {failure {::secgm::ota::measure $dir $tt $lib [file join $root benches ota1_ac.sp] $cell $devs {1.0 1000.0} $ctx_tt}}
+} -result {{SECGM VALUE TYPE} {ngspice's id of XMB '1.2.3' is not a number}}
+
+# Build the rows
+test rows-missing-device "rows fail when ngspice gave no operating point of a device" -body {
+    set analysis [dict create results [dict create tt [dict create ss {XMN2 {gm 1 gmb 1}} measured {ops {}}]]]
+    failure {::secgm::ota::rows $analysis {} {} {}}
+} -result {{SECGM OTA PARSE} {ngspice gave no gm and gmbs of XMN2 at tt}}
+test rows-missing-bench "rows fail when a bench printed no ugf" -body {
+    set analysis [dict create results [dict create tt [dict create ss {} measured {ops {}}]]]
+    failure {::secgm::ota::rows $analysis {} {tt {dc_gain_db 59}} {tt {loop_ugf_phi2_mhz 2}}}
+} -result {{SECGM OTA SIGNOFF} {ota1_ac printed no ugf_mhz at tt}}
+
+# Read signoff sim's figures
+test simulate-garbled "a figure that is not a number fails" -body {
+    set bin [stand_in signoff {echo "ota1_ac tt: ugf_mhz=3.1, dc_gain_db=abc"; exit 0}]
+    with_path $bin {failure {::secgm::ota::simulate $root ota1_ac tt}}
+} -result {{SECGM OTA SIGNOFF} {signoff sim signoff/dsm.toml ota1_ac --samples 0 --schematic --corner tt: can't read 'dc_gain_db=abc' at tt}}
+test simulate-failed "a failed signoff sim fails, with its first line" -body {
+    set bin [stand_in signoff {echo "signoff: no bench ota1_ac"; exit 2}]
+    with_path $bin {failure {::secgm::ota::simulate $root ota1_ac tt}}
+} -result {{SECGM OTA SIGNOFF} {signoff sim signoff/dsm.toml ota1_ac --samples 0 --schematic --corner tt failed: signoff: no bench ota1_ac}}
+test simulate-missing-corner "a corner with no figures fails" -body {
+    set bin [stand_in signoff {echo "ota1_ac tt: ugf_mhz=3.1"; exit 0}]
+    with_path $bin {failure {::secgm::ota::simulate $root ota1_ac {tt ss_hot}}}
+} -result {{SECGM OTA SIGNOFF} {signoff sim signoff/dsm.toml ota1_ac --samples 0 --schematic printed no figures at ss_hot}}
+
+# Refuse bad command lines before any work
+proc secgm {args} {
+    set code [catch {exec tclsh [file join $::root bin secgm] {*}$args 2>@1} out]
+    return [list $code [lindex [split $out \n] 0]]
+}
+test cli-name "check names its OTA" -body {
+    secgm check ota2
+} -result {1 {secgm: check: name the OTA, ota1 (the only one built), not 'ota2'}}
+test cli-option "an unknown option is refused" -body {
+    secgm check ota1 -corners tt
+} -result {1 {secgm: check: unknown option '-corners' (options: -lut, -cell, -run, -extracted)}}
+test cli-extracted "-extracted takes 0 or 1" -body {
+    secgm check ota1 -lut $cut -extracted 2
+} -result {1 {secgm: check: -extracted 2 must be at most 1: it is 0 or 1}}
+test cli-no-tables "a folder with no tables is refused" -body {
+    secgm analyse ota1 -lut [makeDirectory empty-lut]
+} -match glob -result {1 {secgm: analyse: -lut */empty-lut holds no sky130A tables; run make char first}}
+test cli-cell "a cell that is not the two-stage OTA is refused before any run" -body {
+    secgm analyse ota1 -lut $cut -cell [file join $cases sgm_ota1_no_xmn2.spice]
+} -match glob -result {1 {secgm: analyse: *has no device XMN2 (mirror)}}
+test cli-corner "an unknown corner is refused" -body {
+    secgm analyse ota1 -lut $cut -corners tt,nokit
+} -match glob -result {1 {secgm: analyse: -corners 'nokit' is not a corner of the specification*}}
+
+# Hold the peak forward bias equation against a transient
+# design/ota1_kick.sp steps the Cs1 plate from VIN 0.75 V to VREFN 0.3 V in 2 ns at tt. The
+# equation's kick with OUT held is 0.45 x 0.5/1.55 = 0.145 V before the edge's shaping, and
+# with OUT free to follow INN through Cf1 into cpout it is 0.45 x 0.5/(0.5 + 0.05 +
+# 1 x 0.05/1.05) = 0.376 V. The simulated kick lies between the two, so the equation, which
+# holds OUT, reads low: the pending row secgm:eqn-peak-bias lists it.
+test kick-between-bounds "the simulated DAC kick lies between the OUT-held and OUT-free bounds" -body {
+    set dir [makeDirectory kick-tt]
+    ::secgm::spice::write_run $dir [concat [::secgm::spice::header $tt $lib] [list ".include cells/sgm_ota1.spice"]] \
+        [file join $root design ota1_kick.sp] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+    set log [::secgm::spice::run $dir]
+    foreach name {vbs_fwd_peak_v vbs_fwd_static_v} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> $name]} {error "ngspice printed no $name"}
+    }
+    set kick [expr {$vbs_fwd_peak_v - $vbs_fwd_static_v}]
+    set held [dict get [::secgm::eqn::peak_bias -static 0 -dv 0.45 -cs 0.5e-12 -cf 1e-12 -cin 0.05e-12 -tau_edge 0 -tau_ota 1e-7] kick]
+    set free [expr {0.45 * 0.5 / (0.5 + 0.05 + 1 * 0.05 / 1.05)}]
+    list [format %.3f $held] [expr {$held < $kick && $kick < $free}] [format %.3f $free]
+} -result {0.145 1 0.376}
+
+# Refuse a check whose benches see another design
+test cli-includes "check refuses benches whose includes differ from design/dsm.tcl, before any run" -body {
+    set dir [makeDirectory tree-includes]
+    foreach d {bin secgm design benches cells signoff} {file copy -force [file join $root $d] $dir}
+    set fh [open [file join $dir benches ota1_loads.inc] a]
+    puts $fh "* changed"
+    close $fh
+    set code [catch {exec tclsh [file join $dir bin secgm] check ota1 -lut $cut -run [file join $dir run] 2>@1} out]
+    list $code [lindex [split $out \n] 0] [file exists [file join $dir run tt]]
+} -result {1 {secgm: check: benches/ota1_loads.inc differs from what design/dsm.tcl gives; run make bench-inc} 0}
+
+# Analyse at tt on the cut-down tables
+test analyse-tt "analyse prints the report at tt with every section" -body {
+    set run [makeDirectory analyse-run]
+    set code [catch {exec tclsh [file join $root bin secgm] analyse ota1 -lut $cut -corners tt -run $run 2>@1} out]
+    list $code [regexp -all -line {^## } $out] [regexp -line {^\| tt \| XMP2 \| pair, INP \|} $out] \
+        [regexp -line {^\| in-band noise \| tt \|} $out]
+} -result {0 7 1 1}
+
+cleanupTests

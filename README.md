@@ -40,7 +40,9 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | `bin/secgm sndr -in FILE` | measures SNDR and SNR of a bitstream file |
 | `make loop` | runs the ideal loop's table, sweeps and spectra into build/loop/ |
 | `make loop-plots` | plots the loop's spectrum and sweep into doc/plots/ |
-| `make ota1-predict` | predicts gm and gmb of every sgm_ota1 device from the tables, against ngspice |
+| `make analyse` | analyses sgm_ota1 from the tables at every corner: operating points, GBW, DC gain, second pole, loop UGF and PM in both phases, in-band noise against its room, settling and gain needs, and the binding corners (`bin/secgm analyse ota1`) |
+| `make check-prediction` | holds the analysis against ngspice and the OTA1 benches at every corner within 20 % (gm and gmb of every device, UGF, DC gain, in-band noise), with the extracted netlist's figures at tt beside it (`bin/secgm check ota1`) |
+| `make bench-inc` | writes the OTA1 benches' VCMI table and bias and load parameters from design/dsm.tcl |
 | `make layout` | draws the Magic layouts into build/mag/ |
 | `make signoff` | draws the layouts, then runs the sign-off |
 | `make faults` | runs the planted faults alone |
@@ -60,9 +62,11 @@ sky130A.
 |---|---|
 | cells/sgm_ota1.spice | first-integrator bulk-driven OTA, first cut |
 | layout/ | Magic Tcl generators: lib.tcl (common-centroid bulk-driven pair, guard rings, MIM cap), sgm_ota1.tcl; plot.py (KLayout plot) |
-| benches/ | ngspice decks that signoff runs (ota1_ac, ota1_int), their VCMI table, and bode.tcl (gain and phase measures) |
-| bin/secgm | the command line: `char`, `lookup`, `loop`, `sweep` and `sndr`. Every option is checked before any work starts, and a refused input prints one line that names the option, file or line and the cause; "Characterisation tables" and "The ideal CIFF loop" list what each command refuses |
-| secgm/check.tcl | the checks of numbers and counts that every option and input file goes through (plain decimals only, finite, inside their bounds, no repeats) |
+| benches/ | ngspice decks that signoff runs (ota1_ac, ota1_int), their VCMI table and bias and load parameters (written by `make bench-inc`), and bode.tcl (gain and phase measures) |
+| bin/secgm | the command line: `char`, `lookup`, `loop`, `sweep`, `sndr`, `analyse` and `check`. Every option is checked before any work starts, and a refused input prints one line that names the option, file or line and the cause; "Characterisation tables" and "The ideal CIFF loop" list what each command refuses |
+| secgm/check.tcl | the checks of numbers and counts that every option and input file goes through (plain decimals only, finite, inside their bounds, no repeats), and the comparison of predictions with measurements |
+| secgm/eqn.tcl | the equation layer: kT/C, folded white and flicker noise, noise room, settling and the GBW it needs, integrator leak and the least DC gain, switch Ron, input junction current, offset and charge, peak forward bias |
+| secgm/ota.tcl | the OTA analysis: reads the cell against the two-stage topology, solves each device's operating point from the tables, the small-signal model and its crossings, the ngspice measurement deck and its reader |
 | secgm/char.tcl | writes and runs the characterisation decks and writes the tables |
 | secgm/lut.tcl | reads the tables, interpolates, and looks up by VGS or by gm/ID |
 | secgm/loop.tcl | the behavioural CIFF loop on the phase table, its swings and the integrator gains they allow |
@@ -70,16 +74,18 @@ sky130A.
 | secgm/design.tcl | reads the design inputs |
 | secgm/spice.tcl | writes and runs ngspice decks, and reads cell subcircuits, the specification's corners, printed figures and binary raw files |
 | secgm/plots.tcl, secgm/char.gp, secgm/loop.gp | plot data from the tables, and the gnuplot scripts |
-| design/dsm.tcl | the design's inputs: loop coefficients, fs, OSR, full scale, output range, k1 and k2 |
-| design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, figures.tcl (a signoff run's figures as a table), ota1_predict.tcl (sgm_ota1's gm and gmb from the tables), and loop_table.tcl (the ideal loop at -6 dBFS) |
+| design/dsm.tcl | the design's inputs: loop coefficients, fs, OSR, full scale, output range, k1 and k2, SNDR target and margin, non-overlap, IBIAS, VCMI per corner, and the first integrator's capacitors and loads |
+| design/ | design sweeps at every corner (gm/ID, VCMI, DAC-step forward bias, noise folding), their runner corners.tcl, figures.tcl (a signoff run's figures as a table), loop_table.tcl (the ideal loop at -6 dBFS), bench_inc.tcl (the OTA1 benches' includes) and ota1_tradeoff.tcl (OTA1's noise against current, mirror length and full scale) |
 | signoff/ | dsm.toml (cells, views, benches, faults), dsm.limits.toml (locked), pending (open items) |
 | tests/ | tcltest files, among them make.test (make targets and the layout generator on bad inputs, in a copy of the tree) and secgm.test (the command line's refusals); xcheck_fft.py (numpy SNDR); tests/cases (the project's own inputs, cut-down tables among them); tests/faults (planted bugs, the sign-off's and those the spectrum tests apply) |
-| doc/ | design review table, characterisation tables and their plots, the ideal loop report, first-cut report of sgm_ota1, layout notes and plot |
+| doc/ | design review table, characterisation tables and their plots, the ideal loop report, first-cut report of sgm_ota1, its analysis and sizing trade-off, layout notes and plot |
 
 ## Results
 
 The figures of sgm_ota1, extracted, at all five corners are given in "sgm_ota1: the first
-cut", section "Results, extracted, at every corner", with the run that made them. The ideal
+cut", section "Results, extracted, at every corner", with the run that made them. The
+prediction check's errors and the noise trade-off are given in "sgm_ota1: analysis and
+sizing trade-off". The ideal
 loop's SNDR at -6 dBFS, its sweep and its integrator swings are given in "The ideal CIFF
 loop", with the runs that made them. The rows of the modulator (sndr,
 idd, area) and of OTA2 are not built yet, and stand in `signoff/pending`.

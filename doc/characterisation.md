@@ -197,10 +197,9 @@ as octal, so such a number is refused in a table although char never writes one.
 against an operating-point deck of plain sources within 1 %. The committed cut-down
 tables and a small characterisation run made during the test are both checked.
 
-`make ota1-predict` looks up every device of sgm_ota1 at the ota1_ac bench's operating
-point at every corner and compares gm and gmb with ngspice's. On commit 6114760,
-2026-12-23, the worst errors were 0.69 % on gm and 0.68 % on gmb. The table is in
-"sgm_ota1: the first cut", section "gm and gmb from the tables".
+`make check-prediction` solves every device of sgm_ota1 at its operating point from the
+tables alone, at every corner, and compares gm and gmb with ngspice's operating point of
+the same netlist. The errors are given in "sgm_ota1: analysis and sizing trade-off".
 
 ## What the tables show
 

@@ -68,8 +68,9 @@ force 1 uA into the source of a pfet_01v8 whose gate is at 0 V, drain at 0.45 V 
 - **Forward bias.** 0.20 V, the middle of the 0.1 to 0.3 V window. The bench's VCMI for
   each corner comes from design/ota1_vcmi.sp: the same OTA with its output held at VCM
   and an ideal servo holding VCMI at V(TAIL) - 0.20 V. The values, rounded to 1 mV, are
-  the table in benches/ota1_vcmi.inc: tt 0.639, ss_cold 0.749, ss_hot 0.538, ff_cold 0.723
-  and ff_hot 0.511 V. The on-chip replica sgm_vcmi that will make VCMI is not built
+  the design input vcmi in design/dsm.tcl, which `make bench-inc` writes into
+  benches/ota1_vcmi.inc: tt 0.639, ss_cold 0.749, ss_hot 0.538, ff_cold 0.723 and ff_hot
+  0.511 V. The on-chip replica sgm_vcmi that will make VCMI is not built
   (`secgm:sgm_vcmi`).
 - **Tail headroom.** VDD - V(TAIL) is 0.19 V at ss_cold (design/ota1_vcmi.sp).
 
@@ -201,64 +202,14 @@ greatest forward bias of 0.2003 V, a least of 0.1997 V and a greatest idd of 5.4
 
 ## gm and gmb from the tables
 
-`make ota1-predict` runs the ota1_ac bench's circuit to its operating point at every
-corner. It reads each device's VGS, VDS and VSB from ngspice, looks the device up in the
-characterisation tables at those voltages, and scales ID/W, gm/ID and gmb/ID by the
-device's width. The table below compares the result with ngspice's own gm and gmbs. The
-check exercises the tables and their interpolation at the first cut's bias; solving the
-operating point from the tables alone is the job of `make check-prediction`, which is not
-built yet.
-
-Made on commit 6114760, 2026-12-23, by `make char` and then `make ota1-predict`. The
-worst errors are 0.69 % on gm and 0.68 % on gmb. VSB below 0 is forward bias.
-
-| corner | device | model | L (um) | fingers | VGS (V) | VDS (V) | VSB (V) | ID (uA) | gm table (uS) | gm ngspice (uS) | error | gmb table (uS) | gmb ngspice (uS) | error |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | XMB | pfet_01v8 | 2 | 2 | 1.023 | 1.023 | 0.000 | 0.500 | 8.382 | 8.392 | -0.12% | 2.237 | 2.240 | -0.12% |
-| tt | XMT | pfet_01v8 | 2 | 8 | 1.023 | 0.361 | 0.000 | 1.965 | 32.973 | 33.020 | -0.14% | 8.800 | 8.813 | -0.14% |
-| tt | XMP1 | pfet_01v8 | 1 | 12 | 0.839 | 0.359 | -0.200 | 0.983 | 16.895 | 16.896 | -0.00% | 5.508 | 5.508 | -0.02% |
-| tt | XMP2 | pfet_01v8 | 1 | 12 | 0.839 | 0.361 | -0.200 | 0.982 | 16.889 | 16.889 | -0.00% | 5.505 | 5.506 | -0.02% |
-| tt | XMN1 | nfet_01v8_lvt | 1 | 2 | 0.479 | 0.479 | 0.000 | 0.983 | 21.170 | 21.252 | -0.39% | 3.962 | 3.977 | -0.37% |
-| tt | XMN2 | nfet_01v8_lvt | 1 | 2 | 0.479 | 0.478 | 0.000 | 0.982 | 21.163 | 21.245 | -0.39% | 3.961 | 3.976 | -0.38% |
-| tt | XMN3 | nfet_01v8_lvt | 1 | 6 | 0.478 | 0.600 | 0.000 | 2.972 | 63.797 | 63.980 | -0.29% | 11.937 | 11.970 | -0.28% |
-| tt | XMP3 | pfet_01v8 | 2 | 12 | 1.023 | 0.600 | 0.000 | 2.972 | 49.864 | 49.922 | -0.12% | 13.308 | 13.324 | -0.12% |
-| ss_cold | XMB | pfet_01v8 | 2 | 2 | 1.117 | 1.117 | 0.000 | 0.500 | 9.663 | 9.717 | -0.56% | 2.501 | 2.515 | -0.54% |
-| ss_cold | XMT | pfet_01v8 | 2 | 8 | 1.117 | 0.191 | 0.000 | 1.939 | 37.452 | 37.686 | -0.62% | 9.696 | 9.755 | -0.61% |
-| ss_cold | XMP1 | pfet_01v8 | 1 | 12 | 0.949 | 0.414 | -0.200 | 0.969 | 18.924 | 18.925 | -0.01% | 6.037 | 6.037 | -0.01% |
-| ss_cold | XMP2 | pfet_01v8 | 1 | 12 | 0.949 | 0.414 | -0.200 | 0.969 | 18.923 | 18.924 | -0.01% | 6.036 | 6.037 | -0.01% |
-| ss_cold | XMN1 | nfet_01v8_lvt | 1 | 2 | 0.535 | 0.535 | 0.000 | 0.969 | 22.831 | 22.987 | -0.68% | 4.309 | 4.338 | -0.67% |
-| ss_cold | XMN2 | nfet_01v8_lvt | 1 | 2 | 0.535 | 0.535 | 0.000 | 0.969 | 22.829 | 22.986 | -0.68% | 4.308 | 4.338 | -0.67% |
-| ss_cold | XMN3 | nfet_01v8_lvt | 1 | 6 | 0.535 | 0.600 | 0.000 | 2.961 | 69.473 | 69.936 | -0.66% | 13.107 | 13.192 | -0.65% |
-| ss_cold | XMP3 | pfet_01v8 | 2 | 12 | 1.117 | 0.540 | 0.000 | 2.961 | 57.303 | 57.623 | -0.56% | 14.834 | 14.915 | -0.54% |
-| ss_hot | XMB | pfet_01v8 | 2 | 2 | 0.934 | 0.934 | 0.000 | 0.500 | 7.243 | 7.263 | -0.28% | 2.000 | 2.006 | -0.28% |
-| ss_hot | XMT | pfet_01v8 | 2 | 8 | 0.934 | 0.402 | 0.000 | 1.973 | 28.593 | 28.673 | -0.28% | 7.897 | 7.919 | -0.28% |
-| ss_hot | XMP1 | pfet_01v8 | 1 | 12 | 0.738 | 0.272 | -0.200 | 0.987 | 15.663 | 15.680 | -0.11% | 5.151 | 5.157 | -0.12% |
-| ss_hot | XMP2 | pfet_01v8 | 1 | 12 | 0.738 | 0.274 | -0.200 | 0.986 | 15.657 | 15.674 | -0.11% | 5.148 | 5.154 | -0.11% |
-| ss_hot | XMN1 | nfet_01v8_lvt | 1 | 2 | 0.466 | 0.466 | 0.000 | 0.987 | 18.769 | 18.852 | -0.44% | 3.510 | 3.525 | -0.42% |
-| ss_hot | XMN2 | nfet_01v8_lvt | 1 | 2 | 0.466 | 0.464 | 0.000 | 0.986 | 18.763 | 18.846 | -0.44% | 3.509 | 3.523 | -0.42% |
-| ss_hot | XMN3 | nfet_01v8_lvt | 1 | 6 | 0.464 | 0.600 | 0.000 | 2.973 | 56.316 | 56.568 | -0.45% | 10.531 | 10.576 | -0.42% |
-| ss_hot | XMP3 | pfet_01v8 | 2 | 12 | 0.934 | 0.540 | 0.000 | 2.973 | 43.088 | 43.210 | -0.28% | 11.900 | 11.934 | -0.28% |
-| ff_cold | XMB | pfet_01v8 | 2 | 2 | 1.093 | 1.093 | 0.000 | 0.500 | 9.716 | 9.763 | -0.49% | 2.512 | 2.524 | -0.48% |
-| ff_cold | XMT | pfet_01v8 | 2 | 8 | 1.093 | 0.337 | 0.000 | 1.959 | 38.120 | 38.314 | -0.51% | 9.856 | 9.905 | -0.49% |
-| ff_cold | XMP1 | pfet_01v8 | 1 | 12 | 0.923 | 0.434 | -0.200 | 0.980 | 19.078 | 19.077 | +0.01% | 6.103 | 6.103 | +0.00% |
-| ff_cold | XMP2 | pfet_01v8 | 1 | 12 | 0.923 | 0.436 | -0.200 | 0.979 | 19.070 | 19.068 | +0.01% | 6.100 | 6.100 | +0.00% |
-| ff_cold | XMN1 | nfet_01v8_lvt | 1 | 2 | 0.488 | 0.488 | 0.000 | 0.980 | 23.259 | 23.421 | -0.69% | 4.369 | 4.399 | -0.68% |
-| ff_cold | XMN2 | nfet_01v8_lvt | 1 | 2 | 0.488 | 0.487 | 0.000 | 0.979 | 23.251 | 23.413 | -0.69% | 4.368 | 4.398 | -0.68% |
-| ff_cold | XMN3 | nfet_01v8_lvt | 1 | 6 | 0.487 | 0.600 | 0.000 | 2.971 | 70.223 | 70.701 | -0.68% | 13.187 | 13.275 | -0.66% |
-| ff_cold | XMP3 | pfet_01v8 | 2 | 12 | 1.093 | 0.660 | 0.000 | 2.971 | 57.795 | 58.082 | -0.49% | 14.943 | 15.016 | -0.48% |
-| ff_hot | XMB | pfet_01v8 | 2 | 2 | 0.910 | 0.910 | 0.000 | 0.500 | 7.272 | 7.293 | -0.29% | 2.004 | 2.010 | -0.29% |
-| ff_hot | XMT | pfet_01v8 | 2 | 8 | 0.910 | 0.549 | 0.000 | 1.983 | 28.852 | 28.935 | -0.29% | 7.951 | 7.973 | -0.29% |
-| ff_hot | XMP1 | pfet_01v8 | 1 | 12 | 0.711 | 0.293 | -0.201 | 0.992 | 15.840 | 15.852 | -0.07% | 5.215 | 5.219 | -0.08% |
-| ff_hot | XMP2 | pfet_01v8 | 1 | 12 | 0.711 | 0.295 | -0.200 | 0.991 | 15.831 | 15.841 | -0.07% | 5.211 | 5.215 | -0.07% |
-| ff_hot | XMN1 | nfet_01v8_lvt | 1 | 2 | 0.419 | 0.419 | 0.000 | 0.992 | 19.015 | 19.084 | -0.36% | 3.539 | 3.551 | -0.34% |
-| ff_hot | XMN2 | nfet_01v8_lvt | 1 | 2 | 0.419 | 0.416 | 0.000 | 0.991 | 19.004 | 19.073 | -0.36% | 3.537 | 3.549 | -0.34% |
-| ff_hot | XMN3 | nfet_01v8_lvt | 1 | 6 | 0.416 | 0.600 | 0.000 | 2.983 | 56.854 | 57.086 | -0.41% | 10.583 | 10.623 | -0.38% |
-| ff_hot | XMP3 | pfet_01v8 | 2 | 12 | 0.910 | 0.660 | 0.000 | 2.983 | 43.401 | 43.529 | -0.29% | 11.960 | 11.995 | -0.29% |
+`make check-prediction` solves the first cut's operating point from the characterisation
+tables alone, at every corner, and holds each device's gm and gmb, the UGF, the DC gain and
+the in-band noise against ngspice and the benches. Its results are in "sgm_ota1: analysis
+and sizing trade-off".
 
 ## Open items
 
 These parts are not built yet and stand in `signoff/pending`:
 
-- the prediction check of each device's gm and gmb, GBW and gain within 20 % (`secgm:check-prediction`)
 - noise, settling and the full modulator (`secgm:bench:*`)
 - the replica sgm_vcmi (`secgm:sgm_vcmi`)
