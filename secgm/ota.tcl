@@ -35,7 +35,7 @@ namespace eval ::secgm::ota {
     variable white_band {1e4 1e7}
 }
 package provide secgm::ota 0.1
-foreach module {check spice char lut} {
+foreach module {check spice char lut eqn} {
     if {![namespace exists ::secgm::$module]} {
         source [file join [file dirname [file normalize [info script]]] $module.tcl]
     }
@@ -255,19 +255,11 @@ proc ::secgm::ota::smallsignal {ctx devs op} {
 }
 
 # Complex arithmetic on {re im} pairs
-proc ::secgm::ota::cadd {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+# The equation layer's own procedures are used, with a difference added.
+interp alias {} ::secgm::ota::cadd {} ::secgm::eqn::cadd
+interp alias {} ::secgm::ota::cmul {} ::secgm::eqn::cmul
+interp alias {} ::secgm::ota::cdiv {} ::secgm::eqn::cdiv
 proc ::secgm::ota::csub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]}
-proc ::secgm::ota::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-proc ::secgm::ota::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
-}
 
 # Give the small-signal model's parameters
 # Gm is the pair's bulk transconductance, the mean of both halves. N1 carries XMN3's gate,
