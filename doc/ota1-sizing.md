@@ -122,8 +122,10 @@ Layout costs the UGF another 6 % and the phi2 loop UGF 16 %, and the sizer must 
 room for this.
 
 signoff's fault gm_gmb_swapped plants a swap of gm/ID and gmb/ID in secgm/lut.tcl's
-lookup. In `signoff run --only faults` on the same commit, `make check-prediction` failed on
-it with `check-prediction: FAIL`, so the fault is caught.
+lookup. In the CI run of a clean clone of commit 9770cc0 (`env HOME= taskset -c 0,1 bash
+.ci/run`, 2026-12-23), signoff's faults check caught it: `make check-prediction` exited
+with status 2 and printed `check-prediction: FAIL`. The same run's own `make
+check-prediction` printed the report above, row for row.
 
 ## Noise against current, mirror length and full scale
 
