@@ -592,8 +592,8 @@ test ntf-gain-cost "a tighter cost asks more gain" -body {
 } -result 1
 
 # Hold the linear model against the behavioural loop
-# Where the leak costs several dB, far above the loop's scatter of about 1.5 dB from one
-# record to the next, both must agree within 2 dB.
+# Where the leak costs 9 to 18 dB, well above the up to 3 dB by which one record of the
+# loop scatters at high gain, both must agree within 2 dB.
 test ntf-against-loop "at 10, 15 and 20 dB the linear model's cost lies within 2 dB of the loop's" -body {
     set r [gain_from_leak -design $design -from_db 10 -to_db 20 -step_db 5 -cost_db 100]
     set out {}
