@@ -14,7 +14,7 @@ need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
 	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
 	fi
 
-.PHONY: all ota1 test char plots analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid png clean
+.PHONY: all ota1 test char plots size analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid noise-extracted png clean
 
 # Run the OTA1 benches at tt on the schematic
 all: ota1
@@ -44,6 +44,18 @@ plots:
 	        || { rm -f doc/plots/$$d.tmp.png; exit 1; }; \
 	    mv doc/plots/$$d.tmp.png doc/plots/$$d.png; \
 	done
+
+# Size sgm_ota1 from the tables for the design's goal
+# bin/secgm size writes cells/sgm_ota1.spice and design/ota1_vcmi.tcl, each through a
+# temporary name, only when every constraint holds at every corner; the bench includes
+# then follow. The report is written under a temporary name and renamed when all passed.
+size:
+	$(need_pdk)
+	@test -d build/lut/sky130A || { echo "make size: no tables in build/lut; run make char first" >&2; exit 1; }
+	mkdir -p build
+	bin/secgm size ota1 | tee build/size-ota1.md.tmp
+	tclsh design/bench_inc.tcl
+	mv build/size-ota1.md.tmp build/size-ota1.md
 
 # Write the OTA1 benches' includes from the design inputs
 bench-inc:
@@ -111,7 +123,15 @@ faults: layout
 # Run the design sweeps at every corner
 gmid:
 	$(need_pdk)
-	tclsh design/corners.tcl design/ota1_gmid.sp design/ota1_vcmi.sp design/ota1_kick.sp design/ota1_noise.sp
+	tclsh design/corners.tcl design/ota1_gmid.sp design/ota1_vcmi.sp design/ota1_kick.sp design/ota1_noise.sp design/ota1_swing.sp
+
+# Measure OTA1's noise on the extracted netlist at every corner
+# signoff extract writes build/extracted/sgm_ota1.spice, which takes the place of the
+# schematic in design/ota1_noise.sp.
+noise-extracted: layout
+	$(need_pdk)
+	signoff extract $(CONFIG) sgm_ota1
+	tclsh design/corners.tcl -cell build/extracted/sgm_ota1.spice design/ota1_noise.sp
 
 # Plot the layout from the extracted GDS
 png: layout

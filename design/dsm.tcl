@@ -12,21 +12,27 @@ dict set design osr 128
 dict set design fs_50hz 12.8e3
 
 # Signal ground and full scale (V)
-# Full scale is the sine amplitude at 0 dBFS, VREFP - VCM.
+# Full scale is the sine amplitude at 0 dBFS, VREFP - VCM. The design takes 0.45 V, not the
+# plan's 0.3 V: the 72 dB goal leaves 24 uV of noise room at 0.3 V, which no OTA1 within
+# 8 uA reaches, and 36 uV at 0.45 V (doc/ota1-sizing.md). VREFP and VREFN are then 1.05
+# and 0.15 V.
 dict set design vcm 0.6
-dict set design fullscale 0.3
+dict set design fullscale 0.45
 dict set design amp_dbfs -6
 
 # OTA output range about VCM (V), held at every corner
 dict set design out_range 0.3
 
 # Integrator gains Cs1/Cf1 and Cs2/Cf2
-dict set design k1 0.5
+# k1 is Cs1/Cf1 = 0.5/1.1, which keeps x1's peak at -6 dBFS, 1.464 full scales, inside
+# the output range at 0.45 V of full scale.
+dict set design k1 0.454545454545
 dict set design k2 0.5
 
-# Specification target and the margin that sizing keeps (dB)
-dict set design sndr_target 60
-dict set design sndr_margin 6
+# Design goal: SNDR at -6 dBFS per corner (dB)
+# The specification's stretch row is 70 dB; the design keeps 2 dB more at tt. The binding
+# row is 60 dB.
+dict set design sndr_goal {tt 72 ss_cold 70 ss_hot 70 ff_cold 70 ff_hot 70}
 
 # Non-overlap of the clock phases (s)
 # A planning bound, ten times the least that the phase rules ask, until the clock
@@ -36,18 +42,52 @@ dict set design nonoverlap 100e-9
 # OTA1 bias current from IBIAS (A)
 dict set design ibias 0.5e-6
 
+# OTA1 sizing choices for bin/secgm size ota1
+#   l             gate lengths (um): pair, current sources (bias, tail, XMP3), mirror and
+#                 second stage; 0.58 um is the layout's floor
+#   pair_idw      the pair's current density (nA/um): its gates sit at VSS, so the density
+#                 sets its inversion level, and its gm/ID barely moves in weak inversion
+#   gm_id         gm/ID (S/A) at tt that sets the mirror's and second stage's current
+#                 densities, so their fingers
+#   bias_fingers  fingers of the bias diode, which carries IBIAS
+#   tail_step     the tail grows in this many fingers (a fault cuts a quarter of it, R10)
+#   stage2_max    most fingers of XMP3
+#   fwd_bias      static forward bias of the input wells per corner (V), about 0.1 V hot
+#                 where the junctions leak (R14), more when cold
+#   ugf_margin    predicted UGF into 1 pF over the specification's, for layout and mismatch
+#   pm_goal       least predicted phase margin (deg); the model reads 4 to 7 deg high
+#   settle_margin predicted phi2 loop UGF over the settling need (layout costs 16 %)
+#   headroom      least tail VDS (V); pair_vds the least pair VDS (V)
+#   dac_edge      the DAC edge's time constant for the peak forward bias (s)
+#   offset_budget input offset from the junction current, I/(fs Cs1) (V)
+dict set design ota1 {
+    l {pair 1 source 2 mirror 4 stage2 0.58}
+    pair_idw 8
+    gm_id {mirror 19 stage2 22}
+    bias_fingers 2
+    tail_step 4
+    stage2_max 24
+    fwd_bias {tt 0.16 ss_cold 0.16 ss_hot 0.12 ff_cold 0.16 ff_hot 0.12}
+    ugf_margin 1.1
+    pm_goal 64
+    settle_margin 1.3
+    headroom 0.1
+    pair_vds 0.1
+    dac_edge 100e-9
+    offset_budget 0.01
+}
+
 # OTA1 input common mode VCMI per corner (V)
-# Each value puts the input pair's bulk-source forward bias near 0.20 V at that corner,
-# from design/ota1_vcmi.sp (`make gmid`), rounded to 1 mV. The on-chip replica sgm_vcmi
-# will take over.
-dict set design vcmi {tt 0.639 ss_cold 0.749 ss_hot 0.538 ff_cold 0.723 ff_hot 0.511}
+# bin/secgm size ota1 writes it beside the cell, from the forward bias above; the on-chip
+# replica sgm_vcmi will take over.
+dict set design generated {ota1_vcmi.tcl}
 
 # First-integrator capacitors and loads (F)
 # cl_phi1 is Cs2 0.25 pF plus the adder's Ca1 0.154 pF in series with about 0.2 pF.
 # cpin and cpout are switch and wire parasitics on INN and OUT. cload is the
 # specification's open-loop load.
 dict set design cs1 0.5e-12
-dict set design cf1 1e-12
+dict set design cf1 1.1e-12
 dict set design cs2 0.25e-12
 dict set design cl_phi1 0.35e-12
 dict set design cpin 0.05e-12

@@ -3,10 +3,10 @@
 .include benches/ota1_vcmi.inc
 .include benches/ota1_loads.inc
 
-* Step from VIN 0.75 V to VREFN 0.3 V in tedge
-* This is the largest downward step at -6 dBFS of a +-0.3 V full scale, with the edge of
-* an ideal DAC switch.
-.param vin=0.75 vref=0.3 tedge=2n
+* Step from VIN 0.825 V to VREFN 0.15 V in tedge
+* This is the largest downward step at -6 dBFS of the design's +-0.45 V full scale,
+* 0.675 V, with the edge of an ideal DAC switch.
+.param vin=0.825 vref=0.15 tedge=2n
 vdd vdd 0 {vdd}
 ib ibias 0 {ibias}
 xdut inp inn out ibias vdd 0 sgm_ota1

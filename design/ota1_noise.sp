@@ -64,6 +64,10 @@ let vn_inband_uv = sqrt(noise4.inoise_total)*1e6
 let nbw_mhz = nbw_end/1e6
 let vn_white_inband_uv = sqrt(noise1.s1m*1e3)*1e6
 let vn_folded_uv = sqrt(noise1.s1m*nbw_end/128)*1e6
+* The same to 10 MHz only (point 60 of the sweep): above it the capacitive path from INP
+* to OUT leaves |H|^2 flat, where the 1 MHz density no longer stands for the OTA's noise
+let nbw_10m_mhz = nbw[60]/1e6
+let vn_folded_10m_uv = sqrt(noise1.s1m*nbw[60]/128)*1e6
 let fold = vn_folded_uv^2/vn_white_inband_uv^2
 echo "vn_1k_nv = $&vn_1k_nv"
 echo "vn_100k_nv = $&vn_100k_nv"
@@ -72,6 +76,8 @@ echo "vn_inband_uv = $&vn_inband_uv"
 echo "nbw_mhz = $&nbw_mhz"
 echo "vn_white_inband_uv = $&vn_white_inband_uv"
 echo "vn_folded_uv = $&vn_folded_uv"
+echo "nbw_10m_mhz = $&nbw_10m_mhz"
+echo "vn_folded_10m_uv = $&vn_folded_10m_uv"
 echo "fold = $&fold"
 .endc
 .end

@@ -98,7 +98,7 @@ proc terms {result design fullscale x1_peak qd_db} {
         -osr [dict get $design osr] -sw [dict get $result noise sw] -beta_gbw [dict get $fig phi2 ugf] \
         -flicker [dict get $result noise flicker]]
     set room [::secgm::eqn::noise_room -fullscale $fullscale -amp_dbfs [dict get $design amp_dbfs] \
-        -sndr [dict get $design sndr_target] -margin [dict get $design sndr_margin] -qd_db $qd_db]
+        -sndr [dict get $design sndr_goal [dict get $result corner name]] -margin 0 -qd_db $qd_db]
     set sndr [expr {10 * log10([dict get $room signal] / ([dict get $t total] + [dict get $room qd]))}]
     set binds [lindex [lsort -real -decreasing -stride 2 -index 1 [list flicker [dict get $t flicker] \
         white [dict get $t white] kT/C [dict get $t ktc]]] 0]

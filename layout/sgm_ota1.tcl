@@ -75,22 +75,35 @@ puts "sgm_ota1: pair $aname/$bname, sources [dict keys $sources], nfets [dict ke
 set pairshape [ccpair_draw [dict create a $a b $b aname $aname bname $bname subnet $vss]]
 
 # Draw the nfet rows
-# The first gate net gets its pads on top of the row and the other one below.
-set ngates {}
+# Nfets of one gate length share an array in its own p+ ring: the mirror's long gates and
+# the second stage's short ones are two arrays, the longer nearer the pair. In an array the
+# first gate net gets its pads on top of the row and the other one below.
+set nlengths {}
 foreach {name m} $nfets {
-    if {[dict get $m g] ni $ngates} {lappend ngates [dict get $m g]}
+    if {[dict get $m l] ni $nlengths} {lappend nlengths [dict get $m l]}
 }
-set nside [dict create]
-set i 0
-foreach g $ngates {
-    dict set nside $g [expr {$i == 0 ? "top" : "bottom"}]
-    incr i
+set nlengths [lsort -integer $nlengths]
+set nshapes {}
+foreach len $nlengths {
+    set group {}
+    set ngates {}
+    foreach {name m} $nfets {
+        if {[dict get $m l] != $len} continue
+        lappend group $name $m
+        if {[dict get $m g] ni $ngates} {lappend ngates [dict get $m g]}
+    }
+    if {[llength $ngates] > 2} {error "nfet rows take two gate nets at most, and the nfets of [um $len] take [join $ngates {, }]"}
+    set nside [dict create]
+    set i 0
+    foreach g $ngates {
+        dict set nside $g [expr {$i == 0 ? "top" : "bottom"}]
+        incr i
+    }
+    lappend nshapes [mosarray_draw [dict create devs $group kind pwell ringnet $vss gateside $nside]]
 }
-if {[llength $ngates] > 2} {error "nfet rows take two gate nets at most"}
-set nshape [mosarray_draw [dict create devs $nfets kind pwell ringnet $vss gateside $nside]]
 
 # Stack the groups on one axis
-# The floorplan from bottom to top is the nfet rows in a p+ ring to VSS, the 2x2
+# The floorplan from bottom to top is the nfet arrays, each in a p+ ring to VSS, the 2x2
 # common-centroid pair, then the current-source rows in VDD n-wells with n+ rings, with the
 # MIM over them. Rows carry their nets on horizontal metal2 tracks to vertical metal1 trunks
 # in a channel at each side.
@@ -127,7 +140,7 @@ proc build {nrows} {
     variable sources
     variable vdd
     variable vss
-    variable nshape
+    variable nshapes
     variable pairshape
     variable caps
     variable a
@@ -135,8 +148,8 @@ proc build {nrows} {
 
     # Draw the current sources and stack the groups
     set pshape [mosarray_draw [dict create devs $sources kind nwell ringnet $vdd nrows $nrows]]
-    lassign [stack_groups [list $nshape $pairshape $pshape]] width placed
-    set pshape [lindex $placed 2]
+    lassign [stack_groups [list {*}$nshapes $pairshape $pshape]] width placed
+    set pshape [lindex $placed end]
 
     # Assign the nets to the channels
     set cc_top ""

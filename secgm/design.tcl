@@ -17,8 +17,6 @@ namespace eval ::secgm::design {
         k1        {number -above 0}
         k2        {number -above 0}
         g_drawn   {number -min 0}
-        sndr_target {number}
-        sndr_margin {number -min 0}
         nonoverlap {number -min 0}
         ibias     {number -above 0}
         cs1       {number -above 0}
@@ -54,6 +52,29 @@ proc ::secgm::design::load {{path {}}} {
     try {
         $safe eval {set design [dict create]}
         $safe eval $text
+
+        # Read the generated files the design names, from its own folder
+        # Each is written by a tool (bin/secgm size writes the VCMI table) and may only
+        # add a value the design file does not give itself.
+        if {[$safe eval {dict exists $design generated}]} {
+            foreach name [$safe eval {dict get $design generated}] {
+                set file [file join [file dirname $path] $name]
+                if {![file isfile $file] || ![file readable $file]} {
+                    error "it names a generated file $name, and there is no $file"
+                }
+                set fh [open $file]
+                set more [read $fh]
+                close $fh
+                set before [$safe eval {set design}]
+                $safe eval $more
+                set after [$safe eval {set design}]
+                dict for {key value} $before {
+                    if {$key ne "generated" && [dict get $after $key] ne $value} {
+                        error "$name sets $key again"
+                    }
+                }
+            }
+        }
         set design [$safe eval {set design}]
     } on error message {
         return -code error -errorcode {SECGM DESIGN GARBLED} "$path: $message"
@@ -86,6 +107,20 @@ proc ::secgm::design::load {{path {}}} {
     }
     foreach {name check} $rules {
         if {[catch {::secgm::check::[lindex $check 0] $name [dict get $design $name] {*}[lrange $check 1 end]} message]} {
+            return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
+        }
+    }
+
+    # Check the SNDR goal, one figure per corner
+    if {![dict exists $design sndr_goal]} {
+        return -code error -errorcode {SECGM DESIGN MISSING} "$path gives no sndr_goal"
+    }
+    set goal [dict get $design sndr_goal]
+    if {[catch {dict size $goal}] || ![dict size $goal]} {
+        return -code error -errorcode {SECGM DESIGN GARBLED} "$path: sndr_goal is not a dict of corner names and SNDR figures"
+    }
+    dict for {corner value} $goal {
+        if {[catch {::secgm::check::number "sndr_goal of $corner" $value -min 1.76} message]} {
             return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
         }
     }

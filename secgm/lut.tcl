@@ -327,7 +327,7 @@ proc ::secgm::lut::derive {table k} {
 # Build the curves over the VGS grid at one L, VDS and VSB
 # Returns a list, one entry per VGS point: the derived values, or {} where the table
 # gives no positive current. Every table that brackets L on the grid must be there.
-proc ::secgm::lut::curves {dir kit device process temp w l vds vsb} {
+proc ::secgm::lut::curves {dir kit device process temp w l vds vsb {only {}}} {
     lassign [folder $dir $kit $process $temp $device] folder ls
     set parts {}
     foreach lw [weights [bracket L $l $ls]] {
@@ -366,6 +366,10 @@ proc ::secgm::lut::curves {dir kit device process temp w l vds vsb} {
 
     set out {}
     for {set i 0} {$i < $nvgs} {incr i} {
+        if {[llength $only] && $i ni $only} {
+            lappend out {}
+            continue
+        }
         set sum {0 0 0 0 0 0 0}
         set ok 1
         foreach part $parts {
@@ -477,14 +481,19 @@ proc ::secgm::lut::lookup {args} {
     if {![dict exists $o -w]} {
         dict set o -w [dict get $::secgm::char::devices $device w]
     }
-    lassign [curves [dict get $o -dir] [dict get $o -kit] $device [dict get $o -corner] [dict get $o -temp] \
-        [dict get $o -w] [dict get $o -l] [dict get $o -vds] [dict get $o -vsb]] vgs curve
+    set args [list [dict get $o -dir] [dict get $o -kit] $device [dict get $o -corner] [dict get $o -temp] \
+        [dict get $o -w] [dict get $o -l] [dict get $o -vds] [dict get $o -vsb]]
 
     # Look up by VGS
+    # Only the two curve points about VGS are built.
     if {[dict exists $o -vgs]} {
         set x [dict get $o -vgs]
+        lassign [folder [dict get $o -dir] [dict get $o -kit] [dict get $o -corner] [dict get $o -temp] $device] folder ls files
+        set grid [dict get [header [lindex $files 0]] vgs]
+        set at [weights [bracket VGS $x $grid]]
+        lassign [curves {*}$args [lmap gw $at {lindex $gw 0}]] vgs curve
         set d {0 0 0 0 0 0 0}
-        foreach gw [weights [bracket VGS $x $vgs]] {
+        foreach gw $at {
             lassign $gw i wt
             if {![llength [lindex $curve $i]]} {
                 return -code error -errorcode {SECGM LUT VALUE} "$device has no positive current at VGS [format %g [lindex $vgs $i]] here"
@@ -493,6 +502,8 @@ proc ::secgm::lut::lookup {args} {
         }
         return [name $d $x]
     }
+
+    lassign [curves {*}$args] vgs curve
 
     # Look up by gm/ID on the falling side of its peak
     # A gm/ID that the curve never reaches has its own error code, so that a caller can tell

@@ -1,6 +1,7 @@
 # OTA benches on stand-in amplifiers
 
 package require tcltest
+source [file join [file dirname [info script]] lib designfile.tcl]
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib runbench.tcl]
 
@@ -17,8 +18,12 @@ set models {
 }
 
 # Bench constants at tt
-set cf1 1e-12; set cs1 0.5e-12; set cpin 0.05e-12
-set vcmi_tt 0.639; set vtail 0.85
+# The loads and VCMI come from the design inputs, which the benches' includes follow
+# (bench-inc-current); the stand-ins' tail sits at 0.85 V.
+source [file join $root secgm design.tcl]
+set design [::secgm::design::load]
+foreach key {cf1 cs1 cpin} {set $key [dict get $design $key]}
+set vcmi_tt [dict get $design vcmi tt]; set vtail 0.85
 
 # Compute gain and phase of k*A(s) at f
 proc gain {m k f} {
@@ -146,8 +151,8 @@ test vcmi-table "VCMI per corner from the committed table; an unknown corner get
     foreach {vdd temp} {1.2 27 1.14 -20 1.14 85 1.26 -20 1.26 85 1.2 85 1.14 27 1.32 -20} {
         lappend out [format %.3f [vcmi_at $vdd $temp]]
     }
-    set out
-} -result {0.639 0.749 0.538 0.723 0.511 -1.000 -1.000 -1.000}
+    list [lrange $out 0 4] [lrange $out 5 end]
+} -result [list [lmap c {tt ss_cold ss_hot ff_cold ff_hot} {format %.3f [dict get $design vcmi $c]}] [lrepeat 3 -1.000]]
 
 # Keep the bench includes in step with the design inputs
 test bench-inc-current "the committed includes equal those design/bench_inc.tcl writes from design/dsm.tcl" -body {
@@ -159,7 +164,7 @@ test bench-inc-current "the committed includes equal those design/bench_inc.tcl 
 } -result {1 1}
 test bench-inc-no-corner "a design with no vcmi for a corner of the specification writes nothing" -body {
     set dir [makeDirectory bench-inc-bad]
-    set text [viewFile [file join $root design dsm.tcl]]
+    set text [::designfile::text]
     regsub -line {^dict set design vcmi .*$} $text {dict set design vcmi {tt 0.639}} text
     set design [makeFile $text design-no-corner.tcl]
     list [catch {exec tclsh [file join $root design bench_inc.tcl] -out $dir -design $design 2>@1} out] \

@@ -340,8 +340,10 @@ test least-garbled "an empty table, a broken pair or a repeated gain is an error
 } -result {{{SECGM EQN USAGE} {least_gain: -table holds no {gain_db sndr_db} pairs}} {{SECGM VALUE TYPE} {least_gain: -table entry '80' is not a gain and an SNDR}} {{SECGM VALUE TYPE} {least_gain: -table SNDR 'nan' is not a number}} {{SECGM VALUE REPEAT} {least_gain: -table lists gain 20.0 dB twice}}}
 
 # Gain from the behavioural loop
-# A short record and two gains: 20 dB must cost more than 0.5 dB and 80 dB less.
-set design [::secgm::design::load]
+# A short record and two gains: 20 dB must cost more than 0.5 dB and 80 dB less. The hand
+# points below hold k1 = 0.5 (Cs1 0.5 pF, Cf1 1 pF), so the design is set to it here,
+# whatever design/dsm.tcl chooses.
+set design [dict replace [::secgm::design::load] k1 0.5 cf1 1e-12]
 test gain-loop "20 dB costs more than 0.5 dB in the loop, 80 dB less" -body {
     set r [gain_from_leak -design $design -n 4096 -settle 256 -from_db 20 -to_db 80 -step_db 60]
     set ideal [dict get $r ideal_db]

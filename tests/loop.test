@@ -1,5 +1,6 @@
 # Behavioural CIFF loop and design inputs
 package require tcltest
+source [file join [file dirname [info script]] lib designfile.tcl]
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 foreach module {design loop spectrum} {
@@ -32,9 +33,7 @@ test design-garbled "a design file that does more than set values is an error" -
 # Copy design/dsm.tcl with one line changed
 # PATTERN picks the line; an empty LINE drops it.
 proc design_with {pattern line} {
-    set fh [open [file join $::here .. design dsm.tcl]]
-    set lines [split [read $fh] \n]
-    close $fh
+    set lines [split [::designfile::text] \n]
     set i [lsearch -regexp $lines $pattern]
     if {$i < 0} {error "no line $pattern in design/dsm.tcl"}
     set lines [expr {$line eq "" ? [lreplace $lines $i $i] : [lreplace $lines $i $i $line]}]

@@ -137,7 +137,7 @@ test layout-l-differs "a generator error fails make layout in one line and leave
     file copy -force [file join $cases sgm_ota1_l_differs.spice] [file join $dir cells sgm_ota1.spice]
     stale_layout $dir
     set r [make_in $dir $pdk layout]
-    list {*}[refused $r "sgm_ota1: mosarray: XMN3 differs in l"] [glob -nocomplain -directory [file join $dir build mag] *]
+    list {*}[refused $r "sgm_ota1: no floorplan fits (1 rows: mosarray: XMP3 differs in l,*"] [glob -nocomplain -directory [file join $dir build mag] *]
 } -result {fails {one line} {}}
 test layout-m0 "a device with m=0 fails make layout with the file, line and device" -body {
     set dir [tree m0]

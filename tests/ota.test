@@ -1,5 +1,6 @@
 # OTA analysis and the prediction check
 package require tcltest
+source [file join [file dirname [info script]] lib designfile.tcl]
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
@@ -8,7 +9,7 @@ foreach module {ota design eqn} {
 }
 set lib [::secgm::char::modelfile sky130A]
 set cut [file join $cases lut-ota]
-set cell [file join $root cells sgm_ota1.spice]
+set cell [file join $cases sgm_ota1_first_cut.spice]
 set devs [::secgm::ota::devices $cell]
 set tt {name tt process tt vdd 1.2 temp 27}
 set ctx_tt {vcmi 0.639 vcm 0.6 ibias 0.5e-6 loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}}
@@ -49,7 +50,7 @@ proc with_path {bin script} {
 # Read the OTA's design inputs
 # Each case is design/dsm.tcl with one line changed, just past its rule.
 proc design_with {pattern line} {
-    set lines [split [viewFile [file join $::root design dsm.tcl]] \n]
+    set lines [split [::designfile::text] \n]
     set i [lsearch -regexp $lines $pattern]
     if {$i < 0} {error "no line $pattern in design/dsm.tcl"}
     set lines [expr {$line eq "" ? [lreplace $lines $i $i] : [lreplace $lines $i $i $line]}]
@@ -58,10 +59,10 @@ proc design_with {pattern line} {
 test design-inputs "design/dsm.tcl gives the OTA's bias, VCMI per corner and loads" -body {
     set d [::secgm::design::load]
     list [dict get $d ibias] [dict keys [dict get $d vcmi]] [dict get $d cs1] [dict get $d cf1] [dict get $d k1]
-} -result {0.5e-6 {tt ss_cold ss_hot ff_cold ff_hot} 0.5e-12 1e-12 0.5}
+} -result {0.5e-6 {tt ss_cold ss_hot ff_cold ff_hot} 0.5e-12 1.1e-12 0.454545454545}
 test design-k1-ratio "a k1 that is not cs1/cf1 is refused" -body {
-    failure {::secgm::design::load [design_with {^dict set design cf1 } {dict set design cf1 1.1e-12}]}
-} -match glob -result {{SECGM DESIGN VALUE} {*design-case.tcl: k1 0.5 is not cs1/cf1 = 0.454545}}
+    failure {::secgm::design::load [design_with {^dict set design cf1 } {dict set design cf1 1e-12}]}
+} -match glob -result {{SECGM DESIGN VALUE} {*design-case.tcl: k1 0.454545454545 is not cs1/cf1 = 0.5}}
 test design-vcmi-garbled "a VCMI that is not a number is refused, naming its corner" -body {
     failure {::secgm::design::load [design_with {^dict set design vcmi } {dict set design vcmi {tt 0.639 ss_cold nan}}]}
 } -match glob -result {{SECGM DESIGN VALUE} {*design-case.tcl: vcmi of ss_cold 'nan' is not a number}}
@@ -364,15 +365,21 @@ test cli-corner "an unknown corner is refused" -body {
 } -match glob -result {1 {secgm: analyse: -corners 'nokit' is not a corner of the specification*}}
 
 # Hold the peak forward bias equation against a transient
-# design/ota1_kick.sp steps the Cs1 plate from VIN 0.75 V to VREFN 0.3 V in 2 ns at tt. The
+# The first cut's cell, VCMI and loads stand in for the deck's includes, and its 0.3 V full
+# scale for the deck's step: the Cs1 plate steps from VIN 0.75 V to VREFN 0.3 V in 2 ns at tt. The
 # equation's kick with OUT held is 0.45 x 0.5/1.55 = 0.145 V before the edge's shaping, and
 # with OUT free to follow INN through Cf1 into cpout it is 0.45 x 0.5/(0.5 + 0.05 +
 # 1 x 0.05/1.05) = 0.376 V. The simulated kick lies between the two, so the equation, which
 # holds OUT, reads low: the pending row secgm:eqn-peak-bias lists it.
 test kick-between-bounds "the simulated DAC kick lies between the OUT-held and OUT-free bounds" -body {
     set dir [makeDirectory kick-tt]
-    ::secgm::spice::write_run $dir [concat [::secgm::spice::header $tt $lib] [list ".include cells/sgm_ota1.spice"]] \
-        [file join $root design ota1_kick.sp] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+    set text [string map [list ".include cells/sgm_ota1.spice" ".include $cell" \
+        ".include benches/ota1_vcmi.inc" "vvcmi vcmi 0 0.639" \
+        ".include benches/ota1_loads.inc" ".param vcm=0.6 ibias=0.5u cload=1p cs1=0.5p cf1=1p cl_phi1=0.35p cpin=0.05p cpout=0.05p" \
+        ".param vin=0.825 vref=0.15 tedge=2n" ".param vin=0.75 vref=0.3 tedge=2n"] \
+        [viewFile [file join $root design ota1_kick.sp]]]
+    if {[string first ".param vin=0.75 vref=0.3 tedge=2n" $text] < 0} {error "design/ota1_kick.sp has no step line to replace"}
+    ::secgm::spice::write_text $dir [::secgm::spice::header $tt $lib] $text {"set ngbehavior=hsa" "set ng_nomodcheck"}
     set log [::secgm::spice::run $dir]
     foreach name {vbs_fwd_peak_v vbs_fwd_static_v} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> $name]} {error "ngspice printed no $name"}
@@ -397,7 +404,7 @@ test cli-includes "check refuses benches whose includes differ from design/dsm.t
 # Analyse at tt on the cut-down tables
 test analyse-tt "analyse prints the report at tt with every section" -body {
     set run [makeDirectory analyse-run]
-    set code [catch {exec tclsh [file join $root bin secgm] analyse ota1 -lut $cut -corners tt -run $run 2>@1} out]
+    set code [catch {exec tclsh [file join $root bin secgm] analyse ota1 -lut $cut -cell $cell -corners tt -run $run 2>@1} out]
     list $code [regexp -all -line {^## } $out] [regexp -line {^\| tt \| XMP2 \| pair, INP \|} $out] \
         [regexp -line {^\| in-band noise \| tt \|} $out]
 } -result {0 7 1 1}

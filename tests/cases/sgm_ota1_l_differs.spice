@@ -1,4 +1,5 @@
-* sgm_ota1 with XMN3 at l=0.5 beside XMN1 and XMN2 at l=1, which one nfet array can't draw
+* sgm_ota1 with XMP3 at l=1 beside XMB and XMT at l=2, which one current-source array can't
+* draw (nfets of two lengths go into two arrays; current sources share one)
 * TAIL, N0 and N1 are labelled in the layout's top cell, so benches can still probe them
 * in a fault copy whose LVS fails. Keep the names.
 .subckt sgm_ota1 INP INN OUT IBIAS VDD VSS
@@ -12,8 +13,8 @@ XMP2 N1 VSS TAIL INP sky130_fd_pr__pfet_01v8 w=4 l=1 m=12
 XMN1 N0 N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2
 XMN2 N1 N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2
 * Second stage, 3 uA
-XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=6
-XMP3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=12
+XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=6
+XMP3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=12
 * Miller capacitor, top plate on N1
 XCC N1 OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
 .ends
