@@ -111,28 +111,19 @@ proc ::secgm::design::load {{path {}}} {
         }
     }
 
-    # Check the SNDR goal, one figure per corner
+    # Check the SNDR goal and VCMI, one figure per corner
     if {![dict exists $design sndr_goal]} {
         return -code error -errorcode {SECGM DESIGN MISSING} "$path gives no sndr_goal"
     }
-    set goal [dict get $design sndr_goal]
-    if {[catch {dict size $goal}] || ![dict size $goal]} {
-        return -code error -errorcode {SECGM DESIGN GARBLED} "$path: sndr_goal is not a dict of corner names and SNDR figures"
-    }
-    dict for {corner value} $goal {
-        if {[catch {::secgm::check::number "sndr_goal of $corner" $value -min 1.76} message]} {
-            return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
+    foreach {key what bound} {sndr_goal "SNDR figures" {-min 1.76} vcmi levels {-above 0}} {
+        set values [dict get $design $key]
+        if {[catch {dict size $values}] || ![dict size $values]} {
+            return -code error -errorcode {SECGM DESIGN GARBLED} "$path: $key is not a dict of corner names and $what"
         }
-    }
-
-    # Check VCMI, one level per corner
-    set vcmi [dict get $design vcmi]
-    if {[catch {dict size $vcmi}] || ![dict size $vcmi]} {
-        return -code error -errorcode {SECGM DESIGN GARBLED} "$path: vcmi is not a dict of corner names and levels"
-    }
-    dict for {corner level} $vcmi {
-        if {[catch {::secgm::check::number "vcmi of $corner" $level -above 0} message]} {
-            return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
+        dict for {corner value} $values {
+            if {[catch {::secgm::check::number "$key of $corner" $value {*}$bound} message]} {
+                return -code error -errorcode {SECGM DESIGN VALUE} "$path: $message"
+            }
         }
     }
 

@@ -192,10 +192,10 @@ proc ::secgm::ota::balance_fb {ctx devs vsgb vn1 fb vt} {
     return [balance $ctx $devs $vsgb $vn1 $vt]
 }
 
-# Find the VCMI that gives the pair a static forward bias FB (V)
-# The bias diode and the second stage set V(N1) as in solve, and V(TAIL) is then sought
-# where XMP2, with its well FB below its source, balances the mirror. Returns VCMI.
-proc ::secgm::ota::vcmi_for {ctx devs fb} {
+# Solve the bias diode and the second stage with OUT at VCM
+# The bias diode's VSG follows from IBIAS, XMP3's current from that VSG, and V(N1) from
+# XMN3 at that current. Returns vsgb, i3 and vn1.
+proc ::secgm::ota::stage2_bias {ctx devs} {
     set vdd [dict get $ctx vdd]
     set vcm [dict get $ctx vcm]
     set vsgb [bisect "XMB at IBIAS" [list ::secgm::ota::miss $ctx [dict get $devs XMB] [dict get $ctx ibias] {} 0] 0.01 $vdd]
@@ -204,6 +204,15 @@ proc ::secgm::ota::vcmi_for {ctx devs fb} {
         return -code error -errorcode {SECGM OTA SOLVE} "XMP3 carries no current at VSG [format %.4g $vsgb] V"
     }
     set vn1 [bisect "XMN3 at [format %.4g $i3] A" [list ::secgm::ota::miss $ctx [dict get $devs XMN3] $i3 $vcm 0] 0.0 $vdd]
+    return [list $vsgb $i3 $vn1]
+}
+
+# Find the VCMI that gives the pair a static forward bias FB (V)
+# The bias diode and the second stage set V(N1) as in solve, and V(TAIL) is then sought
+# where XMP2, with its well FB below its source, balances the mirror. Returns VCMI.
+proc ::secgm::ota::vcmi_for {ctx devs fb} {
+    set vdd [dict get $ctx vdd]
+    lassign [stage2_bias $ctx $devs] vsgb i3 vn1
     set pair [grid $ctx [dict get $devs XMP2]]
     set tail [grid $ctx [dict get $devs XMT]]
     if {-$fb < [dict get $pair vsb_min] || -$fb > [dict get $pair vsb_max]} {
@@ -228,12 +237,7 @@ proc ::secgm::ota::solve {ctx devs} {
     set ibias [dict get $ctx ibias]
 
     # Bias diode and second stage
-    set vsgb [bisect "XMB at IBIAS" [list ::secgm::ota::miss $ctx [dict get $devs XMB] $ibias {} 0] 0.01 [dict get $ctx vdd]]
-    set i3 [current $ctx [dict get $devs XMP3] $vsgb [expr {$vdd - $vcm}] 0]
-    if {$i3 <= 0} {
-        return -code error -errorcode {SECGM OTA SOLVE} "XMP3 carries no current at VSG [format %.4g $vsgb] V"
-    }
-    set vn1 [bisect "XMN3 at [format %.4g $i3] A" [list ::secgm::ota::miss $ctx [dict get $devs XMN3] $i3 $vcm 0] 0.0 $vdd]
+    lassign [stage2_bias $ctx $devs] vsgb i3 vn1
 
     # Pair source
     # V(TAIL) is sought where the tables hold both the pair and the tail.
@@ -1429,8 +1433,10 @@ proc ::secgm::ota::size {o} {
     for {set tail [dict get $c tail_step]} {1} {incr tail [dict get $c tail_step]} {
         set it [expr {$ibias * $tail / double($bias)}]
         if {$ibias + $it > [dict get $o needs idd_max]} break
+        # The pair's fingers are a multiple of 4, so that each of the layout's four
+        # common-centroid segments is even and both its end dummies sit on TAIL
         set p [dict create bias $bias tail $tail cc 20.0 \
-            pair [fingers [expr {$it / 2}] [dict get $o idw pair] $wp 2] \
+            pair [fingers [expr {$it / 2}] [dict get $o idw pair] $wp 4] \
             mirror [fingers [expr {$it / 2}] [dict get $o idw mirror] $wn]]
 
         # Pair and mirror first, with a first second stage, for the input capacitance

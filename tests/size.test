@@ -48,11 +48,12 @@ test junction-layout-rule "the diffusion length is layout/lib.tcl's rule sd_len"
 # Size a pair by hand on the cut-down tables
 # Row of pfet_01v8_l1.tbl at VSB -0.2, VDS 0.4 and VGS 0.825 V: one 4 um finger carries
 # id = 64.7698 nA with gm = 1.11828 uS, so gm/ID = 17.2655 S/A and ID/W = 16.1925 nA/um.
-# 2 uA a side then takes 2e-6/64.7698e-9 = 30.9 fingers, 32 as an even count.
+# 2 uA a side then takes 2e-6/64.7698e-9 = 30.9 fingers, 32 as a multiple of 4 (the
+# sizer's step for the pair, so that each of its four layout segments is even).
 test pair-by-hand "the density lookup and finger count reproduce a hand-sized pair" -body {
     set ctx [dict create dir $cut process tt temp 27]
     set idw [::secgm::ota::density $ctx pfet_01v8 1 17.265454 0.4 -0.2]
-    list [expr {[rel $idw 16.19245e-9] < 1e-4}] [::secgm::ota::fingers 2e-6 $idw 4 2]
+    list [expr {[rel $idw 16.19245e-9] < 1e-4}] [::secgm::ota::fingers 2e-6 $idw 4 4]
 } -result {1 32}
 
 # A design for the cut-down tables
