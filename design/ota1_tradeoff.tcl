@@ -1,4 +1,5 @@
 # OTA1 noise against current and full scale
+# It scales cells/sgm_ota1.spice, with the design's VCMI per corner and SNDR goal.
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach module {check spice char lut design loop spectrum eqn ota} {
     source [file join $root secgm $module.tcl]
@@ -32,7 +33,7 @@ if {[catch {
 }
 file mkdir $run
 
-# Find the first cut's current
+# Find the cell's current
 # IBIAS, the tail and the second stage share one pfet size, so their currents go as their
 # fingers.
 foreach name {XMT XMP3} {
@@ -150,10 +151,10 @@ puts "| OTA1 current (uA) | mirror L (um) | full scale (V) | corner | k1 | flick
 puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach row $rows {
     lassign $row current mirror_l fullscale t
-    set mark [expr {$current eq "5.5" && $mirror_l == $drawn && $fullscale == 0.3 ? " (first cut)" : ""}]
+    set mark [expr {abs($current * 1e-6 - $i0) < 0.01 * $i0 && $mirror_l == $drawn && $fullscale == [dict get $design fullscale] ? " (the cell)" : ""}]
     puts "| $current$mark | [format %g $mirror_l] | $fullscale | [dict get $t corner] | [format %.3f [dict get $t k1]] | [uv [dict get $t flicker]] | [uv [dict get $t white]] | [uv [dict get $t ktc]] | [uv [dict get $t total]] | [uv [dict get $t room]] | [format %.1f [dict get $t sndr]] | [dict get $t binds] |"
 }
 puts ""
 puts "ideal loop SNDR at [dict get $design amp_dbfs] dBFS = [format %.2f $qd_db] dB"
 puts "x1 peak = [format %.3f $x1_peak] FS"
-puts "first cut current = [format %.3g [expr {$i0 * 1e6}]] uA"
+puts "the cell's current = [format %.3g [expr {$i0 * 1e6}]] uA"

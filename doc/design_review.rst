@@ -10,8 +10,8 @@ R1 to R11 come from the first review of the plan. S1 and S2 are cases 1 and 2 of
 second review, which were simulated with ``make gmid`` on the first cut of sgm_ota1.
 R12 to R16 come from the review of the equation layer and sizing plan, and R17 to R20 from
 the review of the modulator step's plan (levels, references and phases). The details and
-measured figures are given in "sgm_ota1: the first cut", "sgm_ota1: analysis and sizing
-trade-off" and in the pending reasons.
+measured figures are given in "sgm_ota1: the first cut", "sgm_ota1: sizing, analysis and
+sign-off" and in the pending reasons.
 
 Severity is high where the failing case breaks a row of the specification, a budget or
 the catch of a fault, and medium where it costs time or robustness but no row.
@@ -50,8 +50,9 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - The bulk-driven pair's source moves about 0.2 V over corners. A fixed VCMI gives
        0.42 V of forward bias cold or 0.15 V hot, and the tail gets 90 mV at ss_cold.
      - high
-     - VCMI is set per corner for 0.20 V of forward bias, and the OTA bench's servo holds the
-       output at VCM. The on-chip replica sgm_vcmi will make VCMI. The characterisation
+     - VCMI is set per corner for the forward bias that the design chooses (0.16 V at tt and
+       cold, 0.12 V hot), found from the tables by ``bin/secgm size ota1``, and the OTA
+       bench's servo holds the output at VCM. The on-chip replica sgm_vcmi will make VCMI. The characterisation
        tables cover every process and temperature of the specification's corners, with VSB
        down to 0.4 V of forward bias.
      - ``vbs_fwd_v`` and ``vbs_fwd_min_v`` of ``benches/ota1_ac.sp`` under the project's rows
@@ -67,8 +68,10 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - high
      - The record is 64 + 4096 cycles, only the needed vectors are saved, and CI is timed on
        2 cores.
-     - Not built yet: timing of the mod bench (``secgm:bench:mod``). CI time on 2 cores is
-       given with every landing.
+     - Not built yet: timing of the mod bench (``secgm:bench:mod``). The resized sgm_ota1
+       has 162 extracted devices (145 fingers, 16 dummies, the MIM); wider fingers wait for
+       tables at a wider bin (``secgm:ota-sizing``). CI time on 2 cores is given with every
+       landing.
    * - R5
      - A fault runs the SNDR row alone, so a separate noise bench's result is missing there,
        and a tt noise figure is wrong at ss_hot.
@@ -116,8 +119,8 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - A tail_quarter patch that divides the finger width by 4 (1.6 um to 0.4 um) leaves a
        size with no model, so the run crashes. A crash is no catch.
      - medium
-     - The tail is drawn with 8 fingers of 4 um, and the patch cuts the finger count in
-       schematic and layout. The characterisation tables keep one finger width per device
+     - The tail is drawn in fingers of 4 um, a multiple of 4 of them (the sizer's step; 12
+       now), and the patch cuts the finger count in schematic and layout (12 to 3). The characterisation tables keep one finger width per device
        type, named in each table's header, so the sizer changes finger counts only.
      - The fault tail_quarter, caught by spec:ota1_ugf in ``signoff run``;
        ``tests/char.test``, where a characterisation run at the 0.3 um pfet_01v8 finger
@@ -137,7 +140,9 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - high
      - The peak, not only the static forward bias, must stay at 0.3 V or less, by VCMI,
        capacitor sizing and the DAC edge (0.25 V with a 200 ns edge).
-     - ``design/ota1_kick.sp`` by ``make gmid``. Not built yet: peak in the mod bench and in
+     - ``design/ota1_kick.sp`` by ``make gmid`` (the design's 0.675 V step), and in
+       ``bin/secgm size ota1``, which holds its peak for the design's 100 ns DAC edge under
+       0.3 V at every corner (0.289 V at tt). Not built yet: peak in the mod bench and in
        the replica's window (``secgm:bench:mod``, ``secgm:sgm_vcmi``).
    * - S2
      - The SNDR noise term leaves out OTA1's white noise that sampling folds into the band,
@@ -145,7 +150,9 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - high
      - White noise is integrated over the closed-loop noise bandwidth and divided by OSR,
        then in-band flicker and kT/C are added.
-     - ``design/ota1_noise.sp`` by ``make gmid``. Not built yet (``secgm:bench:ota_noise``,
+     - ``design/ota1_noise.sp`` by ``make gmid`` and ``make noise-extracted``; the sizer and
+       the analysis fold the white floor over the phi2 loop. Not built yet: the sampled
+       transient that settles the folding (``secgm:bench:ota_noise``,
        ``secgm:bench:mod``, ``secgm:ota1-noise``).
    * - R12
      - Noise room was quoted without its margin. 0.106 V x 10^(-66/20) is 53 uV, not
@@ -157,17 +164,20 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - ``room-r12`` in ``tests/eqn.test``: 0.3 V full scale at -6 dBFS, 60 dB plus 6 dB,
        gives 53.3 uV, and ``room-share``, ``room-limit`` and ``room-ota`` take the ideal
        loop's share and kT/C at the corner's temperature. ``bin/secgm analyse ota1`` prints
-       the room (52.1 uV after the ideal loop's 79.7 dB) beside the predicted noise at every
-       corner, and "sgm_ota1: analysis and sizing trade-off" tabulates it against current
-       and full scale.
+       the room beside the predicted noise at every corner (36.5 uV at tt for the design's
+       72 dB goal at 0.45 V of full scale, 47.7 uV at the 70 dB corners), and
+       ``bin/secgm size ota1`` sizes OTA1 against it: "SNDR allowed by noise" at every
+       corner, 72.05 dB at tt and 71.54 dB at ff_hot for the chosen cell ("sgm_ota1:
+       sizing, analysis and sign-off").
    * - R13
      - A one-device ``.noise`` run misses most of the OTA's noise. On the first cut the
        mirror carries 87 % of the power, and one input device gives 26 uV against 84 uV.
      - high
      - ``.noise`` runs on the whole sized OTA, with each device's share printed.
-     - ``bin/secgm analyse ota1`` runs ``.noise`` on the whole OTA and prints each device's
-       share of the band's noise and of the white floor (the mirror carries 87 % of the
-       band's power at tt). The noise row of ``make check-prediction`` holds the predicted
+     - ``bin/secgm analyse ota1`` and ``bin/secgm size ota1`` run ``.noise`` on the whole
+       OTA; the analysis prints each device's share of the band's noise and of the white
+       floor (the resized cell's mirror carries 72 % of the band's power at tt, the first
+       cut's 87 %). The noise row of ``make check-prediction`` holds the predicted
        in-band noise against the same ``.noise`` folded over the ota1_int bench's phi2 loop
        at every corner, in ``.ci/run``. ``tests/ota.test`` covers the reader on good,
        garbled and incomplete ngspice output.
@@ -184,9 +194,14 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        256 kHz is 60.9 mV), ``junction-r14`` (the review's static 29.5 fC and its
        signal-dependent charges within a factor of 1.5) and the peak-bias tests. The
        peak-bias equation reads low against design/ota1_kick.sp (``kick-between-bounds`` in
-       ``tests/ota.test``, ``secgm:eqn-peak-bias``). Not built yet: diffusion areas of the
-       pair in the sized netlist (``secgm:ota-sizing``), replica bench at the hot corners
-       and mod at ss_hot and ff_hot (``secgm:sgm_vcmi``, ``secgm:bench:mod``).
+       ``tests/ota.test``, ``secgm:eqn-peak-bias``), so ``bin/secgm size ota1`` takes the
+       peak from design/ota1_kick.sp at each corner. The sized netlist carries the pair's
+       as, ad, ps and pd from the layout's finger geometry (``junction-hand`` in
+       ``tests/size.test``), the sizer bounds the junction offset per corner (4.0 mV at
+       ss_hot on the schematic), and ota1_ac prints iin_na at every corner in
+       ``signoff run`` (2.6 nA at ff_hot extracted, ``secgm:ota1-input-current``). Not built
+       yet: replica bench at the hot corners and mod at ss_hot and ff_hot
+       (``secgm:sgm_vcmi``, ``secgm:bench:mod``).
    * - R15
      - With gates of 0.58 um or longer, a mid-rail transmission gate is 46 to 52 MOhm at
        ss_cold. 0.5 MOhm then needs about 1 mm of width a device and 5 pF of gate on INN.
@@ -201,8 +216,10 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - medium
      - 64 cycles of the extracted sgm_dsm are timed first and the record is set from them.
        Extractions are counted, and the SNDR faults run at tt only.
-     - Not built yet: timing of the mod bench (``secgm:bench:mod``). CI time on 2 cores is
-       given with every landing.
+     - Not built yet: timing of the mod bench (``secgm:bench:mod``). The resized sgm_ota1
+       has 162 extracted devices (145 fingers, 16 dummies, the MIM); wider fingers wait for
+       tables at a wider bin (``secgm:ota-sizing``). CI time on 2 cores is given with every
+       landing.
    * - R17
      - A ``.noise`` run from 1 Hz to 1 kHz sees S_w x 1 kHz, not S_w NBW/OSR. The first cut
        reads 76.5 uV against 84.4 uV, and a white-dominated OTA would read 67.6 dB where it
@@ -211,8 +228,10 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - The noise term adds S_w (pi/2) beta GBW / OSR, with S_w from the same ``.noise``
        above the flicker corner and beta GBW from the phi2 loop.
      - ``inband-r17`` and ``white-hand`` in ``tests/eqn.test``; the noise row of ``make
-       check-prediction``, which folds the white floor over the ota1_int bench's phi2 loop
-       UGF at every corner. Not built yet: ota_noise and mod benches
+       check-prediction``, which folds the white floor (the least density from 10 kHz to
+       1 MHz, under the phi2 loop UGF) over the ota1_int bench's phi2 loop UGF at every
+       corner; ``make noise-extracted``, the integrator's own noise bandwidth on the
+       extracted cell (``secgm:ota1-noise``). Not built yet: ota_noise and mod benches
        (``secgm:bench:ota_noise``, ``secgm:bench:mod``).
    * - R18
      - The mod bench probes the pair's common source inside sgm_ota1. Under a layout fault

@@ -199,7 +199,7 @@ tables and a small characterisation run made during the test are both checked.
 
 `make check-prediction` solves every device of sgm_ota1 at its operating point from the
 tables alone, at every corner, and compares gm and gmb with ngspice's operating point of
-the same netlist. The errors are given in "sgm_ota1: analysis and sizing trade-off".
+the same netlist. The errors are given in "sgm_ota1: sizing, analysis and sign-off".
 
 ## What the tables show
 

@@ -1,232 +1,443 @@
-# sgm_ota1: analysis and sizing trade-off
+# sgm_ota1: sizing, analysis and sign-off
 
-This document describes how secgm analyses sgm_ota1 from the characterisation tables, how
-well the analysis agrees with ngspice, and what the noise budget asks of the next sizing.
-The cell and its benches are described in "sgm_ota1: the first cut".
+sgm_ota1 is the first integrator's bulk-driven OTA. `bin/secgm size ota1` (`make size`)
+sizes it from the characterisation tables for the design's SNDR goal and writes
+cells/sgm_ota1.spice, which the layout generator draws ("sgm_ota1 layout"). This document
+gives the design target, how the sizer works, the chosen point with each constraint's
+binding corner and margin, the prediction check, the extracted cell's figures and noise,
+and the corner crossings. The cut that came before the sizer is kept in "sgm_ota1: the
+first cut".
+
+The runs named below were made on commit 921b87a on 2026-12-23. The sign-off and
+prediction figures come from its CI run: a clean clone, `env HOME= taskset -c 0,1 bash
+.ci/run`, which took 213 s on 2 cores. The others were run in a checkout of the same
+commit, with the commands given.
+
+## Design target and full scale
+
+design/dsm.tcl sets the goal per corner: SNDR 72 dB at -6 dBFS at tt and 70 dB at every
+other corner (`sndr_goal`), which is the specification's stretch row with 2 dB more at tt.
+The OTA may draw 8 uA (the project's row ota1_idd).
+
+The full scale is 0.45 V, not the plan's 0.3 V. At 0.3 V the 72 dB goal leaves 24 uV of
+noise room, and the trade-off table below shows no OTA within 8 uA near it. At 0.45 V the
+room is 36.5 uV at tt and 47.7 uV at the 70 dB corners. What it asks of the rest:
+
+- **References.** VREFP and VREFN are VCM +- FS, 1.05 and 0.15 V. VREFP still passes a
+  pfet_01v8 switch with its gate at VSS (1.05 V of VSG) and VREFN an nfet_01v8_lvt with its
+  gate at VDD (at least 0.99 V of VGS at 1.14 V).
+- **Integrator gain.** k1 = Cs1/Cf1 = 0.5/1.1 = 0.4545 keeps x1's peak at -6 dBFS, 1.464
+  full scales, at 0.3 V about VCM, the design's `out_range`. Cf1 is 1.1 pF.
+- **OTA output range.** OUT swings 0.3 to 0.9 V. design/ota1_swing.sp holds OUT at 0.3,
+  0.6 and 0.9 V and prints the DC gain. On the extracted cell
+  (`tclsh design/corners.tcl -cell build/extracted/sgm_ota1.spice design/ota1_swing.sp`)
+  the least is 62.03 dB, at 0.3 V at ss_hot, against 63.60 dB at VCM.
+- **DAC kick.** The largest downward step is FS (1 + 10^(-6/20)) = 0.675 V, which kicks the
+  input well harder (see "Input well forward bias").
+
+## How the sizer works
+
+`bin/secgm size ota1 [-lut build/lut] [-design design/dsm.tcl] [-out cells/sgm_ota1.spice]
+[-vcmi design/ota1_vcmi.tcl] [-run build/size] [-corners ...]` sizes the two-stage Miller
+OTA with the bulk-driven pfet_01v8 pair, gates at VSS, at every corner of the
+specification. The design's `ota1` choices set what a designer sets: gate lengths (pair
+1 um, current sources 2 um, mirror 4 um, second stage 0.58 um, the layout's floor), the
+pair's current density (8 nA/um), gm/ID of the mirror (19) and second stage (22) at tt,
+the forward bias per corner, and the margins. The order is the architecture's:
+
+1. **Pair from noise and gmb.** The tail grows in steps of 4 fingers (design review R10).
+   At each step the pair takes the tail current at its density, in a multiple of 4
+   fingers (each of the layout's four common-centroid segments even, so both its end
+   dummies sit on TAIL), and the mirror takes half the tail at its gm/ID.
+2. **Forward bias per corner.** VCMI at each corner is the level that gives the pair its
+   chosen forward bias, found from the tables (0.16 V at tt and cold, 0.12 V hot, R14).
+3. **Parasitics.** One `.noise` and operating-point run per corner, with a first second
+   stage, gives what the tables lack: the pair's bulk capacitance on INN (cbb, capbs and
+   capbd, 0.49 to 0.52 pF), the drain capacitances on N0 and N1, and the feed-forward
+   through the pair's drain junction.
+4. **Second stage and Cc.** XMP3 grows by the bias diode's count. At each count Cc is the
+   largest MIM that keeps the least UGF into 1 pF at the specification's 2 MHz times 1.1,
+   and XMN3 takes XMP3's current at its gm/ID. The count stops where the lesser phase
+   margin of both phases reaches 64 deg and the phi2 loop UGF settles the largest step
+   with a margin of 1.3.
+5. **Measured candidate.** The candidate's `.noise` gives S_w and flicker at each corner,
+   and design/ota1_kick.sp gives the peak forward bias for the design's step in its
+   100 ns DAC edge. Every constraint is then judged at every corner.
+
+A candidate over 8 uA stops the search, and the sizer fails with the constraint that bound
+the candidate before it. It writes the cell and design/ota1_vcmi.tcl (VCMI per corner,
+which design/dsm.tcl reads) only when every constraint holds, each through a temporary
+name. The pair carries as, ad, ps and pd from the layout's finger geometry (0.87 um2,
+0.58 um2, 6.435 um, 4.29 um a finger), so the schematic benches see the junction current.
+`make size` then writes the benches' includes.
+
+The constraints, with their limits:
+
+| constraint | limit | from |
+|---|---|---|
+| tail VDS | at least 0.1 V | design (`headroom`) |
+| pair VDS | at least 0.1 V | design (`pair_vds`) |
+| UGF into 1 pF | at least 2.2 MHz | specification's 2 MHz times `ugf_margin` 1.1 |
+| DC gain | at least 40 dB | specification, and the loop's leak need (38.7 dB) |
+| PM, lesser phase | at least 64 deg | design (`pm_goal`); the model reads 2.2 to 4.1 deg high |
+| phi2 loop UGF for settling | at least 0.980 MHz | the step's settling in T/2 less the non-overlap, times `settle_margin` 1.3 |
+| peak forward bias | at most 0.3 V | design review R3, simulated on the kick deck |
+| current | at most 8 uA | the project's row ota1_idd |
+| SNDR allowed by noise | the corner's goal | design (`sndr_goal`) |
+| junction offset | at most 10 mV | design (`offset_budget`), I/(fs Cs1) |
+
+Tests in tests/size.test: the density lookup and finger count on a cut-down table give a
+hand-sized pair (32 fingers for 2 uA at 16.19 nA/um, read off the table's row by hand); a
+95 dB goal within 2.5 uA fails and names the noise at tt; a tail headroom of 0.9 V fails
+and names the tail VDS; a forward bias outside 0.1 to 0.3 V is refused before any run; the
+junction geometry and the kick deck's step against hand figures, and a missing or garbled
+kick figure fails.
+
+## Benches
+
+- **ota1_ac.** Open loop into 1 pF, with OUT held at VCM 0.6 V by a bench servo into INN.
+  The servo's low-pass corner is 1.6e-10 Hz, so the AC sweep sees the open loop, and it is
+  clamped to +-0.2 V about VCMI, because without the clamp the extracted netlist's operating
+  point at ss_cold lands with INN tens of volts below ground. It prints dc_gain_db,
+  ugf_mhz, pm_ol_deg and crossings (through benches/bode.tcl), vbs_fwd_v and vbs_fwd_min_v
+  (the greater and lesser forward bias of the two inputs), iin_na, idd_ua and vout_v.
+- **ota1_int.** The OTA in first-integrator feedback, its loop broken at OUT by a Tian
+  probe, in both phases (design review R2). In phi1 OUT carries 0.35 pF (Cs2 0.25 pF, plus
+  the adder's Ca1 0.154 pF in series with about 0.2 pF) and INN carries Cf1 and 0.05 pF of
+  switch and wire parasitic; in phi2 INN carries Cs1 and Cf1 and OUT 0.05 pF. The pair's
+  own capacitance on INN (about 0.5 pF) adds to both. It prints pm_deg (the lesser of the
+  two phases), pm_phi1_deg, pm_phi2_deg, the loop UGFs and the crossings.
+- **Measures (R9).** benches/bode.tcl unwraps the phase, takes the last 0 dB crossing for
+  ugf and the least margin over all crossings for pm, and prints ugf 0 and pm -180 for a
+  curve that never crosses; a bench whose servo cannot hold OUT writes a .fail marker,
+  which gives the same failing figures. tests/bode.test and tests/benches.test run these
+  measures on stable, unstable, dead and disconnected stand-ins.
+- VCMI per corner comes from design/ota1_vcmi.tcl, which the sizer writes, through
+  benches/ota1_vcmi.inc (`make bench-inc`), until the replica sgm_vcmi exists
+  (`secgm:sgm_vcmi`).
+
+## The chosen point
+
+`make size` on commit 921b87a took 83 s. It tried three tails:
+
+- 4 fingers (1 uA): SNDR allowed by noise 67.78 dB at tt against 72;
+- 8 fingers (2 uA): 70.54 dB at tt;
+- 12 fingers (3 uA): every constraint met.
+
+A 16-finger tail with the same second stage would draw 0.5 + 4 + 4 = 8.5 uA. The cell:
+
+| device | role | fingers | W/L (um) |
+|---|---|---|---|
+| XMB | bias diode | 2 | 4/2 |
+| XMT | tail, 3 uA | 12 | 4/2 |
+| XMP1, XMP2 | input pair, wells INN and INP, gates at VSS | 48 each | 4/1 |
+| XMN1, XMN2 | mirror | 6 each | 2/4 |
+| XMN3 | second stage | 7 | 2/0.58 |
+| XMP3 | second-stage load, 4 uA | 16 | 4/2 |
+| XCC | Miller capacitor, cap_mim_m3_1 | 1 | 15.3 x 15.3 |
+
+Each constraint's binding corner and margin:
+
+| constraint | binding corner | value | margin |
+|---|---|---|---|
+| tail VDS | ss_cold | 0.229 V | +0.129 V |
+| pair VDS | ss_hot | 0.232 V | +0.132 V |
+| UGF into 1 pF | ss_hot | 2.207 MHz | +0.007 MHz |
+| DC gain | ss_hot | 63.26 dB | +23.3 dB |
+| PM, lesser phase | ff_hot | 65.69 deg | +1.69 deg |
+| phi2 loop UGF for settling | ss_hot | 1.145 MHz | +0.165 MHz |
+| peak forward bias | tt | 0.289 V | +0.011 V |
+| current | ff_hot | 7.455 uA | +0.545 uA |
+| SNDR allowed by noise | tt | 72.05 dB | +0.05 dB |
+| junction offset | ss_hot | 4.02 mV | +5.98 mV |
+
+The least margin relative to its limit is the noise at tt: the 72 dB goal at tt binds the
+current. Per corner, from the same run:
+
+| corner | VCMI (V) | forward bias (V) | cin (fF) | UGF 1 pF (MHz) | DC gain (dB) | PM phi1 (deg) | PM phi2 (deg) | loop UGF phi2 (MHz) | S_w (nV/rtHz) | flicker (uV) | white folded (uV) | kT/C (uV) | total (uV) | SNDR allowed (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.636 | 0.160 | 514.6 | 2.636 | 64.90 | 68.9 | 74.9 | 1.379 | 167.0 | 26.7 | 21.7 | 11.4 | 36.3 | 72.05 |
+| ss_cold | 0.751 | 0.160 | 510.7 | 2.498 | 65.08 | 71.3 | 76.5 | 1.298 | 145.9 | 26.5 | 18.4 | 10.5 | 33.9 | 72.53 |
+| ss_hot | 0.585 | 0.120 | 524.3 | 2.207 | 63.26 | 69.5 | 75.3 | 1.145 | 191.2 | 27.0 | 22.7 | 12.4 | 37.4 | 71.83 |
+| ff_cold | 0.725 | 0.160 | 492.4 | 3.177 | 65.21 | 67.8 | 74.0 | 1.692 | 145.4 | 26.1 | 21.0 | 10.5 | 35.1 | 72.29 |
+| ff_hot | 0.558 | 0.120 | 504.6 | 2.805 | 63.77 | 65.7 | 72.5 | 1.497 | 190.0 | 26.4 | 25.8 | 12.4 | 38.9 | 71.54 |
+
+By the equation layer, the resized OTA1 allows 72.05 dB at tt and 71.54 dB at ff_hot, the
+worst corner. The mirror carries 72 % of the band's noise power at tt and 73 % at ff_hot,
+and the pair the rest (`make analyse` on commit 921b87a). The first cut allowed 62.1 dB at tt at 0.3 V of
+full scale.
+
+Two variants were tried in the same session and failed: a mirror of L 6 um (the mirror's
+pole takes the phase margin to 60.7 deg at ff_hot with a 1 uA tail, and a 2 uA tail needs
+8.45 uA), and a mirror gm/ID of 16, where the kick deck did not converge at ss_hot at a
+tail of 20 fingers and the sizer stopped with ngspice's error. With a pm_goal of 68 deg
+no second stage within 8 uA met the margin.
 
 ## The analysis
 
-`bin/secgm analyse ota1` (or `make analyse`) reads cells/sgm_ota1.spice and the design
-inputs in design/dsm.tcl: IBIAS, VCM, VCMI per corner, and the first integrator's
-capacitors and loads. At every corner of the specification it does the following:
+`bin/secgm analyse ota1` (`make analyse`) reads cells/sgm_ota1.spice and the design
+inputs, and at every corner:
 
-1. It checks the cell against the two-stage topology: every device on its nodes, with w,
-   l and m only. A missing, extra or rewired device stops the command before any run.
-2. It solves each device's operating point from the tables alone. The bias diode's VSG
-   follows from IBIAS, XMP3's current from that VSG, and V(N1) from XMN3 at that current
-   with OUT at VCM. The pair's source V(TAIL) is then found where XMP2, with its gate at
-   VSS and its well at VCMI, carries what the mirror takes, while XMN1 carries the rest
-   of the tail current. INN is left where XMP1 carries its share, as the benches' servo
-   leaves it.
-3. It looks every device up at that point for gm, gmb, gds and cgg, and builds a two-node
-   small-signal model: the pair's bulk transconductance into N1, XMN3's gm, the Miller
-   capacitor from the kit's MIM model at the corner's capacitor corner, and the mirror's
-   pole-zero pair. From it come the GBW, the DC gain, the UGF and margin into 1 pF, the
-   second pole, and the loop UGF and margin in both integrator phases.
-4. It runs `.noise` on the whole OTA in the ota1_ac configuration. The white floor S_w is
-   the least input-referred density from 10 kHz to 10 MHz, and flicker is the 1 Hz to
-   1 kHz integral less the white floor's part of it. Each device's share is printed.
-5. It applies the equation layer (secgm/eqn.tcl): kT/C at the corner's temperature, S_w
-   folded over pi/2 times the predicted phi2 loop UGF and divided by OSR, the noise room,
-   the GBW that settling needs, the least DC gain from the integrator leak, and the peak
-   forward bias of the input well on a DAC step.
+1. checks the cell against the two-stage topology: every device on its nodes, with w, l
+   and m only (the pair may also carry as, ad, ps and pd);
+2. solves each device's operating point from the tables alone: the bias diode's VSG from
+   IBIAS, XMP3's current from it, V(N1) from XMN3 with OUT at VCM, and V(TAIL) where XMP2,
+   gate at VSS and well at VCMI, carries what the mirror takes;
+3. looks each device up for gm, gmb, gds and cgg, and builds a two-node small-signal model
+   with the Miller capacitor from the kit's MIM model at the corner's capacitor corner,
+   the mirror's pole-zero pair, and the parasitics that ngspice's operating point gives
+   (the pair's bulk capacitance on INN, the drain capacitances, the feed-forward through
+   the pair's drain junction). From it come the GBW, the DC gain, the UGF and margin into
+   1 pF, and the loop UGF and margin in both integrator phases;
+4. runs `.noise` on the whole OTA in the ota1_ac configuration. The white floor S_w is the
+   least input-referred density from 10 kHz to 1 MHz, and flicker is the 1 Hz to 1 kHz
+   integral less the white floor's part. Each device's share is printed;
+5. applies the equation layer: kT/C at the corner's temperature, S_w folded over pi/2
+   times the predicted phi2 loop UGF and divided by OSR, the room, the GBW that settling
+   needs, the least DC gain from the integrator leak, and the peak forward bias.
 
-On commit 9770cc0, 2026-12-23, `bin/secgm analyse ota1` took 17 s and gave these
-figures:
+The white band ends at 1 MHz, under the phi2 loop UGF at every corner. It ended at 10 MHz
+before the resizing; with the large pair, the input-referred density falls above the
+open-loop UGF (125.8 nV/rtHz at 10 MHz against 164.4 at 1 MHz at tt, on the cell with
+0.18 V of forward bias), because the pair's drain junction feeds INP forward to N1 and the
+referred gain falls slower than the output noise. A band to 10 MHz took that fall as the
+floor and read the white noise 2.4 dB low.
 
-| corner | UGF 1 pF (MHz) | DC gain (dB) | PM, lesser phase (deg) | loop UGF phi2 (MHz) | in-band noise (uV) | room (uV) | SNDR allowed (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 3.160 | 59.55 | 74.4 | 2.189 | 82.5 | 52.1 | 62.1 |
-| ss_cold | 3.104 | 59.69 | 75.7 | 2.121 | 76.1 | 52.1 | 62.8 |
-| ss_hot | 2.637 | 59.29 | 75.1 | 1.810 | 85.4 | 52.1 | 61.8 |
-| ff_cold | 3.909 | 59.43 | 72.6 | 2.759 | 76.9 | 52.1 | 62.7 |
-| ff_hot | 3.318 | 59.36 | 71.9 | 2.357 | 86.2 | 52.1 | 61.8 |
-
-The room is the signal power at -6 dBFS of 0.3 V, 66 dB down (the 60 dB target and its
-6 dB margin, design review R12), less the ideal loop's 79.7 dB of quantization and
-distortion. The total noise includes kT/C, so it is compared with this room directly.
-"SNDR allowed" is the signal over the noise and the ideal loop's share together.
-
-The other needs do not bind:
-
-- **Settling.** The largest step, k1 (|u| + 1) FS = 0.225 V, settles to 2^-11.67 of itself
-  with a GBW of 1.08 MHz, in T/2 less a 100 ns non-overlap, at a slew rate of 2.5 V/us.
-  The specification's 2 MHz into 1 pF binds instead.
-- **DC gain.** In the loop's linear model, a first integrator that leaks as an OTA of
-  38.7 dB makes costs 0.5 dB of in-band quantization noise. The result moves by less than
-  0.1 dB for a quantizer gain from 0.5 to 1.78. The specification's 40 dB binds, and the
-  first cut has 59.3 dB at its worst corner (ss_hot).
-- The binding corners are ss_hot for the UGF (2.64 MHz) and the DC gain, and ff_hot for
-  the margin (71.9 deg) and the noise (86.2 uV).
-
-The least DC gain comes from the linear model, not from the behavioural loop, because one
-record of the behavioural loop does not resolve 0.5 dB. `gain_from_leak` in
-secgm/eqn.tcl runs the loop (16384 samples, -6 dBFS) with a leaky first integrator. Run on
-commit 9770cc0 over 20 to 80 dB in 2 dB steps, its SNDR at gains from 36 to 80 dB wanders
-between 76.7 and 81.6 dB, against 79.7 dB for the ideal loop, and is not monotonic. Where the leak costs much more than that scatter, at 10, 15 and 20 dB, the
-loop and the linear model agree within 2 dB (test `ntf-against-loop`).
+The room is the signal power at -6 dBFS less the corner's goal, less the ideal loop's
+79.7 dB of quantization and distortion. The least DC gain comes from the linear model:
+a first integrator that leaks as an OTA of 38.7 dB costs 0.5 dB of in-band quantization
+noise (test `ntf-against-loop` holds the model against the loop where the leak costs much
+more than the loop's scatter).
 
 ## The prediction check
 
 `make check-prediction` (`bin/secgm check ota1`) holds the analysis against ngspice at
-every corner, on the schematic. The rows are:
+every corner, on the schematic: each transistor's gm and gmb against ngspice's operating
+point; the UGF into 1 pF and the DC gain against ota1_ac and the loop UGF of each phase
+against ota1_int (`signoff sim ... --schematic`); and the in-band noise against the same
+`.noise` folded over the ota1_int bench's phi2 loop UGF. Both sides of the noise row share
+S_w and flicker from `.noise` of the whole OTA, so the row checks the folding and the noise
+bandwidth. Every row must lie within 20 %.
 
-- each transistor's gm and gmb against ngspice's operating point of the same netlist in
-  the ota1_ac configuration;
-- the UGF into 1 pF and the DC gain (in V/V) against the ota1_ac bench, and the loop UGF
-  of each phase against the ota1_int bench, both through `signoff sim ... --schematic`;
-- the in-band noise against the same `.noise` folded over the ota1_int bench's phi2 loop
-  UGF. Both sides share S_w and flicker, so this row checks the folding and the noise
-  bandwidth, not the noise densities.
-
-Every row must lie within 20 %. The command prints one row per device, figure and corner,
-a summary per figure, the median and worst error, and a last line that starts
-`check-prediction: PASS` or `check-prediction: FAIL`, with exit status 0 or 1. It refuses
-to run when the committed bench includes differ from design/dsm.tcl, because the two sides
-would then see two designs.
-
-On commit 9770cc0, 2026-12-23, `make check-prediction` passed with 105 rows, a median
-absolute error of 0.14 % and a worst of +14.5 % (phi1 loop UGF at ff_hot):
+In the CI run of commit 921b87a it passed with 105 rows, a median absolute error of
+0.13 % and a worst of -3.86 % (DC gain at ss_hot):
 
 | figure | rows | median abs error | worst abs error | worst at |
 |---|---|---|---|---|
-| gm | 40 | 0.13 % | 0.36 % | XMT at ss_cold |
-| gmb | 40 | 0.13 % | 0.35 % | XMT at ss_cold |
-| UGF into 1 pF | 5 | 2.70 % | 3.20 % | ff_hot |
-| loop UGF, phi1 | 5 | 13.64 % | 14.48 % | ff_hot |
-| loop UGF, phi2 | 5 | 9.82 % | 10.37 % | ff_hot |
-| DC gain | 5 | 0.72 % | 1.32 % | ss_hot |
-| in-band noise | 5 | 0.76 % | 1.01 % | ff_hot |
+| gm | 40 | 0.12 % | 0.38 % | XMT at ss_cold |
+| gmb | 40 | 0.12 % | 0.37 % | XMT at ss_cold |
+| UGF into 1 pF | 5 | 2.08 % | 2.36 % | ff_cold |
+| loop UGF, phi1 | 5 | 2.45 % | 3.33 % | ff_hot |
+| loop UGF, phi2 | 5 | 1.88 % | 2.51 % | ff_hot |
+| DC gain | 5 | 0.27 % | 3.86 % | ss_hot |
+| in-band noise | 5 | 0.34 % | 0.54 % | ff_hot |
 
-The margins are printed beside the benches but not judged, because 20 % of a margin is no
-bound a designer uses. The model reads them high at every corner: 64.2 against 57.6 deg
-into 1 pF at tt, 74.4 against 68.5 deg in phi1 and 80.0 against 75.9 deg in phi2. Two
-things are missing from the model. The first is the input pair's bulk capacitance on INN,
-about 91 fF at tt, which lowers both phases' feedback factor; the tables hold cgg only.
-The second is the bulk-driven pair's excess phase, because its transit frequency is only 3
-to 5 times the UGF. Both stand in the pending row `secgm:ota-model`, and the sizer must
-have them before it sizes for a 60 deg margin.
+| corner | noise predicted (uV) | noise, ngspice (uV) | error |
+|---|---|---|---|
+| tt | 36.26 | 36.14 | +0.33 % |
+| ss_cold | 33.92 | 33.86 | +0.20 % |
+| ss_hot | 37.39 | 37.27 | +0.34 % |
+| ff_cold | 35.06 | 34.94 | +0.35 % |
+| ff_hot | 38.89 | 38.68 | +0.54 % |
 
-The extracted netlist's figures at tt stand beside the schematic's, not judged:
+The margins are printed beside the benches and not judged. With the parasitics in the
+model, the loop UGF errors fell from 10 to 14.5 % (first cut) to 3.3 % or less, and the
+margins read 2.8 to 4.1 deg high in phi1 and 2.2 to 3.3 deg high in phi2:
+
+| corner | PM phi1 predicted (deg) | ota1_int phi1 (deg) | PM phi2 predicted (deg) | ota1_int phi2 (deg) |
+|---|---|---|---|---|
+| tt | 69.0 | 65.63 | 74.9 | 72.14 |
+| ss_cold | 71.3 | 68.00 | 76.5 | 73.90 |
+| ss_hot | 69.6 | 66.85 | 75.3 | 73.07 |
+| ff_cold | 67.8 | 63.68 | 74.0 | 70.73 |
+| ff_hot | 65.7 | 62.23 | 72.5 | 69.65 |
+
+The rest is the bulk-driven pair's excess phase, which the model leaves out
+(`secgm:ota-model`); the sizer's 64 deg goal counts it. The same report puts the extracted
+netlist's figures at tt beside the schematic's:
 
 | figure | predicted | schematic | extracted |
 |---|---|---|---|
-| UGF into 1 pF (MHz) | 3.160 | 3.077 | 2.879 |
-| DC gain (dB) | 59.55 | 59.52 | 59.52 |
-| PM into 1 pF (deg) | 64.2 | 57.6 | 54.0 |
-| loop UGF phi2 (MHz) | 2.189 | 1.995 | 1.683 |
-| PM, lesser phase (deg) | 74.4 | 68.5 | 67.4 |
-| in-band noise (uV) | 82.5 | 81.9 | 80.8 |
+| UGF into 1 pF (MHz) | 2.636 | 2.692 | 2.528 |
+| DC gain (dB) | 64.9 | 64.89 | 64.89 |
+| loop UGF phi2 (MHz) | 1.379 | 1.353 | 1.131 |
+| PM, lesser phase (deg) | 68.95 | 65.63 | 66.87 |
+| in-band noise (uV) | 36.26 | 36.14 | 35.07 |
 
-Layout costs the UGF another 6 % and the phi2 loop UGF 16 %, and the sizer must leave
-room for this.
+Layout costs the UGF 6 % and the phi2 loop UGF 16 %, as in the first cut.
 
 signoff's fault gm_gmb_swapped plants a swap of gm/ID and gmb/ID in secgm/lut.tcl's
-lookup. In the CI run of a clean clone of commit 9770cc0 (`env HOME= taskset -c 0,1 bash
-.ci/run`, 2026-12-23), signoff's faults check caught it: `make check-prediction` exited
-with status 2 and printed `check-prediction: FAIL`. The same run's own `make
-check-prediction` printed the report above, row for row.
+lookup; in the same CI run the faults check caught it (`check-prediction: FAIL`).
+
+## Sign-off on the extracted cell
+
+In the CI run of commit 921b87a, DRC, LVS and extraction passed, and every row of
+sgm_ota1 was met on Magic's extracted netlist at every corner and mismatch sample
+(30 samples at tt):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| ota1_gain | at least 40 dB | 63.60 dB | ss_hot |
+| ota1_ugf | at least 2 MHz | 2.116 MHz | ss_hot |
+| ota1_pm | at least 60 deg | 63.59 deg | ff_hot |
+| ota1_gain_mc | at least 40 dB | 64.79 dB | tt sample 8 |
+| ota1_ugf_mc | at least 2 MHz | 2.400 MHz | tt sample 8 |
+| ota1_pm_mc | at least 60 deg | 66.14 deg | tt sample 18 |
+| ota1_vbs_fwd_max | at most 0.3 V | 0.160 V | ss_cold |
+| ota1_vbs_fwd_min | at least 0.1 V | 0.119 V | ss_hot |
+| ota1_idd | at most 8 uA | 7.455 uA | ff_hot |
+
+Per corner (`tclsh design/figures.tcl build/signoff/dsm ota1_ac ota1_int` in that clone):
+
+| ota1_ac | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vbs_fwd_v | 0.1598 | 0.1604 | 0.1197 | 0.1599 | 0.1201 |
+| vbs_fwd_min_v | 0.1595 | 0.1597 | 0.1194 | 0.1596 | 0.1201 |
+| iin_na | 0.03363 | 0.007821 | 2.546 | 0.006404 | 2.597 |
+| idd_ua | 7.416 | 7.368 | 7.427 | 7.406 | 7.455 |
+| dc_gain_db | 64.89 | 65.1 | 63.6 | 65.18 | 64.1 |
+| ugf_mhz | 2.528 | 2.421 | 2.116 | 3.041 | 2.652 |
+| pm_ol_deg | 45.2 | 49.49 | 47.27 | 42 | 39.63 |
+
+| ota1_int | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pm_phi1_deg | 66.87 | 69.31 | 68.1 | 65.15 | 63.59 |
+| pm_phi2_deg | 72.51 | 74.35 | 73.5 | 71.19 | 70.06 |
+| loop_ugf_phi1_mhz | 1.397 | 1.326 | 1.171 | 1.693 | 1.495 |
+| loop_ugf_phi2_mhz | 1.131 | 1.07 | 0.9469 | 1.372 | 1.216 |
+
+Each curve crossed 0 dB once. The margin into 1 pF open loop (pm_ol_deg, 39.6 to 49.5 deg)
+is not a row: the OTA never works into 1 pF without feedback.
+
+The faults tail_quarter (tail cut from 12 fingers to 3 in the schematic, which the layout
+follows) and bulks_to_nwell_rail_gbw (input wells tied to VDD in the layout) were both
+caught by spec:ota1_ugf, and metal_spacing by drc, in the same run.
+
+The input current at the hot corners, 2.5 to 2.6 nA, is five times the schematic's
+0.51 nA, about 20 mV of input offset by I/(fs Cs1). Magic gives the TAIL net's diffusion
+107.9 um2 on INN's devices and 31.3 um2 on INP's, against 41.8 um2 each in the schematic,
+so the split between the two inputs is not the real one. The sizer's junction offset
+(4 mV) reads the schematic's junctions. This stays open in `secgm:ota1-input-current`.
+
+## Noise of the extracted cell
+
+design/ota1_noise.sp runs `.noise` on the OTA open loop for S(f) and the integrator in phi2
+for the transfer H(f) from the input noise to OUT. It folds the 1 MHz density over the
+noise bandwidth, the integral of |H|^2 over its in-band value, divided by OSR. It prints
+the bandwidth to 10 MHz and to 1 GHz. `make noise-extracted` runs it on the extracted
+netlist (`signoff extract`) at every corner; on commit 921b87a:
+
+| corner | S at 1 MHz (nV/rtHz) | flicker (uV) | NBW to 10 MHz (MHz) | white folded (uV) | kT/C (uV) | total (uV) | SNDR allowed (dB) | prediction (uV, dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 166.6 | 26.7 | 2.36 | 22.6 | 11.4 | 36.8 | 71.94 | 36.3, 72.05 |
+| ss_hot | 190.7 | 27.0 | 2.25 | 25.3 | 12.4 | 39.0 | 71.51 | 37.4, 71.83 |
+| ff_hot | 189.7 | 26.4 | 2.27 | 25.3 | 12.4 | 38.6 | 71.59 | 38.9, 71.54 |
+
+Flicker is the deck's 1 Hz to 1 kHz integral less S(1 MHz) x 1 kHz; kT/C is the equation
+layer's; the SNDR takes the same room and quantization share as the sizer. Measured so,
+the extracted cell allows 71.94 dB at tt, 0.06 dB under the design's 72 dB goal, and
+71.51 dB at its worst corner, ss_hot; every corner holds the 70 dB stretch row.
+
+Integrated to 1 GHz, the same deck's noise bandwidth is 5.4 to 5.8 MHz, and the SNDR
+allowed falls to 70.37 dB at tt and 69.61 dB at ss_hot. From 100 MHz to 1 GHz |H|^2 stays
+at 0.28 to 0.31 % of its in-band value (read off the schematic run at tt with 0.18 V of
+forward bias): a capacitive path from INP through the pair's junction and Cc to OUT. There
+the 1 MHz density no longer stands for the OTA's noise. Which of the two
+the sampled loop sees is for the ota_noise bench's sampled transient (`secgm:ota1-noise`,
+`secgm:bench:ota_noise`).
+
+The review of the equation layer proposed a noise gain of (1 + Cp/Cs1) at INN, with Cp
+the pair's bulk capacitance; with the resized pair's 0.52 pF that would be +6 dB. A charge
+balance at INN says otherwise for the band. Let v(k) be the OTA's input noise at the end
+of phi2 in cycle k, which INN follows. Cs1's top plate sits at VCMI in phi1 and at
+VCMI + v(k) in phi2, so Cs1 moves Cs1 v(k) into Cf1 each cycle, while Cp and Cf1, always
+on INN, move (Cp + Cf1)(v(k) - v(k-1)). The first term is the noise referred to the input
+at a gain of 1; the second is a first difference, shaped by |1 - z^-1|^2, about
+(2 pi f/fs)^2, at most 6.0e-4 in the band. The equation layer follows this and adds no noise
+gain; the ota_noise bench must settle it.
+
+## Input well forward bias
+
+The forward bias is 0.16 V at tt and the cold corners and 0.12 V at the hot ones. A
+0.675 V DAC step kicks the well through Cs1. design/ota1_kick.sp simulates the kick; the
+sizer runs it with the design's 100 ns DAC edge and takes its peak (0.289 V at tt, 0.288 V
+at ss_cold, 0.255 V at ss_hot, `make size`). With the deck's own 2 ns edge
+(`tclsh design/corners.tcl design/ota1_kick.sp`) the schematic peaks at 0.370 V at tt,
+0.372 V at ss_cold and 0.378 V at ff_cold, over the 0.3 V rule, and the extracted cell,
+with its well and wiring capacitance on INN, at 0.307, 0.306 and 0.311 V. The DAC switches
+(plan step 4) must therefore not make the edge faster than 100 ns, and the sgm_vcmi and
+mod benches must bound the peak. The deck does not converge on the extracted cell at
+ss_hot (timestep too small about 20 ps into the run), which stands in `secgm:eqn-peak-bias`.
+
+The equation layer's peak reads low against the simulation (`secgm:eqn-peak-bias`), which
+is why the sizer takes the simulated one.
+
+## Corner crossings
+
+design/crossings.toml adds five corners to signoff/dsm.toml: ss at 1.26 V (-20 and 85 C),
+ff at 1.14 V and 85 C, and ss at 1.14 V with the resistor and capacitor corners low (-20
+and 85 C). It was run once, outside CI, on the extracted cell of commit 921b87a:
+`signoff sim design/crossings.toml ota1_ac --corner NAME --samples 0`, and the same for
+ota1_int.
+
+| crossing | dc_gain_db | ugf_mhz | pm_deg | vbs_fwd_v, vbs_fwd_min_v | idd_ua | rows |
+|---|---|---|---|---|---|---|
+| ss_1v26_cold | 65.32 | 2.477 | 69.08 | 0.1804, 0.1798 | 7.403 | all met |
+| ss_1v26_hot | 63.71 | 2.154 | 68.04 | 0.1405, 0.1401 | 7.452 | all met |
+| ff_1v14_hot | 63.94 | 2.607 | 63.77 | 0.0993, 0.0993 | 7.430 | ota1_vbs_fwd_min missed (0.0993 V against at least 0.1 V) |
+| ss_rc_low_cold | 65.10 | 3.037 | 64.76 | 0.1604, 0.1597 | 7.368 | all met |
+| ss_rc_low_hot | 63.60 | 2.636 | 63.29 | 0.1197, 0.1194 | 7.427 | all met |
+
+The input current at ss with 1.26 V and 85 C is 4.28 nA (iin_na), at 0.14 V of forward
+bias.
+
+The benches' VCMI table is keyed by supply and temperature, so each crossing takes the
+VCMI of the specification's corner at its supply and temperature. At ff with 1.14 V and
+85 C that is ss_hot's 0.585 V, where ff needs 0.558 V, and the least forward bias falls
+under 0.1 V. The cell is not at fault; sgm_vcmi, which tracks the process, must hold the
+window there, and the case stays open in `secgm:ota1-crossing-ff-1v14`.
 
 ## Noise against current, mirror length and full scale
 
-design/ota1_tradeoff.tcl analyses scaled copies of the first cut. Every transistor's
-finger count and the Miller capacitor's area grow with the OTA's current, so each device
-keeps its current density and gm/ID, and the OTA keeps its GBW. Three rows instead give the
-mirror (XMN1, XMN2) a longer gate at the same fingers. A full scale of 0.45 V needs k1 =
-0.3 V / (1.464 x 0.45 V) = 0.455 to keep x1 inside the output range, so Cf1 grows to
-1.1 pF. Each row gives tt and the corner with the least SNDR allowed. The table was made by
-`tclsh design/ota1_tradeoff.tcl` on commit 9770cc0, 2026-12-23, in 157 s.
+This table chose the full scale and the mirror length before the sizer existed.
+design/ota1_tradeoff.tcl analyses scaled copies of the first cut: every transistor's
+finger count and the Miller capacitor's area grow with the current, so each device keeps
+its current density and gm/ID. Three rows give the mirror a longer gate at the same
+fingers. A 0.45 V full scale needs k1 = 0.3 V / (1.464 x 0.45 V) = 0.455. The table was
+made by `tclsh design/ota1_tradeoff.tcl` on commit 9770cc0, 2026-12-23, with the white
+floor then sought up to 10 MHz and the room of the 60 dB row with its 6 dB margin:
 
 | OTA1 current (uA) | mirror L (um) | full scale (V) | corner | k1 | flicker (uV) | white folded (uV) | kT/C (uV) | total (uV) | room (uV) | SNDR allowed (dB) | largest term |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 2 | 1 | 0.3 | tt | 0.500 | 123.2 | 54.5 | 11.4 | 135.2 | 52.1 | 57.9 | flicker |
-| 2 | 1 | 0.3 | ff_hot | 0.500 | 125.2 | 63.5 | 12.4 | 141.0 | 52.1 | 57.5 | flicker |
 | 2 | 1 | 0.45 | tt | 0.455 | 123.2 | 55.3 | 11.4 | 135.5 | 78.2 | 61.3 | flicker |
-| 2 | 1 | 0.45 | ff_hot | 0.455 | 125.2 | 64.4 | 12.4 | 141.4 | 78.2 | 61.0 | flicker |
-| 4 | 1 | 0.3 | tt | 0.500 | 87.1 | 39.5 | 11.4 | 96.4 | 52.1 | 60.8 | flicker |
-| 4 | 1 | 0.3 | ff_hot | 0.500 | 88.6 | 46.2 | 12.4 | 100.6 | 52.1 | 60.4 | flicker |
-| 4 | 1 | 0.45 | tt | 0.455 | 87.1 | 40.1 | 11.4 | 96.6 | 78.2 | 64.2 | flicker |
-| 4 | 1 | 0.45 | ff_hot | 0.455 | 88.6 | 46.9 | 12.4 | 101.0 | 78.2 | 63.9 | flicker |
 | 5.5 (first cut) | 1 | 0.3 | tt | 0.500 | 74.3 | 33.9 | 11.4 | 82.5 | 52.1 | 62.1 | flicker |
 | 5.5 (first cut) | 1 | 0.3 | ff_hot | 0.500 | 75.5 | 39.6 | 12.4 | 86.2 | 52.1 | 61.8 | flicker |
 | 5.5 | 1 | 0.45 | tt | 0.455 | 74.3 | 34.4 | 11.4 | 82.7 | 78.2 | 65.5 | flicker |
-| 5.5 | 1 | 0.45 | ff_hot | 0.455 | 75.5 | 40.2 | 12.4 | 86.5 | 78.2 | 65.2 | flicker |
-| 6 | 1 | 0.3 | tt | 0.500 | 71.2 | 32.5 | 11.4 | 79.0 | 52.1 | 62.5 | flicker |
-| 6 | 1 | 0.3 | ff_hot | 0.500 | 72.3 | 38.0 | 12.4 | 82.6 | 52.1 | 62.1 | flicker |
-| 6 | 1 | 0.45 | tt | 0.455 | 71.2 | 33.0 | 11.4 | 79.3 | 78.2 | 65.9 | flicker |
-| 6 | 1 | 0.45 | ff_hot | 0.455 | 72.3 | 38.6 | 12.4 | 82.9 | 78.2 | 65.5 | flicker |
 | 8 | 1 | 0.3 | tt | 0.500 | 61.6 | 28.2 | 11.4 | 68.7 | 52.1 | 63.7 | flicker |
-| 8 | 1 | 0.3 | ff_hot | 0.500 | 62.6 | 33.0 | 12.4 | 71.9 | 52.1 | 63.3 | flicker |
 | 8 | 1 | 0.45 | tt | 0.455 | 61.6 | 28.7 | 11.4 | 68.9 | 78.2 | 67.0 | flicker |
-| 8 | 1 | 0.45 | ff_hot | 0.455 | 62.6 | 33.5 | 12.4 | 72.1 | 78.2 | 66.7 | flicker |
-| 5.5 | 2 | 0.3 | tt | 0.500 | 59.9 | 33.6 | 11.4 | 69.6 | 52.1 | 63.6 | flicker |
-| 5.5 | 2 | 0.3 | ff_hot | 0.500 | 60.3 | 39.7 | 12.4 | 73.3 | 52.1 | 63.1 | flicker |
-| 5.5 | 2 | 0.45 | tt | 0.455 | 59.9 | 34.1 | 11.4 | 69.9 | 78.2 | 66.9 | flicker |
-| 5.5 | 2 | 0.45 | ff_hot | 0.455 | 60.3 | 40.3 | 12.4 | 73.6 | 78.2 | 66.5 | flicker |
 | 5.5 | 4 | 0.3 | tt | 0.500 | 47.8 | 33.3 | 11.4 | 59.4 | 52.1 | 64.9 | flicker |
-| 5.5 | 4 | 0.3 | ff_hot | 0.500 | 47.8 | 39.4 | 12.4 | 63.2 | 52.1 | 64.4 | flicker |
 | 5.5 | 4 | 0.45 | tt | 0.455 | 47.8 | 33.9 | 11.4 | 59.7 | 78.2 | 68.2 | flicker |
-| 5.5 | 4 | 0.45 | ff_hot | 0.455 | 47.8 | 40.0 | 12.4 | 63.5 | 78.2 | 67.7 | flicker |
 | 8 | 4 | 0.3 | tt | 0.500 | 39.6 | 27.8 | 11.4 | 49.7 | 52.1 | 66.4 | flicker |
-| 8 | 4 | 0.3 | ff_hot | 0.500 | 39.6 | 32.8 | 12.4 | 52.9 | 52.1 | 65.9 | flicker |
 | 8 | 4 | 0.45 | tt | 0.455 | 39.6 | 28.2 | 11.4 | 50.0 | 78.2 | 69.6 | flicker |
 | 8 | 4 | 0.45 | ff_hot | 0.455 | 39.6 | 33.3 | 12.4 | 53.2 | 78.2 | 69.1 | flicker |
 
-For the first cut's point, measured noise stands beside the prediction at tt:
+(A selection of the table's 32 rows. The script scales cells/sgm_ota1.spice with the
+design's VCMI and goals, so run today it scales the resized cell and gives other figures.)
+Flicker binds in every row, and the first cut's mirror carried 87 % of the band's power.
+A mirror of L 4 um is the cheapest lever, and 0.45 V of full scale adds 3.5 dB of room.
+Scaling the first cut could not reach 72 dB within 8 uA; the sizer reached it by a larger
+pair at a lower current density (8 nA/um, 48 fingers a side) and a mirror at gm/ID 19.
 
-| source | in-band noise at tt (uV) |
-|---|---|
-| prediction (`bin/secgm analyse ota1`, commit 9770cc0) | 82.5 |
-| the check's reference: the same `.noise` folded over the ota1_int bench's phi2 loop UGF (`make check-prediction`, commit 9770cc0) | 81.9 |
-| design/ota1_noise.sp: the noise bandwidth integrated from the integrator's own transfer (`make gmid`, 2026-12-23, in "sgm_ota1: the first cut") | 84 |
-
-### What binds where
-
-- **Flicker binds in every row.** In the first cut the mirror carries 87 % of the band's
-  noise power (42.5 % XMN1, 44.0 % XMN2 at tt) and the pair 13 %. The white floor is 76 %
-  mirror as well. A larger pair alone therefore does little.
-- **Current alone does not reach the room at 0.3 V.** At constant gm/ID the noise power
-  goes as one over the current. 8 uA, the OTA1 budget, still gives 72 uV at ff_hot against
-  52 uV of room.
-- **The mirror's gate length is the cheapest lever.** At 5.5 uA, a mirror of L 4 um cuts
-  flicker from 75 to 48 uV without more current, because its gm falls and its area grows.
-  With 8 uA and L 4 um the OTA meets the 0.3 V room at tt (49.7 uV) and misses it by 0.8 uV
-  at ff_hot (52.9 uV).
-- **A 0.45 V full scale adds 3.5 dB of room.** With it, 5.5 uA and a mirror of L 2 um meet
-  the room at every corner (73.6 uV at ff_hot against 78.2 uV). The larger full scale
-  raises the DAC kick on the input well, though (see below), and sets VREFP and VREFN at
-  1.05 and 0.15 V.
-- **White noise is the second term** (28 to 64 uV), and kT/C of 0.5 pF (11 to 12 uV) never
-  binds.
-- The hot corners are worst, because S_w grows with temperature (233 to 235 nV/rtHz hot
-  against 175 to 176 nV/rtHz cold).
-
-A longer mirror raises V(N0) and so takes headroom from the pair. The analysis solved
-every row at every corner, but the margin of the pair's VDS at ss_cold must be checked when
-the sizer chooses L.
-
-## Input well forward bias
-
-The equation layer's peak forward bias is the static bias plus the DAC kick
-dV Cs1/(Cs1 + Cf1 + Cin), shaped by the DAC edge and the loop's time constant. For the
-largest step of 0.45 V in 2 ns it gives 0.33 V at every corner, over the 0.3 V limit, and
-0.23 V for a 200 ns edge.
-
-The equation holds OUT still during the kick, and it reads low. design/ota1_kick.sp
-simulates 0.24 V of kick at tt (0.44 V peak) where the equation gives 0.13 V. With OUT
-free to follow INN through Cf1, the kick would be 0.376 V. The test `kick-between-bounds`
-holds the simulated kick between the two bounds, and the pending row
-`secgm:eqn-peak-bias` keeps the miss open. Until the equation is mended, the peak must be
-bounded by simulation, in the sgm_vcmi and mod benches.
-
-## Limits of the analysis
+## Limits
 
 - The topology is fixed: a two-stage Miller OTA with a bulk-driven pfet_01v8 pair and an
   nfet mirror, devices named as in cells/sgm_ota1.spice.
-- The model leaves out the pair's bulk capacitance and excess phase (`secgm:ota-model`).
-- The white noise folds without the noise gain that the parasitic at INN adds, about
-  (1 + Cp/Cs1). This is about +0.5 dB at tt and stands in `secgm:bench:ota_noise`.
-- The schematic gives the pair no diffusion areas. The input junction current and its
-  charge, which the equation layer can compute, are therefore not predicted for the first
-  cut (`secgm:ota1-input-current`).
-- Switches are not built, so there are no Ron rows yet (`secgm:switches`).
+- Fingers are the tables' widths (pfet_01v8 4 um, nfet_01v8_lvt 2 um), so the cell has 145
+  transistor fingers and 162 extracted devices with dummies and the MIM. Wider fingers in
+  the models' 7 um bin need tables at that width (`secgm:ota-sizing`, R16).
+- The model leaves out the pair's excess phase (`secgm:ota-model`).
+- The sizer's noise and junction figures are the schematic's; the extracted cell's
+  input current is five times higher (`secgm:ota1-input-current`).
+- A ngspice failure in the sizer's runs stops it with ngspice's message; the kick deck
+  failed so once, in the variant with a mirror gm/ID of 16.

@@ -9,7 +9,7 @@ they are, not by name:
 |---|---|
 | bulk-driven input pair | pfets whose bulk is not their source |
 | current sources | pfets whose bulk is their source |
-| mirror and second stage | nfets |
+| mirror and second stage | nfets, one array for each gate length |
 | Miller capacitor | the cap_mim_m3_1 |
 
 The result is one flat cell, `build/mag/sgm_ota1.mag`. You draw it and plot it with:
@@ -27,10 +27,10 @@ place of painting, so the caller can measure and move a structure before it is p
 
 | part | what is drawn |
 |---|---|
-| nfets XMN1, XMN2, XMN3 | one row, fingers in pairs sharing a drain, interdigitated; gate pads of N0 above, of N1 below; a dummy at each end (d = g = s = VSS); p+ guard ring to VSS |
-| input pair XMP1 (A), XMP2 (B) | 2x2 common centroid: A1 B1 over B2 A2, 6 fingers a segment (m = 12). Each segment in its own n-well, which is the device's bulk and so the input (INN for A, INP for B), tapped by an n+ ring inside the well; each well closed by its own p+ ring to VSS (it also takes the substrate current of the forward-biased source junctions). A dummy at each end of each segment |
-| current sources XMB, XMT, XMP3 | folded into the number of rows that gives the smallest cell (3 now), pairs of fingers spread evenly along the rows (XMB in the middle row); each row in a VDD n-well with an n+ ring to VDD; dummies at the ends on VDD |
-| XCC (MIM, cap_mim_m3_1 11 x 11) | over the current sources, metal3 bottom plate (OUT) with via2 tabs onto the OUT tracks, metal4 top plate (N1) brought to the N1 trunk by a stacked via3/via2/via1 |
+| nfets XMN3, then XMN1 and XMN2 | one array for each gate length, the longer nearer the pair: XMN3 (L 0.58 um) in its own row, the mirror (L 4 um) in one row with its fingers in pairs sharing a drain, interdigitated; in an array the first gate net's pads are above and the other's below; a dummy at each end of each row (d = g = s = VSS); each array in its own p+ guard ring to VSS |
+| input pair XMP1 (A), XMP2 (B) | 2x2 common centroid: A1 B1 over B2 A2, 24 fingers a segment (m = 48). Each segment in its own n-well, which is the device's bulk and so the input (INN for A, INP for B), tapped by an n+ ring inside the well; each well closed by its own p+ ring to VSS (it also takes the substrate current of the forward-biased source junctions). A dummy at each end of each segment |
+| current sources XMB, XMT, XMP3 | folded into the number of rows that gives the smallest cell (2 now), pairs of fingers spread evenly along the rows; each row in a VDD n-well with an n+ ring to VDD; dummies at the ends on VDD |
+| XCC (MIM, cap_mim_m3_1 15.3 x 15.3) | over the current sources, metal3 bottom plate (OUT) with via2 tabs onto the OUT tracks, metal4 top plate (N1) brought to the N1 trunk by a stacked via3/via2/via1 |
 
 Each row carries its nets on horizontal metal2 tracks to vertical metal1 trunks, four in
 the left channel (VSS, TAIL, N0, INN) and five in the right (VDD, OUT, IBIAS, INP, N1, the
@@ -38,9 +38,10 @@ top plate's outermost). The six ports are labelled as ports on their trunks, in 
 `.subckt` order; TAIL, N0 and N1 are plain labels on theirs. One ground: VSS is the only
 substrate tie.
 
-The cell is 31.13 x 46.12 um, 1436 um2 (signoff's `sgm_ota1.area_um2`), with 260 fF of
+The cell is 77.57 x 42.08 um, 3264 um2 (signoff's `sgm_ota1.area_um2`), with 541 fF of
 wiring capacitance in the extracted netlist (`sgm_ota1.wiring_fF`). These figures come
-from `make layout` and `signoff run signoff/dsm.toml` at commit e1025b3 on 2026-12-23.
+from `make layout` and `signoff run signoff/dsm.toml` in the CI run of commit 921b87a on
+2026-12-23. The first cut was 31.13 x 46.12 um, 1436 um2.
 
 ## Dummies and LVS
 
@@ -48,8 +49,8 @@ A dummy shares the end source/drain of its segment and has its gate tied to that
 (met1 bridge over its gate pad): drain, gate and source on one net, so it conducts nothing.
 signoff's comparison drops such devices before netgen is called (`reduce` drops every
 device whose d, g and s are one net; the bulk may differ), so the schematic needs no
-dummies: 69 devices are extracted (52 fingers, 16 dummies, the MIM), and netgen matches the
-9 merged devices. The extracted netlist that the benches simulate keeps the dummies.
+dummies: 162 devices are extracted (145 fingers, 16 dummies, the MIM), and netgen matches
+the 9 merged devices. The extracted netlist that the benches simulate keeps the dummies.
 
 Cost of the dummies in the pair: an end dummy's gate and diffusion face the input well. A
 pfet w=4 l=1 with d = g = s against its well, tt, showed 9 fF (gate 0.2 V below the well)
@@ -64,9 +65,10 @@ diffusion environment, the dummies can become poly on field oxide.
 
 - Gate length at least 0.58 um (a via on every gate pad between the source/drain stubs);
   shorter is refused with a message.
-- Two gate nets at most among the nfets (one row of pads above, one below).
+- Two gate nets at most among the nfets of one gate length (one row of pads above, one
+  below); the current sources share one gate length.
 - The pair's gate must be the substrate net (its gate bus also takes the p+ rings).
 - One MIM with m = 1; any w and l that fit.
 - Finger counts any integer: an odd count leaves a single finger, which starts a new
-  diffusion with its own dummies (e.g. the `tail_quarter` fault's XMT m=2, and m = 1, 3, 7,
-  9 were drawn and passed DRC and LVS).
+  diffusion with its own dummies (e.g. the `tail_quarter` fault's XMT m=3 and XMN3's m=7;
+  m = 1, 3, 7 and 9 were drawn and passed DRC and LVS).
