@@ -320,13 +320,14 @@ proc ::secgm::ota::model {ss cc {par {}}} {
 
 # Give the open-loop gain from INP to OUT at F (Hz) with C2 (F) on OUT, as {re im}
 # Two nodes, N1 and OUT, joined by Cc, with the mirror's pole-zero pair in front. The
-# sign is taken so that the gain at DC is positive.
+# input also feeds N1 forward through cff (the pair's drain junction), which the first
+# stage's current takes away from. The sign is taken so that the gain at DC is positive.
+# M is a model from secgm::ota::model, every key given.
 proc ::secgm::ota::response {m c2 f} {
     variable pi
     dict with m {}
     set s [list 0.0 [expr {2 * $pi * $f}]]
     set mirror [cdiv [cadd {1.0 0.0} [cmul $s [list [expr {0.5 / $wm}] 0.0]]] [cadd {1.0 0.0} [cmul $s [list [expr {1.0 / $wm}] 0.0]]]]
-    if {![info exists cff]} {set cff 0.0}
     set d2 [cadd [list $g2 0.0] [cmul $s [list [expr {$c2 + $cc}] 0.0]]]
     set n2 [csub [cmul $s [list $cc 0.0]] [list $gm2 0.0]]
     set y11 [csub [cadd [list $g1 0.0] [cmul $s [list [expr {$c1 + $cc}] 0.0]]] [cdiv [cmul [cmul $s [list $cc 0.0]] $n2] $d2]]
@@ -400,7 +401,6 @@ proc ::secgm::ota::figures {m loads} {
     variable pi
     dict with loads {}
     dict with m {}
-    if {![info exists cin]} {set cin 0.0}
     set cpin [expr {$cpin + $cin}]
     set out [dict create gbw [expr {$gm1 / (2 * $pi * $cc)}] \
         dc_gain [expr {$gm1 / $g1 * $gm2 / $g2}]]
@@ -415,6 +415,23 @@ proc ::secgm::ota::figures {m loads} {
             p2 [expr {$gm2 * $cc / (2 * $pi * ($c1 * $c2 + $cc * ($c1 + $c2)))}]]
     }
     return $out
+}
+
+# Put CTX's VCMI, bias and loads in place of a deck's two include lines
+# LINES is the deck's lines; PATH names it in an error. A deck without either line is
+# refused. Returns the lines.
+proc ::secgm::ota::levels {lines ctx path} {
+    set params [list vcm=[format %.6g [dict get $ctx vcm]] ibias=[format %.6g [dict get $ctx ibias]]]
+    dict for {key value} [dict get $ctx loads] {lappend params $key=[format %.6g $value]}
+    foreach {include line} [list benches/ota1_vcmi.inc "vvcmi vcmi 0 [format %.6g [dict get $ctx vcmi]]" \
+            benches/ota1_loads.inc ".param [join $params]"] {
+        set i [lsearch -exact $lines ".include $include"]
+        if {$i < 0} {
+            return -code error -errorcode {SECGM OTA DECK} "$path has no line '.include $include'"
+        }
+        lset lines $i $line
+    }
+    return $lines
 }
 
 # Make the measurement deck from the ota1_ac bench
@@ -435,16 +452,7 @@ proc ::secgm::ota::deck {bench devs band ctx} {
     set out [lrange $lines 0 [expr {$cut - 1}]]
 
     # Put the analysis's own levels in place of the bench's includes
-    set params [list vcm=[format %.6g [dict get $ctx vcm]] ibias=[format %.6g [dict get $ctx ibias]]]
-    dict for {key value} [dict get $ctx loads] {lappend params $key=[format %.6g $value]}
-    foreach {include line} [list benches/ota1_vcmi.inc "vvcmi vcmi 0 [format %.6g [dict get $ctx vcmi]]" \
-            benches/ota1_loads.inc ".param [join $params]"] {
-        set i [lsearch -exact $out ".include $include"]
-        if {$i < 0} {
-            return -code error -errorcode {SECGM OTA DECK} "$bench has no line '.include $include'"
-        }
-        lset out $i $line
-    }
+    set out [levels $out $ctx $bench]
     lappend out .control "set sqrnoise" op
     dict for {name d} $devs {
         if {[dict get $d type] eq "c"} continue
@@ -601,30 +609,24 @@ proc ::secgm::ota::measure {dir corner lib bench cell devs band ctx} {
 # VCM + u FS to VREFN at VCM - FS) in the design's DAC edge time.
 proc ::secgm::ota::kick_deck {kick ctx design edge} {
     set fh [open $kick]
-    set text [read $fh]
+    set lines [levels [split [read $fh] \n] $ctx $kick]
     close $fh
     set u [expr {10 ** ([dict get $design amp_dbfs] / 20.0)}]
     set fs [dict get $design fullscale]
     set vcm [dict get $design vcm]
-    set params [list vcm=[format %.6g $vcm] ibias=[format %.6g [dict get $ctx ibias]]]
-    dict for {key value} [dict get $ctx loads] {lappend params $key=[format %.6g $value]}
     set step [format ".param vin=%.6g vref=%.6g tedge=%.6g" [expr {$vcm + $u * $fs}] [expr {$vcm - $fs}] $edge]
-    set lines {}
-    set seen {}
-    foreach line [split $text \n] {
-        switch -regexp -- $line {
-            {^\.include cells/sgm_ota1\.spice\s*$} {lappend seen cell; continue}
-            {^\.include benches/ota1_vcmi\.inc\s*$} {lappend seen vcmi; set line "vvcmi vcmi 0 [format %.6g [dict get $ctx vcmi]]"}
-            {^\.include benches/ota1_loads\.inc\s*$} {lappend seen loads; set line ".param [join $params]"}
-            {^\.param vin=} {lappend seen step; set line $step}
-        }
-        lappend lines $line
+
+    # The cell comes from the run's header, and the step from the design
+    set i [lsearch -exact $lines ".include cells/sgm_ota1.spice"]
+    if {$i < 0} {
+        return -code error -errorcode {SECGM OTA DECK} "$kick has no line '.include cells/sgm_ota1.spice'"
     }
-    foreach part {cell vcmi loads step} {
-        if {$part ni $seen} {
-            return -code error -errorcode {SECGM OTA DECK} "$kick has no [dict get {cell {line '.include cells/sgm_ota1.spice'} vcmi {line '.include benches/ota1_vcmi.inc'} loads {line '.include benches/ota1_loads.inc'} step {'.param vin=' line}} $part]"
-        }
+    set lines [lreplace $lines $i $i]
+    set i [lsearch -regexp $lines {^\.param vin=}]
+    if {$i < 0} {
+        return -code error -errorcode {SECGM OTA DECK} "$kick has no '.param vin=' line"
     }
+    lset lines $i $step
     return [join $lines \n]
 }
 

@@ -60,6 +60,28 @@ test design-inputs "design/dsm.tcl gives the OTA's bias, VCMI per corner and loa
     set d [::secgm::design::load]
     list [dict get $d ibias] [dict keys [dict get $d vcmi]] [dict get $d cs1] [dict get $d cf1] [dict get $d k1]
 } -result {0.5e-6 {tt ss_cold ss_hot ff_cold ff_hot} 0.5e-12 1.1e-12 0.454545454545}
+# A generated file that the design names
+# design/dsm.tcl itself, copied with its VCMI file beside it, loads; a missing generated
+# file, or one that sets a key the design file gives, is refused.
+proc generated_case {dir vcmi_text} {
+    set dir [makeDirectory $dir]
+    file copy -force [file join $::root design dsm.tcl] [file join $dir dsm.tcl]
+    if {$vcmi_text ne ""} {
+        set fh [open [file join $dir ota1_vcmi.tcl] w]
+        puts $fh $vcmi_text
+        close $fh
+    }
+    return [file join $dir dsm.tcl]
+}
+test design-generated "the generated VCMI file beside the design is read" -body {
+    dict get [::secgm::design::load [generated_case gen-good [viewFile [file join $root design ota1_vcmi.tcl]]]] vcmi tt
+} -result [dict get [::secgm::design::load] vcmi tt]
+test design-generated-missing "a design naming a generated file that is not there is refused" -body {
+    failure {::secgm::design::load [generated_case gen-missing ""]}
+} -match glob -result {{SECGM DESIGN GARBLED} {*dsm.tcl: it names a generated file ota1_vcmi.tcl, and there is no *ota1_vcmi.tcl}}
+test design-generated-reset "a generated file may not set a key the design file gives" -body {
+    failure {::secgm::design::load [generated_case gen-reset "dict set design vcmi {tt 0.6}\ndict set design cs1 1e-12"]}
+} -match glob -result {{SECGM DESIGN GARBLED} {*dsm.tcl: ota1_vcmi.tcl sets cs1 again}}
 test design-k1-ratio "a k1 that is not cs1/cf1 is refused" -body {
     failure {::secgm::design::load [design_with {^dict set design cf1 } {dict set design cf1 1e-12}]}
 } -match glob -result {{SECGM DESIGN VALUE} {*design-case.tcl: k1 0.454545454545 is not cs1/cf1 = 0.5}}
@@ -120,7 +142,7 @@ test mim-no-parameters "a capacitor corner with no parameter file is refused" -b
 # One dominant pole: gm1/Cc = 2 pi 1 MHz x 1 pF, second stage fast and stiff, mirror pole
 # far out. DC gain = gm1/g1 x gm2/g2 = 6.2832e-6/1e-9 x 1/1e-6 = 6.2832e9; the UGF is
 # 1 MHz and the margin 90 deg.
-set pole {gm1 6.283185307e-6 g1 1e-9 c1 1e-18 gm2 1.0 g2 1e-6 cc 1e-12 wm 1e15}
+set pole {gm1 6.283185307e-6 g1 1e-9 c1 1e-18 gm2 1.0 g2 1e-6 cc 1e-12 wm 1e15 cin 0.0 cff 0.0}
 test response-dc "the DC gain of the hand model is gm1/g1 gm2/g2, positive" -body {
     lassign [::secgm::ota::response $pole 1e-12 0.0] re im
     list [format %.5g $re] [expr {abs($im) < 1e-9}]
@@ -133,6 +155,16 @@ test crossing-beta "a feedback factor of 0.5 halves the loop's crossing" -body {
     set x [::secgm::ota::crossing $pole 1e-12 0.5]
     format %.4f [expr {[dict get $x ugf] / 1e6}]
 } -result 0.5000
+# The feed-forward through the pair's drain junction
+# With cff = gm1/(2 pi 1 MHz), the first stage's numerator at 1 MHz is gm1 - j gm1, so the
+# gain's magnitude there is sqrt(2) times the one without it, and at DC it is unchanged.
+test response-feedforward "a feed-forward cff makes the numerator gm1 - s cff" -body {
+    set ff [dict replace $pole cff [expr {6.283185307e-6 / (2 * acos(-1) * 1e6)}]]
+    lassign [::secgm::ota::response $pole 1e-12 1e6] a b
+    lassign [::secgm::ota::response $ff 1e-12 1e6] c d
+    lassign [::secgm::ota::response $ff 1e-12 0.0] e
+    list [format %.5f [expr {hypot($c, $d) / hypot($a, $b)}]] [format %.5g $e]
+} -result {1.41421 6.2832e+09}
 test crossing-dead "a dead amplifier never crosses: ugf 0 and pm -180" -body {
     set x [::secgm::ota::crossing [dict replace $pole gm1 1e-30] 1e-12 1.0]
     list [dict get $x ugf] [dict get $x pm] [dict get $x crossings]
@@ -145,7 +177,7 @@ test crossing-dead "a dead amplifier never crosses: ugf 0 and pm -180" -body {
 test crossing-two-poles "two equal poles give the hand margin of 36.87 deg" -body {
     set w [expr {2 * acos(-1) * 1e6}]
     # Stage 1: gm1 10e-6, g1 1e-6, c1 g1/w; stage 2 gain 1 with its pole at w; no Cc
-    set m [dict create gm1 10e-6 g1 1e-6 c1 [expr {1e-6 / $w}] gm2 1e-6 g2 1e-6 cc 1e-30 wm 1e30]
+    set m [dict create gm1 10e-6 g1 1e-6 c1 [expr {1e-6 / $w}] gm2 1e-6 g2 1e-6 cc 1e-30 wm 1e30 cin 0.0 cff 0.0]
     set x [::secgm::ota::crossing $m [expr {1e-6 / $w}] 1.0]
     list [format %.4f [expr {[dict get $x ugf] / 1e6}]] [format %.2f [dict get $x pm]]
 } -result {3.0000 36.87}
@@ -189,6 +221,14 @@ test figures-phases "each phase's feedback factor, load and loop UGF follow the 
         [format %.5f [dict get $f phi2 beta]] [format %.5f [expr {[dict get $f phi2 c2] * 1e12}]] \
         [format %.4f [expr {[dict get $f phi2 ugf] / 1e6}]] [format %.4f [expr {[dict get $f gbw] / 1e6}]]
 } -result {0.95238 0.44762 0.64516 0.40484 0.6452 1.0000}
+
+# The pair's input capacitance on INN counts with cpin
+# cin 0.45 pF: phi1 beta = 1/(1 + 0.5) = 0.66667; phi2 beta = 1/(1 + 1) = 0.5.
+test figures-cin "the model's cin lowers both phases' feedback factor as cpin would" -body {
+    set loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}
+    set f [::secgm::ota::figures [dict replace $pole cin 0.45e-12] $loads]
+    list [format %.5f [dict get $f phi1 beta]] [format %.5f [dict get $f phi2 beta]]
+} -result {0.66667 0.50000}
 
 # Add the noise terms of one corner
 # kT/C 2 x 1.380649e-23 x 300.15 / (0.5e-12 x 128) = 1.2950e-10, white

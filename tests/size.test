@@ -102,7 +102,7 @@ test size-within-reach "a 60 dB goal is met, with the pair and mirror at their d
 # The DAC kick deck that the sizer runs for the peak forward bias
 # By hand for the design at -6 dBFS (u = 0.501187) and 0.45 V of full scale about 0.6 V:
 # VIN 0.6 + 0.501187 x 0.45 = 0.825534 V steps to VREFN 0.6 - 0.45 = 0.15 V.
-set kctx {vcmi 0.636 ibias 5e-07 loads {cs1 5e-13 cf1 1.1e-12}}
+set kctx {vcm 0.6 vcmi 0.636 ibias 5e-07 loads {cs1 5e-13 cf1 1.1e-12}}
 test kick-deck-hand "the kick deck takes the design's step, the corner's VCMI and the loads" -body {
     set text [::secgm::ota::kick_deck [file join $root design ota1_kick.sp] $kctx [::secgm::design::load] 100e-9]
     list [regexp -line -inline {^\.param vin=.*$} $text] [regexp -line -inline {^vvcmi .*$} $text] \
