@@ -1,12 +1,14 @@
 # secgm behavioural CIFF loop
 
 namespace eval ::secgm::loop {
-    namespace export sine run swings gains
+    namespace export sine run swings gains point
     variable keys {a1 a2 b1 b2 b3 c1 c2 g}
 }
 package provide secgm::loop 0.1
-if {![namespace exists ::secgm::check]} {
-    source [file join [file dirname [file normalize [info script]]] check.tcl]
+foreach module {check spectrum} {
+    if {![namespace exists ::secgm::$module]} {
+        source [file join [file dirname [file normalize [info script]]] $module.tcl]
+    }
 }
 
 # Make a sine input in full-scale units
@@ -164,4 +166,22 @@ proc ::secgm::loop::gains {x1_peak_fs x2_peak_fs fullscale range {k1 {}}} {
     set k1_max [expr {$range / ($x1_peak_fs * $fullscale)}]
     if {$k1 eq ""} {set k1 $k1_max}
     return [dict create k1_max $k1_max k2_max [expr {$range / ($k1 * $x2_peak_fs * $fullscale)}]]
+}
+
+# Run the loop on a sine and measure it
+# AMP is in dBFS, BIN the tone's cycles in N samples after SETTLE. Returns the figures
+# (spectrum::sndr's and the swings, with loop_s and fft_s, the seconds each part took) and
+# the whole bitstream.
+proc ::secgm::loop::point {coefficients amp bin n settle osr delay} {
+    set t0 [clock milliseconds]
+    set u [sine $amp $bin $n $settle]
+    set result [run $coefficients $u -delay $delay]
+    set t1 [clock milliseconds]
+    set bits [lrange [dict get $result v] $settle end]
+    set figures [::secgm::spectrum::sndr $bits $osr $bin]
+    set t2 [clock milliseconds]
+    set figures [dict merge $figures [swings $result $settle]]
+    dict set figures loop_s [expr {($t1 - $t0) / 1000.0}]
+    dict set figures fft_s [expr {($t2 - $t1) / 1000.0}]
+    return [list $figures [dict get $result v]]
 }

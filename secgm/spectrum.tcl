@@ -3,7 +3,7 @@
 package require math::fourier
 
 namespace eval ::secgm::spectrum {
-    namespace export check length tone power psd sndr readbits writebits peak dr
+    namespace export check length tone power psd sndr readbits writebits writepsd peak dr
 }
 package provide secgm::spectrum 0.1
 
@@ -179,6 +179,22 @@ proc ::secgm::spectrum::writebits {path bits header} {
     set fh [open $path.tmp w]
     foreach line $header {puts $fh "# $line"}
     puts $fh [join $bits \n]
+    close $fh
+    file rename -force $path.tmp $path
+}
+
+# Write a spectrum file: frequency and dB a bin, header lines first
+# The file is written under a temporary name and renamed once complete.
+proc ::secgm::spectrum::writepsd {path bits fs header} {
+    set n [llength $bits]
+    set fh [open $path.tmp w]
+    foreach line $header {puts $fh "# $line"}
+    puts $fh "# f_hz db (a full-scale tone's centre bin at 0 dB)"
+    set k 0
+    foreach db [psd $bits] {
+        puts $fh [format "%.6g %.3f" [expr {double($fs) * $k / $n}] $db]
+        incr k
+    }
     close $fh
     file rename -force $path.tmp $path
 }

@@ -1,4 +1,4 @@
-# OTA analysis and the prediction check
+# OTA analysis
 package require tcltest
 source [file join [file dirname [info script]] lib designfile.tcl]
 namespace import ::tcltest::*
@@ -22,29 +22,7 @@ proc failure {script} {
 
 # Read the ngspice case's figures
 proc measured {} {
-    ::secgm::ota::parse [::tcltest::viewFile [file join $::cases ota1_op.out]] $::devs [file join $::cases ota1_white.txt] 0.6
-}
-
-# Make a stand-in for a tool in a folder for PATH
-proc stand_in {tool body} {
-    set bin [makeDirectory stub-$tool]
-    set path [file join $bin $tool]
-    set fh [open $path w]
-    puts $fh "#!/bin/sh\n$body"
-    close $fh
-    file attributes $path -permissions 0755
-    return $bin
-}
-
-# Run SCRIPT with BIN in front of PATH
-proc with_path {bin script} {
-    set keep $::env(PATH)
-    set ::env(PATH) "$bin:$keep"
-    try {
-        return [uplevel 1 $script]
-    } finally {
-        set ::env(PATH) $keep
-    }
+    ::secgm::measure::parse [::tcltest::viewFile [file join $::cases ota1_op.out]] $::devs [file join $::cases ota1_white.txt] 0.6
 }
 
 # Read the OTA's design inputs
@@ -281,105 +259,6 @@ test solve-missing-tables "a corner without tables is refused" -body {
     lindex [failure {::secgm::ota::solve $ctx $devs}] 0
 } -result {SECGM LUT MISSING}
 
-# Read ngspice's output
-test parse-good "the case's operating point, nodes and in-band noise are read" -body {
-    set m [measured]
-    list [dict keys [dict get $m ops]] [dict get $m ops XMN3 gm] [dict get $m nodes TAIL] \
-        [dict get $m inband total] [llength [dict get $m white]]
-} -result {{XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3} 6.39803e-5 0.838815 5.566021e-9 6}
-test parse-garbled "a garbled value fails, naming the device and figure" -body {
-    failure {::secgm::ota::parse [viewFile [file join $cases ota1_op_garbled.out]] $devs [file join $cases ota1_white.txt] 0.6}
-} -match glob -result {{SECGM VALUE TYPE} {ngspice's gm of XMN3 '6.39e-05x' is not a number}}
-test parse-missing-device "output with no lines of XMN2 fails" -body {
-    failure {::secgm::ota::parse [viewFile [file join $cases ota1_op_no_xmn2.out]] $devs [file join $cases ota1_white.txt] 0.6}
-} -result {{SECGM OTA PARSE} {ngspice printed no id of XMN2}}
-test parse-no-noise "output without the band's noise fails" -body {
-    set text [join [lsearch -all -inline -not -regexp [split [viewFile [file join $cases ota1_op.out]] \n] {^inoise_total =}] \n]
-    failure {::secgm::ota::parse $text $devs [file join $cases ota1_white.txt] 0.6}
-} -result {{SECGM OTA PARSE} {ngspice printed no in-band noise total}}
-test parse-servo "an operating point with OUT away from VCM fails" -body {
-    set text [regsub -line {^node out = .*$} [viewFile [file join $cases ota1_op.out]] {node out = 1.15}]
-    failure {::secgm::ota::parse $text $devs [file join $cases ota1_white.txt] 0.6}
-} -result {{SECGM OTA SERVO} {ngspice holds OUT at 1.15 V, not VCM 0.6 V: the servo lost it}}
-test parse-servo-edge "OUT 9 mV from VCM passes, 11 mV fails" -body {
-    list [catch {::secgm::ota::parse [regsub -line {^node out = .*$} [viewFile [file join $cases ota1_op.out]] {node out = 0.609}] $devs [file join $cases ota1_white.txt] 0.6}] \
-        [catch {::secgm::ota::parse [regsub -line {^node out = .*$} [viewFile [file join $cases ota1_op.out]] {node out = 0.611}] $devs [file join $cases ota1_white.txt] 0.6}]
-} -result {0 1}
-test parse-zero-noise "a band noise total of 0 fails" -body {
-    set text [regsub -line {^inoise_total = .*$} [viewFile [file join $cases ota1_op.out]] {inoise_total = 0}]
-    failure {::secgm::ota::parse $text $devs [file join $cases ota1_white.txt] 0.6}
-} -result {{SECGM OTA PARSE} {ngspice's in-band noise total is 0.0, so there is no noise to share}}
-test white-short "a spectrum row with a column missing fails, naming its line" -body {
-    failure {::secgm::ota::whiteread [file join $cases ota1_white_short.txt] $devs}
-} -match glob -result {{SECGM OTA PARSE} {*ota1_white_short.txt line 4 has 18 columns, not 20}}
-test white-missing "a missing spectrum file fails" -body {
-    failure {::secgm::ota::whiteread [file join $cases no-such.txt] $devs}
-} -match glob -result {{SECGM OTA PARSE} {ngspice wrote no noise spectrum *no-such.txt}}
-
-# Find the white floor
-# The least input density wins, whichever order the rows come in.
-test floor-both-orders "the least density is found in both orders" -body {
-    set rows {{1e4 3e-14 6e-14 {A 3e-14 B 3e-14}} {1e5 2e-14 4e-14 {A 1e-14 B 3e-14}} {1e6 2.5e-14 5e-14 {A 2e-14 B 3e-14}}}
-    set a [::secgm::ota::floor $rows]
-    set b [::secgm::ota::floor [lreverse $rows]]
-    list [dict get $a f] [dict get $a sw] [dict get $a shares] [expr {$a eq $b}]
-} -result {1e5 2e-14 {A 0.25 B 0.75} 1}
-
-# Make the measurement deck
-test deck-levels "the deck takes VCMI, IBIAS and the loads from the analysis, not the bench's includes" -body {
-    set ctx [dict replace $ctx_tt vcmi 0.6 ibias 1e-6]
-    set text [::secgm::ota::deck [file join $root benches ota1_ac.sp] $devs {1.0 1000.0} $ctx]
-    list [regexp -line {^vvcmi vcmi 0 0.6$} $text] [regexp -line {^\.param vcm=0.6 ibias=1e-06 cload=1e-12 } $text] \
-        [regexp {\.include benches/} $text] [regexp -line {^noise v\(out\) vin dec 20 1.0 1000.0 1$} $text]
-} -result {1 1 0 1}
-test deck-no-include "a bench without the VCMI include is refused" -body {
-    set bench [makeFile "* no vcmi\n.include benches/ota1_loads.inc\nxdut inp inn out ibias vdd 0 sgm_ota1\n.control\nop\n.endc\n.end" no-vcmi.sp]
-    failure {::secgm::ota::deck $bench $devs {1.0 1000.0} $ctx_tt}
-} -match glob -result {{SECGM OTA DECK} {*no-vcmi.sp has no line '.include benches/ota1_vcmi.inc'}}
-
-# Run ngspice for the measurement
-test measure-tt "the measurement deck runs at tt and agrees with the case" -body {
-    set dir [makeDirectory measure-tt]
-    set m [::secgm::ota::measure $dir $tt $lib [file join $root benches ota1_ac.sp] $cell $devs {1.0 1000.0} $ctx_tt]
-    set ref [measured]
-    list [expr {abs([dict get $m nodes TAIL] - [dict get $ref nodes TAIL]) < 1e-5}] \
-        [expr {abs([dict get $m inband total] / [dict get $ref inband total] - 1) < 1e-3}]
-} -result {1 1}
-test measure-failed-run "a failed ngspice run fails the measurement" -body {
-    set bin [stand_in ngspice {echo "stand-in ngspice fails" >&2; exit 1}]
-    set dir [makeDirectory measure-failed]
-    lindex [with_path $bin {failure {::secgm::ota::measure $dir $tt $lib [file join $root benches ota1_ac.sp] $cell $devs {1.0 1000.0} $ctx_tt}}] 0
-} -result {SECGM SPICE RUN}
-test measure-garbled-run "an ngspice that prints garbled figures fails the measurement" -body {
-    set bin [stand_in ngspice {echo "dev xmb id = 1.2.3"; exit 0}]
-    set dir [makeDirectory measure-garbled]
-    with_path $bin {failure {::secgm::ota::measure $dir $tt $lib [file join $root benches ota1_ac.sp] $cell $devs {1.0 1000.0} $ctx_tt}}
-} -result {{SECGM VALUE TYPE} {ngspice's id of XMB '1.2.3' is not a number}}
-
-# Build the rows
-test rows-missing-device "rows fail when ngspice gave no operating point of a device" -body {
-    set analysis [dict create results [dict create tt [dict create ss {XMN2 {gm 1 gmb 1}} measured {ops {}}]]]
-    failure {::secgm::ota::rows $analysis {} {} {}}
-} -result {{SECGM OTA PARSE} {ngspice gave no gm and gmbs of XMN2 at tt}}
-test rows-missing-bench "rows fail when a bench printed no ugf" -body {
-    set analysis [dict create results [dict create tt [dict create ss {} measured {ops {}}]]]
-    failure {::secgm::ota::rows $analysis {} {tt {dc_gain_db 59}} {tt {loop_ugf_phi2_mhz 2}}}
-} -result {{SECGM OTA SIGNOFF} {ota1_ac printed no ugf_mhz at tt}}
-
-# Read signoff sim's figures
-test simulate-garbled "a figure that is not a number fails" -body {
-    set bin [stand_in signoff {echo "ota1_ac tt: ugf_mhz=3.1, dc_gain_db=abc"; exit 0}]
-    with_path $bin {failure {::secgm::ota::simulate $root ota1_ac tt}}
-} -result {{SECGM OTA SIGNOFF} {signoff sim signoff/dsm.toml ota1_ac --samples 0 --schematic --corner tt: can't read 'dc_gain_db=abc' at tt}}
-test simulate-failed "a failed signoff sim fails, with its first line" -body {
-    set bin [stand_in signoff {echo "signoff: no bench ota1_ac"; exit 2}]
-    with_path $bin {failure {::secgm::ota::simulate $root ota1_ac tt}}
-} -result {{SECGM OTA SIGNOFF} {signoff sim signoff/dsm.toml ota1_ac --samples 0 --schematic --corner tt failed: signoff: no bench ota1_ac}}
-test simulate-missing-corner "a corner with no figures fails" -body {
-    set bin [stand_in signoff {echo "ota1_ac tt: ugf_mhz=3.1"; exit 0}]
-    with_path $bin {failure {::secgm::ota::simulate $root ota1_ac {tt ss_hot}}}
-} -result {{SECGM OTA SIGNOFF} {signoff sim signoff/dsm.toml ota1_ac --samples 0 --schematic printed no figures at ss_hot}}
-
 # Refuse bad command lines before any work
 proc secgm {args} {
     set code [catch {exec tclsh [file join $::root bin secgm] {*}$args 2>@1} out]
@@ -429,17 +308,6 @@ test kick-between-bounds "the simulated DAC kick lies between the OUT-held and O
     set free [expr {0.45 * 0.5 / (0.5 + 0.05 + 1 * 0.05 / 1.05)}]
     list [format %.3f $held] [expr {$held < $kick && $kick < $free}] [format %.3f $free]
 } -result {0.145 1 0.376}
-
-# Refuse a check whose benches see another design
-test cli-includes "check refuses benches whose includes differ from design/dsm.tcl, before any run" -body {
-    set dir [makeDirectory tree-includes]
-    foreach d {bin secgm design benches cells signoff} {file copy -force [file join $root $d] $dir}
-    set fh [open [file join $dir benches ota1_loads.inc] a]
-    puts $fh "* changed"
-    close $fh
-    set code [catch {exec tclsh [file join $dir bin secgm] check ota1 -lut $cut -run [file join $dir run] 2>@1} out]
-    list $code [lindex [split $out \n] 0] [file exists [file join $dir run tt]]
-} -result {1 {secgm: check: benches/ota1_loads.inc differs from what design/dsm.tcl gives; run make bench-inc} 0}
 
 # Analyse at tt on the cut-down tables
 test analyse-tt "analyse prints the report at tt with every section" -body {

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib designfile.tcl]
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-foreach module {ota design eqn} {
+foreach module {size design} {
     source [file join $root secgm $module.tcl]
 }
 set lib [::secgm::char::modelfile sky130A]
@@ -22,12 +22,12 @@ proc rel {a b} {expr {abs($a - $b) / abs($b)}}
 
 # Fingers from a current and a density
 test fingers-round-up "fingers round up to a whole count, and to the step" -body {
-    list [::secgm::ota::fingers 2e-6 1e-8 4] [::secgm::ota::fingers 2.01e-6 1e-8 4] \
-        [::secgm::ota::fingers 2.01e-6 1e-8 4 2] [::secgm::ota::fingers 1e-9 1e-8 4 4]
+    list [::secgm::size::fingers 2e-6 1e-8 4] [::secgm::size::fingers 2.01e-6 1e-8 4] \
+        [::secgm::size::fingers 2.01e-6 1e-8 4 2] [::secgm::size::fingers 1e-9 1e-8 4 4]
 } -result {50 51 52 4}
 test fingers-refuse "a current, density or width of 0 is refused" -body {
-    list [failure {::secgm::ota::fingers 0 1e-8 4}] [failure {::secgm::ota::fingers 1e-6 0 4}] [failure {::secgm::ota::fingers 1e-6 1e-8 0}]
-} -match glob -result {{{SECGM OTA USAGE} {fingers:*}} {{SECGM OTA USAGE} {fingers:*}} {{SECGM OTA USAGE} {fingers:*}}}
+    list [failure {::secgm::size::fingers 0 1e-8 4}] [failure {::secgm::size::fingers 1e-6 0 4}] [failure {::secgm::size::fingers 1e-6 1e-8 0}]
+} -match glob -result {{{SECGM SIZE USAGE} {fingers:*}} {{SECGM SIZE USAGE} {fingers:*}} {{SECGM SIZE USAGE} {fingers:*}}}
 
 # The pair's junction geometry
 # By hand for a 4 um finger and the layout's 0.29 um diffusion: a half diffusion is
@@ -35,14 +35,14 @@ test fingers-refuse "a current, density or width of 0 is refused" -body {
 # for each finger of the first cut; the source side is one and a half of these, as the
 # first cut's INP device extracted 10.44 um2 of TAIL diffusion over 12 fingers (0.87 each).
 test junction-hand "a 4 um pair finger gets as 0.87, ad 0.58, ps 6.435 and pd 4.29" -body {
-    dict map {k v} [::secgm::ota::junction 4] {format %.4g $v}
+    dict map {k v} [::secgm::size::junction 4] {format %.4g $v}
 } -result {as 0.87 ad 0.58 ps 6.435 pd 4.29}
 test junction-layout-rule "the diffusion length is layout/lib.tcl's rule sd_len" -body {
     set fh [open [file join $root layout lib.tcl]]
     set text [read $fh]
     close $fh
     regexp {sd_len\s+(\d+)} $text -> nm
-    expr {$nm / 1000.0 == $::secgm::ota::sd_len}
+    expr {$nm / 1000.0 == $::secgm::size::sd_len}
 } -result 1
 
 # Size a pair by hand on the cut-down tables
@@ -52,8 +52,8 @@ test junction-layout-rule "the diffusion length is layout/lib.tcl's rule sd_len"
 # sizer's step for the pair, so that each of its four layout segments is even).
 test pair-by-hand "the density lookup and finger count reproduce a hand-sized pair" -body {
     set ctx [dict create dir $cut process tt temp 27]
-    set idw [::secgm::ota::density $ctx pfet_01v8 1 17.265454 0.4 -0.2]
-    list [expr {[rel $idw 16.19245e-9] < 1e-4}] [::secgm::ota::fingers 2e-6 $idw 4 4]
+    set idw [::secgm::size::density $ctx pfet_01v8 1 17.265454 0.4 -0.2]
+    list [expr {[rel $idw 16.19245e-9] < 1e-4}] [::secgm::size::fingers 2e-6 $idw 4 4]
 } -result {1 32}
 
 # A design for the cut-down tables
@@ -69,7 +69,7 @@ proc cut_design {args} {
 proc cut_size {design idd_max} {
     set run [makeDirectory size-[clock microseconds]]
     set needs [dict create qd_db 79.7 gain_db 38.7 ugf_min 2 gain_min 40 pm_min 60 idd_max $idd_max]
-    ::secgm::ota::size [dict create root $::root lut $::cut run $run design $design corners [list $::tt] \
+    ::secgm::size::ota1 [dict create root $::root lut $::cut run $run design $design corners [list $::tt] \
         lib $::lib bench [file join $::root benches ota1_ac.sp] needs $needs]
 }
 
@@ -77,14 +77,14 @@ proc cut_size {design idd_max} {
 test size-past-reach "a 95 dB goal within 2.5 uA fails, naming the noise at tt as binding" -body {
     lassign [failure {cut_size [cut_design sndr_goal {tt 95}] 2.5e-6}] code message
     list $code [regexp {binding constraint is SNDR allowed by noise at tt: [0-9.]+ dB against min 95} $message]
-} -result {{SECGM OTA REACH} 1}
+} -result {{SECGM SIZE REACH} 1}
 test size-headroom "a tail headroom of 0.9 V fails, naming the tail VDS at tt" -body {
     lassign [failure {cut_size [cut_design {ota1 headroom} 0.9] 8e-6}] code message
     list $code [regexp {binding constraint is tail VDS at tt: [0-9.]+ V against min 0.9} $message]
-} -result {{SECGM OTA REACH} 1}
+} -result {{SECGM SIZE REACH} 1}
 test size-choices "a forward bias outside 0.1 to 0.3 V is refused before any run" -body {
     failure {cut_size [cut_design {ota1 fwd_bias} {tt 0.35}] 8e-6}
-} -match glob -result {{SECGM OTA DESIGN} {ota1 fwd_bias at tt 0.35 must be at most 0.3*}}
+} -match glob -result {{SECGM SIZE DESIGN} {ota1 fwd_bias at tt 0.35 must be at most 0.3*}}
 
 # Size within reach on the cut-down tables
 # The pair and mirror follow their densities, and every constraint holds at tt.
@@ -93,29 +93,9 @@ test size-within-reach "a 60 dB goal is met, with the pair and mirror at their d
     set s [cut_size $d 8e-6]
     set devs [dict get $s devices]
     set it [expr {0.5e-6 * [dict get $devs XMT m] / [dict get $devs XMB m]}]
-    set np [::secgm::ota::fingers [expr {$it / 2}] [expr {[dict get $d ota1 pair_idw] * 1e-9}] 4 2]
+    set np [::secgm::size::fingers [expr {$it / 2}] [expr {[dict get $d ota1 pair_idw] * 1e-9}] 4 2]
     list [expr {[dict get $devs XMP1 m] == $np}] [expr {[dict get $devs XMP2 m] == $np}] \
         [expr {[dict get $s worst margin] >= 0}] [expr {[dict get $devs XMT m] % 4}]
 } -result {1 1 1 0}
-
-
-# The DAC kick deck that the sizer runs for the peak forward bias
-# By hand for the design at -6 dBFS (u = 0.501187) and 0.45 V of full scale about 0.6 V:
-# VIN 0.6 + 0.501187 x 0.45 = 0.825534 V steps to VREFN 0.6 - 0.45 = 0.15 V.
-set kctx {vcm 0.6 vcmi 0.636 ibias 5e-07 loads {cs1 5e-13 cf1 1.1e-12}}
-test kick-deck-hand "the kick deck takes the design's step, the corner's VCMI and the loads" -body {
-    set text [::secgm::ota::kick_deck [file join $root design ota1_kick.sp] $kctx [::secgm::design::load] 100e-9]
-    list [regexp -line -inline {^\.param vin=.*$} $text] [regexp -line -inline {^vvcmi .*$} $text] \
-        [regexp -line -inline {^\.param vcm=.*$} $text] [regexp -all {\.include} $text]
-} -result {{{.param vin=0.825534 vref=0.15 tedge=1e-07}} {{vvcmi vcmi 0 0.636}} {{.param vcm=0.6 ibias=5e-07 cs1=5e-13 cf1=1.1e-12}} 0}
-test kick-deck-no-step "a kick deck without its step line is refused" -body {
-    set path [makeFile [string map {".param vin=" "* vin="} [viewFile [file join $root design ota1_kick.sp]]] kick-nostep.sp]
-    failure {::secgm::ota::kick_deck $path $kctx [::secgm::design::load] 100e-9}
-} -match glob -result {{SECGM OTA DECK} {*kick-nostep.sp has no '.param vin=' line}}
-test kick-parse "the kick run's peak is read; a missing or garbled figure fails" -body {
-    list [::secgm::ota::kick_parse "vbs_fwd_static_v    =  1.6e-01\nvbs_fwd_peak_v      =  2.886e-01 at=  1.1e-06"] \
-        [failure {::secgm::ota::kick_parse "vbs_fwd_static_v = 0.16"}] \
-        [failure {::secgm::ota::kick_parse "vbs_fwd_static_v = 0.16\nvbs_fwd_peak_v = nan"}]
-} -match glob -result {{static 0.16 peak 0.2886} {{SECGM OTA PARSE} {the kick run printed no vbs_fwd_peak_v}} {{SECGM * *} *}}
 
 cleanupTests

@@ -280,6 +280,24 @@ test write-no-temporary "a written file leaves no temporary file beside it" -bod
     set files
 } -result bits.txt
 
+# Write a spectrum file
+# A full-scale sine at bin 2 of 16 samples, fs 16 kHz: bin k lies at k fs/N = k kHz, the
+# tone's bin at 0 dB and, under the Hann window, each neighbour at half the amplitude,
+# 20 log10(0.5) = -6.021 dB. Bins 0 to N/2 are written.
+test writepsd-hand "the spectrum file gives k fs/N and the Hann tone's hand levels" -body {
+    set bits {}
+    for {set i 0} {$i < 16} {incr i} {lappend bits [expr {sin(2 * acos(-1) * 2 * $i / 16)}]}
+    set path [file join [temporaryDirectory] psd.txt]
+    ::secgm::spectrum::writepsd $path $bits 16e3 {"made by: a test"}
+    set lines [split [string trim [viewFile $path]] \n]
+    file delete $path
+    list [lindex $lines 0] [llength $lines] [lrange $lines 3 5]
+} -result {{# made by: a test} 11 {{1000 -6.021} {2000 0.000} {3000 -6.021}}}
+test writepsd-no-folder "a spectrum written into a missing folder fails and leaves nothing" -body {
+    set dir [file join [temporaryDirectory] no-such-psd]
+    list [catch {::secgm::spectrum::writepsd [file join $dir psd.txt] {1 -1 1 -1} 4 {}}] [file exists $dir]
+} -result {1 0}
+
 # Run the command line
 test cli-loop "secgm loop writes the bitstream and prints sndr_db; secgm sndr reads it back" -body {
     set path [file join [temporaryDirectory] loop.txt]
