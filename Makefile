@@ -14,7 +14,7 @@ need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
 	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
 	fi
 
-.PHONY: all ota1 test char plots size analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid noise-extracted png clean
+.PHONY: all ota1 test char plots size rebuilt analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid noise-extracted png clean
 
 # Run the OTA1 benches at tt on the schematic
 all: ota1
@@ -56,6 +56,25 @@ size:
 	bin/secgm size ota1 | tee build/size-ota1.md.tmp
 	tclsh design/bench_inc.tcl
 	mv build/size-ota1.md.tmp build/size-ota1.md
+
+# Rebuild the generated files into build/rebuilt for signoff's rebuilt check
+# The sizer and the bench includes run as make size runs them, with every output under
+# build/rebuilt in the project's own folders. The design file is copied beside the rebuilt
+# VCMI table, because a design reads its generated files from its own folder. The old
+# rebuild goes first, and the new folder takes its name only when every step has passed,
+# so a failed run leaves nothing for signoff to compare.
+rebuilt:
+	rm -rf build/rebuilt build/rebuilt.tmp
+	$(need_pdk)
+	@test -d build/lut/sky130A || { echo "make rebuilt: no tables in build/lut; run make char first" >&2; exit 1; }
+	mkdir -p build/rebuilt.tmp/cells build/rebuilt.tmp/design build/rebuilt.tmp/benches
+	bin/secgm size ota1 -out build/rebuilt.tmp/cells/sgm_ota1.spice -vcmi build/rebuilt.tmp/design/ota1_vcmi.tcl \
+	    -run build/rebuilt-size > build/rebuilt.tmp/size-ota1.md || { tail -n 1 build/rebuilt.tmp/size-ota1.md >&2; exit 1; }
+	cp design/dsm.tcl build/rebuilt.tmp/design/dsm.tcl
+	tclsh design/bench_inc.tcl -design build/rebuilt.tmp/design/dsm.tcl -out build/rebuilt.tmp/benches
+	rm build/rebuilt.tmp/design/dsm.tcl
+	mv build/rebuilt.tmp build/rebuilt
+	@echo "make rebuilt: wrote build/rebuilt (cells, design, benches)"
 
 # Write the OTA1 benches' includes from the design inputs
 bench-inc:
@@ -112,7 +131,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sgm_ota1.tcl </dev/null
 
 # Sign off, faults included
-signoff: layout
+signoff: layout rebuilt
 	$(need_pdk)
 	signoff run $(CONFIG)
 

@@ -189,7 +189,7 @@ set nokit [makeDirectory pdk-nokit]
 file mkdir [file join $nokit nokit]
 set pdktree [tree pdk]
 foreach f [glob -directory [file join $pdktree tests] *.test] {file delete $f}
-foreach target {all ota1 test char layout signoff faults gmid png analyse check-prediction} {
+foreach target {all ota1 test char layout signoff faults gmid png analyse check-prediction rebuilt} {
     set name [expr {[dict exists {all ota1 signoff layout faults layout png layout check-prediction layout} $target]
         ? [dict get {all ota1 signoff layout faults layout png layout check-prediction layout} $target] : $target}]
     test pdk-$target "make $target refuses PDK_ROOT unset, empty or with no sky130A, in one line" -body {
@@ -213,6 +213,25 @@ test pdk-runner "tests/all.tcl refuses an unset PDK_ROOT in one line" -body {
     }
     list $code [string trim [slurp [file join $dir all.err]]] [string trim [slurp [file join $dir all.out]]]
 } -result {1 {tests/all.tcl: PDK_ROOT is empty or not set, and it must name the folder that holds sky130A} {}}
+
+# Stop make rebuilt before the sign-off reads a stale rebuild
+# With no tables it refuses in one line. On the cut-down tables, which hold lengths of 1
+# and 2 um at tt alone, the sizer fails. The old build/rebuilt is gone either way.
+test rebuilt-no-tables "make rebuilt without tables refuses in one line and leaves no rebuild" -body {
+    set dir [tree rebuilt-none]
+    put [file join $dir build rebuilt cells sgm_ota1.spice] "stale\n"
+    set r [make_in $dir $pdk rebuilt]
+    list {*}[refused $r "make rebuilt: no tables in build/lut; run make char first"] \
+        [file exists [file join $dir build rebuilt]]
+} -result {fails {one line} 0}
+test rebuilt-size-fails "a failing sizer stops make rebuilt in one line and leaves no rebuild" -body {
+    set dir [tree rebuilt-cut]
+    file mkdir [file join $dir build]
+    file copy [file join $cases lut-ota] [file join $dir build lut]
+    put [file join $dir build rebuilt cells sgm_ota1.spice] "stale\n"
+    set r [make_in $dir $pdk rebuilt]
+    list {*}[refused $r "secgm: size: *"] [file exists [file join $dir build rebuilt]]
+} -result {fails {one line} 0}
 
 # Stop make loop at its first failing run
 test loop-osr "OSR 100 fails make loop at its first run in one line and leaves no old sweep" -body {

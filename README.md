@@ -13,7 +13,9 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 
 - The machine's `signoff` command, which is the project's sign-off. `signoff run
   signoff/dsm.toml` runs every check: DRC, LVS, extraction, the benches on the extracted
-  netlists at every corner and over mismatch, and the planted faults. **Only a last line
+  netlists at every corner and over mismatch, the planted faults, and a comparison of each
+  generated file that is committed with its rebuild in build/rebuilt/ (`make rebuilt`
+  first, which needs the tables of `make char`). **Only a last line
   `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that every failing item is on the
   pending list, and it is not a sign-off.
 - ngspice (45), Magic, Netgen and KLayout on PATH, and `PDK_ROOT` naming the folder that
@@ -41,11 +43,12 @@ What is not built or not met yet is listed with its reason in `signoff/pending`.
 | `make loop` | runs the ideal loop's table, sweeps and spectra into build/loop/ |
 | `make loop-plots` | plots the loop's spectrum and sweep into doc/plots/ |
 | `make size` | sizes sgm_ota1 from the tables for the design's SNDR goal at every corner, prints every constraint's margin and binding corner, and writes cells/sgm_ota1.spice, design/ota1_vcmi.tcl and the benches' includes (`bin/secgm size ota1`) |
+| `make rebuilt` | rebuilds what `make size` writes (the cell, the VCMI table and the benches' includes) from the tables into build/rebuilt/, where the sign-off's rebuilt check compares each with the committed file |
 | `make analyse` | analyses sgm_ota1 from the tables at every corner: operating points, GBW, DC gain, second pole, loop UGF and PM in both phases, in-band noise against its room, settling and gain needs, and the binding corners (`bin/secgm analyse ota1`) |
 | `make check-prediction` | holds the analysis against ngspice and the OTA1 benches at every corner within 20 % (gm and gmb of every device, UGF, DC gain, in-band noise), with the extracted netlist's figures at tt beside it (`bin/secgm check ota1`) |
 | `make bench-inc` | writes the OTA1 benches' VCMI table and bias and load parameters from design/dsm.tcl |
 | `make layout` | draws the Magic layouts into build/mag/ |
-| `make signoff` | draws the layouts, then runs the sign-off |
+| `make signoff` | draws the layouts and rebuilds the generated files, then runs the sign-off |
 | `make faults` | runs the planted faults alone |
 | `make gmid` | runs the design sweeps of OTA1 at every corner: gm/ID, VCMI, the DAC kick on the input well, noise folding and the output range |
 | `make noise-extracted` | runs the noise-folding sweep on OTA1's extracted netlist at every corner |
@@ -68,7 +71,10 @@ sky130A.
 | bin/secgm | the command line: `char`, `lookup`, `loop`, `sweep`, `sndr`, `analyse`, `check` and `size`. Every option is checked before any work starts, and a refused input prints one line that names the option, file or line and the cause; "Characterisation tables" and "The ideal CIFF loop" list what each command refuses |
 | secgm/check.tcl | the checks of numbers and counts that every option and input file goes through (plain decimals only, finite, inside their bounds, no repeats), and the comparison of predictions with measurements |
 | secgm/eqn.tcl | the equation layer: kT/C, folded white and flicker noise, noise room, settling and the GBW it needs, integrator leak and the least DC gain, switch Ron, input junction current, offset and charge, peak forward bias |
-| secgm/ota.tcl | the OTA analysis and sizing: reads the cell against the two-stage topology, solves each device's operating point from the tables, the small-signal model with the parasitics that ngspice's operating point gives and its crossings, the ngspice measurement and DAC-kick decks and their readers, and the sizer with its constraints |
+| secgm/ota.tcl | the OTA analysis: reads the cell against the two-stage topology, solves each device's operating point from the tables, the small-signal model with the parasitics that ngspice's operating point gives and its crossings, the noise budget, and the analysis report (`bin/secgm analyse`) |
+| secgm/measure.tcl | the ngspice measurement and DAC-kick decks made from the benches, their readers, and `signoff sim` runs of the benches |
+| secgm/predict.tcl | the prediction check (`bin/secgm check`): the rows that hold the analysis against ngspice and the benches, the phase margins and extracted figures beside them, the report and its verdict |
+| secgm/size.tcl | the sizer (`bin/secgm size`): finger counts, the candidates and their constraints at every corner, and the sized cell and VCMI table it writes |
 | secgm/char.tcl | writes and runs the characterisation decks and writes the tables |
 | secgm/lut.tcl | reads the tables, interpolates, and looks up by VGS or by gm/ID |
 | secgm/loop.tcl | the behavioural CIFF loop on the phase table, its swings and the integrator gains they allow |

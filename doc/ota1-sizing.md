@@ -71,6 +71,14 @@ name. The pair carries as, ad, ps and pd from the layout's finger geometry (0.87
 0.58 um2, 6.435 um, 4.29 um a finger), so the schematic benches see the junction current.
 `make size` then writes the benches' includes.
 
+The cell, the VCMI table and the includes are committed, and CI never rewrites them. CI
+runs the same sizer and includes from its fresh tables into build/rebuilt/ (`make
+rebuilt`), and the sign-off's rebuilt check fails unless each committed file equals its
+rebuild byte for byte. The first line of the cell and of the VCMI table names the command
+with only the options that shape them (`-lut`, `-design`, `-corners`), so a rebuild into
+another folder writes the same text. You must therefore change the sizing through
+design/dsm.tcl and `make size`, never by editing a generated file.
+
 The constraints, with their limits:
 
 | constraint | limit | from |
