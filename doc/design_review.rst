@@ -8,8 +8,9 @@ run is not built yet, the row names its open item in ``signoff/pending``, which 
 
 R1 to R11 come from the first review of the plan. S1 and S2 are cases 1 and 2 of the
 second review, which were simulated with ``make gmid`` on the first cut of sgm_ota1.
-R12 to R16 come from the review of the equation layer and sizing plan, and R17 to R20 from
-the review of the modulator step's plan (levels, references and phases). The details and
+R12 to R16 come from the review of the equation layer and sizing plan, R17 to R20 from
+the review of the modulator step's plan (levels, references and phases), and R21 to R27
+from the review of the 0.45 V full scale and the bench plan. The details and
 measured figures are given in "sgm_ota1: the first cut", "sgm_ota1: sizing, analysis and
 sign-off" and in the pending reasons.
 
@@ -262,3 +263,79 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        upper bounds.
      - Not built yet: clock generator and twin benches at every corner
        (``secgm:sgm_clkgen``, ``secgm:bench:twin``).
+   * - R21
+     - The lvt nfet that passes VREFN, 0.42/16 um, is 181 kOhm at ff_cold and 473 kOhm at
+       ss_hot. A switch sized for an RC edge of 100 ns at ff_cold leaves Cs1's plate 2.5 to
+       4.3 mV off at the end of phi2 at ss_hot, and the sizer's 100 ns ramp gives 0.34 V of
+       peak forward bias at 0 dBFS.
+     - high
+     - Each DAC switch is sized so that the simulated peak forward bias of the drawn switch,
+       for the largest step of the allowed input range, stays at or under 0.3 V at its
+       fastest corner, and so that the DAC charge settles in phi2 at its slowest corner.
+     - ``design/ota1_kick.sp``, which the sizer runs for the peak forward bias at the
+       design's 100 ns DAC edge (``secgm:eqn-peak-bias``). Not built yet: switch_ron bench
+       and the mod bench's ``vbs_fwd_peak_v`` at every corner (``secgm:switches``,
+       ``secgm:bench:switch_ron``, ``secgm:bench:mod``).
+   * - R22
+     - The phase table reset node s to VCM and the levels table to VSR. With VSR at 0.88 V
+       and s reset to 0.6 V, s - VSR stays between -0.43 and -0.13 V, D is 0 in every cycle
+       and x1 runs to a rail.
+     - high
+     - In phi2 the adder's bottom plates go to VCM and node s to VSR. An on-chip VSR gets a
+       settling check like VCMI's.
+     - Not built yet: comparator bench and the first mod runs (``secgm:sgm_comp``,
+       ``secgm:bench:mod``).
+   * - R23
+     - Run open loop, the settle and noise_fold benches count the input junction current and
+       the finite-gain error as settling or noise. The extracted OTA1 at ss_hot draws
+       2.55 nA into INN, 4.3 mV over a phase against a 37.5 uV budget, and 1/(A beta) is ten
+       times that budget.
+     - high
+     - settle measures against the circuit's own settled value with a no-step twin run
+       subtracted. noise_fold holds x1 near VCM by the comparator and DAC of the
+       architecture netlist, or by a bench servo with its corner under 10 Hz.
+     - Not built yet: settle and noise_fold benches at ss_hot (``secgm:bench:settle``,
+       ``secgm:bench:noise_fold``).
+   * - R24
+     - The single-pole noise bandwidth reads low. (pi/2) x 1.131 MHz = 1.78 MHz at tt on the
+       extracted cell, against 2.36 MHz integrated to 10 MHz and 5.62 MHz to 1 GHz. At
+       ss_hot the formula allows 72.0 dB where the 1 GHz reading allows 69.6 dB.
+     - high
+     - The noise term comes from ``.noise`` of each phase with the drawn switches,
+       integrated to 10 GHz and divided by OSR, plus in-band flicker. The single-pole form
+       stays the sizer's estimate.
+     - ``make noise-extracted``, the integrator's noise bandwidth on the extracted cell at
+       every corner (``secgm:ota1-noise``). Not built yet: ota_noise and noise_fold benches
+       (``secgm:bench:ota_noise``, ``secgm:bench:noise_fold``).
+   * - R25
+     - The clock generator (about 60 devices), the switches (33) and the comparator (20)
+       have no parallel fingers to merge, so the block holds about 150 instances, 7.4 to
+       10 min a mod run, and .ci/run takes 47 to 57 min on 2 cores.
+     - high
+     - Each cell has an instance budget: the clock generator with its buffers at most 48
+       transistors, the comparator with its latch at most 24, and one device a switch
+       wherever one device passes its node. KLU is held against SPARSE on one bitstream
+       before CI takes it.
+     - Not built yet: the cells and the 64-cycle timing of the modulator step
+       (``secgm:sgm_clkgen``, ``secgm:sgm_comp``, ``secgm:bench:mod``). CI time on 2 cores
+       is given with every landing.
+   * - R26
+     - A replica with a separate output for the sampling plates puts VCMI's flicker in the
+       band at a gain of 1. A plate output with 30 uV of flicker in 1 Hz to 1 kHz adds
+       42 uV beside OTA1's 36 uV, against 36.5 uV of room at tt.
+     - high
+     - One node serves INP and the plates, with a decoupling MIM that settles the dip inside
+       phi1 and bounds VCMI's folded white noise. A separate plate output is allowed only
+       with both outputs' in-band noise in the budget.
+     - Not built yet: the sgm_vcmi bench, which prints the noise of each output, and
+       ota_noise with the replica in place (``secgm:sgm_vcmi``, ``secgm:bench:ota_noise``).
+   * - R27
+     - A proxy of the whole loop (about 115 instances) takes 0.16 to 0.2 s a cycle, so
+       4160 cycles take 11 to 14 min. Seven runs in four rounds on 2 cores take 44 to
+       56 min before extraction and the other benches.
+     - high
+     - CI judges the short form, 64 + 2048 cycles with the tone at bin 3. ``make sndr-long``
+       runs 64 + 16384 cycles at every corner outside CI for the datasheet, and the
+       modulator step gives the loop's SNDR spread at each length.
+     - Not built yet: the mod bench, its timing and ``make sndr-long``
+       (``secgm:bench:mod``, ``secgm:mc``).
