@@ -1,7 +1,8 @@
 # secgm OTA sizer
 
 namespace eval ::secgm::size {
-    namespace export junction fingers density cell_devices write_cell write_vcmi choices predict cc_side with_cc  constraints worst measure stage2 ota1 report
+    namespace export junction fingers density cell_devices write_cell choices predict cc_side with_cc \
+        constraints worst measure stage2 ota1 report idd_max write
     variable pi [expr {acos(-1)}]
 
     # Junction geometry of the input pair's fingers (um)
