@@ -1,6 +1,5 @@
 # OTA1 sizing
 package require tcltest
-source [file join [file dirname [info script]] lib designfile.tcl]
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
