@@ -148,8 +148,9 @@ proc ::secgm::predict::report {compared extra} {
 }
 
 # Give the check's verdict line
+# The limit is the one the rows were compared against.
 proc ::secgm::predict::verdict {compared} {
-    variable limit
+    set limit [format %g [dict get $compared limit]]
     set w [dict get $compared worst_row]
     set worst [format "worst %+.2f %% (%s of %s at %s)" [dict get $w error] [dict get $w figure] [dict get $w item] [dict get $w corner]]
     set count [llength [dict get $compared rows]]
