@@ -14,15 +14,24 @@ need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
 	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
 	fi
 
-.PHONY: all ota1 test char plots size rebuilt analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid noise-extracted png clean
+.PHONY: all ota1 ota2 vcmi test char plots size rebuilt analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid noise-extracted png clean
 
-# Run the OTA1 benches at tt on the schematic
-all: ota1
+# Run the OTA and replica benches at tt on the schematic
+all: ota1 ota2 vcmi
 
 ota1:
 	$(need_pdk)
 	signoff sim $(CONFIG) ota1_ac --corner tt --schematic --samples 0
 	signoff sim $(CONFIG) ota1_int --corner tt --schematic --samples 0
+
+ota2:
+	$(need_pdk)
+	signoff sim $(CONFIG) ota2_ac --corner tt --schematic --samples 0
+	signoff sim $(CONFIG) ota2_int --corner tt --schematic --samples 0
+
+vcmi:
+	$(need_pdk)
+	signoff sim $(CONFIG) vcmi --corner tt --schematic --samples 0
 
 # Run every test
 test:
@@ -45,57 +54,73 @@ plots:
 	    mv doc/plots/$$d.tmp.png doc/plots/$$d.png; \
 	done
 
-# Size sgm_ota1 from the tables for the design's goal
-# bin/secgm size writes cells/sgm_ota1.spice and design/ota1_vcmi.tcl, each through a
-# temporary name, only when every constraint holds at every corner; the bench includes
-# then follow. The report is written under a temporary name and renamed when all passed.
+# Size sgm_vcmi, sgm_ota1 and sgm_ota2 from the tables for the design's goal
+# bin/secgm size writes each cell through a temporary name, only when every constraint
+# holds at every corner. The OTAs take VCMI from the replica just sized, and the bench
+# includes then follow. Each report is written under a temporary name and renamed when
+# all passed.
 size:
 	$(need_pdk)
 	@test -d build/lut/sky130A || { echo "make size: no tables in build/lut; run make char first" >&2; exit 1; }
 	mkdir -p build
-	bin/secgm size ota1 | tee build/size-ota1.md.tmp
+	bin/secgm size vcmi | tee build/size-vcmi.md.tmp
+	bin/secgm size ota1 -run build/size/ota1 | tee build/size-ota1.md.tmp
+	bin/secgm size ota2 -run build/size/ota2 | tee build/size-ota2.md.tmp
 	tclsh design/bench_inc.tcl
-	mv build/size-ota1.md.tmp build/size-ota1.md
+	for c in vcmi ota1 ota2; do mv build/size-$$c.md.tmp build/size-$$c.md; done
 
 # Rebuild the generated files into build/rebuilt for signoff's rebuilt check
 # The sizer and the bench includes run as make size runs them, with every output under
-# build/rebuilt in the project's own folders. The design file is copied beside the rebuilt
-# VCMI table, because a design reads its generated files from its own folder. The old
-# rebuild goes first, and the new folder takes its name only when every step has passed,
-# so a failed run leaves nothing for signoff to compare.
+# build/rebuilt in the project's own folders. The two OTAs are sized at once, each from
+# the rebuilt replica, and each must succeed. The design file is copied beside the
+# rebuilt cells' folder for the includes. The old rebuild goes first, and the new folder
+# takes its name only when every step has passed, so a failed run leaves nothing for
+# signoff to compare.
 rebuilt:
 	rm -rf build/rebuilt build/rebuilt.tmp
 	$(need_pdk)
 	@test -d build/lut/sky130A || { echo "make rebuilt: no tables in build/lut; run make char first" >&2; exit 1; }
 	mkdir -p build/rebuilt.tmp/cells build/rebuilt.tmp/design build/rebuilt.tmp/benches
-	bin/secgm size ota1 -out build/rebuilt.tmp/cells/sgm_ota1.spice -vcmi build/rebuilt.tmp/design/ota1_vcmi.tcl \
-	    -run build/rebuilt-size > build/rebuilt.tmp/size-ota1.md || { tail -n 1 build/rebuilt.tmp/size-ota1.md >&2; exit 1; }
+	bin/secgm size vcmi -out build/rebuilt.tmp/cells/sgm_vcmi.spice > build/rebuilt.tmp/size-vcmi.md \
+	    || { tail -n 1 build/rebuilt.tmp/size-vcmi.md >&2; exit 1; }
+	bin/secgm size ota1 -vcmi build/rebuilt.tmp/cells/sgm_vcmi.spice -out build/rebuilt.tmp/cells/sgm_ota1.spice \
+	    -run build/rebuilt-size/ota1 > build/rebuilt.tmp/size-ota1.md 2>&1 & one=$$!; \
+	bin/secgm size ota2 -vcmi build/rebuilt.tmp/cells/sgm_vcmi.spice -out build/rebuilt.tmp/cells/sgm_ota2.spice \
+	    -run build/rebuilt-size/ota2 > build/rebuilt.tmp/size-ota2.md 2>&1 & two=$$!; \
+	wait $$one || { tail -n 1 build/rebuilt.tmp/size-ota1.md >&2; wait $$two; exit 1; }; \
+	wait $$two || { tail -n 1 build/rebuilt.tmp/size-ota2.md >&2; exit 1; }
 	cp design/dsm.tcl build/rebuilt.tmp/design/dsm.tcl
 	tclsh design/bench_inc.tcl -design build/rebuilt.tmp/design/dsm.tcl -out build/rebuilt.tmp/benches
 	rm build/rebuilt.tmp/design/dsm.tcl
+	rmdir build/rebuilt.tmp/design
 	mv build/rebuilt.tmp build/rebuilt
-	@echo "make rebuilt: wrote build/rebuilt (cells, design, benches)"
+	@echo "make rebuilt: wrote build/rebuilt (cells and benches)"
 
-# Write the OTA1 benches' includes from the design inputs
+# Write the OTA benches' includes from the design inputs
 bench-inc:
 	tclsh design/bench_inc.tcl
 
-# Analyse sgm_ota1 from the tables at every corner
-# The report is written under a temporary name and renamed when the analysis has passed.
+# Analyse both OTAs from the tables at every corner
+# Each report is written under a temporary name and renamed when its analysis has passed.
 analyse:
 	$(need_pdk)
 	@test -d build/lut/sky130A || { echo "make analyse: no tables in build/lut; run make char first" >&2; exit 1; }
-	bin/secgm analyse ota1 | tee build/analyse-ota1.md.tmp
-	mv build/analyse-ota1.md.tmp build/analyse-ota1.md
+	for c in ota1 ota2; do \
+	    bin/secgm analyse $$c -run build/analyse/$$c | tee build/analyse-$$c.md.tmp; \
+	    mv build/analyse-$$c.md.tmp build/analyse-$$c.md; \
+	done
 
 # Check the prediction against ngspice and the benches at every corner
 # The layout comes first, because the report puts the extracted netlist's figures at tt
-# beside the schematic's.
+# beside the schematic's. The replica goes first, then each OTA; the first failing check
+# stops the target.
 check-prediction: layout
 	$(need_pdk)
 	@test -d build/lut/sky130A || { echo "make check-prediction: no tables in build/lut; run make char first" >&2; exit 1; }
-	bin/secgm check ota1 | tee build/check-prediction.md.tmp
-	mv build/check-prediction.md.tmp build/check-prediction.md
+	for c in vcmi ota1 ota2; do \
+	    bin/secgm check $$c -run build/check/$$c | tee build/check-prediction-$$c.md.tmp; \
+	    mv build/check-prediction-$$c.md.tmp build/check-prediction-$$c.md; \
+	done
 
 # Run the ideal loop's figures into build/loop
 # The old folder goes first, so a failed run leaves no sweep for loop-plots. The figures are
@@ -122,13 +147,16 @@ loop-plots:
 	rm -rf build/loop-plots
 
 # Draw every cell into build/mag
-# The old cell goes first, so a failed run leaves nothing for signoff to judge.
+# The old cells go first, so a failed run leaves nothing for signoff to judge.
 layout:
-	rm -f build/mag/sgm_ota1.mag build/mag/sgm_ota1.marks
+	rm -f build/mag/sgm_ota1.mag build/mag/sgm_ota1.marks build/mag/sgm_ota2.mag build/mag/sgm_ota2.marks
+	rm -f build/mag/sgm_vcmi.mag build/mag/sgm_vcmi.marks
 	$(need_pdk)
 	@test -f $(MAGICRC) || { echo "make layout: no Magic rc file $(MAGICRC)" >&2; exit 1; }
 	mkdir -p build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sgm_ota1.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sgm_ota2.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sgm_vcmi.tcl </dev/null
 
 # Sign off, faults included
 signoff: layout rebuilt
@@ -142,7 +170,7 @@ faults: layout
 # Run the design sweeps at every corner
 gmid:
 	$(need_pdk)
-	tclsh design/corners.tcl design/ota1_gmid.sp design/ota1_vcmi.sp design/ota1_kick.sp design/ota1_noise.sp design/ota1_swing.sp
+	tclsh design/corners.tcl design/ota1_gmid.sp design/ota1_kick.sp design/ota1_junction.sp design/ota1_noise.sp design/ota1_swing.sp
 
 # Measure OTA1's noise on the extracted netlist at every corner
 # signoff extract writes build/extracted/sgm_ota1.spice, which takes the place of the

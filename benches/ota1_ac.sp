@@ -1,8 +1,14 @@
 * ota1_ac: sgm_ota1 open loop into 1 pF
-.include benches/ota1_vcmi.inc
 .include benches/ota1_loads.inc
 vdd vdd 0 {vdd}
 ib ibias 0 {ibias}
+
+* VCMI from the replica, on its own supply and bias
+vddv vddv 0 {vdd}
+ibv ibv 0 {ibias}
+xvcmi vcmi ibv vddv 0 sgm_vcmi
+
+* Amplifier
 xdut inp inn out ibias vdd 0 sgm_ota1
 cl out 0 {cload}
 
@@ -20,6 +26,7 @@ esv inn_s vcmi vol='max(-0.2, min(0.2, 1000*(v(osv)-vcm)))'
 vmn inn_s inn 0
 
 .control
+set num_threads=1
 op
 
 * Measure forward bias of both inputs

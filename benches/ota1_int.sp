@@ -1,5 +1,4 @@
 * ota1_int: sgm_ota1 loop gain in first-integrator feedback, both phases
-.include benches/ota1_vcmi.inc
 .include benches/ota1_loads.inc
 
 * Integrator capacitors and parasitics
@@ -9,6 +8,13 @@
 .param phase=1
 vdd vdd 0 {vdd}
 ib ibias 0 {ibias}
+
+* VCMI from the replica, on its own supply and bias
+vddv vddv 0 {vdd}
+ibv ibv 0 {ibias}
+xvcmi vcmi ibv vddv 0 sgm_vcmi
+
+* Amplifier
 xdut inp inn x ibias vdd 0 sgm_ota1
 vinp inp vcmi 0
 
@@ -31,6 +37,7 @@ esv sv vcmi vol='max(-0.2, min(0.2, 1000*(v(osv)-vcm)))'
 lsv sv inn 1e12
 
 .control
+set num_threads=1
 op
 echo "vout_v = $&v(y)"
 

@@ -42,7 +42,7 @@ dict set design nonoverlap 100e-9
 # OTA1 bias current from IBIAS (A)
 dict set design ibias 0.5e-6
 
-# OTA1 sizing choices for bin/secgm size ota1
+# OTA sizing choices for bin/secgm size ota1 and ota2
 #   l             gate lengths (um): pair, current sources (bias, tail, XMP3), mirror and
 #                 second stage; 0.58 um is the layout's floor
 #   pair_idw      the pair's current density (nA/um): its gates sit at VSS, so the density
@@ -52,14 +52,16 @@ dict set design ibias 0.5e-6
 #   bias_fingers  fingers of the bias diode, which carries IBIAS
 #   tail_step     the tail grows in this many fingers (a fault cuts a quarter of it, R10)
 #   stage2_max    most fingers of XMP3
-#   fwd_bias      static forward bias of the input wells per corner (V), about 0.1 V hot
-#                 where the junctions leak (R14), more when cold
 #   ugf_margin    predicted UGF into 1 pF over the specification's, for layout and mismatch
 #   pm_goal       least predicted phase margin (deg); the model reads 4 to 7 deg high
 #   settle_margin predicted phi2 loop UGF over the settling need (layout costs 16 %)
-#   headroom      least tail VDS (V); pair_vds the least pair VDS (V)
-#   dac_edge      the DAC edge's time constant for the peak forward bias (s)
-#   offset_budget input offset from the junction current, I/(fs Cs1) (V)
+#   headroom      least tail VDS (V); pair_vds the least pair VDS (V); out_vds the least
+#                 VDS of XMP3 and XMN3 at the output's peaks (V)
+#   dac_edge      the time constant of the sampling capacitor's left-plate edge for the
+#                 peak forward bias (s)
+#   offset_budget input offset from the junction current, I/(fs Cs) (V)
+#   noise_share   OTA2 only: the greatest share of the noise room, in rms, that its noise
+#                 may take at the modulator's input after the first integrator shapes it
 dict set design ota1 {
     l {pair 1 source 2 mirror 4 stage2 0.58}
     pair_idw 8
@@ -67,20 +69,53 @@ dict set design ota1 {
     bias_fingers 2
     tail_step 4
     stage2_max 24
-    fwd_bias {tt 0.16 ss_cold 0.16 ss_hot 0.12 ff_cold 0.16 ff_hot 0.12}
     ugf_margin 1.1
     pm_goal 64
     settle_margin 1.3
     headroom 0.1
     pair_vds 0.1
+    out_vds 0.1
     dac_edge 100e-9
     offset_budget 0.01
 }
+dict set design ota2 {
+    l {pair 1 source 2 mirror 4 stage2 0.58}
+    pair_idw 8
+    gm_id {mirror 19 stage2 22}
+    bias_fingers 2
+    tail_step 4
+    stage2_max 24
+    ugf_margin 1.1
+    pm_goal 64
+    settle_margin 1.3
+    headroom 0.1
+    pair_vds 0.1
+    out_vds 0.1
+    dac_edge 100e-9
+    offset_budget 0.01
+    noise_share 0.2
+}
 
-# OTA1 input common mode VCMI per corner (V)
-# bin/secgm size ota1 writes it beside the cell, from the forward bias above; the on-chip
-# replica sgm_vcmi will take over.
-dict set design generated {ota1_vcmi.tcl}
+# VCMI replica sizing choices for bin/secgm size vcmi
+# sgm_vcmi holds the OTAs' input wells below their sources by a forward bias that stays
+# between fwd_min and fwd_max at every corner. Its level device XMF (gate at VSS, as the
+# pairs') grows in level_step fingers, up to level_max, until the bias reaches fwd_min.
+#   bias_fingers, tail_fingers, source_fingers  fingers of the bias diode on IBIAS, of the
+#                 replica's tail and of XMF's current source (4/2 um each)
+#   pair_idw      the replica XMR's current density (nA/um), the OTAs' pair density
+#   decoupling    side of the decoupling MIM on VCMI (um)
+dict set design vcmi {
+    l {replica 1 source 2}
+    bias_fingers 5
+    tail_fingers 2
+    source_fingers 1
+    pair_idw 8
+    level_step 16
+    level_max 512
+    fwd_min 0.14
+    fwd_max 0.17
+    decoupling 30
+}
 
 # First-integrator capacitors and loads (F)
 # cl_phi1 is Cs2 0.25 pF plus the adder's Ca1 0.154 pF in series with about 0.2 pF.
@@ -93,3 +128,12 @@ dict set design cl_phi1 0.35e-12
 dict set design cpin 0.05e-12
 dict set design cpout 0.05e-12
 dict set design cload 1e-12
+
+# Second-integrator capacitors and loads (F)
+# Cf2 is Cs2 / k2. cl2_phi1 is the adder's Ca2 (a2/(k1 k2) of the unit that makes Ca1
+# 0.154 pF, so 0.088 pF) in series with the rest of node s, Ca1, Ca3 and the
+# comparator's input, about 0.27 pF.
+dict set design cf2 0.5e-12
+dict set design cl2_phi1 0.066e-12
+dict set design cpin2 0.05e-12
+dict set design cpout2 0.05e-12

@@ -1,8 +1,14 @@
 * ota1_noise: OTA1 noise folded into the band by sampling
 .include cells/sgm_ota1.spice
-.include benches/ota1_vcmi.inc
+.include cells/sgm_vcmi.spice
 .include benches/ota1_loads.inc
 vdd vdd 0 {vdd}
+
+* VCMI from the replica, on its own supply and bias
+vddv vddv 0 {vdd}
+ibv ibv 0 {ibias}
+xvcmi vcmi ibv vddv 0 sgm_vcmi
+
 
 * Share 1 uA of bias, 0.5 uA to each OTA through its own 0 V source
 ib ibias 0 1u

@@ -2,10 +2,16 @@
 * The ota1_ac configuration, three times: OUT at VCM and at VCM -+ out_range (0.3 V, the
 * x1 swing that k1 allows at -6 dBFS). Prints the gain at 1 Hz in dB at each level.
 .include cells/sgm_ota1.spice
-.include benches/ota1_vcmi.inc
+.include cells/sgm_vcmi.spice
 .include benches/ota1_loads.inc
 .param out_range=0.3
 vdd vdd 0 {vdd}
+
+* VCMI from the replica, on its own supply and bias
+vddv vddv 0 {vdd}
+ibv ibv 0 {ibias}
+xvcmi vcmi ibv vddv 0 sgm_vcmi
+
 
 * One OTA per level, each with its own bias and servo
 ib1 b1 0 {ibias}

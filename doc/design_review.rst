@@ -51,17 +51,25 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - The bulk-driven pair's source moves about 0.2 V over corners. A fixed VCMI gives
        0.42 V of forward bias cold or 0.15 V hot, and the tail gets 90 mV at ss_cold.
      - high
-     - VCMI is set per corner for the forward bias that the design chooses (0.16 V at tt and
-       cold, 0.12 V hot), found from the tables by ``bin/secgm size ota1``, and the OTA
-       bench's servo holds the output at VCM. The on-chip replica sgm_vcmi will make VCMI. The characterisation
-       tables cover every process and temperature of the specification's corners, with VSB
-       down to 0.4 V of forward bias.
-     - ``vbs_fwd_v`` and ``vbs_fwd_min_v`` of ``benches/ota1_ac.sp`` under the project's rows
-       ota1_vbs_fwd_max and ota1_vbs_fwd_min at every corner and sample;
+     - VCMI is made on chip by the replica sgm_vcmi: a level device with its gate at VSS,
+       as the pairs' gates are, at a far lower current density, whose source is VCMI and
+       whose well sits on the source of a copy of the input device. Its VCMI tracks the
+       pairs' source over process, supply and temperature and gives them 0.138 to 0.149 V
+       of forward bias at every corner. ``bin/secgm size vcmi`` sizes it from the tables
+       for at least 0.14 V at every corner, and both OTAs are sized with VCMI from it.
+       Every OTA bench takes VCMI from an sgm_vcmi instance, and its servo holds the
+       output at VCM. The characterisation tables cover every process and temperature of
+       the specification's corners, with VSB down to 0.4 V of forward bias.
+     - ``vbs_fwd_v`` and ``vbs_fwd_min_v`` of ``benches/ota1_ac.sp`` and
+       ``benches/ota2_ac.sp`` under the project's rows ota1_vbs_fwd_max, ota1_vbs_fwd_min,
+       ota2_vbs_fwd_max and ota2_vbs_fwd_min at every corner and sample; ``benches/vcmi.sp``
+       under vcmi_fwd_min and vcmi_fwd_max at every corner at 1.14 and 1.26 V, and their
+       _mc rows over 30 mismatch samples at both supplies; the corner crossings of
+       ``design/crossings.toml`` (run once outside CI, "sgm_ota2 and sgm_vcmi");
        ``tests/char.test`` (the processes and temperatures taken from the specification);
-       ``make check-prediction`` (the pair's source solved from the tables with its gate at
-       VSS and its bulk at each corner's VCMI, and its gm and gmb, against ngspice at every
-       corner). Replica not built yet (``secgm:sgm_vcmi``).
+       ``make check-prediction`` (the replica's VCMI, forward bias and every device's gm and
+       gmb, and each pair's source solved from the tables with its bulk at the replica's
+       VCMI, against ngspice at every corner); ``tests/vcmi.test``.
    * - R4
      - A 108-device transistor proxy takes 0.1 s a cycle, so 8448 cycles take 14 to 17 min a
        run and 15 runs overrun 120 min on 2 cores. Saving every vector takes about 2.8 GB a
@@ -186,9 +194,14 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - At ss_hot with 0.2 V static bias and a 100 ns DAC edge, the well junctions take 0.8
        to 5.4 fC of 150 fC, signal dependent. A loop model falls from 81.2 to 68.5 dB.
      - high
-     - The signal-dependent junction charge is bounded over the input range, and the
-       forward bias is chosen per corner (about 0.1 V hot). The sized netlist carries the
-       pair's diffusion areas.
+     - The signal-dependent junction charge is bounded over the input range. The static
+       part is added to the x2 swing: ``bin/secgm size ota2`` runs the loop with OTA1's
+       junction offset budget at the input and holds x2's peak inside sgm_ota2's output
+       range. The sized netlists carry the pairs' diffusion areas. The plan took the
+       forward bias lower when hot (about 0.1 V); sgm_vcmi gives 0.148 V hot and 0.139 V
+       cold, because its level tracks the pairs' source with a nearly flat bias, and a
+       bias under 0.14 V at tt leaves no room for the OTAs' offsets in the 30 mismatch
+       samples of vcmi_fwd_min_mc.
      - ``junction-charge-hand``, ``junction-span`` and ``junction-bound-hand`` in
        ``tests/eqn.test`` (the signal-dependent charge over the input range and both DAC
        levels, against its bound), with ``junction-offset-hand`` (7.8 nA into 0.5 pF at
@@ -196,13 +209,15 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        signal-dependent charges within a factor of 1.5) and the peak-bias tests. The
        peak-bias equation reads low against design/ota1_kick.sp (``kick-between-bounds`` in
        ``tests/ota.test``, ``secgm:eqn-peak-bias``), so ``bin/secgm size ota1`` takes the
-       peak from design/ota1_kick.sp at each corner. The sized netlist carries the pair's
-       as, ad, ps and pd from the layout's finger geometry (``junction-hand`` in
-       ``tests/size.test``), the sizer bounds the junction offset per corner (4.0 mV at
-       ss_hot on the schematic), and ota1_ac prints iin_na at every corner in
-       ``signoff run`` (2.6 nA at ff_hot extracted, ``secgm:ota1-input-current``). Not built
-       yet: replica bench at the hot corners and mod at ss_hot and ff_hot
-       (``secgm:sgm_vcmi``, ``secgm:bench:mod``).
+       peak from design/ota1_kick.sp at each corner. design/ota1_junction.sp (``make
+       gmid``) simulates the junction charge per cycle of sgm_ota1 with VCMI from
+       sgm_vcmi over the input range and both DAC levels at every corner: the
+       signal-dependent span is 1.76 fC at ss_hot and 1.71 fC at ff_hot against the
+       0.0346 fC bound, so the bound is missed about 50 times when hot
+       (``secgm:junction-charge``). The sizer bounds the static junction offset per corner
+       (8.3 mV at ss_hot on the schematic), and ota1_ac prints iin_na at every corner in
+       ``signoff run`` (5.05 nA at ss_hot extracted, ``secgm:ota1-input-current``). Not
+       built yet: mod at ss_hot and ff_hot (``secgm:bench:mod``).
    * - R15
      - With gates of 0.58 um or longer, a mid-rail transmission gate is 46 to 52 MOhm at
        ss_cold. 0.5 MOhm then needs about 1 mm of width a device and 5 pF of gate on INN.

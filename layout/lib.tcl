@@ -782,13 +782,15 @@ proc ::sgm::lay::row_draw {params} {
 # Stack rows upwards
 # The rows are row_draw shapes, the first at the bottom. Their extents keep a row gap and
 # their cores a well spacing, because the wells and rings of neighbouring rows can be on
-# different nets. The shape adds corebot and coretop, the lower and upper core edges.
+# different nets. The shape adds corebot and coretop, the lower and upper core edges, and
+# gaps, the {y0 y1} between each two cores.
 proc ::sgm::lay::stack_rows {rowshapes} {
     set rects {}
     set marks {}
     set ends {}
     set box ""
     set cores ""
+    set gaps {}
     set prevtop ""
 
     # Lift each row above the last
@@ -802,6 +804,7 @@ proc ::sgm::lay::stack_rows {rowshapes} {
             set dy [expr {max($dy, $prevcore + [rule nwell_sp] - $qy0)}]
         }
         set rs [shift_shape $rs 0 [ongrid $dy]]
+        if {$prevtop ne ""} {lappend gaps [list $prevcore [lindex [dict get $rs core] 1]]}
         lappend marks {*}[dict get $rs marks]
         lappend rects {*}[dict get $rs rects]
         lappend ends {*}[dict get $rs ends]
@@ -811,7 +814,7 @@ proc ::sgm::lay::stack_rows {rowshapes} {
         set prevcore [lindex [dict get $rs core] 3]
     }
     return [dict create rects $rects ends $ends box $box marks $marks \
-        corebot [lindex $cores 1] coretop [lindex $cores 3]]
+        corebot [lindex $cores 1] coretop [lindex $cores 3] gaps $gaps]
 }
 
 # Draw a common-centroid bulk-driven pair
@@ -1044,7 +1047,8 @@ proc ::sgm::lay::mosarray_draw {params} {
 # The cap_mim_m3_1 capm is w by l with its lower-left corner at "at", on a metal3 bottom
 # plate and under a metal4 top plate. The parameters that bring the plates out are:
 #   bottom  y of the metal2 tracks of the bottom plate net, which run under the plate and
-#           past its right edge. A track within the plate height gets a metal3 tab to a via2.
+#           past its right edge. A track within the plate height gets a metal3 tab to a via2,
+#           unless it is nearer than metal3 spacing to a tab already drawn.
 #   top     {x y0 y1}, a metal4 tab from the top plate to x, where a via3, metal3 island
 #           and via2 land on metal2. Its height is the highest in y0..y1 clear of the
 #           bottom plate tabs, and a trunk via1 below makes a stacked via.
@@ -1081,6 +1085,10 @@ proc ::sgm::lay::mim_draw {params} {
     set taps {}
     foreach y [dict get $p bottom] {
         if {$y - $h < $by0 || $y + $h > $by1} continue
+        # Skip a track too near a tab already drawn
+        set near 0
+        foreach t $taps {if {abs($t - $y) < 2 * $h + [rule m3_sp]} {set near 1}}
+        if {$near} continue
         lappend rects {*}[via2_at $xv $y]
         lappend rects [rect m3 $bx0 [expr {$y - $h}] [expr {$xv + $h}] [expr {$y + $h}]]
         lappend taps $y
@@ -1146,7 +1154,8 @@ proc ::sgm::lay::via3_at {xc yc} {
 
 # Draw the vertical metal1 trunks
 # The dict trunks gives the x of each net. Each metal2 end of a net is extended to its trunk
-# and joined by a via1, and the result adds pins {net m1 box}, the trunks for labels.
+# and joined by a via1, and the result adds pins {net m1 box ys}, the trunks for labels
+# with the heights of their vias.
 proc ::sgm::lay::trunk_draw {trunks ends} {
     set rects {}
     set pins {}
@@ -1173,8 +1182,300 @@ proc ::sgm::lay::trunk_draw {trunks ends} {
         set x [dict get $trunks $net]
         set y0 [expr {[tcl::mathfunc::min {*}$list] - $trk/2}]
         set y1 [expr {[tcl::mathfunc::max {*}$list] + $trk/2}]
+        if {[llength [lsort -unique $list]] == 1} {
+            # Lengthen a trunk with one via by a track pitch, to leave room for a label
+            incr y1 [rule track_pitch]
+        }
         lappend rects [rect m1 [expr {$x - $tw/2}] $y0 [expr {$x + $tw/2}] $y1]
-        lappend pins [list $net m1 [list [expr {$x - $tw/2}] $y0 [expr {$x + $tw/2}] $y1]]
+        lappend pins [list $net m1 [list [expr {$x - $tw/2}] $y0 [expr {$x + $tw/2}] $y1] $list]
     }
     return [dict create rects $rects pins $pins]
+}
+
+# Draw a bulk-driven device folded into rows in one n-well
+# The device's bulk is not its source. Its fingers, in pairs sharing a drain, fold into
+# rows of about equal count that share one n-well on the bulk net. Each row carries its
+# drains on a track above and its sources on a track below, and its gate pads are above.
+# An n+ ring on the bulk net runs round all the rows inside the well, and a p+ ring on
+# subnet closes the well. The two rings reach tracks of their own below the block, the
+# bulk's first, by corner stubs. The parameters are:
+#   name    the device name for the marks
+#   dev     the device's mos_of dict
+#   nrows   rows to fold the fingers into
+#   subnet  the net of the p+ ring, the substrate
+proc ::sgm::lay::bulkarray_defaults {} {
+    return [dict create name M dev {} nrows 1 subnet VSS]
+}
+
+proc ::sgm::lay::bulkarray_draw {params} {
+    set p [dict merge [bulkarray_defaults] $params]
+    set dev [dict get $p dev]
+    set name [dict get $p name]
+    set sub [dict get $p subnet]
+    set m [dict get $dev m]
+    set d [dict get $dev d]
+    set s [dict get $dev s]
+    set g [dict get $dev g]
+    set b [dict get $dev b]
+    if {$b eq $s} {error "bulkarray: $name has its bulk on its source $s"}
+
+    # Fold the finger pairs into rows
+    # An odd count leaves a single finger at the end of the last row.
+    set pairs [expr {$m / 2}]
+    set nrows [expr {max(1, min([dict get $p nrows], ($m + 1) / 2))}]
+    set rowshapes {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        set n [expr {$pairs * ($r + 1) / $nrows - $pairs * $r / $nrows}]
+        set units [lrepeat $n [list $name $d $s 2]]
+        if {$r == $nrows - 1 && $m % 2} {lappend units [list $name $d $s 1]}
+        if {![llength $units]} continue
+
+        # Draw the row's island and tracks
+        set isl [lindex [plan_fingers $units [dict create $name $g]] 0]
+        dict set isl w [dict get $dev w]
+        dict set isl l [dict get $dev l]
+        dict set isl type [dict get $dev type]
+        dict set isl gateside [dict create $g top]
+        set shape [island_draw $isl]
+        dict set shape sidepads {}
+        lappend rowshapes [row_draw [dict create blocks [list $shape] top [list $d] bottom [list $s]]]
+    }
+    set st [stack_rows $rowshapes]
+
+    # Draw the well and its rings round the rows
+    set nring [ring_draw [dict create inner [dict get $st box] type ntap net $b]]
+    set wellbox [grow_box [dict get $nring box] [rule nwell_tap_sur]]
+    set pring [ring_draw [dict create inner [grow_box $wellbox [rule ptap_nwell_sp]] type ptap net $sub]]
+    set rects [dict get $st rects]
+    lappend rects [rect nwell {*}$wellbox] {*}[dict get $nring rects] {*}[dict get $pring rects]
+
+    # Tap the well between the rows
+    # A strip across the n+ ring in each gap keeps every finger within the latch-up
+    # distance of a well tap, however many rows the well holds.
+    foreach gap [dict get $st gaps] {
+        lassign $gap gy0 gy1
+        lappend rects {*}[strip_draw $nring ntap [ongrid [expr {($gy0 + $gy1) / 2}]]]
+    }
+    set stubs [concat [ring_corner_stubs $nring bottom] [ring_corner_stubs $pring bottom]]
+    set core [dict get $pring box]
+    set marks [dict get $st marks]
+    set n [llength $rowshapes]
+    lappend marks [list "$name x$m in $n row[expr {$n == 1 ? {} : {s}}], well $b" $core]
+
+    # Carry the rings to their tracks
+    set blk [dict create rects $rects stubs $stubs pads {} sidepads {} box $core marks $marks]
+    set row [row_draw [dict create blocks [list $blk] bottom [list $b $sub]]]
+    return [dict create rects [dict get $row rects] ends [concat [dict get $st ends] [dict get $row ends]] \
+        box [dict get $row box] marks [dict get $row marks] rows [llength $rowshapes] \
+        corebot [lindex $core 1] coretop [lindex $core 3]]
+}
+
+# Draw a tap strip across a ring
+# The strip is a ring_w tap with contacts and li from the ring's left side to its right
+# side, centred at yc, and joins the ring's tap and li at both ends. Its contacts stop a
+# ring width and a contact end short of the sides, clear of the sides' own contacts.
+proc ::sgm::lay::strip_draw {ring type yc} {
+    variable types
+    set t [dict get $types $type]
+    set rw [rule ring_w]
+    foreach sd [dict get $ring sides] {
+        if {[dict get $sd side] eq "left"} {set x0 [dict get $sd x1]}
+        if {[dict get $sd side] eq "right"} {set x1 [dict get $sd x0]}
+    }
+    set y0 [expr {$yc - $rw/2}]
+    set y1 [expr {$y0 + $rw}]
+    set ci [expr {$rw + [rule ring_cont_end]}]
+    return [list [rect [dict get $t diff] $x0 $y0 $x1 $y1] [rect li $x0 $y0 $x1 $y1] \
+        [rect [dict get $t cont] [expr {$x0 + $ci}] $y0 [expr {$x1 - $ci}] $y1]]
+}
+
+# Cell procedures
+# These serve the cells' generators: reading the schematic, stacking the groups, placing
+# trunks and labels, and writing the cell into build/mag.
+namespace eval ::sgm::lay {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Read a cell's schematic from cells/CELL.spice
+proc ::sgm::lay::read_cell {cell} {
+    variable root
+    return [::secgm::spice::subckt [file join $root cells $cell.spice] $cell]
+}
+
+# Convert a MIM capacitor to numbers
+# The dict returned holds top and bottom, the plate nets, and w and l in nm.
+proc ::sgm::lay::mim_of {dev} {
+    set p [dict get $dev params]
+    if {[dict exists $p m] && [::secgm::spice::value [dict get $p m]] != 1} {error "MIM with m > 1 is not drawn"}
+    lassign [dict get $dev nodes] top bottom
+    return [dict create top $top bottom $bottom \
+        w [nm [::secgm::spice::value [dict get $p w]]] l [nm [::secgm::spice::value [dict get $p l]]]]
+}
+
+# Stack the groups on one axis
+# The groups are shapes with corebot and coretop, the first at the bottom. Each is centred
+# on the widest, and their extents keep a row gap and their cores a well spacing. The
+# result is the width and the placed groups.
+proc ::sgm::lay::stack_groups {groups} {
+    # Find the widest group
+    set width 0
+    foreach g $groups {
+        lassign [dict get $g box] x0 y0 x1 y1
+        set width [expr {max($width, $x1 - $x0)}]
+    }
+
+    # Centre and lift each group
+    set placed {}
+    set prevtop ""
+    foreach g $groups {
+        lassign [dict get $g box] x0 y0 x1 y1
+        set dx [ongrid [expr {($width - ($x1 - $x0)) / 2 - $x0}]]
+        if {$prevtop eq ""} {
+            set dy [expr {-$y0}]
+        } else {
+            # Keep tracks a row gap and wells a well spacing apart
+            set dy [expr {max($prevtop + [rule row_gap] - $y0, $prevcore + [rule nwell_sp] - [dict get $g corebot])}]
+        }
+        set g [shift_shape $g $dx [ongrid $dy]]
+        lappend placed $g
+        set prevtop [lindex [dict get $g box] 3]
+        set prevcore [dict get $g coretop]
+    }
+    return [list $width $placed]
+}
+
+# Place the trunks in the side channels
+# The left nets run outwards from the groups' left edge at 0 and the right ones from width,
+# in list order. The result maps each net to the x of its trunk.
+proc ::sgm::lay::place_trunks {width left right} {
+    set xl [expr {-[rule trunk_gap] - [rule trunk_w]/2}]
+    set xr [expr {$width + [rule trunk_gap] + [rule trunk_w]/2}]
+    set trunks [dict create]
+    set i 0
+    foreach net $left {
+        dict set trunks $net [ongrid [expr {$xl - $i * [rule trunk_pitch]}]]
+        incr i
+    }
+    set i 0
+    foreach net $right {
+        dict set trunks $net [ongrid [expr {$xr + $i * [rule trunk_pitch]}]]
+        incr i
+    }
+    return $trunks
+}
+
+# Label the trunks
+# Ports are numbered in .subckt order and the probed internal nets get plain labels. Each
+# label is {net layer box port}, staggered along its trunk, which keeps the labels from
+# overlapping in a plot.
+proc ::sgm::lay::trunk_labels {pins ports probes} {
+    set labels {}
+    set n [llength $pins]
+    set k 0
+    set nets {}
+    set half 100
+    foreach pin $pins {
+        lassign $pin net layer b ys
+        lassign $b x0 y0 x1 y1
+        incr k
+        set yc [ongrid [expr {$y0 + ($y1 - $y0) * $k / ($n + 1)}]]
+
+        # Move the label off the vias
+        # Magic clips a label to the plain metal1 beside a via, so the label goes to the
+        # nearest height where the trunk is plain metal1.
+        set clear [expr {$half + [rule via1]/2}]
+        for {set step 0} {$step < $y1 - $y0} {incr step [rule grid]} {
+            set found ""
+            foreach cand [list [expr {$yc + $step}] [expr {$yc - $step}]] {
+                if {$cand - $half < $y0 || $cand + $half > $y1} continue
+                set free 1
+                foreach yv $ys {if {abs($cand - $yv) < $clear} {set free 0}}
+                if {$free} {set found $cand; break}
+            }
+            if {$found ne ""} {set yc $found; break}
+        }
+        set lb [list $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]
+        set port [lsearch -exact $ports $net]
+        if {$port >= 0} {
+            lappend labels [list $net $layer $lb [expr {$port + 1}]]
+        } elseif {$net in $probes} {
+            lappend labels [list $net $layer $lb 0]
+        }
+        lappend nets $net
+    }
+
+    # Check that every port has a trunk
+    foreach net $ports {
+        if {$net ni $nets} {error "port $net has no trunk"}
+    }
+    return $labels
+}
+
+# Write a cell into build/mag
+# The plan holds the rects, marks and labels. The cell and its marks are written in an
+# empty folder and moved into build/mag only when both are complete. An old file in the
+# folder would be loaded and painted over.
+proc ::sgm::lay::write_cell {cell plan} {
+    variable root
+    set out [file join $root build mag]
+    set tmp [file join $root build $cell.tmp]
+    file delete -force $tmp
+    file mkdir $tmp $out
+    cd $tmp
+
+    # Paint the cell
+    drc off
+    load $cell -silent
+    tech unlock *
+    # Set the units before the snap, which Magic otherwise warns about
+    units internal
+    snap internal
+    box values 0 0 0 0
+    paint_rects [dict get $plan rects]
+    foreach lb [dict get $plan labels] {label_at {*}$lb}
+
+    # Save the cell and its plot marks
+    # Each line of the marks file holds x0 y0 x1 y1 in um and a text for layout/plot.py.
+    save $cell
+    if {![file isfile $cell.mag]} {error "Magic saved no $cell.mag in $tmp"}
+    set f [open $cell.marks w]
+    foreach mk [dict get $plan marks] {
+        lassign $mk text b
+        puts $f "[lmap v $b {format %.3f [expr {$v / 1000.0}]}] $text"
+    }
+    close $f
+
+    # Move them into build/mag
+    # The marks go first, so a cell in build/mag always has its marks beside it.
+    cd $root
+    file rename -force [file join $tmp $cell.marks] [file join $out $cell.marks]
+    file rename -force [file join $tmp $cell.mag] [file join $out $cell.mag]
+    file delete -force $tmp
+    puts "$cell: wrote [file join $out $cell.mag]"
+}
+
+# Generate a cell
+# The command draw takes the cell name and returns its plan for write_cell. Magic prints
+# an error raised at the top level of its script and still exits 0, so every step runs
+# inside a catch that ends in a one-line message naming the cell and exit status 1.
+proc ::sgm::lay::generate {cell draw} {
+    variable root
+    if {[catch {
+        # Check the technology
+        # Without its rc file Magic starts in technology "minimum" and would save an empty cell.
+        if {[tech name] ne "sky130A"} {
+            error "Magic runs technology '[tech name]', not sky130A: it did not read PDK_ROOT's sky130A.magicrc"
+        }
+
+        # Remove the old cell and marks
+        # A run that stops early must not leave them for signoff to judge.
+        set out [file join $root build mag]
+        file delete -force [file join $out $cell.mag] [file join $out $cell.marks]
+
+        # Draw and write the cell
+        write_cell $cell [{*}$draw $cell]
+    } message]} {
+        puts stderr "$cell: [lindex [split [string trim $message] \n] 0]"
+        exit 1
+    }
 }

@@ -22,9 +22,13 @@ namespace eval ::secgm::design {
         cs1       {number -above 0}
         cf1       {number -above 0}
         cs2       {number -above 0}
+        cf2       {number -above 0}
         cl_phi1   {number -min 0}
+        cl2_phi1  {number -min 0}
         cpin      {number -min 0}
         cpout     {number -min 0}
+        cpin2     {number -min 0}
+        cpout2    {number -min 0}
         cload     {number -above 0}
     }
     variable coefficients {
@@ -52,29 +56,6 @@ proc ::secgm::design::load {{path {}}} {
     try {
         $safe eval {set design [dict create]}
         $safe eval $text
-
-        # Read the generated files the design names, from its own folder
-        # Each is written by a tool (bin/secgm size writes the VCMI table) and may only
-        # add a value the design file does not give itself.
-        if {[$safe eval {dict exists $design generated}]} {
-            foreach name [$safe eval {dict get $design generated}] {
-                set file [file join [file dirname $path] $name]
-                if {![file isfile $file] || ![file readable $file]} {
-                    error "it names a generated file $name, and there is no $file"
-                }
-                set fh [open $file]
-                set more [read $fh]
-                close $fh
-                set before [$safe eval {set design}]
-                $safe eval $more
-                set after [$safe eval {set design}]
-                dict for {key value} $before {
-                    if {$key ne "generated" && [dict get $after $key] ne $value} {
-                        error "$name sets $key again"
-                    }
-                }
-            }
-        }
         set design [$safe eval {set design}]
     } on error message {
         return -code error -errorcode {SECGM DESIGN GARBLED} "$path: $message"
@@ -88,7 +69,7 @@ proc ::secgm::design::load {{path {}}} {
     if {[catch {dict size $design}]} {
         return -code error -errorcode {SECGM DESIGN GARBLED} "$path: design is not a dict"
     }
-    foreach {name check} [list {*}$rules loop {} vcmi {}] {
+    foreach {name check} [list {*}$rules loop {}] {
         if {![dict exists $design $name]} {
             return -code error -errorcode {SECGM DESIGN MISSING} "$path gives no $name"
         }
@@ -111,11 +92,11 @@ proc ::secgm::design::load {{path {}}} {
         }
     }
 
-    # Check the SNDR goal and VCMI, one figure per corner
+    # Check the SNDR goal, one figure per corner
     if {![dict exists $design sndr_goal]} {
         return -code error -errorcode {SECGM DESIGN MISSING} "$path gives no sndr_goal"
     }
-    foreach {key what bound} {sndr_goal "SNDR figures" {-min 1.76} vcmi levels {-above 0}} {
+    foreach {key what bound} {sndr_goal "SNDR figures" {-min 1.76}} {
         set values [dict get $design $key]
         if {[catch {dict size $values}] || ![dict size $values]} {
             return -code error -errorcode {SECGM DESIGN GARBLED} "$path: $key is not a dict of corner names and $what"
@@ -127,10 +108,12 @@ proc ::secgm::design::load {{path {}}} {
         }
     }
 
-    # Check that k1 is the capacitor ratio
-    set ratio [expr {[dict get $design cs1] / double([dict get $design cf1])}]
-    if {abs([dict get $design k1] - $ratio) > 1e-9 * $ratio} {
-        return -code error -errorcode {SECGM DESIGN VALUE} "$path: k1 [dict get $design k1] is not cs1/cf1 = [format %g $ratio]"
+    # Check that k1 and k2 are the capacitor ratios
+    foreach {k cs cf} {k1 cs1 cf1 k2 cs2 cf2} {
+        set ratio [expr {[dict get $design $cs] / double([dict get $design $cf])}]
+        if {abs([dict get $design $k] - $ratio) > 1e-9 * $ratio} {
+            return -code error -errorcode {SECGM DESIGN VALUE} "$path: $k [dict get $design $k] is not $cs/$cf = [format %g $ratio]"
+        }
     }
     return $design
 }

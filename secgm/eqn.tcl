@@ -696,19 +696,27 @@ proc ::secgm::eqn::ntf_power {coefficients osr leak1 leak2 {points 400}} {
     return [expr {$sum * $edge / (3.0 * $points)}]
 }
 
-# Cost of OTA1's finite gain in the loop's linear model
-# The first integrator leaks as an OTA of -gain (V/V) makes it, the second is ideal.
-# Returns the rise of the in-band quantization noise in dB.
+# Cost of an OTA's finite gain in the loop's linear model
+# The -integrator (1 or 2) leaks as an OTA of -gain (V/V) makes it, with its own Cs/Cf,
+# and the other is ideal. Returns the rise of the in-band quantization noise in dB.
 proc ::secgm::eqn::ntf_cost {args} {
     options ntf_cost {
         {-design text {}}
         {-gain number {-above 0}}
         {-k1 number {-above 0} {}}
         {-g number {-min 0} {}}
+        {-integrator count {-min 1 -max 2} 1}
     } $args
     lassign [ntf_inputs ntf_cost $design [expr {[info exists k1] ? $k1 : ""}] [expr {[info exists g] ? $g : ""}]] coefficients osr k1
-    set leak [leak -gain $gain -k $k1]
-    return [expr {10 * log10([ntf_power $coefficients $osr [dict values $leak] {1 1}] \
+    if {$integrator == 1} {
+        set leaks [list [dict values [leak -gain $gain -k $k1]] {1 1}]
+    } else {
+        if {![dict exists $design k2] || [catch {::secgm::check::number "-design k2" [dict get $design k2] -above 0} k2]} {
+            return -code error -errorcode {SECGM EQN DESIGN} "ntf_cost: -design gives no k2 above 0"
+        }
+        set leaks [list {1 1} [dict values [leak -gain $gain -k $k2]]]
+    }
+    return [expr {10 * log10([ntf_power $coefficients $osr {*}$leaks] \
         / [ntf_power $coefficients $osr {1 1} {1 1}])}]
 }
 
@@ -743,7 +751,7 @@ proc ::secgm::eqn::ntf_inputs {command design k1 g} {
     return [list $coefficients $read(osr) $k1]
 }
 
-# Least OTA1 gain whose leak costs at most -cost_db in the loop's linear model
+# Least gain of an integrator's OTA whose leak costs at most -cost_db in the loop's linear model
 # The gain is found by bisection on dB between -from_db and -to_db, to 0.01 dB, which
 # takes the cost to fall as the gain rises. That holds for g = 0, 2e-4 and 6e-4; with a
 # larger g the cost can dip just below 0 dB at high gain, which the bisection passes over.
@@ -756,11 +764,12 @@ proc ::secgm::eqn::gain_from_ntf {args} {
         {-cost_db number {-above 0} 0.5}
         {-from_db number {-min 0} 0}
         {-to_db number {-max 300} 160}
+        {-integrator count {-min 1 -max 2} 1}
     } $args
     if {$to_db <= $from_db} {
         refuse "gain_from_ntf: -to_db [format %g $to_db] must be above -from_db [format %g $from_db]"
     }
-    set extra {}
+    set extra [list -integrator $integrator]
     if {[info exists k1]} {lappend extra -k1 $k1}
     if {[info exists g]} {lappend extra -g $g}
     set cost [list apply {{design extra db} {

@@ -19,24 +19,26 @@ foreach module {check spice} {
     }
 }
 
-# Put CTX's VCMI, bias and loads in place of a deck's two include lines
-# LINES is the deck's lines; PATH names it in an error. A deck without either line is
-# refused. Returns the lines.
+# Put CTX's VCMI, bias and loads in place of a deck's replica and loads include
+# LINES is the deck's lines; PATH names it in an error. The replica's three lines (its
+# supply vddv, its bias source ibv and the instance xvcmi) give way to an ideal VCMI at
+# CTX's vcmi, and the line '.include benches/otaN_loads.inc' to CTX's params (the bench
+# parameters). A deck without them is refused. Returns the lines.
 proc ::secgm::measure::levels {lines ctx path} {
     set params [list vcm=[format %.6g [dict get $ctx vcm]] ibias=[format %.6g [dict get $ctx ibias]]]
-    dict for {key value} [dict get $ctx loads] {lappend params $key=[format %.6g $value]}
-    foreach {include line} [list benches/ota1_vcmi.inc "vvcmi vcmi 0 [format %.6g [dict get $ctx vcmi]]" \
-            benches/ota1_loads.inc ".param [join $params]"] {
-        set i [lsearch -exact $lines ".include $include"]
+    dict for {key value} [dict get $ctx params] {lappend params $key=[format %.6g $value]}
+    foreach {pattern line} [list {^xvcmi\s} "vvcmi vcmi 0 [format %.6g [dict get $ctx vcmi]]" \
+            {^vddv\s} "" {^ibv\s} "" {^\.include benches/ota[0-9]_loads\.inc$} ".param [join $params]"] {
+        set i [lsearch -regexp $lines $pattern]
         if {$i < 0} {
-            return -code error -errorcode {SECGM MEASURE DECK} "$path has no line '.include $include'"
+            return -code error -errorcode {SECGM MEASURE DECK} "$path has no line that matches '$pattern'"
         }
         lset lines $i $line
     }
     return $lines
 }
 
-# Make the measurement deck from the ota1_ac bench
+# Make the measurement deck from an OTA's open-loop bench
 # The bench's circuit is kept and its control block replaced: an operating point that
 # prints each device's figures and node voltages, then .noise referred to INP, once over
 # the white band and once over the signal band. The bench's VCMI table and its bias and
@@ -218,12 +220,14 @@ proc ::secgm::measure::kick_deck {kick ctx design edge} {
     set vcm [dict get $design vcm]
     set step [format ".param vin=%.6g vref=%.6g tedge=%.6g" [expr {$vcm + $u * $fs}] [expr {$vcm - $fs}] $edge]
 
-    # The cell comes from the run's header, and the step from the design
-    set i [lsearch -exact $lines ".include cells/sgm_ota1.spice"]
-    if {$i < 0} {
-        return -code error -errorcode {SECGM MEASURE DECK} "$kick has no line '.include cells/sgm_ota1.spice'"
+    # The cells come from the run's header, and the step from the design
+    foreach cell {sgm_ota1 sgm_vcmi} {
+        set i [lsearch -exact $lines ".include cells/$cell.spice"]
+        if {$i < 0} {
+            return -code error -errorcode {SECGM MEASURE DECK} "$kick has no line '.include cells/$cell.spice'"
+        }
+        set lines [lreplace $lines $i $i]
     }
-    set lines [lreplace $lines $i $i]
     set i [lsearch -regexp $lines {^\.param vin=}]
     if {$i < 0} {
         return -code error -errorcode {SECGM MEASURE DECK} "$kick has no '.param vin=' line"

@@ -7,7 +7,7 @@ namespace eval ::secgm::ota {
 
     # The two-stage Miller OTA with a bulk-driven pair
     # Nodes are drain, gate, source and bulk, or the capacitor's two plates, top first.
-    variable ota1 {
+    variable topology {
         XMB  {nodes {IBIAS IBIAS VDD VDD} type p role {bias diode}}
         XMT  {nodes {TAIL IBIAS VDD VDD} type p role tail}
         XMP1 {nodes {N0 VSS TAIL INN} type p role {pair, INN}}
@@ -28,6 +28,16 @@ namespace eval ::secgm::ota {
 
     # Frequencies of the open-loop and loop sweeps (Hz)
     variable sweep {fmin 1.0 fmax 1e10 per_decade 50}
+
+    # The integrators the OTAs serve
+    # loads maps each load of the analysis to the design's key, which is also the name of
+    # the bench's parameter.
+    variable integrators {
+        ota1 {cell sgm_ota1 index 1 ac ota1_ac int ota1_int
+            loads {cs cs1 cf cf1 cpin cpin cpout cpout cl_phi1 cl_phi1}}
+        ota2 {cell sgm_ota2 index 2 ac ota2_ac int ota2_int
+            loads {cs cs2 cf cf2 cpin cpin2 cpout cpout2 cl_phi1 cl2_phi1}}
+    }
 }
 package provide secgm::ota 0.1
 foreach module {check spice char lut eqn measure} {
@@ -39,7 +49,7 @@ foreach module {check spice char lut eqn measure} {
 # Read the cell's devices and check them against the topology
 # Returns a dict of device name (upper case) to model, device, type, role, w, l and m.
 proc ::secgm::ota::devices {path {cell sgm_ota1}} {
-    variable ota1
+    variable topology
     variable ports
     variable models
     set sch [::secgm::spice::subckt $path $cell]
@@ -52,7 +62,7 @@ proc ::secgm::ota::devices {path {cell sgm_ota1}} {
         dict set found [string toupper $name] $d
     }
     set out [dict create]
-    dict for {name want} $ota1 {
+    dict for {name want} $topology {
         if {![dict exists $found $name]} {
             return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $cell has no device $name ([dict get $want role])"
         }
@@ -386,8 +396,9 @@ proc ::secgm::ota::refine {fn beta f0 f1} {
 
 # Give the OTA's figures from its small-signal model
 # Open loop into the specification's load, and the loop gain in both integrator phases:
-# phi1 with Cf1 and cpin on INN and Cs2 and the adder on OUT, phi2 with Cs1 added on INN.
-# Each loop's load on OUT is the phase's load plus Cf1 in series with INN's capacitance.
+# phi1 with Cf and cpin on INN and the next stage's sampling load on OUT, phi2 with Cs
+# added on INN. Each loop's load on OUT is the phase's load plus Cf in series with INN's
+# capacitance. LOADS holds cload, cs, cf, cpin, cpout and cl_phi1 (F).
 proc ::secgm::ota::figures {m loads} {
     variable pi
     dict with loads {}
@@ -396,8 +407,8 @@ proc ::secgm::ota::figures {m loads} {
     set out [dict create gbw [expr {$gm1 / (2 * $pi * $cc)}] \
         dc_gain [expr {$gm1 / $g1 * $gm2 / $g2}]]
     set phases [dict create ol [list 1.0 $cload] \
-        phi1 [list [expr {$cf1 / ($cf1 + $cpin)}] [expr {$cl_phi1 + $cpout + $cf1 * $cpin / ($cf1 + $cpin)}]] \
-        phi2 [list [expr {$cf1 / ($cf1 + $cs1 + $cpin)}] [expr {$cpout + $cf1 * ($cs1 + $cpin) / ($cf1 + $cs1 + $cpin)}]]]
+        phi1 [list [expr {$cf / ($cf + $cpin)}] [expr {$cl_phi1 + $cpout + $cf * $cpin / ($cf + $cpin)}]] \
+        phi2 [list [expr {$cf / ($cf + $cs + $cpin)}] [expr {$cpout + $cf * ($cs + $cpin) / ($cf + $cs + $cpin)}]]]
     dict for {phase bc} $phases {
         lassign $bc beta c2
         set x [crossing $m $c2 $beta]
@@ -408,14 +419,37 @@ proc ::secgm::ota::figures {m loads} {
     return $out
 }
 
-# Give the design's loads for the loop figures
-proc ::secgm::ota::loads {design} {
-    set loads [dict create]
-    foreach key {cload cs1 cf1 cpin cpout cl_phi1} {dict set loads $key [dict get $design $key]}
+# Give the design's loads of an OTA for the loop figures
+# Returns cload, cs, cf, cpin, cpout and cl_phi1 (F) of the integrator that WHICH serves.
+proc ::secgm::ota::loads {design {which ota1}} {
+    set loads [dict create cload [dict get $design cload]]
+    dict for {key name} [integrator $which loads] {
+        if {![dict exists $design $name]} {
+            return -code error -errorcode {SECGM OTA DESIGN} "the design gives no $name for $which"
+        }
+        dict set loads $key [dict get $design $name]
+    }
     return $loads
 }
 
-# Give the slew rate of OTA1 in phi2 (V/s)
+# Give the bench parameters of an OTA's loads, by the design's names
+proc ::secgm::ota::params {design {which ota1}} {
+    set out [dict create cload [dict get $design cload]]
+    dict for {key name} [integrator $which loads] {dict set out $name [dict get $design $name]}
+    return $out
+}
+
+# Give what the design knows of an OTA's integrator
+proc ::secgm::ota::integrator {which {key {}}} {
+    variable integrators
+    if {![dict exists $integrators $which]} {
+        return -code error -errorcode {SECGM OTA USAGE} "no OTA '$which' (OTAs: [join [dict keys $integrators] {, }])"
+    }
+    if {$key eq ""} {return [dict get $integrators $which]}
+    return [dict get $integrators $which $key]
+}
+
+# Give the slew rate of an OTA in phi2 (V/s)
 # Falling, the pair's tail current charges Cc. Rising, XMP3's current drives Cc and the
 # phase's load together, unless it is more than the tail can take through Cc.
 proc ::secgm::ota::slew {currents cc c2} {
@@ -467,30 +501,32 @@ proc ::secgm::ota::budget {result design {loop_ugf {}}} {
     set fig [dict get $result figures]
     if {$loop_ugf eq ""} {set loop_ugf [dict get $fig phi2 ugf]}
     set noise [dict get $result noise]
-    set terms [::secgm::eqn::inband_noise -temp [dict get $corner temp] -cs [dict get $design cs1] \
+    set terms [::secgm::eqn::inband_noise -temp [dict get $corner temp] -cs [dict get $result ctx loads cs] \
         -osr [dict get $design osr] -sw [dict get $noise sw] -beta_gbw $loop_ugf -flicker [dict get $noise flicker]]
     return $terms
 }
 
-# Analyse OTA1 at the given corners
-# O holds root, cell, lut, run (a folder for the ngspice runs), design (a loaded design)
-# and corners (corner dicts of the specification). Returns devices, band and each corner's
-# result.
+# Analyse an OTA at the given corners
+# O holds which (ota1 or ota2), root, cell, lut, run (a folder for the ngspice runs),
+# design (a loaded design), corners (corner dicts of the specification) and vcmi (the
+# replica's VCMI per corner). Returns devices, band and each corner's result.
 proc ::secgm::ota::analysis {o} {
     set root [dict get $o root]
     set design [dict get $o design]
+    set which [expr {[dict exists $o which] ? [dict get $o which] : "ota1"}]
     set lib [::secgm::char::modelfile sky130A]
-    set devs [devices [dict get $o cell]]
+    set devs [devices [dict get $o cell] [integrator $which cell]]
     set band [list 1.0 [expr {[dict get $design fs] / (2.0 * [dict get $design osr])}]]
-    set ctx [dict create dir [dict get $o lut] vcm [dict get $design vcm] ibias [dict get $design ibias] loads [loads $design]]
+    set ctx [dict create dir [dict get $o lut] vcm [dict get $design vcm] ibias [dict get $design ibias] \
+        loads [loads $design $which] params [params $design $which]]
     set results [dict create]
     foreach corner [dict get $o corners] {
         set name [dict get $corner name]
-        if {![dict exists $design vcmi $name]} {
-            return -code error -errorcode {SECGM OTA DESIGN} "the design gives no vcmi for corner $name"
+        if {![dict exists $o vcmi $name]} {
+            return -code error -errorcode {SECGM OTA DESIGN} "no VCMI is given for corner $name"
         }
-        dict set ctx vcmi [dict get $design vcmi $name]
-        if {[catch {corner $ctx $devs $corner $lib [file join $root benches ota1_ac.sp] \
+        dict set ctx vcmi [dict get $o vcmi $name]
+        if {[catch {corner $ctx $devs $corner $lib [file join $root benches [integrator $which ac].sp] \
                 [dict get $o cell] [file join [dict get $o run] $name] $band} r options]} {
             return -options $options "$name: $r"
         }
@@ -591,10 +627,10 @@ proc ::secgm::ota::analysis_report {analysis design needs} {
     set ps [dict get [lindex [dict values $rooms] 0] signal]
     lassign [dict get $analysis band] f1 f2
     lappend lines "" "## In-band noise referred to the input" "" \
-        "S_w and flicker come from .noise of the whole OTA in the ota1_ac configuration, at ngspice's own operating point." \
+        "S_w and flicker come from .noise of the whole OTA in the [dict get $needs ac] configuration, at ngspice's own operating point." \
         "The white floor is the least input density from [format %g [expr {[lindex $::secgm::measure::white_band 0] / 1e3}]] kHz to [format %g [expr {[lindex $::secgm::measure::white_band 1] / 1e6}]] MHz. It folds over the phi2 loop's noise bandwidth," \
         "pi/2 times its predicted UGF, divided by OSR $osr. Flicker is the [format %g $f1] Hz to [format %g $f2] Hz integral less the white floor's part of it." \
-        "kT/C is 2kT/(Cs1 OSR) with Cs1 [format %g [expr {[dict get $design cs1] * 1e12}]] pF at the corner's temperature. The room is the signal at" \
+        "kT/C is 2kT/(Cs OSR) with Cs [format %g [expr {[dict get [lindex [dict values $results] 0] ctx loads cs] * 1e12}]] pF at the corner's temperature. The room is the signal at" \
         "[dict get $design amp_dbfs] dBFS of [dict get $design fullscale] V less the corner's SNDR goal, less the ideal loop's [format %.1f [dict get $needs qd_db]] dB of quantization and distortion." \
         "" [row corner "S_w (nV/rtHz)" "at (kHz)" "flicker (uV)" "white folded (uV)" "kT/C (uV)" "total (uV)" "room (uV)" "SNDR allowed (dB)"] \
         [row --- --- --- --- --- --- --- --- ---]
@@ -619,11 +655,10 @@ proc ::secgm::ota::analysis_report {analysis design needs} {
         [row corner device role "band share" "white share"] [row --- --- --- --- ---] {*}$shares
 
     # Settling and gain
-    # The largest step is k1 (|u| + 1) FS at the design's amplitude. The slew rate is the
-    # lesser of the tail current into Cc and, for a rising output, XMP3's current into Cc
-    # and phi2's load together (secgm::ota::slew).
-    set u [expr {10 ** ([dict get $design amp_dbfs] / 20.0)}]
-    set step [::secgm::eqn::step -k1 [dict get $design k1] -u $u -fullscale [dict get $design fullscale]]
+    # The largest step comes from the loop's needs. The slew rate is the lesser of the tail
+    # current into Cc and, for a rising output, XMP3's current into Cc and phi2's load
+    # together (secgm::ota::slew).
+    set step [dict get $needs step]
     set bits [::secgm::eqn::bits -sndr [tcl::mathfunc::max {*}[dict values [dict get $design sndr_goal]]]]
     lappend lines "" "## Settling and gain" "" \
         "The largest step is [format %.3f $step] V, settled to 2^-([format %.2f $bits] + 1) of it in T/2 less a [format %g [expr {[dict get $design nonoverlap] * 1e9}]] ns non-overlap." \
@@ -646,13 +681,12 @@ proc ::secgm::ota::analysis_report {analysis design needs} {
             [format %.3g [dict get $settle error_v]] [format %.1f $needed] [format %.2f [dict get $gain $name]]]
     }
 
-    # Input well forward bias on the largest DAC step
-    # The step is VIN at its crest to the far reference, FS (1 + 10^(amp/20)). The kick is
-    # the step through Cs1 against Cf1 and INN's parasitic with OUT held, shaped by the DAC
-    # edge and the phi2 loop's time constant.
-    set dv [expr {[dict get $design fullscale] * (1 + $u)}]
+    # Input well forward bias on the largest step of Cs's left plate
+    # The kick is the step through Cs against Cf and INN's parasitic with OUT held, shaped
+    # by the edge and the phi2 loop's time constant.
+    set dv [dict get $needs dv]
     lappend lines "" "## Input well forward bias" "" \
-        "The largest DAC step is [format %.3f $dv] V. The kick assumes OUT held while INN recovers with the phi2 loop's time constant, and the peak must stay at 0.3 V or less." \
+        "The largest step of the sampling capacitor's left plate is [format %.3f $dv] V. The kick assumes OUT held while INN recovers with the phi2 loop's time constant, and the peak must stay at 0.3 V or less." \
         "" [row corner "static (V)" "loop tau (ns)" "kick, 2 ns edge (V)" "peak, 2 ns edge (V)" "kick, 200 ns edge (V)" "peak, 200 ns edge (V)"] \
         [row --- --- --- --- --- --- ---]
     dict for {name r} $results {
@@ -660,8 +694,9 @@ proc ::secgm::ota::analysis_report {analysis design needs} {
         set tau [expr {1.0 / (2 * $pi * [dict get $r figures phi2 ugf])}]
         set cells [list $name [format %.4f $static] [format %.1f [expr {$tau * 1e9}]]]
         foreach edge {2e-9 200e-9} {
-            set p [::secgm::eqn::peak_bias -static $static -dv $dv -cs [dict get $design cs1] -cf [dict get $design cf1] \
-                -cin [expr {[dict get $design cpin] + [dict get $r model cin]}] -tau_edge $edge -tau_ota $tau -limit 0.3]
+            set l [dict get $r ctx loads]
+            set p [::secgm::eqn::peak_bias -static $static -dv $dv -cs [dict get $l cs] -cf [dict get $l cf] \
+                -cin [expr {[dict get $l cpin] + [dict get $r model cin]}] -tau_edge $edge -tau_ota $tau -limit 0.3]
             lappend cells [format %.3f [dict get $p kick]] "[format %.3f [dict get $p peak]][expr {[dict get $p pass] ? "" : " (over 0.3)"}]"
         }
         lappend lines [row {*}$cells]
@@ -680,35 +715,73 @@ proc ::secgm::ota::analysis_report {analysis design needs} {
     return $lines
 }
 
-# Give the loop's needs of OTA1
-# qd_db is the ideal loop's SNDR, and gain_db the least DC gain from the integrator leak,
-# which comes from the loop's linear model because one record of the behavioural loop
-# scatters by up to 3 dB from gain to gain, more than the 0.5 dB it must resolve. ugf_min,
-# gain_min and pm_min are OTA1's rows in the specification LIMITS.
-proc ::secgm::ota::needs {design limits} {
+# Give the loop's needs of an OTA
+# qd_db is the ideal loop's SNDR, and gain_db the least DC gain from the leak of WHICH's
+# integrator, which comes from the loop's linear model because one record of the
+# behavioural loop scatters by up to 3 dB from gain to gain, more than the 0.5 dB it must
+# resolve. ugf_min, gain_min and pm_min are the OTA's rows in the specification LIMITS;
+# a row it does not have gives 0. step is the largest output step the OTA settles in phi2,
+# and dv the largest step of its sampling capacitor's left plate. For OTA1 these are
+# k1 (|u| + 1) FS and FS (1 + |u|); for OTA2, k2 x1 and x1 at x1's peak. OTA2's needs add
+# the loop's peaks (V about VCM): x1_peak_v, x2_peak_v, and x2_offset_peak_v with OTA1's
+# input junction offset budget added to the input as a steady offset.
+proc ::secgm::ota::needs {design limits {which ota1}} {
     set n 16384
     set settle 1024
     set bin [::secgm::spectrum::tone $n [dict get $design osr]]
     set u [::secgm::loop::sine [dict get $design amp_dbfs] $bin $n $settle]
     set coefficients [dict replace [dict get $design loop] g [dict get $design g_drawn]]
     set ideal [::secgm::eqn::sndr $coefficients $u $settle [dict get $design osr] $bin {1 1}]
+    set index [integrator $which index]
 
-    # Read OTA1's limits
+    # Read the OTA's limits
     set specs [::secgm::spice::specs $limits]
-    set out {}
-    foreach {key row} {ugf_min ota1_ugf gain_min ota1_gain pm_min ota1_pm} {
+    set out [dict create which $which ac [integrator $which ac] int [integrator $which int]]
+    foreach {key part} {ugf_min ugf gain_min gain pm_min pm} {
+        set row ${which}_$part
         if {![dict exists $specs $row min]} {
+            if {$part eq "gain"} {
+                dict set out $key 0
+                continue
+            }
             return -code error -errorcode {SECGM OTA SPEC} "the specification has no row $row with a min"
         }
         dict set out $key [::secgm::check::number "the specification's $row min" [dict get $specs $row min]]
     }
-    return [dict merge $out [dict create qd_db $ideal gain_db [dict get [::secgm::eqn::gain_from_ntf -design $design] gain_db]]]
+    dict set out qd_db $ideal
+    dict set out gain_db [dict get [::secgm::eqn::gain_from_ntf -design $design -integrator $index] gain_db]
+
+    # Find the steps
+    set amp [expr {10 ** ([dict get $design amp_dbfs] / 20.0)}]
+    set fs [dict get $design fullscale]
+    if {$index == 1} {
+        dict set out step [::secgm::eqn::step -k1 [dict get $design k1] -u $amp -fullscale $fs]
+        dict set out dv [expr {$fs * (1 + $amp)}]
+        return $out
+    }
+    set k12 [expr {[dict get $design k1] * [dict get $design k2] * $fs}]
+    set swings [::secgm::loop::swings [::secgm::loop::run $coefficients $u] $settle]
+    set x1 [expr {[dict get $swings x1_peak_fs] * [dict get $design k1] * $fs}]
+    dict set out x1_peak_v $x1
+    dict set out x2_peak_v [expr {[dict get $swings x2_peak_fs] * $k12}]
+    dict set out step [expr {[dict get $design k2] * $x1}]
+    dict set out dv $x1
+
+    # Add OTA1's junction offset budget to the input
+    # The static junction current of OTA1's input acts as a steady input offset, which
+    # the loop answers with a shift of x2 (design review R14).
+    set offset [expr {[dict get $design ota1 offset_budget] / $fs}]
+    set shifted [lmap x $u {expr {$x + $offset}}]
+    set swings [::secgm::loop::swings [::secgm::loop::run $coefficients $shifted] $settle]
+    dict set out x2_offset_peak_v [expr {[dict get $swings x2_peak_fs] * $k12}]
+    dict set out offset_v [dict get $design ota1 offset_budget]
+    return $out
 }
 
-# Analyse OTA1 at every corner and give the report's lines
+# Analyse an OTA at every corner and give the report's lines
 # O is as for secgm::ota::analysis; LIMITS is the specification.
 proc ::secgm::ota::analyse {o limits} {
-    set needs [needs [dict get $o design] $limits]
+    set needs [needs [dict get $o design] $limits [expr {[dict exists $o which] ? [dict get $o which] : "ota1"}]]
     set analysis [analysis $o]
     return [analysis_report $analysis [dict get $o design] $needs]
 }

@@ -1,11 +1,11 @@
 # secgm prediction check
 
 namespace eval ::secgm::predict {
-    namespace export includes rows margins extracted report verdict run
+    namespace export includes rows margins extracted report verdict run replica_deck replica_parse replica
     variable limit 20
 }
 package provide secgm::predict 0.1
-foreach module {check spice char lut eqn measure ota} {
+foreach module {check spice char lut eqn measure ota vcmi} {
     if {![namespace exists ::secgm::$module]} {
         source [file join [file dirname [file normalize [info script]]] $module.tcl]
     }
@@ -13,15 +13,15 @@ foreach module {check spice char lut eqn measure ota} {
 namespace eval ::secgm::predict {namespace import ::secgm::ota::row}
 
 # Check that the benches see the design file
-# The benches read their VCMI, bias and loads from committed includes, so those must be
-# what design/dsm.tcl gives now, or the two sides of the check see two designs. The
-# includes are written afresh into DIR and compared with ROOT's benches/.
+# The benches read their bias and loads from committed includes, so those must be what
+# design/dsm.tcl gives now, or the two sides of the check see two designs. The includes
+# are written afresh into DIR and compared with ROOT's benches/.
 proc ::secgm::predict::includes {root dir} {
     file mkdir $dir
     if {[catch {exec tclsh [file join $root design bench_inc.tcl] -out $dir 2>@1} message]} {
         return -code error -errorcode {SECGM PREDICT INCLUDES} "design/bench_inc.tcl failed: $message"
     }
-    foreach f {ota1_vcmi.inc ota1_loads.inc} {
+    foreach f {ota1_loads.inc ota2_loads.inc} {
         set fh [open [file join $dir $f]]; set made [read $fh]; close $fh
         set fh [open [file join $root benches $f]]; set committed [read $fh]; close $fh
         if {$made ne $committed} {
@@ -33,7 +33,7 @@ proc ::secgm::predict::includes {root dir} {
 # Build the prediction check's rows
 # Each transistor's gm and gmb against ngspice's operating point, and the OTA's ugf, loop
 # UGF in both phases, DC gain and in-band noise against the benches. The measured noise
-# folds the same white floor and flicker over the ota1_int bench's phi2 loop UGF, so its row
+# folds the same white floor and flicker over the loop bench's phi2 loop UGF, so its row
 # checks the folding and the noise bandwidth, not S_w or flicker. DC gain is compared in V/V.
 proc ::secgm::predict::rows {analysis design ac int} {
     set out {}
@@ -48,12 +48,12 @@ proc ::secgm::predict::rows {analysis design ac int} {
         }
         foreach {figure key} {ugf ugf_mhz dc_gain dc_gain_db} {
             if {![dict exists $ac $name $key]} {
-                return -code error -errorcode {SECGM PREDICT BENCH} "ota1_ac printed no $key at $name"
+                return -code error -errorcode {SECGM PREDICT BENCH} "the open-loop bench printed no $key at $name"
             }
         }
         foreach key {loop_ugf_phi1_mhz loop_ugf_phi2_mhz} {
             if {![dict exists $int $name $key]} {
-                return -code error -errorcode {SECGM PREDICT BENCH} "ota1_int printed no $key at $name"
+                return -code error -errorcode {SECGM PREDICT BENCH} "the loop bench printed no $key at $name"
             }
         }
         set fig [dict get $r figures]
@@ -78,9 +78,11 @@ proc ::secgm::predict::rows {analysis design ac int} {
 # Put the phase margins beside the benches' figures
 # They are shown, not judged: 20 % of a margin is no bound a designer uses. Returns the
 # table's lines.
-proc ::secgm::predict::margins {analysis ac int} {
+proc ::secgm::predict::margins {analysis ac int {which ota1}} {
+    set a [::secgm::ota::integrator $which ac]
+    set i [::secgm::ota::integrator $which int]
     set lines [list "## Phase margins, schematic, beside the benches (not judged)" "" \
-        [row corner "1 pF predicted (deg)" "ota1_ac (deg)" "phi1 predicted (deg)" "ota1_int phi1 (deg)" "phi2 predicted (deg)" "ota1_int phi2 (deg)"] \
+        [row corner "1 pF predicted (deg)" "$a (deg)" "phi1 predicted (deg)" "$i phi1 (deg)" "phi2 predicted (deg)" "$i phi2 (deg)"] \
         [row --- --- --- --- --- --- ---]]
     dict for {name r} [dict get $analysis results] {
         set f [dict get $r figures]
@@ -100,9 +102,9 @@ proc ::secgm::predict::margins {analysis ac int} {
 # Put the extracted netlist's figures at tt beside the schematic's
 # They are shown, not judged. The extracted noise folds the schematic's white floor and
 # flicker over the extracted phi2 loop UGF. Returns the table's lines.
-proc ::secgm::predict::extracted {root analysis design ac int} {
-    set xac [::secgm::measure::simulate $root ota1_ac tt 1]
-    set xint [::secgm::measure::simulate $root ota1_int tt 1]
+proc ::secgm::predict::extracted {root analysis design ac int {which ota1}} {
+    set xac [::secgm::measure::simulate $root [::secgm::ota::integrator $which ac] tt 1]
+    set xint [::secgm::measure::simulate $root [::secgm::ota::integrator $which int] tt 1]
     set r [dict get $analysis results tt]
     set pn [expr {sqrt([dict get [::secgm::ota::budget $r $design] total])}]
     set sn [expr {sqrt([dict get [::secgm::ota::budget $r $design [expr {[dict get $int tt loop_ugf_phi2_mhz] * 1e6}]] total])}]
@@ -124,7 +126,7 @@ proc ::secgm::predict::extracted {root analysis design ac int} {
 # lines of EXTRA, and the median and worst.
 proc ::secgm::predict::report {compared extra} {
     set units {gm {uS 1e6} gmb {uS 1e6} ugf {MHz 1e-6} loop_ugf_phi1 {MHz 1e-6} loop_ugf_phi2 {MHz 1e-6}
-        dc_gain {V/V 1} noise {uV 1e6}}
+        dc_gain {V/V 1} noise {uV 1e6} vcmi {V 1} forward_bias {V 1}}
     set lines [list "## Predicted against ngspice, schematic, every corner" "" \
         [row corner item figure unit predicted measured error] [row --- --- --- --- --- --- ---]]
     foreach r [dict get $compared rows] {
@@ -161,23 +163,98 @@ proc ::secgm::predict::verdict {compared} {
     return "check-prediction: FAIL, $bad of $count rows outside $limit %, $worst"
 }
 
-# Hold the analysis against ngspice and the benches at every corner
-# O holds root, cell, lut, run, design and corners, as for secgm::ota::analysis, and
-# extracted (0 or 1). Returns compared (secgm::check::prediction's verdict and rows) and
-# lines (the report).
+# Hold an OTA's analysis against ngspice and the benches at every corner
+# O holds which, root, cell, lut, run, design, corners and vcmi (or replica, the
+# replica's devices), as for secgm::ota::analysis, and extracted (0 or 1). Returns compared (secgm::check::prediction's
+# verdict and rows) and lines (the report).
 proc ::secgm::predict::run {o} {
     variable limit
     set root [dict get $o root]
     set design [dict get $o design]
+    set which [dict get $o which]
     includes $root [file join [dict get $o run] includes]
+    if {![dict exists $o vcmi]} {set o [::secgm::vcmi::into $o]}
     set names [lmap c [dict get $o corners] {dict get $c name}]
     set analysis [::secgm::ota::analysis $o]
-    set ac [::secgm::measure::simulate $root ota1_ac $names]
-    set int [::secgm::measure::simulate $root ota1_int $names]
+    set ac [::secgm::measure::simulate $root [::secgm::ota::integrator $which ac] $names]
+    set int [::secgm::measure::simulate $root [::secgm::ota::integrator $which int] $names]
     set compared [::secgm::check::prediction [rows $analysis $design $ac $int] $limit]
-    set extra [margins $analysis $ac $int]
+    set extra [margins $analysis $ac $int $which]
     if {[dict get $o extracted]} {
-        lappend extra {*}[extracted $root $analysis $design $ac $int]
+        lappend extra {*}[extracted $root $analysis $design $ac $int $which]
     }
     return [dict create compared $compared lines [report $compared $extra]]
+}
+
+# Write the replica's operating-point deck
+# DEVS are the replica's devices; the deck prints each transistor's gm and gmbs, and
+# VCMI and SR, with the cell fed as the benches feed it.
+proc ::secgm::predict::replica_deck {devs} {
+    set lines [list "* sgm_vcmi operating point" "vdd vdd 0 {vdd}" "ib ibias 0 {ibias}" \
+        "xdut vcmi ibias vdd 0 sgm_vcmi" .control op]
+    dict for {name d} $devs {
+        if {[dict get $d type] eq "c"} continue
+        set at "@m.xdut.[string tolower $name].m[dict get $d model]"
+        foreach q {gm gmbs} {
+            lappend lines "echo \"dev [string tolower $name] $q = \$&$at\[$q\]\""
+        }
+    }
+    lappend lines {echo "node vcmi = $&v(vcmi)"} {echo "node sr = $&v(xdut.sr)"} .endc .end
+    return [join $lines \n]
+}
+
+# Read the replica's operating point
+# Every transistor's gm and gmbs and both nodes must be there as numbers.
+proc ::secgm::predict::replica_parse {log devs} {
+    set out [dict create]
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {[regexp {^dev (\w+) (\w+) = (.*)$} $line -> name q v]} {
+            dict set out ops [string toupper $name] $q [::secgm::check::number "ngspice's $q of [string toupper $name]" [string trim $v]]
+        } elseif {[regexp {^node (\w+) = (.*)$} $line -> name v]} {
+            dict set out nodes [string toupper $name] [::secgm::check::number "ngspice's v($name)" [string trim $v]]
+        }
+    }
+    dict for {name d} $devs {
+        if {[dict get $d type] eq "c"} continue
+        foreach q {gm gmbs} {
+            if {![dict exists $out ops $name $q]} {
+                return -code error -errorcode {SECGM PREDICT PARSE} "ngspice printed no $q of $name"
+            }
+        }
+    }
+    foreach node {VCMI SR} {
+        if {![dict exists $out nodes $node]} {
+            return -code error -errorcode {SECGM PREDICT PARSE} "ngspice printed no v($node)"
+        }
+    }
+    return $out
+}
+
+# Hold the replica's analysis against ngspice at every corner
+# O holds root, cell (sgm_vcmi's netlist), lut, run, design and corners. Each transistor's
+# gm and gmb, VCMI and the replica's forward bias V(SR) - VCMI are compared. Returns
+# compared and lines, as secgm::predict::run does.
+proc ::secgm::predict::replica {o} {
+    variable limit
+    set devs [::secgm::vcmi::devices [dict get $o cell]]
+    set levels [::secgm::vcmi::level $o $devs]
+    set lib [::secgm::char::modelfile sky130A]
+    set rows {}
+    dict for {name l} $levels {
+        set dir [file join [dict get $o run] vcmi $name]
+        set header [concat [::secgm::spice::corner_header [dict get $l corner] $lib] \
+            [list ".param ibias=[format %.6g [dict get $o design ibias]]" ".include [file normalize [dict get $o cell]]"]]
+        ::secgm::spice::write_text $dir $header [replica_deck $devs] {"set ngbehavior=hsa" "set ng_nomodcheck"}
+        set m [replica_parse [::secgm::spice::run $dir] $devs]
+        dict for {dev d} [dict get $l ss] {
+            lappend rows [dict create corner $name item $dev figure gm predicted [dict get $d gm] measured [dict get $m ops $dev gm]]
+            lappend rows [dict create corner $name item $dev figure gmb predicted [dict get $d gmb] measured [dict get $m ops $dev gmbs]]
+        }
+        lappend rows [dict create corner $name item sgm_vcmi figure vcmi predicted [dict get $l vcmi] measured [dict get $m nodes VCMI]]
+        lappend rows [dict create corner $name item sgm_vcmi figure forward_bias predicted [dict get $l fwd] \
+            measured [expr {[dict get $m nodes SR] - [dict get $m nodes VCMI]}]]
+    }
+    set compared [::secgm::check::prediction $rows $limit]
+    return [dict create compared $compared lines [report $compared {}]]
 }

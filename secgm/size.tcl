@@ -2,7 +2,7 @@
 
 namespace eval ::secgm::size {
     namespace export junction fingers density cell_devices write_cell choices predict cc_side with_cc \
-        constraints worst measure stage2 ota1 report idd_max write
+        constraints worst measure stage2 ota report idd_max write
     variable pi [expr {acos(-1)}]
 
     # Junction geometry of the input pair's fingers (um)
@@ -15,7 +15,7 @@ namespace eval ::secgm::size {
     variable source_share 1.5
 }
 package provide secgm::size 0.1
-foreach module {check spice char lut eqn measure ota} {
+foreach module {check spice char lut eqn measure ota vcmi} {
     if {![namespace exists ::secgm::$module]} {
         source [file join [file dirname [file normalize [info script]]] $module.tcl]
     }
@@ -59,7 +59,7 @@ proc ::secgm::size::cell_devices {p l} {
     set wn [dict get $::secgm::char::devices nfet_01v8_lvt w]
     set out [dict create]
     set models $::secgm::ota::models
-    set ota1 $::secgm::ota::ota1
+    set topology $::secgm::ota::topology
     foreach {name model w length key} [list \
             XMB  sky130_fd_pr__pfet_01v8     $wp source bias \
             XMT  sky130_fd_pr__pfet_01v8     $wp source tail \
@@ -70,7 +70,7 @@ proc ::secgm::size::cell_devices {p l} {
             XMN3 sky130_fd_pr__nfet_01v8_lvt $wn stage2 stage2 \
             XMP3 sky130_fd_pr__pfet_01v8     $wp source load] {
         dict set out $name [dict create model $model device [dict get $models $model device] \
-            type [dict get $ota1 $name type] role [dict get $ota1 $name role] \
+            type [dict get $topology $name type] role [dict get $topology $name role] \
             w $w l [dict get $l $length] m [dict get $p $key]]
     }
     set side [dict get $p cc]
@@ -82,12 +82,12 @@ proc ::secgm::size::cell_devices {p l} {
 # Write the cell's netlist through a temporary name
 # HEADER is a list of comment lines without the leading '* '. The pair carries as, ad, ps
 # and pd from the layout's finger geometry.
-proc ::secgm::size::write_cell {path devs header} {
-    set ota1 $::secgm::ota::ota1
+proc ::secgm::size::write_cell {path devs header {cell sgm_ota1}} {
+    set topology $::secgm::ota::topology
     set lines [lmap h $header {string cat "* " $h}]
-    lappend lines ".subckt sgm_ota1 INP INN OUT IBIAS VDD VSS"
+    lappend lines ".subckt $cell INP INN OUT IBIAS VDD VSS"
     dict for {name d} $devs {
-        set nodes [dict get $ota1 $name nodes]
+        set nodes [dict get $topology $name nodes]
         set line "$name [join $nodes] [dict get $d model] w=[format %g [dict get $d w]] l=[format %g [dict get $d l]]"
         if {[dict get $d type] eq "c"} {
             append line " m=1"
@@ -107,25 +107,29 @@ proc ::secgm::size::write_cell {path devs header} {
 }
 
 # Check the sizing choices of the design
-# Returns the ota1 dict with every key there and checked.
-proc ::secgm::size::choices {design corners} {
-    if {![dict exists $design ota1]} {
-        return -code error -errorcode {SECGM SIZE DESIGN} "the design gives no ota1 sizing choices"
+# Returns WHICH's dict (ota1 or ota2) with every key there and checked. OTA2's choices add
+# noise_share, the greatest part of the noise room, in rms, that its noise may take once
+# the first integrator has shaped it.
+proc ::secgm::size::choices {design corners {which ota1}} {
+    if {![dict exists $design $which]} {
+        return -code error -errorcode {SECGM SIZE DESIGN} "the design gives no $which sizing choices"
     }
-    set c [dict get $design ota1]
+    set c [dict get $design $which]
     if {[catch {dict size $c}]} {
-        return -code error -errorcode {SECGM SIZE DESIGN} "the design's ota1 is not a dict"
+        return -code error -errorcode {SECGM SIZE DESIGN} "the design's $which is not a dict"
     }
-    foreach {key check} {
+    set keys {
         bias_fingers {count -min 1} tail_step {count -min 1} ugf_margin {number -min 1}
         pm_goal {number -above 0 -max 90} settle_margin {number -min 1} headroom {number -min 0}
-        pair_vds {number -min 0} dac_edge {number -min 0} offset_budget {number -above 0}
+        pair_vds {number -min 0} out_vds {number -min 0} dac_edge {number -min 0} offset_budget {number -above 0}
         stage2_max {count -min 1} pair_idw {number -above 0}
-    } {
+    }
+    if {$which eq "ota2"} {lappend keys noise_share {number -above 0 -max 1}}
+    foreach {key check} $keys {
         if {![dict exists $c $key]} {
-            return -code error -errorcode {SECGM SIZE DESIGN} "the design's ota1 gives no $key"
+            return -code error -errorcode {SECGM SIZE DESIGN} "the design's $which gives no $key"
         }
-        if {[catch {::secgm::check::[lindex $check 0] "ota1 $key" [dict get $c $key] {*}[lrange $check 1 end]} message]} {
+        if {[catch {::secgm::check::[lindex $check 0] "$which $key" [dict get $c $key] {*}[lrange $check 1 end]} message]} {
             return -code error -errorcode {SECGM SIZE DESIGN} $message
         }
     }
@@ -134,36 +138,25 @@ proc ::secgm::size::choices {design corners} {
         gm_id {mirror stage2} {-above 0}
     } {
         if {![dict exists $c $key]} {
-            return -code error -errorcode {SECGM SIZE DESIGN} "the design's ota1 gives no $key"
+            return -code error -errorcode {SECGM SIZE DESIGN} "the design's $which gives no $key"
         }
         foreach part $parts {
             if {![dict exists $c $key $part]} {
-                return -code error -errorcode {SECGM SIZE DESIGN} "the design's ota1 gives no $key of the $part"
+                return -code error -errorcode {SECGM SIZE DESIGN} "the design's $which gives no $key of the $part"
             }
-            if {[catch {::secgm::check::number "ota1 $key of the $part" [dict get $c $key $part] {*}$bounds} message]} {
+            if {[catch {::secgm::check::number "$which $key of the $part" [dict get $c $key $part] {*}$bounds} message]} {
                 return -code error -errorcode {SECGM SIZE DESIGN} $message
             }
         }
     }
     foreach corner $corners {
         set name [dict get $corner name]
-        foreach key {fwd_bias} {
-            if {![dict exists $c $key $name]} {
-                return -code error -errorcode {SECGM SIZE DESIGN} "the design's ota1 gives no $key at $name"
-            }
-        }
-        if {[catch {::secgm::check::number "ota1 fwd_bias at $name" [dict get $c fwd_bias $name] -min 0.1 -max 0.3 \
-                -why "the input wells' forward bias stays between 0.1 and 0.3 V (design review R3)"} message]} {
-            return -code error -errorcode {SECGM SIZE DESIGN} $message
-        }
         if {![dict exists $design sndr_goal $name]} {
             return -code error -errorcode {SECGM SIZE DESIGN} "the design gives no sndr_goal at $name"
         }
     }
     return $c
 }
-
-
 
 # Solve and model every corner of one candidate from the tables
 # PAR gives each corner's parasitics (secgm::measure::parasitics) from a measurement run, or
@@ -176,8 +169,12 @@ proc ::secgm::size::predict {o devs par} {
     foreach corner [dict get $o corners] {
         set name [dict get $corner name]
         set ctx [dict create dir [dict get $o lut] vcm [dict get $design vcm] ibias [dict get $design ibias] \
-            loads [::secgm::ota::loads $design] process [dict get $corner process] temp [dict get $corner temp] vdd [dict get $corner vdd]]
-        dict set ctx vcmi [::secgm::ota::vcmi_for $ctx $devs [dict get $c fwd_bias $name]]
+            loads [::secgm::ota::loads $design [dict get $o which]] params [::secgm::ota::params $design [dict get $o which]] \
+            process [dict get $corner process] temp [dict get $corner temp] vdd [dict get $corner vdd]]
+        if {![dict exists $o vcmi $name]} {
+            return -code error -errorcode {SECGM SIZE DESIGN} "no VCMI is given for corner $name"
+        }
+        dict set ctx vcmi [dict get $o vcmi $name]
         set op [::secgm::ota::solve $ctx $devs]
         set ss [::secgm::ota::smallsignal $ctx $devs $op]
         set xcc [dict get $devs XCC]
@@ -235,16 +232,20 @@ proc ::secgm::size::constraints {o results measured} {
     set design [dict get $o design]
     set c [dict get $o choices]
     set needs [dict get $o needs]
+    set which [dict get $o which]
     set out {}
     set u [expr {10 ** ([dict get $design amp_dbfs] / 20.0)}]
-    set step [::secgm::eqn::step -k1 [dict get $design k1] -u $u -fullscale [dict get $design fullscale]]
+    set step [dict get $needs step]
     set goal [tcl::mathfunc::max {*}[dict values [dict get $design sndr_goal]]]
     set bits [::secgm::eqn::bits -sndr $goal]
-    set dv [expr {[dict get $design fullscale] * (1 + $u)}]
+    set dv [dict get $needs dv]
+    set peak_out [expr {$which eq "ota1" ? [dict get $design out_range] : [dict get $needs x2_offset_peak_v]}]
     dict for {name r} $results {
         set f [dict get $r figures]
         set n [dict get $r op nodes]
         set vdd [dict get $r ctx vdd]
+        set vcm [dict get $r ctx vcm]
+        set l [dict get $r ctx loads]
         set currents [dict get $r op currents]
         set row [list apply {{name what value limit sense unit} {
             set margin [expr {$sense eq "min" ? $value - $limit : $limit - $value}]
@@ -252,6 +253,10 @@ proc ::secgm::size::constraints {o results measured} {
         }} $name]
         lappend out [{*}$row "tail VDS" [expr {$vdd - [dict get $n TAIL]}] [dict get $c headroom] min V]
         lappend out [{*}$row "pair VDS" [expr {[dict get $n TAIL] - max([dict get $n N0], [dict get $n N1])}] [dict get $c pair_vds] min V]
+        set static [expr {[dict get $n TAIL] - [dict get $n INP]}]
+        lappend out [{*}$row "static forward bias, least" [expr {min($static, [dict get $n TAIL] - [dict get $n INN])}] 0.1 min V]
+        lappend out [{*}$row "output range, XMP3 VDS at the peak" [expr {$vdd - $vcm - $peak_out}] [dict get $c out_vds] min V]
+        lappend out [{*}$row "output range, XMN3 VDS at the trough" [expr {$vcm - $peak_out}] [dict get $c out_vds] min V]
         lappend out [{*}$row "UGF into 1 pF" [expr {[dict get $f ol ugf] / 1e6}] [expr {[dict get $needs ugf_min] * [dict get $c ugf_margin]}] min MHz]
         lappend out [{*}$row "DC gain" [expr {20 * log10([dict get $f dc_gain])}] [expr {max([dict get $needs gain_min], [dict get $needs gain_db])}] min dB]
         lappend out [{*}$row "PM, lesser phase" [expr {min([dict get $f phi1 pm], [dict get $f phi2 pm])}] [dict get $c pm_goal] min deg]
@@ -263,32 +268,49 @@ proc ::secgm::size::constraints {o results measured} {
         # gbw_settle gives a GBW; the loop's UGF is beta times it
         lappend out [{*}$row "phi2 loop UGF for settling" [expr {[dict get $f phi2 ugf] / 1e6}] \
             [expr {$need * [dict get $f phi2 beta] * [dict get $c settle_margin] / 1e6}] min MHz]
-        set static [expr {[dict get $n TAIL] - [dict get $n INP]}]
         set tau [expr {1.0 / (2 * $pi * max([dict get $f phi2 ugf], 1.0))}]
         # The equation reads the kick low (secgm:eqn-peak-bias), so a measured candidate
         # takes the kick deck's simulated peak
         if {[dict exists $measured $name kick]} {
             set peak [dict get $measured $name kick peak]
         } else {
-            set peak [dict get [::secgm::eqn::peak_bias -static $static -dv $dv -cs [dict get $design cs1] -cf [dict get $design cf1] \
-                -cin [expr {[dict get $design cpin] + [dict get $r model cin]}] -tau_edge [dict get $c dac_edge] -tau_ota $tau] peak]
+            set peak [dict get [::secgm::eqn::peak_bias -static $static -dv $dv -cs [dict get $l cs] -cf [dict get $l cf] \
+                -cin [expr {[dict get $l cpin] + [dict get $r model cin]}] -tau_edge [dict get $c dac_edge] -tau_ota $tau] peak]
         }
         lappend out [{*}$row "peak forward bias" $peak 0.3 max V]
         set idd [expr {[dict get $currents ibias] + [dict get $currents tail] + [dict get $currents stage2]}]
         lappend out [{*}$row "current" [expr {$idd * 1e6}] [expr {[dict get $needs idd_max] * 1e6}] max uA]
         if {[dict exists $measured $name]} {
             set m [dict get $measured $name]
-            set t [::secgm::eqn::inband_noise -temp [dict get $r corner temp] -cs [dict get $design cs1] \
+            set t [::secgm::eqn::inband_noise -temp [dict get $r corner temp] -cs [dict get $l cs] \
                 -osr [dict get $design osr] -sw [dict get $m sw] -beta_gbw [dict get $f phi2 ugf] -flicker [dict get $m flicker]]
             set signal [expr {([dict get $design fullscale] * $u) ** 2 / 2}]
             set qd [expr {$signal * 10 ** (-[dict get $needs qd_db] / 10.0)}]
-            set sndr [expr {10 * log10($signal / ([dict get $t total] + $qd))}]
-            lappend out [{*}$row "SNDR allowed by noise" $sndr [dict get $design sndr_goal $name] min dB]
-            set offset [expr {[dict get $m iin] / ([dict get $design fs] * [dict get $design cs1])}]
+            if {$which eq "ota1"} {
+                set sndr [expr {10 * log10($signal / ([dict get $t total] + $qd))}]
+                lappend out [{*}$row "SNDR allowed by noise" $sndr [dict get $design sndr_goal $name] min dB]
+            } else {
+                set room [::secgm::eqn::noise_room -fullscale [dict get $design fullscale] -amp_dbfs [dict get $design amp_dbfs] \
+                    -sndr [dict get $design sndr_goal $name] -margin 0 -qd_db [dict get $needs qd_db]]
+                lappend out [{*}$row "noise at the modulator input" [expr {[shaped $design [dict get $t total]] * 1e6}] \
+                    [expr {[dict get $c noise_share] * sqrt([dict get $room room]) * 1e6}] max uV]
+            }
+            set offset [expr {[dict get $m iin] / ([dict get $design fs] * [dict get $l cs])}]
             lappend out [{*}$row "junction offset" [expr {$offset * 1e3}] [expr {[dict get $c offset_budget] * 1e3}] max mV]
         }
     }
     return $out
+}
+
+# Refer OTA2's in-band noise power (V2) to the modulator's input (V rms)
+# Noise at the second integrator's input adds to x1, which the first integrator makes
+# from the input with a gain of k1 z^-1 / (1 - z^-1). Referred to the input it is shaped
+# by |1 - z^-1| / k1, whose mean square over a white band up to fs / (2 OSR) is
+# (pi / OSR)^2 / (3 k1^2).
+proc ::secgm::size::shaped {design power} {
+    variable pi
+    set factor [expr {$pi / ([dict get $design osr] * sqrt(3.0) * [dict get $design k1])}]
+    return [expr {sqrt($power) * $factor}]
 }
 
 # Give the worst row of a constraint list, the least margin relative to its limit
@@ -305,8 +327,9 @@ proc ::secgm::size::worst {rows} {
 proc ::secgm::size::measure {o devs results tag} {
     set dir [file join [dict get $o run] $tag]
     file mkdir $dir
-    set cell [file join $dir sgm_ota1.spice]
-    write_cell $cell $devs [list "sgm_ota1 candidate $tag of bin/secgm size ota1"]
+    set name [::secgm::ota::integrator [dict get $o which] cell]
+    set cell [file join $dir $name.spice]
+    write_cell $cell $devs [list "$name candidate $tag of bin/secgm size [dict get $o which]"] $name
     set out [dict create]
     set design [dict get $o design]
     set band [list 1.0 [expr {[dict get $design fs] / (2.0 * [dict get $design osr])}]]
@@ -365,22 +388,22 @@ proc ::secgm::size::stage2 {o p par {from {}}} {
     return $last
 }
 
-# Size OTA1
-# O holds root, lut, run, design, corners, lib, bench (ota1_ac.sp) and needs (qd_db,
-# gain_db, ugf_min, gain_min, pm_min, idd_max). The tail rises in tail_step fingers until
-# every constraint holds at every corner. Returns a dict of devices, results (per corner),
-# measured (per corner), rows, vcmi (per corner) and trail (one line per candidate tried).
-# A target past reach is an error that names the binding constraint and its corner.
-proc ::secgm::size::ota1 {o} {
+# Size an OTA
+# O holds which (ota1 or ota2), root, lut, run, design, corners, lib, bench (its open-loop
+# bench), vcmi (the replica's VCMI per corner) and needs (from secgm::ota::needs, with
+# idd_max). The tail rises in tail_step fingers until every constraint holds at every
+# corner. Returns a dict of devices, results (per corner), measured (per corner), rows and
+# trail (one line per candidate tried). A target past reach is an error that names the
+# binding constraint and its corner.
+proc ::secgm::size::ota {o} {
     set design [dict get $o design]
-    set c [choices $design [dict get $o corners]]
+    set c [choices $design [dict get $o corners] [dict get $o which]]
     dict set o choices $c
     set tt [lindex [dict get $o corners] 0]
     foreach corner [dict get $o corners] {
         if {[dict get $corner name] eq "tt"} {set tt $corner}
     }
     set ctx [dict create dir [dict get $o lut] process [dict get $tt process] temp [dict get $tt temp]]
-    set fb [dict get $c fwd_bias [dict get $tt name]]
     set l [dict get $c l]
     dict set o idw [dict create \
         pair [expr {[dict get $c pair_idw] * 1e-9}] \
@@ -434,7 +457,6 @@ proc ::secgm::size::ota1 {o} {
         set found [dict create p $p devices $devs results $results measured $measured rows $rows worst $w]
         if {[dict get $w margin] >= 0} {
             dict set found trail $trail
-            dict set found vcmi [dict map {name r} $results {dict get $r ctx vcmi}]
             return $found
         }
 
@@ -462,10 +484,11 @@ proc ::secgm::size::ota1 {o} {
 
 # Write the sizing report
 # SIZED is what size returns. Returns the lines: the devices, the candidates tried, every
-# constraint at every corner with its margin, and the corner that binds each.
-proc ::secgm::size::report {sized design needs} {
+# constraint at every corner with its margin, and the corner that binds each. OTA2's
+# report adds its output range against a single stage's and its noise at the input.
+proc ::secgm::size::report {sized design needs {which ota1}} {
     set devs [dict get $sized devices]
-    set c [dict get $design ota1]
+    set c [dict get $design $which]
     set lines [list "## Devices" "" [row device role fingers "W/L (um)" "as, ad, ps, pd of a finger"] [row --- --- --- --- ---]]
     dict for {name d} $devs {
         set j [expr {$name in {XMP1 XMP2} ? [join [lmap {k v} [junction [dict get $d w]] {format "%s %.4g" $k $v}] {, }] : ""}]
@@ -480,12 +503,14 @@ proc ::secgm::size::report {sized design needs} {
     lappend lines "" "## Operating point and figures per corner" "" \
         [row corner "VCMI (V)" "forward bias (V)" "V(TAIL) (V)" "V(N0) (V)" "V(N1) (V)" "cin (fF)" "UGF 1 pF (MHz)" "DC gain (dB)" "PM phi1 (deg)" "PM phi2 (deg)" "loop UGF phi2 (MHz)" "S_w (nV/rtHz)" "flicker (uV)" "white folded (uV)" "kT/C (uV)" "total (uV)" "input current (nA)"] \
         [row --- --- --- --- --- --- --- --- --- --- --- --- --- --- --- --- --- ---]
+    set totals [dict create]
     dict for {name r} [dict get $sized results] {
         set n [dict get $r op nodes]
         set f [dict get $r figures]
         set m [dict get $sized measured $name]
-        set t [::secgm::eqn::inband_noise -temp [dict get $r corner temp] -cs [dict get $design cs1] \
+        set t [::secgm::eqn::inband_noise -temp [dict get $r corner temp] -cs [dict get $r ctx loads cs] \
             -osr [dict get $design osr] -sw [dict get $m sw] -beta_gbw [dict get $f phi2 ugf] -flicker [dict get $m flicker]]
+        dict set totals $name [dict get $t total]
         lappend lines [row $name [format %.4f [dict get $n INP]] [format %.4f [expr {[dict get $n TAIL] - [dict get $n INP]}]] \
             [format %.4f [dict get $n TAIL]] [format %.4f [dict get $n N0]] [format %.4f [dict get $n N1]] \
             [format %.1f [expr {[dict get $m cin] * 1e15}]] [format %.3f [expr {[dict get $f ol ugf] / 1e6}]] \
@@ -494,6 +519,34 @@ proc ::secgm::size::report {sized design needs} {
             [format %.1f [expr {sqrt([dict get $t flicker]) * 1e6}]] [format %.1f [expr {sqrt([dict get $t white]) * 1e6}]] \
             [format %.1f [expr {sqrt([dict get $t ktc]) * 1e6}]] [format %.1f [expr {sqrt([dict get $t total]) * 1e6}]] \
             [format %.3g [expr {[dict get $m iin] * 1e9}]]]
+    }
+
+    # State OTA2's range and noise
+    if {$which eq "ota2"} {
+        set x2 [dict get $needs x2_offset_peak_v]
+        lappend lines "" "## Output range" "" \
+            "x2 peaks at [format %.4f [dict get $needs x2_peak_v]] V about VCM in the ideal loop, and at [format %.4f $x2] V with OTA1's junction offset budget, [format %g [expr {[dict get $needs offset_v] * 1e3}]] mV, at the input (design review R14)." \
+            "A single stage would put OUT on the pair's drain, whose ceiling is V(TAIL) less the pair's least VDS, [format %g [dict get $c pair_vds]] V. Its DC gain would be the first stage's alone." \
+            "" [row corner "x2 peak, high (V)" "single stage ceiling (V)" "single stage holds x2" "two-stage XMP3 VDS at the peak (V)" "two-stage XMN3 VDS at the trough (V)"] \
+            [row --- --- --- --- --- ---]
+        dict for {name r} [dict get $sized results] {
+            set n [dict get $r op nodes]
+            set vcm [dict get $r ctx vcm]
+            set ceiling [expr {[dict get $n TAIL] - [dict get $c pair_vds]}]
+            lappend lines [row $name [format %.4f [expr {$vcm + $x2}]] [format %.4f $ceiling] \
+                [expr {$vcm + $x2 <= $ceiling ? "yes" : "no"}] [format %.4f [expr {[dict get $r ctx vdd] - $vcm - $x2}]] \
+                [format %.4f [expr {$vcm - $x2}]]]
+        }
+        lappend lines "" "## Noise at the modulator's input" "" \
+            "OTA2's in-band noise adds to x1, so the first integrator shapes it by |1 - z^-1| / k1 before it reaches the input: a factor of [format %.4f [shaped $design 1.0]] in rms over a white band." \
+            "" [row corner "OTA2 in-band (uV)" "at the input (uV)" "share of the room (%)"] [row --- --- --- ---]
+        dict for {name total} $totals {
+            set room [::secgm::eqn::noise_room -fullscale [dict get $design fullscale] -amp_dbfs [dict get $design amp_dbfs] \
+                -sndr [dict get $design sndr_goal $name] -margin 0 -qd_db [dict get $needs qd_db]]
+            set at [shaped $design $total]
+            lappend lines [row $name [format %.1f [expr {sqrt($total) * 1e6}]] [format %.2f [expr {$at * 1e6}]] \
+                [format %.1f [expr {100 * $at / sqrt([dict get $room room])}]]]
+        }
     }
 
     lappend lines "" "## Constraints at every corner" "" [row constraint corner value limit margin unit] [row --- --- --- --- --- ---]
@@ -516,31 +569,25 @@ proc ::secgm::size::report {sized design needs} {
     return $lines
 }
 
-# Read OTA1's current budget from the project's rows (A)
-# CONFIG is signoff/dsm.toml, whose row ota1_idd bounds the OTA's current.
-proc ::secgm::size::idd_max {config} {
+# Read an OTA's current budget from the project's rows (A)
+# CONFIG is signoff/dsm.toml, whose row WHICH_idd bounds the OTA's current.
+proc ::secgm::size::idd_max {config {which ota1}} {
     set rows [::secgm::spice::specs $config]
-    if {![dict exists $rows ota1_idd max]} {
-        return -code error -errorcode {SECGM SIZE SPEC} "[file tail $config] has no row ota1_idd with a max"
+    if {![dict exists $rows ${which}_idd max]} {
+        return -code error -errorcode {SECGM SIZE SPEC} "[file tail $config] has no row ${which}_idd with a max"
     }
-    return [expr {[::secgm::check::number "ota1_idd max" [dict get $rows ota1_idd max] -above 0] * 1e-6}]
+    return [expr {[::secgm::check::number "${which}_idd max" [dict get $rows ${which}_idd max] -above 0] * 1e-6}]
 }
 
-# Write the sized cell and its VCMI table, each through a temporary name
-# COMMAND names what made them in each file's first line. It names no output path, so the
-# files are the same wherever they are written.
-proc ::secgm::size::write {sized cell vcmi command} {
+# Write the sized cell through a temporary name
+# COMMAND names what made it in the file's first line. It names no output path, so the
+# file is the same wherever it is written.
+proc ::secgm::size::write {sized cell command {which ota1}} {
+    set name [::secgm::ota::integrator $which cell]
+    set what [expr {$which eq "ota1" ? "first" : "second"}]
     write_cell $cell [dict get $sized devices] [list \
-        "sgm_ota1: first-integrator bulk-driven OTA, generated by $command (make size); do not edit" \
+        "$name: $what-integrator bulk-driven OTA, generated by $command (make size); do not edit" \
         "Sized by secgm from design/dsm.tcl and the tables of make char; as, ad, ps and pd of the pair" \
         "follow the layout's finger geometry. TAIL, N0 and N1 are labelled in the layout's top cell," \
-        "so benches can still probe them in a fault copy whose LVS fails. Keep the names."]
-    set lines [list "# Generated by $command (make size); do not edit" \
-        "# OTA1 input common mode VCMI per corner (V): the level that gives the input pair the" \
-        "# design's forward bias at that corner, from the tables, rounded to 1 mV" \
-        "dict set design vcmi {[join [lmap {k v} [dict get $sized vcmi] {format "%s %.3f" $k $v}]]}"]
-    set fh [open $vcmi.tmp w]
-    puts $fh [join $lines \n]
-    close $fh
-    file rename -force $vcmi.tmp $vcmi
+        "so benches can still probe them in a fault copy whose LVS fails. Keep the names."] $name
 }

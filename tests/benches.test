@@ -18,12 +18,16 @@ set models {
 }
 
 # Bench constants at tt
-# The loads and VCMI come from the design inputs, which the benches' includes follow
-# (bench-inc-current); the stand-ins' tail sits at 0.85 V.
+# The loads come from the design inputs, which the benches' includes follow
+# (bench-inc-current); VCMI from the stand-in replica, and the stand-ins' tail sits at
+# 0.85 V.
 source [file join $root secgm design.tcl]
 set design [::secgm::design::load]
-foreach key {cf1 cs1 cpin} {set $key [dict get $design $key]}
-set vcmi_tt [dict get $design vcmi tt]; set vtail 0.85
+set loads [dict create \
+    ota1 [list cf [dict get $design cf1] cs [dict get $design cs1] cpin [dict get $design cpin]] \
+    ota2 [list cf [dict get $design cf2] cs [dict get $design cs2] cpin [dict get $design cpin2]]]
+set vcmi_tt 0.639; set vtail 0.85
+set replica tests/cases/vcmi_standin.spice
 
 # Compute gain and phase of k*A(s) at f
 proc gain {m k f} {
@@ -55,10 +59,12 @@ proc near {got want rel abs} {
 }
 
 foreach {name m} $models {
-    set case tests/cases/amp_$name.spice
-    # Run ota1_ac
-    test ota1_ac-$name "ota1_ac prints the open-loop figures of the $name amplifier" -body {
-        set r [::runbench::run benches/ota1_ac.sp $case {benches/bode.tcl ac ota1_ac.txt}]
+  foreach ota {ota1 ota2} {
+    set cases [list tests/cases/amp_$name.spice $replica]
+    if {$ota eq "ota2"} {lappend cases tests/cases/amp_as_ota2.spice}
+    # Run the open-loop bench
+    test ${ota}_ac-$name "${ota}_ac prints the open-loop figures of the $name amplifier" -body {
+        set r [::runbench::run benches/${ota}_ac.sp $cases [list benches/bode.tcl ac ${ota}_ac.txt]]
         lassign [expect $m 1.0] ugf pm
         set vinn [expr {$vcmi_tt + [dict get $m vos]}]
         set fp [expr {$vtail - $vcmi_tt}]
@@ -84,12 +90,13 @@ foreach {name m} $models {
         set bad
     } -result {}
 
-    # Run ota1_int
-    test ota1_int-$name "ota1_int prints both phases' loop-gain figures of the $name amplifier" -body {
-        set r [::runbench::run benches/ota1_int.sp $case \
-                   {benches/bode.tcl loop ota1_int_phi1.txt ota1_int_phi2.txt}]
-        set b1 [expr {$cf1 / ($cf1 + $cpin)}]
-        set b2 [expr {$cf1 / ($cf1 + $cs1 + $cpin)}]
+    # Run the loop bench
+    test ${ota}_int-$name "${ota}_int prints both phases' loop-gain figures of the $name amplifier" -body {
+        set r [::runbench::run benches/${ota}_int.sp $cases \
+                   [list benches/bode.tcl loop ${ota}_int_phi1.txt ${ota}_int_phi2.txt]]
+        dict with loads $ota {}
+        set b1 [expr {$cf / ($cf + $cpin)}]
+        set b2 [expr {$cf / ($cf + $cs + $cpin)}]
         lassign [expect $m $b1] u1 pm1
         lassign [expect $m $b2] u2 pm2
         set bad {}
@@ -109,17 +116,18 @@ foreach {name m} $models {
         }
         set bad
     } -result {}
+  }
 }
 
 # Run both benches on an amplifier whose inputs reach nothing
 # The servo can't hold OUT, so both benches must print a dead amplifier's figures.
 test ota1_ac-disconnected "ota1_ac prints failing figures when the servo can't hold OUT" -body {
-    set r [::runbench::run benches/ota1_ac.sp tests/cases/amp_disconnected.spice {benches/bode.tcl ac ota1_ac.txt}]
+    set r [::runbench::run benches/ota1_ac.sp [list tests/cases/amp_disconnected.spice $replica] {benches/bode.tcl ac ota1_ac.txt}]
     list [dict get $r dc_gain_db] [dict get $r ugf_mhz] [dict get $r pm_ol_deg] [dict get $r crossings] \
         [expr {abs([dict get $r vout_v] - 0.6) > 0.01}]
 } -result {-400.0000 0.000000 -180.0000 0 1}
 test ota1_int-disconnected "ota1_int prints failing figures when the servo can't hold OUT" -body {
-    set r [::runbench::run benches/ota1_int.sp tests/cases/amp_disconnected.spice \
+    set r [::runbench::run benches/ota1_int.sp [list tests/cases/amp_disconnected.spice $replica] \
                {benches/bode.tcl loop ota1_int_phi1.txt ota1_int_phi2.txt}]
     list [dict get $r pm_deg] [dict get $r pm_phi1_deg] [dict get $r pm_phi2_deg] [dict get $r loop_ugf_mhz]
 } -result {-180.0000 -180.0000 -180.0000 0.000000}
@@ -132,44 +140,29 @@ test cases-classes "stable passes, unstable and dead fail the OTA1 limits" -body
     foreach name {stable unstable dead} {
         set m [dict get $models $name]
         lassign [expect $m 1.0] ugf pm
-        lassign [expect $m [expr {$cf1 / ($cf1 + $cpin)}]] u1 pm1
+        dict with loads ota1 {}
+        lassign [expect $m [expr {$cf / ($cf + $cpin)}]] u1 pm1
         lappend out $name [expr {[gain $m 1.0 1.0] >= 100 && $ugf >= 2e6 && $pm1 >= 60}]
     }
     set out
 } -result {stable 1 unstable 0 dead 0}
 
-# Read the VCMI table at each corner and at three unknown ones
-# Print VCMI from the table at one vdd and temperature
-proc vcmi_at {vdd temp} {
-    set dir [makeDirectory vcmi-$vdd-$temp]
-    set deck [makeFile "* vcmi table test\n.include benches/ota1_vcmi.inc\nrload vcmi 0 1k\n.control\nop\necho \"vcmi_v = \$&v(vcmi)\"\n.endc\n.end" vcmi.sp]
-    ::secgm::spice::write_run $dir [list ".param vdd=$vdd" ".temp $temp"] $deck
-    return [dict get [::secgm::spice::figures [::secgm::spice::run $dir]] vcmi_v]
-}
-test vcmi-table "VCMI per corner from the committed table; an unknown corner gets -1 V" -body {
-    set out {}
-    foreach {vdd temp} {1.2 27 1.14 -20 1.14 85 1.26 -20 1.26 85 1.2 85 1.14 27 1.32 -20} {
-        lappend out [format %.3f [vcmi_at $vdd $temp]]
-    }
-    list [lrange $out 0 4] [lrange $out 5 end]
-} -result [list [lmap c {tt ss_cold ss_hot ff_cold ff_hot} {format %.3f [dict get $design vcmi $c]}] [lrepeat 3 -1.000]]
-
 # Keep the bench includes in step with the design inputs
 test bench-inc-current "the committed includes equal those design/bench_inc.tcl writes from design/dsm.tcl" -body {
     set dir [makeDirectory bench-inc]
     exec tclsh [file join $root design bench_inc.tcl] -out $dir
-    lmap f {ota1_vcmi.inc ota1_loads.inc} {
+    lmap f {ota1_loads.inc ota2_loads.inc} {
         expr {[viewFile [file join $dir $f]] eq [viewFile [file join $root benches $f]]}
     }
 } -result {1 1}
-test bench-inc-no-corner "a design with no vcmi for a corner of the specification writes nothing" -body {
+test bench-inc-no-load "a design without the second integrator's loads writes nothing" -body {
     set dir [makeDirectory bench-inc-bad]
     set text [::designfile::text]
-    regsub -line {^dict set design vcmi .*$} $text {dict set design vcmi {tt 0.639}} text
-    set design [makeFile $text design-no-corner.tcl]
+    regsub -line {^dict set design cpout2 .*$} $text {} text
+    set design [makeFile $text design-no-load.tcl]
     list [catch {exec tclsh [file join $root design bench_inc.tcl] -out $dir -design $design 2>@1} out] \
         [lindex [split $out \n] 0] [glob -nocomplain -directory $dir *]
-} -match glob -result {1 {bench_inc: *design-no-corner.tcl gives no vcmi for corner ss_cold} {}}
+} -match glob -result {1 {bench_inc: *design-no-load.tcl gives no cpout2} {}}
 
 # Remove the bench runs
 foreach dir [glob -nocomplain -directory [temporaryDirectory] -type d run-*] {

@@ -157,6 +157,28 @@ test layout-w-tiny "a width under 1 nm fails make layout, never drawn as metres"
         [glob -nocomplain -directory [file join $dir build mag] *]
 } -result {fails {one line} {}}
 
+# Draw every cell
+test layout-all "make layout draws sgm_ota1, sgm_ota2 and sgm_vcmi with their ports and marks" -body {
+    set dir [tree all]
+    lassign [make_in $dir $pdk layout] status
+    set cells {}
+    foreach cell {sgm_ota1 sgm_ota2 sgm_vcmi} {
+        set mag [slurp [file join $dir build mag $cell.mag]]
+        lappend cells $cell [regexp -line {^tech sky130A$} $mag] [regexp -all -line {^port } $mag] \
+            [expr {[file size [file join $dir build mag $cell.marks]] > 100}]
+    }
+    list $status $cells [regexp -line {^rlabel metal1 .* SR$} [slurp [file join $dir build mag sgm_vcmi.mag]]]
+} -result {0 {sgm_ota1 1 6 1 sgm_ota2 1 6 1 sgm_vcmi 1 4 1} 1}
+test layout-vcmi-m0 "a device of sgm_vcmi with m=0 fails make layout in one line naming sgm_vcmi" -body {
+    set dir [tree vcmim0]
+    file copy -force [file join $cases sgm_vcmi_m0.spice] [file join $dir cells sgm_vcmi.spice]
+    put [file join $dir build mag sgm_vcmi.mag] "magic\ntech sky130A\n"
+    put [file join $dir build mag sgm_vcmi.marks] "0 0 1 1 stale\n"
+    set r [make_in $dir $pdk layout]
+    list {*}[refused $r "sgm_vcmi: */cells/sgm_vcmi.spice line 9: XMF m=0 is not a whole count of at least 1"] \
+        [lsort [glob -nocomplain -tails -directory [file join $dir build mag] *]]
+} -result {fails {one line} {sgm_ota1.mag sgm_ota1.marks sgm_ota2.mag sgm_ota2.marks}}
+
 # Refuse a PDK that Magic can't use
 test layout-empty-pdk "PDK_ROOT on an empty folder fails make layout and leaves no cell" -body {
     set dir [tree emptypdk]

@@ -11,7 +11,8 @@ set cut [file join $cases lut-ota]
 set cell [file join $cases sgm_ota1_first_cut.spice]
 set devs [::secgm::ota::devices $cell]
 set tt {name tt process tt vdd 1.2 temp 27}
-set ctx_tt {vcmi 0.639 vcm 0.6 ibias 0.5e-6 loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}}
+set ctx_tt {vcmi 0.639 vcm 0.6 ibias 0.5e-6 loads {cload 1e-12 cs 0.5e-12 cf 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}
+    params {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}}
 
 # Give the error code and message of a failing script
 proc failure {script} {
@@ -92,16 +93,26 @@ test floor-both-orders "the least density is found in both orders" -body {
 } -result {1e5 2e-14 {A 0.25 B 0.75} 1}
 
 # Make the measurement deck
-test deck-levels "the deck takes VCMI, IBIAS and the loads from the analysis, not the bench's includes" -body {
+test deck-levels "the deck takes VCMI, IBIAS and the loads from the analysis, not the bench's replica and includes" -body {
     set ctx [dict replace $ctx_tt vcmi 0.6 ibias 1e-6]
     set text [::secgm::measure::deck [file join $root benches ota1_ac.sp] $devs {1.0 1000.0} $ctx]
-    list [regexp -line {^vvcmi vcmi 0 0.6$} $text] [regexp -line {^\.param vcm=0.6 ibias=1e-06 cload=1e-12 } $text] \
-        [regexp {\.include benches/} $text] [regexp -line {^noise v\(out\) vin dec 20 1.0 1000.0 1$} $text]
-} -result {1 1 0 1}
-test deck-no-include "a bench without the VCMI include is refused" -body {
-    set bench [makeFile "* no vcmi\n.include benches/ota1_loads.inc\nxdut inp inn out ibias vdd 0 sgm_ota1\n.control\nop\n.endc\n.end" no-vcmi.sp]
+    list [regexp -line {^vvcmi vcmi 0 0.6$} $text] [regexp -line {^\.param vcm=0.6 ibias=1e-06 cload=1e-12 cs1=5e-13 } $text] \
+        [regexp {\.include benches/} $text] [regexp -line {^noise v\(out\) vin dec 20 1.0 1000.0 1$} $text] \
+        [regexp -line {^(xvcmi|ibv|vddv)\s} $text]
+} -result {1 1 0 1 0}
+test deck-levels-ota2 "an ota2 bench takes the second integrator's parameters" -body {
+    set ctx [dict replace $ctx_tt params {cload 1e-12 cs2 0.25e-12 cf2 0.5e-12}]
+    set text [::secgm::measure::deck [file join $root benches ota2_ac.sp] $devs {1.0 1000.0} $ctx]
+    regexp -line -inline {^\.param vcm=.*$} $text
+} -result {{.param vcm=0.6 ibias=5e-07 cload=1e-12 cs2=2.5e-13 cf2=5e-13}}
+test deck-no-replica "a bench without the replica's instance is refused" -body {
+    set bench [makeFile "* no vcmi\n.include benches/ota1_loads.inc\nvddv vddv 0 1.2\nibv ibv 0 0.5u\nxdut inp inn out ibias vdd 0 sgm_ota1\n.control\nop\n.endc\n.end" no-vcmi.sp]
     failure {::secgm::measure::deck $bench $devs {1.0 1000.0} $ctx_tt}
-} -match glob -result {{SECGM MEASURE DECK} {*no-vcmi.sp has no line '.include benches/ota1_vcmi.inc'}}
+} -match glob -result {{SECGM MEASURE DECK} {*no-vcmi.sp has no line that matches '^xvcmi*'}}
+test deck-no-loads "a bench without its loads include is refused" -body {
+    set bench [makeFile "* no loads\nvddv vddv 0 1.2\nibv ibv 0 0.5u\nxvcmi vcmi ibv vddv 0 sgm_vcmi\nxdut inp inn out ibias vdd 0 sgm_ota1\n.control\nop\n.endc\n.end" no-loads.sp]
+    failure {::secgm::measure::deck $bench $devs {1.0 1000.0} $ctx_tt}
+} -match glob -result {{SECGM MEASURE DECK} {*no-loads.sp has no line that matches *loads*}}
 
 # Run ngspice for the measurement
 test measure-tt "the measurement deck runs at tt and agrees with the case" -body {
@@ -139,12 +150,12 @@ test simulate-missing-corner "a corner with no figures fails" -body {
 # The DAC kick deck that the sizer runs for the peak forward bias
 # By hand for the design at -6 dBFS (u = 0.501187) and 0.45 V of full scale about 0.6 V:
 # VIN 0.6 + 0.501187 x 0.45 = 0.825534 V steps to VREFN 0.6 - 0.45 = 0.15 V.
-set kctx {vcm 0.6 vcmi 0.636 ibias 5e-07 loads {cs1 5e-13 cf1 1.1e-12}}
+set kctx {vcm 0.6 vcmi 0.636 ibias 5e-07 loads {cs 5e-13 cf 1.1e-12} params {cs1 5e-13 cf1 1.1e-12}}
 test kick-deck-hand "the kick deck takes the design's step, the corner's VCMI and the loads" -body {
     set text [::secgm::measure::kick_deck [file join $root design ota1_kick.sp] $kctx [::secgm::design::load] 100e-9]
     list [regexp -line -inline {^\.param vin=.*$} $text] [regexp -line -inline {^vvcmi .*$} $text] \
-        [regexp -line -inline {^\.param vcm=.*$} $text] [regexp -all {\.include} $text]
-} -result {{{.param vin=0.825534 vref=0.15 tedge=1e-07}} {{vvcmi vcmi 0 0.636}} {{.param vcm=0.6 ibias=5e-07 cs1=5e-13 cf1=1.1e-12}} 0}
+        [regexp -line -inline {^\.param vcm=.*$} $text] [regexp -all {\.include} $text] [regexp -all -line {^(xvcmi|ibv|vddv)\s} $text]
+} -result {{{.param vin=0.825534 vref=0.15 tedge=1e-07}} {{vvcmi vcmi 0 0.636}} {{.param vcm=0.6 ibias=5e-07 cs1=5e-13 cf1=1.1e-12}} 0 0}
 test kick-deck-no-step "a kick deck without its step line is refused" -body {
     set path [makeFile [string map {".param vin=" "* vin="} [viewFile [file join $root design ota1_kick.sp]]] kick-nostep.sp]
     failure {::secgm::measure::kick_deck $path $kctx [::secgm::design::load] 100e-9}

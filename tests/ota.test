@@ -11,7 +11,7 @@ set cut [file join $cases lut-ota]
 set cell [file join $cases sgm_ota1_first_cut.spice]
 set devs [::secgm::ota::devices $cell]
 set tt {name tt process tt vdd 1.2 temp 27}
-set ctx_tt {vcmi 0.639 vcm 0.6 ibias 0.5e-6 loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}}
+set ctx_tt {vcmi 0.639 vcm 0.6 ibias 0.5e-6 loads {cload 1e-12 cs 0.5e-12 cf 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}}
 
 # Give the error code and message of a failing script
 proc failure {script} {
@@ -141,7 +141,7 @@ test crossing-three "three crossings: ugf is the last downward one, pm the least
 # phi2: beta = 1/(1 + 0.55) = 0.64516, load 0.05 + 1 x 0.55/1.55 = 0.40484 pF. With one
 # dominant pole the loop crosses at beta GBW.
 test figures-phases "each phase's feedback factor, load and loop UGF follow the hand values" -body {
-    set loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}
+    set loads {cload 1e-12 cs 0.5e-12 cf 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}
     set f [::secgm::ota::figures $pole $loads]
     list [format %.5f [dict get $f phi1 beta]] [format %.5f [expr {[dict get $f phi1 c2] * 1e12}]] \
         [format %.5f [dict get $f phi2 beta]] [format %.5f [expr {[dict get $f phi2 c2] * 1e12}]] \
@@ -151,7 +151,7 @@ test figures-phases "each phase's feedback factor, load and loop UGF follow the 
 # The pair's input capacitance on INN counts with cpin
 # cin 0.45 pF: phi1 beta = 1/(1 + 0.5) = 0.66667; phi2 beta = 1/(1 + 1) = 0.5.
 test figures-cin "the model's cin lowers both phases' feedback factor as cpin would" -body {
-    set loads {cload 1e-12 cs1 0.5e-12 cf1 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}
+    set loads {cload 1e-12 cs 0.5e-12 cf 1e-12 cpin 0.05e-12 cpout 0.05e-12 cl_phi1 0.35e-12}
     set f [::secgm::ota::figures [dict replace $pole cin 0.45e-12] $loads]
     list [format %.5f [dict get $f phi1 beta]] [format %.5f [dict get $f phi2 beta]]
 } -result {0.66667 0.50000}
@@ -160,13 +160,13 @@ test figures-cin "the model's cin lowers both phases' feedback factor as cpin wo
 # kT/C 2 x 1.380649e-23 x 300.15 / (0.5e-12 x 128) = 1.2950e-10, white
 # 4e-14 x pi/2 x 2e6 / 128 = 9.8175e-10, flicker 5e-9: 6.1112e-9 V2 in all.
 test budget-hand "a corner's noise terms add up to the hand total" -body {
-    set result {corner {temp 27} figures {phi2 {ugf 3e6}} noise {sw 4e-14 flicker 5e-9}}
-    set t [::secgm::ota::budget $result {cs1 0.5e-12 osr 128} 2e6]
+    set result {corner {temp 27} ctx {loads {cs 0.5e-12}} figures {phi2 {ugf 3e6}} noise {sw 4e-14 flicker 5e-9}}
+    set t [::secgm::ota::budget $result {osr 128} 2e6]
     list [format %.4e [dict get $t ktc]] [format %.4e [dict get $t white]] [format %.4e [dict get $t total]]
 } -result {1.2950e-10 9.8175e-10 6.1112e-09}
 test budget-predicted "without a loop UGF the budget folds over the predicted phi2 loop" -body {
-    set result {corner {temp 27} figures {phi2 {ugf 2e6}} noise {sw 4e-14 flicker 5e-9}}
-    format %.4e [dict get [::secgm::ota::budget $result {cs1 0.5e-12 osr 128}] white]
+    set result {corner {temp 27} ctx {loads {cs 0.5e-12}} figures {phi2 {ugf 2e6}} noise {sw 4e-14 flicker 5e-9}}
+    format %.4e [dict get [::secgm::ota::budget $result {osr 128}] white]
 } -result 9.8175e-10
 
 # Pick the binding corner
@@ -212,12 +212,18 @@ proc secgm {args} {
     set code [catch {exec tclsh [file join $::root bin secgm] {*}$args 2>@1} out]
     return [list $code [lindex [split $out \n] 0]]
 }
-test cli-name "check names its OTA" -body {
-    secgm check ota2
-} -result {1 {secgm: check: name the OTA, ota1 (the only one built), not 'ota2'}}
+test cli-name "check names its cell" -body {
+    secgm check ota3
+} -result {1 {secgm: check: name the cell, ota1 or ota2 or vcmi, not 'ota3'}}
+test cli-name-size "size names its cell, and analyse takes no replica in place of an OTA" -body {
+    list [secgm size ota1 ota2] [secgm analyse vcmi]
+} -result {{1 {secgm: size: name the cell, ota1 or ota2 or vcmi, not 'ota1 ota2'}} {1 {secgm: analyse: name the cell, ota1 or ota2, not 'vcmi'}}}
 test cli-option "an unknown option is refused" -body {
     secgm check ota1 -corners tt
-} -result {1 {secgm: check: unknown option '-corners' (options: -lut, -cell, -run, -extracted)}}
+} -result {1 {secgm: check: unknown option '-corners' (options: -lut, -cell, -vcmi, -run, -extracted)}}
+test cli-vcmi "a replica cell that is not sgm_vcmi's topology is refused before any run" -body {
+    secgm analyse ota1 -lut $cut -vcmi $cell
+} -match glob -result {1 {secgm: analyse: no .subckt sgm_vcmi in *sgm_ota1_first_cut.spice}}
 test cli-extracted "-extracted takes 0 or 1" -body {
     secgm check ota1 -lut $cut -extracted 2
 } -result {1 {secgm: check: -extracted 2 must be at most 1: it is 0 or 1}}
@@ -241,11 +247,13 @@ test cli-corner "an unknown corner is refused" -body {
 test kick-between-bounds "the simulated DAC kick lies between the OUT-held and OUT-free bounds" -body {
     set dir [makeDirectory kick-tt]
     set text [string map [list ".include cells/sgm_ota1.spice" ".include $cell" \
-        ".include benches/ota1_vcmi.inc" "vvcmi vcmi 0 0.639" \
+        ".include cells/sgm_vcmi.spice" "" "ibv ibv 0 {ibias}" "" "xvcmi vcmi ibv vddv 0 sgm_vcmi" "vvcmi vcmi 0 0.639" \
         ".include benches/ota1_loads.inc" ".param vcm=0.6 ibias=0.5u cload=1p cs1=0.5p cf1=1p cl_phi1=0.35p cpin=0.05p cpout=0.05p" \
         ".param vin=0.825 vref=0.15 tedge=2n" ".param vin=0.75 vref=0.3 tedge=2n"] \
         [viewFile [file join $root design ota1_kick.sp]]]
-    if {[string first ".param vin=0.75 vref=0.3 tedge=2n" $text] < 0} {error "design/ota1_kick.sp has no step line to replace"}
+    foreach line {".param vin=0.75 vref=0.3 tedge=2n" "vvcmi vcmi 0 0.639"} {
+        if {[string first $line $text] < 0} {error "design/ota1_kick.sp has no line to replace with '$line'"}
+    }
     ::secgm::spice::write_text $dir [::secgm::spice::header $tt $lib] $text {"set ngbehavior=hsa" "set ng_nomodcheck"}
     set log [::secgm::spice::run $dir]
     foreach name {vbs_fwd_peak_v vbs_fwd_static_v} {

@@ -22,7 +22,7 @@ test rows-missing-device "rows fail when ngspice gave no operating point of a de
 test rows-missing-bench "rows fail when a bench printed no ugf" -body {
     set analysis [dict create results [dict create tt [dict create ss {} measured {ops {}}]]]
     failure {::secgm::predict::rows $analysis {} {tt {dc_gain_db 59}} {tt {loop_ugf_phi2_mhz 2}}}
-} -result {{SECGM PREDICT BENCH} {ota1_ac printed no ugf_mhz at tt}}
+} -result {{SECGM PREDICT BENCH} {the open-loop bench printed no ugf_mhz at tt}}
 
 # Give the verdict line
 # Two rows of one figure, 10 % and 20.01 % off, in both orders: the worst is the 20.01 %
@@ -51,18 +51,18 @@ test margins-missing "a bench that printed no phase margin fails, naming it" -bo
 } -result {6 {{SECGM PREDICT BENCH} {the bench printed no pm_phi2_deg at tt}}}
 
 # Compare the benches' includes with the design
-# A copy of the tree whose VCMI table lost a line is refused; the committed one passes.
+# A copy of the tree whose OTA2 loads lost a line is refused; the committed one passes.
 test includes-differ "includes that differ from the design are refused, naming the file" -body {
-    set dir [makeDirectory tree-vcmi]
+    set dir [makeDirectory tree-loads]
     foreach d {secgm design benches signoff} {file copy -force [file join $root $d] $dir}
-    set inc [file join $dir benches ota1_vcmi.inc]
-    set text [viewFile $inc]
+    set inc [file join $dir benches ota2_loads.inc]
+    set lines [split [viewFile $inc] \n]
     set fh [open $inc w]
-    puts -nonewline $fh [string map {"+ : -1\n" ""} $text]
+    puts $fh [join [lrange $lines 0 end-1] \n]
     close $fh
     list [catch {::secgm::predict::includes $root [makeDirectory includes-good]}] \
         [failure {::secgm::predict::includes $dir [makeDirectory includes-bad]}]
-} -result {0 {{SECGM PREDICT INCLUDES} {benches/ota1_vcmi.inc differs from what design/dsm.tcl gives; run make bench-inc}}}
+} -result {0 {{SECGM PREDICT INCLUDES} {benches/ota2_loads.inc differs from what design/dsm.tcl gives; run make bench-inc}}}
 
 # Refuse a check whose benches see another design
 test cli-includes "check refuses benches whose includes differ from design/dsm.tcl, before any run" -body {

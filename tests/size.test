@@ -1,9 +1,9 @@
-# OTA1 sizing
+# OTA and replica sizing
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-foreach module {size design} {
+foreach module {size design vcmi} {
     source [file join $root secgm $module.tcl]
 }
 set lib [::secgm::char::modelfile sky130A]
@@ -56,20 +56,24 @@ test pair-by-hand "the density lookup and finger count reproduce a hand-sized pa
 } -result {1 32}
 
 # A design for the cut-down tables
-# Lengths 1 and 2 um only, because the cut holds those, and tt only.
+# Lengths 1 and 2 um only, because the cut holds those, and tt only. VCMI comes from the
+# committed replica on the cut.
 proc cut_design {args} {
     set d [::secgm::design::load]
     dict set d ota1 l {pair 1 source 2 mirror 2 stage2 1}
-    dict set d ota1 fwd_bias {tt 0.2}
     dict set d sndr_goal {tt 60}
     foreach {path value} $args {dict set d {*}$path $value}
     return $d
 }
+proc cut_vcmi {} {
+    set o [dict create lut $::cut design [::secgm::design::load] corners [list $::tt]]
+    dict map {name l} [::secgm::vcmi::level $o [::secgm::vcmi::devices [file join $::root cells sgm_vcmi.spice]]] {dict get $l vcmi}
+}
 proc cut_size {design idd_max} {
     set run [makeDirectory size-[clock microseconds]]
-    set needs [dict create qd_db 79.7 gain_db 38.7 ugf_min 2 gain_min 40 pm_min 60 idd_max $idd_max]
-    ::secgm::size::ota1 [dict create root $::root lut $::cut run $run design $design corners [list $::tt] \
-        lib $::lib bench [file join $::root benches ota1_ac.sp] needs $needs]
+    set needs [dict create which ota1 qd_db 79.7 gain_db 38.7 ugf_min 2 gain_min 40 pm_min 60 idd_max $idd_max step 0.307 dv 0.6755]
+    ::secgm::size::ota [dict create which ota1 root $::root lut $::cut run $run design $design corners [list $::tt] \
+        lib $::lib bench [file join $::root benches ota1_ac.sp] needs $needs vcmi [cut_vcmi]]
 }
 
 # Fail a target past reach, naming what binds
@@ -81,9 +85,19 @@ test size-headroom "a tail headroom of 0.9 V fails, naming the tail VDS at tt" -
     lassign [failure {cut_size [cut_design {ota1 headroom} 0.9] 8e-6}] code message
     list $code [regexp {binding constraint is tail VDS at tt: [0-9.]+ V against min 0.9} $message]
 } -result {{SECGM SIZE REACH} 1}
-test size-choices "a forward bias outside 0.1 to 0.3 V is refused before any run" -body {
-    failure {cut_size [cut_design {ota1 fwd_bias} {tt 0.35}] 8e-6}
-} -match glob -result {{SECGM SIZE DESIGN} {ota1 fwd_bias at tt 0.35 must be at most 0.3*}}
+test size-choices "OTA2's noise share over 1, or none, is refused before any run" -body {
+    set d [::secgm::design::load]
+    list [failure {::secgm::size::choices [dict set d ota2 noise_share 1.01] [list $::tt] ota2}] \
+        [failure {::secgm::size::choices [dict unset d ota2 noise_share] [list $::tt] ota2}] \
+        [catch {::secgm::size::choices [::secgm::design::load] [list $::tt] ota2}]
+} -match glob -result {{{SECGM SIZE DESIGN} {ota2 noise_share 1.01 must be at most 1*}} {{SECGM SIZE DESIGN} {the design's ota2 gives no noise_share}} 0}
+
+# Refer OTA2's noise to the input
+# By hand: pi / (128 sqrt(3) x 0.454545454545) = 0.0311747, so 100 uV at OTA2's input is
+# 3.11747 uV at the modulator's input.
+test shaped-hand "OTA2's in-band noise is shaped by |1 - z^-1| / k1 over the band" -body {
+    format %.5f [expr {[::secgm::size::shaped [::secgm::design::load] 1e-8] * 1e6}]
+} -result 3.11747
 
 # Size within reach on the cut-down tables
 # The pair and mirror follow their densities, and every constraint holds at tt.
@@ -92,9 +106,33 @@ test size-within-reach "a 60 dB goal is met, with the pair and mirror at their d
     set s [cut_size $d 8e-6]
     set devs [dict get $s devices]
     set it [expr {0.5e-6 * [dict get $devs XMT m] / [dict get $devs XMB m]}]
-    set np [::secgm::size::fingers [expr {$it / 2}] [expr {[dict get $d ota1 pair_idw] * 1e-9}] 4 2]
+    set np [::secgm::size::fingers [expr {$it / 2}] [expr {[dict get $d ota1 pair_idw] * 1e-9}] 4 4]
     list [expr {[dict get $devs XMP1 m] == $np}] [expr {[dict get $devs XMP2 m] == $np}] \
         [expr {[dict get $s worst margin] >= 0}] [expr {[dict get $devs XMT m] % 4}]
 } -result {1 1 1 0}
+
+# Size the replica on the cut-down tables
+# XMF's count is bisected in level_step fingers. With fwd_min just over what one count
+# gives, the next count is taken; with fwd_min over what level_max gives, the search
+# fails, naming the bound; a fwd_max under the bias found fails too.
+proc cut_vcmi_size {args} {
+    set d [::secgm::design::load]
+    foreach {key value} $args {dict set d vcmi $key $value}
+    ::secgm::vcmi::size [dict create lut $::cut design $d corners [list $::tt]]
+}
+test vcmi-size-least "the least XMF count that reaches fwd_min is found, and fwd_min just past it takes the next" -body {
+    set a [cut_vcmi_size]
+    set fb [dict get $a levels tt fwd]
+    set b [cut_vcmi_size fwd_min [expr {$fb + 1e-5}]]
+    set c [cut_vcmi_size fwd_min [expr {$fb - 1e-5}]]
+    list [expr {[dict get $a devices XMF m] % 16}] [expr {$fb >= 0.12}] \
+        [expr {[dict get $b devices XMF m] - [dict get $a devices XMF m]}] [expr {[dict get $c devices XMF m] <= [dict get $a devices XMF m]}]
+} -result {0 1 16 1}
+test vcmi-size-reach "a fwd_min past level_max's reach, or a fwd_max under the bias found, fails" -body {
+    list [lindex [failure {cut_vcmi_size level_max 64}] 0] [lindex [failure {cut_vcmi_size fwd_max 0.1201 fwd_min 0.12}] 0]
+} -result {{SECGM VCMI REACH} {SECGM VCMI REACH}}
+test vcmi-choices "a fwd_min that is not below fwd_max, or under 0.1 V, is refused" -body {
+    list [failure {cut_vcmi_size fwd_min 0.16 fwd_max 0.16}] [lindex [failure {cut_vcmi_size fwd_min 0.09}] 0]
+} -match glob -result {{{SECGM VCMI DESIGN} {the design's vcmi fwd_min, 0.16 V, is not below its fwd_max, 0.16 V}} {SECGM VCMI DESIGN}}
 
 cleanupTests

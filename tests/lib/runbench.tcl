@@ -6,13 +6,15 @@ namespace eval ::runbench {
     variable root $::secgm::spice::root
 }
 
-# Run a bench deck on a stand-in cell, then its post script, as signoff does
-# POST is the post command's words, e.g. {benches/bode.tcl ac ota1_ac.txt}, or "" for
-# none. The figures come back in a dict, with the run folder as _dir.
-proc ::runbench::run {deck model post {vdd 1.2} {temp 27}} {
+# Run a bench deck on stand-in cells, then its post script, as signoff does
+# MODELS lists the stand-ins' files, included in order. POST is the post command's words,
+# e.g. {benches/bode.tcl ac ota1_ac.txt}, or "" for none. The figures come back in a dict,
+# with the run folder as _dir.
+proc ::runbench::run {deck models post {vdd 1.2} {temp 27}} {
     variable root
-    set dir [file join [::tcltest::temporaryDirectory] run-[file rootname [file tail $deck]]-[file rootname [file tail $model]]-[clock microseconds]]
-    set header [list ".param vdd=$vdd" ".temp $temp" ".include [file join $root $model]"]
+    set dir [file join [::tcltest::temporaryDirectory] run-[file rootname [file tail $deck]]-[file rootname [file tail [lindex $models 0]]]-[clock microseconds]]
+    set header [list ".param vdd=$vdd" ".temp $temp"]
+    foreach model $models {lappend header ".include [file join $root $model]"}
     ::secgm::spice::write_run $dir $header [file join $root $deck]
     set figs [::secgm::spice::figures [::secgm::spice::run $dir]]
     if {$post ne ""} {

@@ -1,0 +1,9 @@
+* Test case (tests/cases, written for tests/vcmi.test): sgm_vcmi with XMF's well on VCMI, not SR
+.subckt sgm_vcmi VCMI IBIAS VDD VSS
+XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=5
+XMT SR IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=2
+XMR VSS VSS SR VCMI sky130_fd_pr__pfet_01v8 w=4 l=1 m=6
+XMS VCMI IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=1
+XMF VSS VSS VCMI VCMI sky130_fd_pr__pfet_01v8 w=4 l=1 m=464
+XCD VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+.ends

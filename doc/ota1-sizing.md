@@ -8,6 +8,15 @@ binding corner and margin, the prediction check, the extracted cell's figures an
 and the corner crossings. The cut that came before the sizer is kept in "sgm_ota1: the
 first cut".
 
+Since the commit that adds sgm_ota2 and sgm_vcmi, VCMI comes from the on-chip replica
+sgm_vcmi, and the sizer no longer takes a forward bias per corner from the design: it
+takes each corner's VCMI from the replica, which gives the pair 0.139 to 0.149 V. With
+that bias `make size` resized sgm_ota1 (XMN3 8 fingers, XMP3 18, Cc 15.5 um; the pair,
+tail and mirror are unchanged), and the per-corner VCMI table, design/ota1_vcmi.tcl and
+benches/ota1_vcmi.inc, is gone. The cell's figures now are in "sgm_ota2 and sgm_vcmi".
+The rest of this document describes the sizing as it was run on commit 921b87a, with
+the table, and its figures are that commit's.
+
 The runs named below were made on commit 921b87a on 2026-12-23. The sign-off and
 prediction figures come from its CI run: a clean clone, `env HOME= taskset -c 0,1 bash
 .ci/run`, which took 213 s on 2 cores. The others were run in a checkout of the same
@@ -38,7 +47,7 @@ room is 36.5 uV at tt and 47.7 uV at the 70 dB corners. What it asks of the rest
 ## How the sizer works
 
 `bin/secgm size ota1 [-lut build/lut] [-design design/dsm.tcl] [-out cells/sgm_ota1.spice]
-[-vcmi design/ota1_vcmi.tcl] [-run build/size] [-corners ...]` sizes the two-stage Miller
+[-vcmi cells/sgm_vcmi.spice] [-run build/size] [-corners ...]` sizes the two-stage Miller
 OTA with the bulk-driven pfet_01v8 pair, gates at VSS, at every corner of the
 specification. The design's `ota1` choices set what a designer sets: gate lengths (pair
 1 um, current sources 2 um, mirror 4 um, second stage 0.58 um, the layout's floor), the
@@ -49,8 +58,9 @@ the forward bias per corner, and the margins. The order is the architecture's:
    At each step the pair takes the tail current at its density, in a multiple of 4
    fingers (each of the layout's four common-centroid segments even, so both its end
    dummies sit on TAIL), and the mirror takes half the tail at its gm/ID.
-2. **Forward bias per corner.** VCMI at each corner is the level that gives the pair its
+2. **Forward bias per corner.** VCMI at each corner was the level that gave the pair its
    chosen forward bias, found from the tables (0.16 V at tt and cold, 0.12 V hot, R14).
+   Now VCMI is what sgm_vcmi gives, solved from the tables.
 3. **Parasitics.** One `.noise` and operating-point run per corner, with a first second
    stage, gives what the tables lack: the pair's bulk capacitance on INN (cbb, capbs and
    capbd, 0.49 to 0.52 pF), the drain capacitances on N0 and N1, and the feed-forward
@@ -65,9 +75,8 @@ the forward bias per corner, and the margins. The order is the architecture's:
    100 ns DAC edge. Every constraint is then judged at every corner.
 
 A candidate over 8 uA stops the search, and the sizer fails with the constraint that bound
-the candidate before it. It writes the cell and design/ota1_vcmi.tcl (VCMI per corner,
-which design/dsm.tcl reads) only when every constraint holds, each through a temporary
-name. The pair carries as, ad, ps and pd from the layout's finger geometry (0.87 um2,
+the candidate before it. It writes the cell (at commit 921b87a also design/ota1_vcmi.tcl,
+VCMI per corner) only when every constraint holds, through a temporary name. The pair carries as, ad, ps and pd from the layout's finger geometry (0.87 um2,
 0.58 um2, 6.435 um, 4.29 um a finger), so the schematic benches see the junction current.
 `make size` then writes the benches' includes.
 
@@ -120,9 +129,9 @@ kick figure fails.
   curve that never crosses; a bench whose servo cannot hold OUT writes a .fail marker,
   which gives the same failing figures. tests/bode.test and tests/benches.test run these
   measures on stable, unstable, dead and disconnected stand-ins.
-- VCMI per corner comes from design/ota1_vcmi.tcl, which the sizer writes, through
-  benches/ota1_vcmi.inc (`make bench-inc`), until the replica sgm_vcmi exists
-  (`secgm:sgm_vcmi`).
+- VCMI per corner came from design/ota1_vcmi.tcl, which the sizer wrote, through
+  benches/ota1_vcmi.inc (`make bench-inc`). Now every bench takes it from an sgm_vcmi
+  instance.
 
 ## The chosen point
 

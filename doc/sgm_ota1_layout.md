@@ -1,7 +1,9 @@
 # sgm_ota1 layout
 
-The layout of sgm_ota1 is drawn by `layout/sgm_ota1.tcl` with the structures of
-`layout/lib.tcl` (Magic Tcl, SKY130A), from the schematic `cells/sgm_ota1.spice` alone.
+The layout of sgm_ota1 is drawn by `layout/sgm_ota1.tcl` with the OTA generator
+`layout/ota.tcl` and the structures of `layout/lib.tcl` (Magic Tcl, SKY130A), from the
+schematic `cells/sgm_ota1.spice` alone. sgm_ota2 has the same topology, and
+`layout/sgm_ota2.tcl` draws it with the same generator from `cells/sgm_ota2.spice`.
 Device names, w, l, m and nets are read from its `.subckt`. The devices are sorted by what
 they are, not by name:
 
