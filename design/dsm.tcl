@@ -78,23 +78,9 @@ dict set design ota1 {
     dac_edge 100e-9
     offset_budget 0.01
 }
-dict set design ota2 {
-    l {pair 1 source 2 mirror 4 stage2 0.58}
-    pair_idw 8
-    gm_id {mirror 19 stage2 22}
-    bias_fingers 2
-    tail_step 4
-    stage2_max 24
-    ugf_margin 1.1
-    pm_goal 64
-    settle_margin 1.3
-    headroom 0.1
-    pair_vds 0.1
-    out_vds 0.1
-    dac_edge 100e-9
-    offset_budget 0.01
-    noise_share 0.2
-}
+
+# OTA2 takes OTA1's choices, with the share of the noise room that its shaped noise may take
+dict set design ota2 [dict merge [dict get $design ota1] {noise_share 0.2}]
 
 # VCMI replica sizing choices for bin/secgm size vcmi
 # sgm_vcmi holds the OTAs' input wells below their sources by a forward bias that stays

@@ -1302,6 +1302,31 @@ proc ::sgm::lay::read_cell {cell} {
     return [::secgm::spice::subckt [file join $root cells $cell.spice] $cell]
 }
 
+# Sort a cell's devices by what they are, not by name
+# Returns a dict of caps (the MIM capacitors, name to device), and of sources (pfets whose
+# bulk is their source), bulk (pfets whose bulk is not their source, the bulk-driven ones)
+# and nfets, each name to the numbers of mos_of, in the netlist's order.
+proc ::sgm::lay::sort_devices {sch} {
+    set out [dict create caps {} sources {} bulk {} nfets {}]
+    foreach name [dict get $sch order] {
+        set dev [dict get $sch devices $name]
+        set model [dict get $dev model]
+        if {[string match *cap_mim_m3_1* $model]} {
+            dict lappend out caps $name $dev
+            continue
+        }
+        if {[catch {mos_of $dev} m]} {error "$name: $m"}
+        if {![string match *pfet* $model]} {
+            dict lappend out nfets $name $m
+        } elseif {[dict get $m b] eq [dict get $m s]} {
+            dict lappend out sources $name $m
+        } else {
+            dict lappend out bulk $name $m
+        }
+    }
+    return $out
+}
+
 # Convert a MIM capacitor to numbers
 # The dict returned holds top and bottom, the plate nets, and w and l in nm.
 proc ::sgm::lay::mim_of {dev} {

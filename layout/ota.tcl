@@ -15,33 +15,13 @@ proc ::sgm::ota::draw {cell} {
     set ports [dict get $sch ports]
 
     # Sort the devices
-    # The devices are sorted by what they are, not by name:
-    #   pair     the two bulk-driven input pfets, whose bulk is not their source
-    #   sources  the current sources, pfets whose bulk is their source (the supply)
-    #   nfets    mirror and second stage, on the substrate net
-    #   caps     the MIM capacitor
-    set pair {}
-    set sources {}
-    set nfets {}
-    set caps {}
-    foreach name [dict get $sch order] {
-        set dev [dict get $sch devices $name]
-        set model [dict get $dev model]
-        if {[string match *cap_mim_m3_1* $model]} {
-            lappend caps $name $dev
-            continue
-        }
-        if {[catch {mos_of $dev} m]} {error "$name: $m"}
-        if {[string match *pfet* $model]} {
-            if {[dict get $m b] eq [dict get $m s]} {
-                lappend sources $name $m
-            } else {
-                lappend pair $name $m
-            }
-        } else {
-            lappend nfets $name $m
-        }
-    }
+    # pair is the two bulk-driven input pfets, sources the current sources, nfets the mirror
+    # and second stage, and caps the MIM capacitor.
+    set sorted [sort_devices $sch]
+    set pair [dict get $sorted bulk]
+    set sources [dict get $sorted sources]
+    set nfets [dict get $sorted nfets]
+    set caps [dict get $sorted caps]
     if {[llength $pair] != 4} {error "expected two bulk-driven input devices, found [expr {[llength $pair]/2}]"}
     if {![llength $sources]} {error "no current-source pfet, whose bulk is its source"}
     if {![llength $nfets]} {error "no nfet"}

@@ -22,27 +22,19 @@ proc ::sgm::vcmi::draw {cell} {
     set ports [dict get $sch ports]
 
     # Sort the devices
-    # The devices are sorted by what they are, not by name:
-    #   sources  pfets whose bulk is their source (the supply)
-    #   level    the bulk-driven pfet whose source is a port, the output
-    #   replica  the bulk-driven pfet whose source is an inner net
-    #   caps     the MIM decoupling capacitor
-    set sources {}
+    # The bulk-driven pfets are the level device, whose source is a port (the output), and
+    # the replica, whose source is an inner net. caps is the decoupling MIM.
+    set sorted [sort_devices $sch]
+    set sources [dict get $sorted sources]
+    set caps [dict get $sorted caps]
+    if {[dict size [dict get $sorted nfets]]} {
+        set name [lindex [dict keys [dict get $sorted nfets]] 0]
+        error "$name: only pfets are expected, not [dict get $sch devices $name model]"
+    }
     set level {}
     set replica {}
-    set caps {}
-    foreach name [dict get $sch order] {
-        set dev [dict get $sch devices $name]
-        set model [dict get $dev model]
-        if {[string match *cap_mim_m3_1* $model]} {
-            lappend caps $name $dev
-            continue
-        }
-        if {[catch {mos_of $dev} m]} {error "$name: $m"}
-        if {![string match *pfet* $model]} {error "$name: only pfets are expected, not $model"}
-        if {[dict get $m b] eq [dict get $m s]} {
-            lappend sources $name $m
-        } elseif {[dict get $m s] in $ports} {
+    dict for {name m} [dict get $sorted bulk] {
+        if {[dict get $m s] in $ports} {
             lappend level $name $m
         } else {
             lappend replica $name $m

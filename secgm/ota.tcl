@@ -1,7 +1,7 @@
 # secgm OTA analysis
 
 namespace eval ::secgm::ota {
-    namespace export devices mim solve smallsignal model figures response crossing crossings loads slew corner budget \
+    namespace export devices read_topology mim solve smallsignal model figures response crossing crossings loads slew corner budget \
         analysis needs analyse analysis_report row binds
     variable pi [expr {acos(-1)}]
 
@@ -51,11 +51,20 @@ foreach module {check spice char lut eqn measure} {
 proc ::secgm::ota::devices {path {cell sgm_ota1}} {
     variable topology
     variable ports
+    return [read_topology $path $cell $ports $topology {XMP1 XMP2} {SECGM OTA TOPOLOGY} "the two-stage analysis"]
+}
+
+# Read a cell against a topology
+# TOPOLOGY maps each device to its nodes, type and role. The devices named in JUNCTIONS may
+# also give as, ad, ps and pd; the rest give w, l and m only. CODE is the error code and
+# WHAT names the analysis in a refusal. Returns a dict of device name (upper case) to
+# model, device, type, role, w, l and m.
+proc ::secgm::ota::read_topology {path cell ports topology junctions code what} {
     variable models
     set sch [::secgm::spice::subckt $path $cell]
     set got [lmap p [dict get $sch ports] {string toupper $p}]
     if {$got ne $ports} {
-        return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $cell has ports [join $got], not [join $ports]"
+        return -code error -errorcode $code "$path: $cell has ports [join $got], not [join $ports]"
     }
     set found [dict create]
     dict for {name d} [dict get $sch devices] {
@@ -64,22 +73,22 @@ proc ::secgm::ota::devices {path {cell sgm_ota1}} {
     set out [dict create]
     dict for {name want} $topology {
         if {![dict exists $found $name]} {
-            return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $cell has no device $name ([dict get $want role])"
+            return -code error -errorcode $code "$path: $cell has no device $name ([dict get $want role])"
         }
         set d [dict get $found $name]
         set nodes [lmap n [dict get $d nodes] {string toupper $n}]
         if {$nodes ne [dict get $want nodes]} {
-            return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name ([dict get $want role]) joins [join $nodes], not [join [dict get $want nodes]]"
+            return -code error -errorcode $code "$path: $name ([dict get $want role]) joins [join $nodes], not [join [dict get $want nodes]]"
         }
         set model [string tolower [dict get $d model]]
         if {![dict exists $models $model] || [dict get $models $model type] ne [dict get $want type]} {
-            return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name ([dict get $want role]) is a $model, which the analysis does not take there"
+            return -code error -errorcode $code "$path: $name ([dict get $want role]) is a $model, which $what does not take there"
         }
         set params [dict get $d params]
-        set allowed [expr {$name in {XMP1 XMP2} ? {w l m as ad ps pd} : {w l m}}]
+        set allowed [expr {$name in $junctions ? {w l m as ad ps pd} : {w l m}}]
         foreach key [dict keys $params] {
             if {$key ni $allowed} {
-                return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name gives $key, which the analysis does not take into account ([join [lrange $allowed 0 end-1] {, }] and [lindex $allowed end] only)"
+                return -code error -errorcode $code "$path: $name gives $key, which $what does not take into account ([join [lrange $allowed 0 end-1] {, }] and [lindex $allowed end] only)"
             }
         }
         set entry [dict create model $model device [dict get $models $model device] type [dict get $want type] role [dict get $want role]]
@@ -89,14 +98,14 @@ proc ::secgm::ota::devices {path {cell sgm_ota1}} {
             } elseif {$key eq "m"} {
                 dict set entry m 1
             } else {
-                return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $name gives no $key"
+                return -code error -errorcode $code "$path: $name gives no $key"
             }
         }
         dict set out $name $entry
         dict unset found $name
     }
     if {[dict size $found]} {
-        return -code error -errorcode {SECGM OTA TOPOLOGY} "$path: $cell holds [join [dict keys $found] {, }], which the two-stage analysis does not know"
+        return -code error -errorcode $code "$path: $cell holds [join [dict keys $found] {, }], which $what does not know"
     }
     return $out
 }

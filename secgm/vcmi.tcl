@@ -32,50 +32,7 @@ foreach module {check spice char lut ota} {
 proc ::secgm::vcmi::devices {path {cell sgm_vcmi}} {
     variable topology
     variable ports
-    set sch [::secgm::spice::subckt $path $cell]
-    set got [lmap p [dict get $sch ports] {string toupper $p}]
-    if {$got ne $ports} {
-        return -code error -errorcode {SECGM VCMI TOPOLOGY} "$path: $cell has ports [join $got], not [join $ports]"
-    }
-    set found [dict create]
-    dict for {name d} [dict get $sch devices] {
-        dict set found [string toupper $name] $d
-    }
-    set out [dict create]
-    dict for {name want} $topology {
-        if {![dict exists $found $name]} {
-            return -code error -errorcode {SECGM VCMI TOPOLOGY} "$path: $cell has no device $name ([dict get $want role])"
-        }
-        set d [dict get $found $name]
-        set nodes [lmap n [dict get $d nodes] {string toupper $n}]
-        if {$nodes ne [dict get $want nodes]} {
-            return -code error -errorcode {SECGM VCMI TOPOLOGY} "$path: $name ([dict get $want role]) joins [join $nodes], not [join [dict get $want nodes]]"
-        }
-        set model [string tolower [dict get $d model]]
-        set models $::secgm::ota::models
-        if {![dict exists $models $model] || [dict get $models $model type] ne [dict get $want type]} {
-            return -code error -errorcode {SECGM VCMI TOPOLOGY} "$path: $name ([dict get $want role]) is a $model, which the replica does not take there"
-        }
-        foreach key [dict keys [dict get $d params]] {
-            if {$key ni {w l m}} {
-                return -code error -errorcode {SECGM VCMI TOPOLOGY} "$path: $name gives $key, which the replica's analysis does not take into account (w, l and m only)"
-            }
-        }
-        set entry [dict create model $model device [dict get $models $model device] type [dict get $want type] role [dict get $want role] m 1]
-        foreach key {w l m} {
-            if {[dict exists $d params $key]} {
-                dict set entry $key [::secgm::spice::value [dict get $d params $key]]
-            } elseif {$key ne "m"} {
-                return -code error -errorcode {SECGM VCMI TOPOLOGY} "$path: $name gives no $key"
-            }
-        }
-        dict set out $name $entry
-        dict unset found $name
-    }
-    if {[dict size $found]} {
-        return -code error -errorcode {SECGM VCMI TOPOLOGY} "$path: $cell holds [join [dict keys $found] {, }], which the replica does not know"
-    }
-    return $out
+    return [::secgm::ota::read_topology $path $cell $ports $topology {} {SECGM VCMI TOPOLOGY} "the replica's analysis"]
 }
 
 # Solve the replica's operating point at one corner

@@ -41,7 +41,7 @@ test devices-extra "a device the analysis does not know is refused" -body {
 test devices-unknown-parameter "a device parameter the analysis does not use is refused" -body {
     set text [string map {{XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=6} {XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=6 nf=2}} [viewFile $cell]]
     failure {::secgm::ota::devices [makeFile $text nf.spice]}
-} -match glob -result {{SECGM OTA TOPOLOGY} {*nf.spice: XMN3 gives nf, which the analysis does not take into account (w, l and m only)}}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*nf.spice: XMN3 gives nf, which the two-stage analysis does not take into account (w, l and m only)}}
 test devices-no-file "a missing cell file is refused" -body {
     failure {::secgm::ota::devices [file join $cases no-such.spice]}
 } -match glob -result {{SECGM SPICE NETLIST} {no readable cell file *no-such.spice}}
