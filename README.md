@@ -96,5 +96,9 @@ sgm_ota1's sizing, its constraints' margins, the prediction check, its extracted
 all five corners and 30 mismatch samples, its noise and the corner crossings are given in
 "sgm_ota1: sizing, analysis and sign-off", each with the run that made it. The ideal
 loop's SNDR at -6 dBFS, its sweep and its integrator swings are given in "The ideal CIFF
-loop", with the runs that made them. The rows of the modulator (sndr, idd, area) and of
-OTA2 are not built yet, and stand in `signoff/pending`.
+loop", with the runs that made them. sgm_ota2's and sgm_vcmi's sizing, their figures at
+every corner and over mismatch, the prediction check of all three cells, the input wells'
+forward bias and junction charge on a DAC step, and the corner crossings are given in
+"sgm_ota2 and sgm_vcmi", with sgm_ota1's figures since it takes VCMI from the replica.
+The rows of the modulator (sndr, idd, area) are not built yet, and stand in
+`signoff/pending` with the other open items.

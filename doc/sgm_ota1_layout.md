@@ -32,7 +32,7 @@ place of painting, so the caller can measure and move a structure before it is p
 | nfets XMN3, then XMN1 and XMN2 | one array for each gate length, the longer nearer the pair: XMN3 (L 0.58 um) in its own row, the mirror (L 4 um) in one row with its fingers in pairs sharing a drain, interdigitated; in an array the first gate net's pads are above and the other's below; a dummy at each end of each row (d = g = s = VSS); each array in its own p+ guard ring to VSS |
 | input pair XMP1 (A), XMP2 (B) | 2x2 common centroid: A1 B1 over B2 A2, 24 fingers a segment (m = 48). Each segment in its own n-well, which is the device's bulk and so the input (INN for A, INP for B), tapped by an n+ ring inside the well; each well closed by its own p+ ring to VSS (it also takes the substrate current of the forward-biased source junctions). A dummy at each end of each segment |
 | current sources XMB, XMT, XMP3 | folded into the number of rows that gives the smallest cell (2 now), pairs of fingers spread evenly along the rows; each row in a VDD n-well with an n+ ring to VDD; dummies at the ends on VDD |
-| XCC (MIM, cap_mim_m3_1 15.3 x 15.3) | over the current sources, metal3 bottom plate (OUT) with via2 tabs onto the OUT tracks, metal4 top plate (N1) brought to the N1 trunk by a stacked via3/via2/via1 |
+| XCC (MIM, cap_mim_m3_1 15.5 x 15.5) | over the current sources, metal3 bottom plate (OUT) with via2 tabs onto the OUT tracks, metal4 top plate (N1) brought to the N1 trunk by a stacked via3/via2/via1 |
 
 Each row carries its nets on horizontal metal2 tracks to vertical metal1 trunks, four in
 the left channel (VSS, TAIL, N0, INN) and five in the right (VDD, OUT, IBIAS, INP, N1, the
@@ -40,10 +40,12 @@ top plate's outermost). The six ports are labelled as ports on their trunks, in 
 `.subckt` order; TAIL, N0 and N1 are plain labels on theirs. One ground: VSS is the only
 substrate tie.
 
-The cell is 77.57 x 42.08 um, 3264 um2 (signoff's `sgm_ota1.area_um2`), with 541 fF of
+The cell is 77.57 x 42.15 um, 3270 um2 (signoff's `sgm_ota1.area_um2`), with 547 fF of
 wiring capacitance in the extracted netlist (`sgm_ota1.wiring_fF`). These figures come
-from `make layout` and `signoff run signoff/dsm.toml` in the CI run of commit 921b87a on
-2026-12-23. The first cut was 31.13 x 46.12 um, 1436 um2.
+from `make layout` and `signoff run signoff/dsm.toml` in the CI run of commit b976634 on
+2026-12-24, after the resizing that took VCMI from sgm_vcmi. sgm_ota2 is 36.29 x 42.08 um,
+1527 um2, with 238 fF of wiring, in the same run. The first cut was 31.13 x 46.12 um,
+1436 um2.
 
 ## Dummies and LVS
 

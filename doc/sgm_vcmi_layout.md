@@ -24,7 +24,7 @@ draw it with:
 
 | part | what is drawn |
 |---|---|
-| XMF | folded into the row count that gives the smallest cell (8 rows of 24 fingers now), fingers in pairs sharing a drain, a dummy at each end of each row. All rows share one n-well, the device's bulk SR, inside one n+ ring to SR. An n+ tap strip crosses the ring between each two rows, which keeps every finger within 15 um of a well tap (LU.3). A p+ ring to VSS closes the well |
+| XMF | folded into the row count that gives the smallest cell (13 rows for its 464 fingers now), fingers in pairs sharing a drain, a dummy at each end of each row. All rows share one n-well, the device's bulk SR, inside one n+ ring to SR. An n+ tap strip crosses the ring between each two rows, which keeps every finger within 15 um of a well tap (LU.3). A p+ ring to VSS closes the well |
 | XMR | the same structure in one row, in its own n-well, the bulk VCMI, with an n+ ring to VCMI and a p+ ring to VSS |
 | XMB, XMT, XMS | one row in a VDD n-well with an n+ ring to VDD, finger pairs spread along the row as in sgm_ota1's current sources. A single finger starts its own diffusion with its own dummies |
 | XCD (MIM, 30 x 30) | over XMF, the metal3 bottom plate (VSS) facing the devices with via2 tabs onto VSS tracks, the metal4 top plate (VCMI) brought to the VCMI trunk by a stacked via3/via2/via1 |
@@ -35,9 +35,10 @@ bulk-driven well reach tracks of their own below the well by metal1 stubs at the
 corners. The tracks end on vertical metal1 trunks, three in the left channel (SR, IBIAS,
 VDD) and two in the right (VSS, then VCMI outermost for the top plate's via stack).
 
-The cell is 38.99 x 67.91 um, 2648 um2 (signoff's `sgm_vcmi.area_um2`) with the netlist
-now in `cells/sgm_vcmi.spice`. It passes DRC and LVS in `signoff run signoff/dsm.toml
---only drc,lvs`. Magic extracts 229 devices: 206 fingers, 22 dummies and the MIM.
+The cell is 54.47 x 98.81 um, 5382 um2 (signoff's `sgm_vcmi.area_um2`) with the netlist
+of commit b976634 in `cells/sgm_vcmi.spice`. It passes DRC and LVS in the CI run of that
+commit (`signoff run signoff/dsm.toml`). Magic extracts 511 devices: 478 fingers, 32
+dummies and the MIM.
 
 ## Ports
 
@@ -56,7 +57,7 @@ The ports are labelled on their trunks in metal1, numbered in `.subckt` order.
 A dummy has drain, gate and source on the end net of its row: VCMI in XMF, SR in XMR and
 VDD among the sources. signoff drops such devices before netgen is called, so the
 schematic needs no dummies. The extracted netlist that the benches simulate keeps them,
-and XMF's 16 dummies add their diffusion and gate to VCMI, which XCD decouples anyway.
+and XMF's dummies add their diffusion and gate to VCMI, which XCD decouples anyway.
 
 ## Limits of the generator
 
