@@ -1,5 +1,6 @@
 * vcmi_load: sgm_vcmi under the sampling capacitors' charge, its output impedance and noise
 .include benches/ota1_loads.inc
+.include benches/ota2_loads.inc
 
 * Supply sgm_vcmi from its own source, so its current is its own
 vddv vddv 0 {vdd}
@@ -40,7 +41,7 @@ vmn2 inn2_s inn2 0
 vps1 ps1 0 pwl(0 0 1u 0 1.01u -0.675)
 cps1 ps1 vcmi {cs1}
 vps2 ps2 0 pwl(0 0 1u 0 1.01u -0.3)
-cps2 ps2 vcmi 0.25p
+cps2 ps2 vcmi {cs2}
 
 * Drive VCMI with a test current
 iz 0 vcmi dc 0 ac 1

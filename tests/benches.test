@@ -147,6 +147,39 @@ test cases-classes "stable passes, unstable and dead fail the OTA1 limits" -body
     set out
 } -result {stable 1 unstable 0 dead 0}
 
+# Run the replica's benches on stand-ins
+# The replica's stand-in holds VCMI at 0.639 V through 1 kOhm and SR at 0.78 V. With
+# offsets of +10 mV and -20 mV and TAILs of 0.85 and 0.86 V, the four wells sit at
+# 0.85 - 0.639 = 0.211, 0.85 - 0.649 = 0.201, 0.86 - 0.639 = 0.221 and 0.86 - 0.619 =
+# 0.241 V, so the greatest is 0.241 V and the least 0.201 V, whichever OTA has which.
+foreach order {ab ba} {
+    test vcmi-wells-$order "vcmi prints the greatest and least of the four wells ($order)" -body {
+        set r [::runbench::run benches/vcmi.sp [list $replica tests/cases/vcmi_otas_$order.spice] ""]
+        list [format %.4f [dict get $r vbs_fwd_max_v]] [format %.4f [dict get $r vbs_fwd_min_v]] \
+            [format %.4f [dict get $r vbs_fwd_rep_v]] [format %.4f [dict get $r vcmi_v]] [format %.3f [dict get $r idd_ua]]
+    } -result {0.2410 0.2010 0.1410 0.6390 1.000}
+}
+
+# Hold the load bench's figures against hand values on the stand-ins
+# VCMI's only resistance is the stand-in's 1 kOhm, so zout is 1 kOhm at both frequencies
+# (the OTAs' inputs add 1 and 2 GOhm). Its noise into Cs1 and Cs2, 0.75 pF, is
+# sqrt(kT/C) = 74.3 uV at 27 C, less the 1.3 % of the band above 10 GHz (the pole is at
+# 212 MHz), and the in-band part sqrt(2/128) of that. During the 10 ns edges the
+# capacitors draw 0.5 pF x 0.675 V + 0.25 pF x 0.3 V over 10 ns, 41.25 uA, so VCMI dips
+# 41.25 mV and recovers in nanoseconds.
+test vcmi-load-hand "vcmi_load's impedance, noise and dip follow the stand-in's 1 kOhm" -body {
+    set r [::runbench::run benches/vcmi_load.sp [list $replica tests/cases/vcmi_otas_ab.spice] ""]
+    set bad {}
+    foreach {fig want rel abs} {
+        zout_1k_kohm 1.0 0.01 0 zout_256k_kohm 1.0 0.01 0 vn_white_uv 73.8 0.02 0
+        vn_inband_uv 9.22 0.02 0 dip_mv 41.25 0.02 0 settle_uv 0 0 1
+    } {
+        if {![dict exists $r $fig]} {lappend bad "$fig missing"; continue}
+        if {![near [dict get $r $fig] $want $rel $abs]} {lappend bad "$fig [dict get $r $fig] want $want"}
+    }
+    set bad
+} -result {}
+
 # Keep the bench includes in step with the design inputs
 test bench-inc-current "the committed includes equal those design/bench_inc.tcl writes from design/dsm.tcl" -body {
     set dir [makeDirectory bench-inc]
