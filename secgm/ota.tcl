@@ -1,7 +1,7 @@
 # secgm OTA analysis
 
 namespace eval ::secgm::ota {
-    namespace export devices read_topology mim solve smallsignal model figures response crossing crossings loads slew corner budget \
+    namespace export devices read_topology mim solve shaping smallsignal model figures response crossing crossings loads slew corner budget \
         analysis needs analyse analysis_report row binds
     variable pi [expr {acos(-1)}]
 
@@ -467,6 +467,15 @@ proc ::secgm::ota::slew {currents cc c2} {
     return [expr {min($tail / $cc, $stage2 / ($cc + $c2))}]
 }
 
+# Give the rms factor by which the first integrator shapes noise at the second's input
+# Noise there adds to x1, which the first integrator makes from the input with a gain of
+# k1 z^-1 / (1 - z^-1). Referred to the input it is shaped by |1 - z^-1| / k1, whose mean
+# square over a white band up to fs / (2 OSR) is (pi / OSR)^2 / (3 k1^2).
+proc ::secgm::ota::shaping {design} {
+    variable pi
+    return [expr {$pi / ([dict get $design osr] * sqrt(3.0) * [dict get $design k1])}]
+}
+
 # Analyse the OTA at one corner
 # CTX holds the tables' folder (dir), and the design's ibias, vcm and loads. Returns the
 # solved operating point, each device's small-signal figures, the model's figures and the
@@ -640,9 +649,15 @@ proc ::secgm::ota::analysis_report {analysis design needs} {
         "The white floor is the least input density from [format %g [expr {[lindex $::secgm::measure::white_band 0] / 1e3}]] kHz to [format %g [expr {[lindex $::secgm::measure::white_band 1] / 1e6}]] MHz. It folds over the phi2 loop's noise bandwidth," \
         "pi/2 times its predicted UGF, divided by OSR $osr. Flicker is the [format %g $f1] Hz to [format %g $f2] Hz integral less the white floor's part of it." \
         "kT/C is 2kT/(Cs OSR) with Cs [format %g [expr {[dict get [lindex [dict values $results] 0] ctx loads cs] * 1e12}]] pF at the corner's temperature. The room is the signal at" \
-        "[dict get $design amp_dbfs] dBFS of [dict get $design fullscale] V less the corner's SNDR goal, less the ideal loop's [format %.1f [dict get $needs qd_db]] dB of quantization and distortion." \
-        "" [row corner "S_w (nV/rtHz)" "at (kHz)" "flicker (uV)" "white folded (uV)" "kT/C (uV)" "total (uV)" "room (uV)" "SNDR allowed (dB)"] \
-        [row --- --- --- --- --- --- --- --- ---]
+        "[dict get $design amp_dbfs] dBFS of [dict get $design fullscale] V less the corner's SNDR goal, less the ideal loop's [format %.1f [dict get $needs qd_db]] dB of quantization and distortion."
+    set factor 1.0
+    if {[integrator [dict get $needs which] index] == 2} {
+        set factor [shaping $design]
+        lappend lines "The second integrator's noise adds to x1, so the first integrator shapes it by |1 - z^-1| / k1 before it reaches the modulator's input," \
+            "a factor of [format %.4f $factor] in rms over a white band. The SNDR it allows is of that shaped noise."
+    }
+    lappend lines "" [row corner "S_w (nV/rtHz)" "at (kHz)" "flicker (uV)" "white folded (uV)" "kT/C (uV)" "total (uV)" "at the input (uV)" "room (uV)" "SNDR allowed (dB)"] \
+        [row --- --- --- --- --- --- --- --- --- ---]
     set noise [dict create]
     set shares {}
     dict for {name r} $results {
@@ -650,11 +665,12 @@ proc ::secgm::ota::analysis_report {analysis design needs} {
         set n [dict get $r noise]
         dict set noise $name [expr {sqrt([dict get $t total])}]
         set room [dict get $rooms $name]
-        set sndr [expr {10 * log10($ps / ([dict get $t total] + [dict get $room qd]))}]
+        set at [expr {[dict get $noise $name] * $factor}]
+        set sndr [expr {10 * log10($ps / ($at ** 2 + [dict get $room qd]))}]
         lappend lines [row $name [format %.1f [expr {sqrt([dict get $n sw]) * 1e9}]] [format %.0f [expr {[dict get $n f_white] / 1e3}]] \
             [format %.1f [expr {sqrt([dict get $t flicker]) * 1e6}]] [format %.1f [expr {sqrt([dict get $t white]) * 1e6}]] \
             [format %.1f [expr {sqrt([dict get $t ktc]) * 1e6}]] [format %.1f [expr {[dict get $noise $name] * 1e6}]] \
-            [format %.1f [expr {sqrt([dict get $room room]) * 1e6}]] [format %.1f $sndr]]
+            [format %.2f [expr {$at * 1e6}]] [format %.1f [expr {sqrt([dict get $room room]) * 1e6}]] [format %.1f $sndr]]
         dict for {dev share} [dict get $n band_shares] {
             lappend shares [row $name $dev [dict get $devs $dev role] [format %.1f%% [expr {100 * $share}]] \
                 [format %.1f%% [expr {100 * [dict get $n white_shares $dev]}]]]

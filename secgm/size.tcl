@@ -303,14 +303,8 @@ proc ::secgm::size::constraints {o results measured} {
 }
 
 # Refer OTA2's in-band noise power (V2) to the modulator's input (V rms)
-# Noise at the second integrator's input adds to x1, which the first integrator makes
-# from the input with a gain of k1 z^-1 / (1 - z^-1). Referred to the input it is shaped
-# by |1 - z^-1| / k1, whose mean square over a white band up to fs / (2 OSR) is
-# (pi / OSR)^2 / (3 k1^2).
 proc ::secgm::size::shaped {design power} {
-    variable pi
-    set factor [expr {$pi / ([dict get $design osr] * sqrt(3.0) * [dict get $design k1])}]
-    return [expr {sqrt($power) * $factor}]
+    return [expr {sqrt($power) * [::secgm::ota::shaping $design]}]
 }
 
 # Give the worst row of a constraint list, the least margin relative to its limit

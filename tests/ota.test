@@ -273,4 +273,12 @@ test analyse-tt "analyse prints the report at tt with every section" -body {
         [regexp -line {^\| in-band noise \| tt \|} $out]
 } -result {0 7 1 1}
 
+test analyse-ota2-tt "analyse ota2 refers the second integrator's noise to the modulator's input" -body {
+    set run [makeDirectory analyse-run-2]
+    set code [catch {exec tclsh [file join $root bin secgm] analyse ota2 -lut $cut -cell [file join $cases sgm_ota2_first_cut.spice] \
+        -corners tt -run $run 2>@1} out]
+    list $code [regexp -line {^a factor of 0.0312 in rms over a white band} $out] [regexp -line {^kT/C is 2kT/\(Cs OSR\) with Cs 0.25 pF} $out] \
+        [regexp -line {^\| tt \| [0-9.]+ \| [0-9]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| 36.5 \|} $out]
+} -result {0 1 1 1}
+
 cleanupTests

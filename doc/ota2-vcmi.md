@@ -186,6 +186,13 @@ from 15.3 to 15.5 um. The noise at tt binds: 72.01 dB allowed against the 72 dB 
 current is 7.95 uA at ff_hot against 8 uA, and the junction offset 8.3 mV at ss_hot on the
 schematic against 10 mV.
 
+On the extracted cell, `make noise-extracted` (run on commit a53f36e, whose cells are those
+of b976634) folds the 1 MHz density over the integrator's noise bandwidth to 10 MHz. With
+the sizer's room and quantization share it allows 72.09 dB at tt and 71.87 dB at ss_hot,
+its worst corner. Integrated to 1 GHz it allows 70.68 dB at tt and 70.09 dB at ss_hot.
+Which of the two the sampled loop sees is the ota_noise bench's question
+(signoff/pending, secgm:ota1-noise).
+
 ## Figures at every corner
 
 `signoff run signoff/dsm.toml` judges every row on the extracted netlists at the five
