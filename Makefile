@@ -14,7 +14,7 @@ need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
 	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
 	fi
 
-.PHONY: all ota1 ota2 vcmi test char plots size rebuilt analyse check-prediction bench-inc loop loop-plots layout signoff faults gmid noise-extracted png clean
+.PHONY: all ota1 ota2 vcmi test char plots size rebuilt analyse check-prediction bench-inc mismatch loop loop-plots layout signoff faults gmid noise-extracted png clean
 
 # Run the OTA and replica benches at tt on the schematic
 all: ota1 ota2 vcmi
@@ -95,6 +95,14 @@ rebuilt:
 	rmdir build/rebuilt.tmp/design
 	mv build/rebuilt.tmp build/rebuilt
 	@echo "make rebuilt: wrote build/rebuilt (cells and benches)"
+
+# Measure the OTAs' mismatch spread for the sizer's margins into design/mismatch.csv
+# signoff sim runs the drawn cells at every corner, then 30 samples at each figure's
+# weakest corner (about 12 minutes on 2 cores); the file is written only when every run
+# was read. Not part of CI: the sizer reads the committed file.
+mismatch: layout
+	$(need_pdk)
+	tclsh design/mismatch.tcl -j 2
 
 # Write the OTA benches' includes from the design inputs
 bench-inc:

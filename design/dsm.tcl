@@ -49,11 +49,20 @@ dict set design ibias 0.5e-6
 #                 sets its inversion level, and its gm/ID barely moves in weak inversion
 #   gm_id         gm/ID (S/A) at tt that sets the mirror's and second stage's current
 #                 densities, so their fingers
-#   bias_fingers  fingers of the bias diode, which carries IBIAS
+#   bias_fingers  fingers of the bias diode, which carries IBIAS; its mismatch moves the
+#                 tail and XMP3 together, so it sets most of the current's and the UGF's
+#                 spread, and 4 fingers take about 1/sqrt(2) of the spread of 2
 #   tail_step     the tail grows in this many fingers (a fault cuts a quarter of it, R10)
 #   stage2_max    most fingers of XMP3
-#   ugf_margin    predicted UGF into 1 pF over the specification's, for layout and mismatch
-#   pm_goal       least predicted phase margin (deg); the model reads 4 to 7 deg high
+#   ugf_layout    the layout's share of the UGF margin: the predicted UGF into 1 pF over
+#                 the extracted cell's at ss_hot, where the UGF is least, rounded up to
+#                 the hundredth (doc/ota1-sizing.md, "Margins under mismatch", gives the run)
+#   pm_layout     the layout's and the model's share of the margin on the phase margin
+#                 (deg): the greatest amount by which the prediction reads over the
+#                 extracted cell's at any corner, rounded up to the half degree
+#   sigmas        mismatch sigmas that UGF, phase margin and current keep beyond the
+#                 layout's share, each sigma from design/mismatch.csv (make mismatch): a
+#                 30-sample run of the extracted cell at the figure's weakest corner
 #   settle_margin predicted phi2 loop UGF over the settling need (layout costs 16 %)
 #   headroom      least tail VDS (V); pair_vds the least pair VDS (V); out_vds the least
 #                 VDS of XMP3 and XMN3 at the output's peaks (V)
@@ -66,11 +75,12 @@ dict set design ota1 {
     l {pair 1 source 2 mirror 4 stage2 0.58}
     pair_idw 8
     gm_id {mirror 19 stage2 22}
-    bias_fingers 2
+    bias_fingers 4
     tail_step 4
-    stage2_max 24
-    ugf_margin 1.1
-    pm_goal 64
+    stage2_max 48
+    ugf_layout 1.08
+    pm_layout 2.5
+    sigmas 3
     settle_margin 1.3
     headroom 0.1
     pair_vds 0.1
@@ -79,8 +89,9 @@ dict set design ota1 {
     offset_budget 0.01
 }
 
-# OTA2 takes OTA1's choices, with the share of the noise room that its shaped noise may take
-dict set design ota2 [dict merge [dict get $design ota1] {noise_share 0.2}]
+# OTA2 takes OTA1's choices, with the share of the noise room that its shaped noise may
+# take, and its own layout share of the phase margin
+dict set design ota2 [dict merge [dict get $design ota1] {noise_share 0.2 ugf_layout 1.07 pm_layout 1.5}]
 
 # VCMI replica sizing choices for bin/secgm size vcmi
 # sgm_vcmi holds the OTAs' input wells below their sources by a forward bias that stays

@@ -2,7 +2,7 @@
 
 namespace eval ::secgm::size {
     namespace export junction fingers density cell_devices write_cell choices predict cc_side with_cc \
-        constraints worst measure stage2 ota report idd_max write
+        constraints worst measure stage2 ota report idd_max write limits
     variable pi [expr {acos(-1)}]
 
     # Junction geometry of the input pair's fingers (um)
@@ -119,8 +119,8 @@ proc ::secgm::size::choices {design corners {which ota1}} {
         return -code error -errorcode {SECGM SIZE DESIGN} "the design's $which is not a dict"
     }
     set keys {
-        bias_fingers {count -min 1} tail_step {count -min 1} ugf_margin {number -min 1}
-        pm_goal {number -above 0 -max 90} settle_margin {number -min 1} headroom {number -min 0}
+        bias_fingers {count -min 1} tail_step {count -min 1} ugf_layout {number -min 1 -max 2}
+        pm_layout {number -min 0 -max 30} sigmas {number -min 0 -max 10} settle_margin {number -min 1} headroom {number -min 0}
         pair_vds {number -min 0} out_vds {number -min 0} dac_edge {number -min 0} offset_budget {number -above 0}
         stage2_max {count -min 1} pair_idw {number -above 0}
     }
@@ -240,6 +240,7 @@ proc ::secgm::size::constraints {o results measured} {
     set bits [::secgm::eqn::bits -sndr $goal]
     set dv [dict get $needs dv]
     set peak_out [expr {$which eq "ota1" ? [dict get $design out_range] : [dict get $needs x2_offset_peak_v]}]
+    set lim [limits $o]
     dict for {name r} $results {
         set f [dict get $r figures]
         set n [dict get $r op nodes]
@@ -257,9 +258,9 @@ proc ::secgm::size::constraints {o results measured} {
         lappend out [{*}$row "static forward bias, least" [expr {min($static, [dict get $n TAIL] - [dict get $n INN])}] 0.1 min V]
         lappend out [{*}$row "output range, XMP3 VDS at the peak" [expr {$vdd - $vcm - $peak_out}] [dict get $c out_vds] min V]
         lappend out [{*}$row "output range, XMN3 VDS at the trough" [expr {$vcm - $peak_out}] [dict get $c out_vds] min V]
-        lappend out [{*}$row "UGF into 1 pF" [expr {[dict get $f ol ugf] / 1e6}] [expr {[dict get $needs ugf_min] * [dict get $c ugf_margin]}] min MHz]
+        lappend out [{*}$row "UGF into 1 pF" [expr {[dict get $f ol ugf] / 1e6}] [dict get $lim ugf] min MHz]
         lappend out [{*}$row "DC gain" [expr {20 * log10([dict get $f dc_gain])}] [expr {max([dict get $needs gain_min], [dict get $needs gain_db])}] min dB]
-        lappend out [{*}$row "PM, lesser phase" [expr {min([dict get $f phi1 pm], [dict get $f phi2 pm])}] [dict get $c pm_goal] min deg]
+        lappend out [{*}$row "PM, lesser phase" [expr {min([dict get $f phi1 pm], [dict get $f phi2 pm])}] [dict get $lim pm] min deg]
         set sr [::secgm::ota::slew $currents [dict get $r cc] [dict get $f phi2 c2]]
         if {[catch {::secgm::eqn::gbw_settle -step $step -sr $sr -beta [dict get $f phi2 beta] -phase [expr {0.5 / [dict get $design fs]}] \
                 -nonoverlap [dict get $design nonoverlap] -bits $bits} need]} {
@@ -279,7 +280,7 @@ proc ::secgm::size::constraints {o results measured} {
         }
         lappend out [{*}$row "peak forward bias" $peak 0.3 max V]
         set idd [expr {[dict get $currents ibias] + [dict get $currents tail] + [dict get $currents stage2]}]
-        lappend out [{*}$row "current" [expr {$idd * 1e6}] [expr {[dict get $needs idd_max] * 1e6}] max uA]
+        lappend out [{*}$row "current" [expr {$idd * 1e6}] [dict get $lim idd] max uA]
         if {[dict exists $measured $name]} {
             set m [dict get $measured $name]
             set t [::secgm::eqn::inband_noise -temp [dict get $r corner temp] -cs [dict get $l cs] \
@@ -305,6 +306,35 @@ proc ::secgm::size::constraints {o results measured} {
 # Refer OTA2's in-band noise power (V2) to the modulator's input (V rms)
 proc ::secgm::size::shaped {design power} {
     return [expr {sqrt($power) * [::secgm::ota::shaping $design]}]
+}
+
+# Give the limits of the rows that carry mismatch margins
+# Returns ugf (UGF into 1 pF, MHz), pm (the lesser phase margin, deg) and idd (the
+# current, uA). Each is the specification's limit (the project's ota_idd row for the
+# current) moved by a layout share and by the design's sigmas times the mismatch sigma of
+# the figure at its weakest corner, from O's spread (secgm::mismatch::read):
+#   ugf  ugf_min ugf_layout / (1 - sigmas sigma/nominal)
+#   pm   pm_min + pm_layout + sigmas sigma
+#   idd  idd_max / (1 + sigmas sigma/nominal)
+# The UGF's and the current's sigmas scale with the figure, so a prediction at its limit
+# keeps, less the layout share, exactly sigmas of its own sigma to the specification's
+# limit. The current has no layout share: the extracted cells draw what the tables predict.
+proc ::secgm::size::limits {o} {
+    if {![dict exists $o spread]} {
+        return -code error -errorcode {SECGM SIZE USAGE} "the sizer was given no mismatch spread"
+    }
+    set c [dict get $o choices]
+    set needs [dict get $o needs]
+    set k [dict get $c sigmas]
+    set spread [dict get $o spread]
+    set rel [dict map {figure r} $spread {expr {[dict get $r sigma] / [dict get $r nominal]}}]
+    if {$k * [dict get $rel ugf] >= 1} {
+        return -code error -errorcode {SECGM SIZE DESIGN} [format "%g sigmas of the UGF's spread, %.3g %% each, leave no UGF that meets its limit" $k [expr {100 * [dict get $rel ugf]}]]
+    }
+    return [dict create \
+        ugf [expr {[dict get $needs ugf_min] * [dict get $c ugf_layout] / (1 - $k * [dict get $rel ugf])}] \
+        pm [expr {[dict get $needs pm_min] + [dict get $c pm_layout] + $k * [dict get $spread pm sigma]}] \
+        idd [expr {[dict get $needs idd_max] * 1e6 / (1 + $k * [dict get $rel idd])}]]
 }
 
 # Give the worst row of a constraint list, the least margin relative to its limit
@@ -349,19 +379,18 @@ proc ::secgm::size::measure {o devs results tag} {
 }
 
 # Size the second stage and Cc of one candidate
-# XMP3's fingers rise from FROM (the bias diode's count when empty) in steps of the bias
-# diode's count, up to stage2_max, until every predicted constraint holds at every corner;
-# at each count Cc is the largest that keeps the least UGF into 1 pF at the
-# specification's limit times the margin. XMN3 takes XMP3's current at its gm/ID. Only a
-# margin or settling shortfall asks for more current; any other stops the search. Returns
-# the last count's p, devices, results and rows.
-proc ::secgm::size::stage2 {o p par {from {}}} {
+# XMP3's fingers rise from the bias diode's count in steps of it, up to stage2_max, until
+# every predicted constraint holds at every corner; at each count Cc is the largest that
+# keeps the least UGF into 1 pF at its limit (secgm::size::limits). XMN3 takes XMP3's
+# current at its gm/ID. Only a phase margin or settling shortfall asks for more current;
+# any other stops the search. Every tail starts again from the least count, because the
+# phase margin at a fixed UGF depends on the second stage, not on the tail. Returns the
+# last count's p, devices, results and rows.
+proc ::secgm::size::stage2 {o p par} {
     set c [dict get $o choices]
-    set needs [dict get $o needs]
-    set target [expr {[dict get $needs ugf_min] * [dict get $c ugf_margin] * 1e6}]
+    set target [expr {[dict get [limits $o] ugf] * 1e6}]
     set last {}
-    if {$from eq ""} {set from [dict get $p bias]}
-    for {set m3 $from} {$m3 <= [dict get $c stage2_max]} {incr m3 [dict get $p bias]} {
+    for {set m3 [dict get $p bias]} {$m3 <= [dict get $c stage2_max]} {incr m3 [dict get $p bias]} {
         dict set p load $m3
         set i3 [expr {[dict get $o design ibias] * $m3 / double([dict get $p bias])}]
         dict set p stage2 [fingers $i3 [dict get $o idw stage2] [dict get $::secgm::char::devices nfet_01v8_lvt w]]
@@ -384,8 +413,8 @@ proc ::secgm::size::stage2 {o p par {from {}}} {
 
 # Size an OTA
 # O holds which (ota1 or ota2), root, lut, run, design, corners, lib, bench (its open-loop
-# bench), vcmi (the replica's VCMI per corner) and needs (from secgm::ota::needs, with
-# idd_max). The tail rises in tail_step fingers until every constraint holds at every
+# bench), vcmi (the replica's VCMI per corner), needs (from secgm::ota::needs, with
+# idd_max) and spread (the cell's mismatch spread, secgm::mismatch::read). The tail rises in tail_step fingers until every constraint holds at every
 # corner. Returns a dict of devices, results (per corner), measured (per corner), rows and
 # trail (one line per candidate tried). A target past reach is an error that names the
 # binding constraint and its corner.
@@ -409,7 +438,6 @@ proc ::secgm::size::ota {o} {
     set bias [dict get $c bias_fingers]
     set trail {}
     set best {}
-    set from $bias
     for {set tail [dict get $c tail_step]} {1} {incr tail [dict get $c tail_step]} {
         set it [expr {$ibias * $tail / double($bias)}]
         if {$ibias + $it > [dict get $o needs idd_max]} break
@@ -424,13 +452,12 @@ proc ::secgm::size::ota {o} {
         if {[catch {
             # The parasitics depend on the pair and mirror alone, so a first second stage as
             # large as the tail serves to measure them
-            dict set p load [expr {max($tail, $from)}]
+            dict set p load [expr {max($tail, $bias)}]
             dict set p stage2 [fingers [expr {$ibias * [dict get $p load] / double($bias)}] [dict get $o idw stage2] $wn]
             set devs [cell_devices $p $l]
             set measured [measure $o $devs [predict $o $devs {}] $tag-par]
             set par [dict map {name m} $measured {dict get $m par}]
-            lassign [stage2 $o $p $par $from] p devs results rows
-            set from [dict get $p load]
+            lassign [stage2 $o $p $par] p devs results rows
             set measured [measure $o $devs $results $tag]
             set par [dict map {name m} $measured {dict get $m par}]
             set results [predict $o $devs $par]
@@ -448,7 +475,8 @@ proc ::secgm::size::ota {o} {
         lappend trail [format "tail %d fingers (%.2f uA), pair %d, mirror %d, XMP3 %d, XMN3 %d, Cc %.2f um: worst %s at %s, %.4g %s against %.4g" \
             $tail [expr {$it * 1e6}] [dict get $p pair] [dict get $p mirror] [dict get $p load] [dict get $p stage2] [dict get $p cc] \
             [dict get $w constraint] [dict get $w corner] [dict get $w value] [dict get $w unit] [dict get $w limit]]
-        set found [dict create p $p devices $devs results $results measured $measured rows $rows worst $w]
+        set found [dict create p $p devices $devs results $results measured $measured rows $rows worst $w \
+            limits [limits $o] spread [dict get $o spread]]
         if {[dict get $w margin] >= 0} {
             dict set found trail $trail
             return $found
@@ -558,8 +586,70 @@ proc ::secgm::size::report {sized design needs {which ota1}} {
     dict for {what r} $binding {
         lappend lines [row $what [dict get $r corner] [format %+.4g [dict get $r margin]] [dict get $r unit]]
     }
+    lappend lines {*}[mismatch_report $sized $c $needs $binding]
     set w [dict get $sized worst]
     lappend lines "" "Least margin relative to its limit: [dict get $w constraint] at [dict get $w corner], [format %.4g [dict get $w value]] [dict get $w unit] against [format %.4g [dict get $w limit]]."
+    return $lines
+}
+
+# Give the report's lines on the mismatch margins
+# For each figure with a mismatch margin, the corner and sigma of its spread, the limit,
+# the prediction there, what the layout share leaves of it, and its margin over the
+# specification's limit in sigmas; then the current at its worst corner with its spread.
+# BINDING is each constraint's least-margin row.
+proc ::secgm::size::mismatch_report {sized c needs binding} {
+    set k [dict get $c sigmas]
+    set spread [dict get $sized spread]
+    set lim [dict get $sized limits]
+    set lines [list "" "## Mismatch margins" "" \
+        "Each limit below is the specification's moved by a layout share and by [format %g $k] sigmas of mismatch, each sigma from 30 samples of the extracted cell at the figure's weakest corner (design/mismatch.csv, make mismatch). The margin in sigmas is the prediction at that corner, less the layout share, over the specification's limit." \
+        "" [row figure "sigma's corner" sigma "sigma/nominal (%)" "limit" "predicted there" "less the layout share" "specification" "margin (sigmas)" "weakest predicted corner"] \
+        [row --- --- --- --- --- --- --- --- --- ---]]
+    foreach {figure what unit} {ugf "UGF into 1 pF" MHz pm "PM, lesser phase" deg idd current uA} {
+        set s [dict get $spread $figure]
+        set corner [dict get $s corner]
+        set value {}
+        foreach r [dict get $sized rows] {
+            if {[dict get $r constraint] eq $what && [dict get $r corner] eq $corner} {set value [dict get $r value]}
+        }
+        set rel [expr {[dict get $s sigma] / [dict get $s nominal]}]
+        set sense [expr {$figure eq "idd" ? "<=" : ">="}]
+        if {$value eq ""} {
+            # A run narrowed by -corners may leave out the corner of the sigma
+            lappend lines [row $what $corner [format %.4g [dict get $s sigma]] [format %.2f [expr {100 * $rel}]] \
+                "$sense [format %.4g [dict get $lim $figure]] $unit" "not sized at $corner" - - - [dict get $binding $what corner]]
+            continue
+        }
+        switch -- $figure {
+            ugf {
+                set spec [dict get $needs ugf_min]
+                set left [expr {$value / [dict get $c ugf_layout]}]
+                set sig [expr {($left - $spec) / ($rel * $left)}]
+                set sigma [format "%.4g MHz" [dict get $s sigma]]
+            }
+            pm {
+                set spec [dict get $needs pm_min]
+                set left [expr {$value - [dict get $c pm_layout]}]
+                set sig [expr {($left - $spec) / [dict get $s sigma]}]
+                set sigma [format "%.3g deg" [dict get $s sigma]]
+            }
+            idd {
+                set spec [expr {[dict get $needs idd_max] * 1e6}]
+                set left $value
+                set sig [expr {($spec - $left) / ($rel * $left)}]
+                set sigma [format "%.3g uA" [dict get $s sigma]]
+            }
+        }
+        lappend lines [row $what $corner $sigma [format %.2f [expr {100 * $rel}]] "$sense [format %.4g [dict get $lim $figure]] $unit" \
+            [format "%.4g %s" $value $unit] [format "%.4g %s" $left $unit] "$sense [format %g $spec] $unit" [format %.2f $sig] \
+            [dict get $binding $what corner]]
+    }
+    set rel [expr {[dict get $spread idd sigma] / [dict get $spread idd nominal]}]
+    set worst [dict get $binding current]
+    set high [expr {[dict get $worst value] * (1 + $k * $rel)}]
+    lappend lines "" [format "The current is greatest at %s: %.4g uA predicted, with a mismatch sigma of %.3g uA (%.2f %%), so %.4g uA at %g sigmas, against the budget of %g uA." \
+        [dict get $worst corner] [dict get $worst value] [expr {$rel * [dict get $worst value]}] [expr {100 * $rel}] $high $k \
+        [format %g [expr {[dict get $needs idd_max] * 1e6}]]]
     return $lines
 }
 

@@ -3,7 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-foreach module {size design vcmi} {
+foreach module {size design vcmi mismatch} {
     source [file join $root secgm $module.tcl]
 }
 set lib [::secgm::char::modelfile sky130A]
@@ -73,7 +73,13 @@ proc cut_size {design idd_max} {
     set run [makeDirectory size-[clock microseconds]]
     set needs [dict create which ota1 qd_db 79.7 gain_db 38.7 ugf_min 2 gain_min 40 pm_min 60 idd_max $idd_max step 0.307 dv 0.6755]
     ::secgm::size::ota [dict create which ota1 root $::root lut $::cut run $run design $design corners [list $::tt] \
-        lib $::lib bench [file join $::root benches ota1_ac.sp] needs $needs vcmi [cut_vcmi]]
+        lib $::lib bench [file join $::root benches ota1_ac.sp] needs $needs vcmi [cut_vcmi] spread [cut_spread]]
+}
+
+# A spread at tt for the cut-down tables: the test case's figures, moved to tt
+proc cut_spread {} {
+    set s [::secgm::mismatch::read [file join $::cases mismatch_good.csv] ota1 {tt ss_cold ss_hot ff_cold ff_hot}]
+    dict map {figure r} $s {dict replace $r corner tt}
 }
 
 # Fail a target past reach, naming what binds
@@ -134,5 +140,47 @@ test vcmi-size-reach "a fwd_min past level_max's reach, or a fwd_max under the b
 test vcmi-choices "a fwd_min that is not below fwd_max, or under 0.1 V, is refused" -body {
     list [failure {cut_vcmi_size fwd_min 0.16 fwd_max 0.16}] [lindex [failure {cut_vcmi_size fwd_min 0.09}] 0]
 } -match glob -result {{{SECGM VCMI DESIGN} {the design's vcmi fwd_min, 0.16 V, is not below its fwd_max, 0.16 V}} {SECGM VCMI DESIGN}}
+
+
+# The mismatch margins in the report, by hand
+# UGF 2.3 MHz at ss_hot less the layout share 1.06 is 2.16981; its sigma is 2 % of that,
+# so (2.16981 - 2) / 0.0433962 = 3.913 sigmas. PM 66 deg at ff_hot less 3 deg is 63, 6
+# sigmas of 0.5 deg over 60. The current 7.5 uA at ff_hot with 2 % is (8 - 7.5) / 0.15 =
+# 3.333 sigmas, and 7.5 x 1.06 = 7.95 uA at 3 sigmas.
+proc report_rows {ugf pm idd} {
+    set out {}
+    foreach {what corner value} [list "UGF into 1 pF" ss_hot $ugf "UGF into 1 pF" tt 2.6 "PM, lesser phase" ff_hot $pm \
+            "PM, lesser phase" tt 70 current ff_hot $idd current tt 7.4] {
+        lappend out [dict create constraint $what corner $corner value $value margin [expr {$what eq "current" ? 8 - $value : $value}]]
+    }
+    return $out
+}
+proc margins {rows} {
+    set spread [dict create ugf {corner ss_hot nominal 2.1 sigma 0.042} pm {corner ff_hot nominal 65 sigma 0.5} idd {corner ff_hot nominal 8 sigma 0.16}]
+    set binding [dict create]
+    foreach r $rows {
+        set what [dict get $r constraint]
+        if {![dict exists $binding $what] || [dict get $r margin] < [dict get $binding $what margin]} {dict set binding $what $r}
+    }
+    set sized [dict create rows $rows spread $spread limits {ugf 2.25532 pm 64.5 idd 7.54717}]
+    set lines [::secgm::size::mismatch_report $sized {sigmas 3 ugf_layout 1.06 pm_layout 3} {ugf_min 2 pm_min 60 idd_max 8e-6} $binding]
+    set out {}
+    foreach line $lines {
+        if {[regexp {^\| (UGF into 1 pF|PM, lesser phase|current) \|} $line]} {
+            set cells [lmap x [split [string trim $line |] |] {string trim $x}]
+            lappend out [lindex $cells 8] [lindex $cells 9]
+        }
+        if {[regexp {so ([0-9.]+) uA at 3 sigmas} $line -> high]} {lappend out $high}
+    }
+    return $out
+}
+test report-margins-hand "each row's margin in sigmas at its sigma's corner, and the current at 3 sigmas" -body {
+    margins [report_rows 2.3 66 7.5]
+} -result {3.91 ss_hot 6.00 ff_hot 3.33 ff_hot 7.95}
+test report-weakest-order "the weakest predicted corner is found in either order of the rows" -body {
+    set rows [report_rows 2.3 66 7.5]
+    list [lrange [margins $rows] 1 1] [lrange [margins [lreverse $rows]] 1 1] \
+        [lrange [margins [report_rows 2.7 66 7.5]] 1 1]
+} -result {ss_hot ss_hot tt}
 
 cleanupTests
