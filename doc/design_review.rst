@@ -212,11 +212,12 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        peak from design/ota1_kick.sp at each corner. design/ota1_junction.sp (``make
        gmid``) simulates the junction charge per cycle of sgm_ota1 with VCMI from
        sgm_vcmi over the input range and both DAC levels at every corner: the
-       signal-dependent span is 1.76 fC at ss_hot and 1.71 fC at ff_hot against the
-       0.0346 fC bound, so the bound is missed about 50 times when hot
-       (``secgm:junction-charge``). The sizer bounds the static junction offset per corner
-       (8.3 mV at ss_hot on the schematic), and ota1_ac prints iin_na at every corner in
-       ``signoff run`` (5.05 nA at ss_hot extracted, ``secgm:ota1-input-current``). Not
+       signal-dependent span of the cell resized for the mismatch margins (56 pair
+       fingers a side) is 2.27 fC at ss_hot and 2.24 fC at ff_hot against the 0.0346 fC
+       bound, so the bound is missed about 65 times when hot (``secgm:junction-charge``).
+       The sizer bounds the static junction offset per corner (9.68 mV at ss_hot on the
+       schematic), and ota1_ac prints iin_na at every corner in ``signoff run``
+       (``secgm:ota1-input-current``). Not
        built yet: mod at ss_hot and ff_hot (``secgm:bench:mod``).
    * - R15
      - With gates of 0.58 um or longer, a mid-rail transmission gate is 46 to 52 MOhm at

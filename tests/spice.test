@@ -100,7 +100,7 @@ test subckt-read "the cell's devices, in order, with nodes, model and parameters
     set s [::secgm::spice::subckt [file join $::secgm::spice::root cells sgm_ota1.spice] sgm_ota1]
     set d [dict get $s devices XMP1]
     list [dict get $s ports] [dict get $s order] [dict get $d nodes] [dict get $d model] [dict get $d params]
-} -result {{INP INN OUT IBIAS VDD VSS} {XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3 XCC} {N0 VSS TAIL INN} sky130_fd_pr__pfet_01v8 {w 4 l 1 as 0.87 ad 0.58 ps 6.435 pd 4.29 m 48}}
+} -result {{INP INN OUT IBIAS VDD VSS} {XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3 XCC} {N0 VSS TAIL INN} sky130_fd_pr__pfet_01v8 {w 4 l 1 as 0.87 ad 0.58 ps 6.435 pd 4.29 m 56}}
 test subckt-continuation "continuation lines join, comments drop" -body {
     set path [makeFile "* cell\n.subckt c a b\n* note\nx1 a b a b sky130_fd_pr__nfet_01v8\n+ w=2 l=1 ; width\n.ends" cont.spice]
     dict get [::secgm::spice::subckt $path c] devices x1 params

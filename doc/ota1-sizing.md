@@ -17,6 +17,11 @@ benches/ota1_vcmi.inc, is gone. The cell's figures now are in "sgm_ota2 and sgm_
 The rest of this document describes the sizing as it was run on commit 921b87a, with
 the table, and its figures are that commit's.
 
+A later commit made the sizer's margins a layout share plus three mismatch sigmas and
+resized both OTAs with a bias diode of 4 fingers (XMT 28, pair 56 a side, XMN3 6, XMP3 28,
+Cc 16.35 um; the mirror is unchanged). "Margins under mismatch", near the end, gives that
+sizing, the runs that measured each sigma, and the resized cell's figures.
+
 The runs named below were made on commit 921b87a on 2026-12-23. The sign-off and
 prediction figures come from its CI run: a clean clone, `env HOME= taskset -c 0,1 bash
 .ci/run`, which took 213 s on 2 cores. The others were run in a checkout of the same
@@ -94,12 +99,12 @@ The constraints, with their limits:
 |---|---|---|
 | tail VDS | at least 0.1 V | design (`headroom`) |
 | pair VDS | at least 0.1 V | design (`pair_vds`) |
-| UGF into 1 pF | at least 2.2 MHz | specification's 2 MHz times `ugf_margin` 1.1 |
+| UGF into 1 pF | at least 2.2 MHz (now 2.279 MHz) | specification's 2 MHz times `ugf_margin` 1.1; now the layout share over 1 less three mismatch sigmas ("Margins under mismatch") |
 | DC gain | at least 40 dB | specification, and the loop's leak need (38.7 dB) |
-| PM, lesser phase | at least 64 deg | design (`pm_goal`); the model reads 2.2 to 4.1 deg high |
+| PM, lesser phase | at least 64 deg (now 63.7 deg) | design (`pm_goal`); the model reads 2.2 to 4.1 deg high; now 60 deg plus the layout share and three mismatch sigmas |
 | phi2 loop UGF for settling | at least 0.980 MHz | the step's settling in T/2 less the non-overlap, times `settle_margin` 1.3 |
 | peak forward bias | at most 0.3 V | design review R3, simulated on the kick deck |
-| current | at most 8 uA | the project's row ota1_idd |
+| current | at most 8 uA (now 7.68 uA) | the project's row ota1_idd; now over 1 plus three mismatch sigmas |
 | SNDR allowed by noise | the corner's goal | design (`sndr_goal`) |
 | junction offset | at most 10 mV | design (`offset_budget`), I/(fs Cs1) |
 
@@ -446,12 +451,140 @@ A mirror of L 4 um is the cheapest lever, and 0.45 V of full scale adds 3.5 dB o
 Scaling the first cut could not reach 72 dB within 8 uA; the sizer reached it by a larger
 pair at a lower current density (8 nA/um, 48 fingers a side) and a mirror at gm/ID 19.
 
+## Margins under mismatch
+
+The specification's mismatch rows sample 30 fixed seeds at tt only, and OTA1's current had
+no mismatch row. Runs with other seeds found OTA1's current over its 8 uA budget in some
+samples and its least UGF at ss_hot near 2 MHz, so the sizer's margins now carry mismatch
+at the corner where each figure is weakest, and both OTAs were resized with them.
+
+### What the margins are
+
+The UGF into 1 pF, the integrator's lesser phase margin and the current each keep a layout
+share plus `sigmas` (3) mismatch sigmas (`secgm::size::limits`):
+
+| figure | limit in the sizer | layout share (design/dsm.tcl) |
+|---|---|---|
+| UGF into 1 pF | 2 MHz x `ugf_layout` / (1 - 3 sigma/nominal) | OTA1 1.08, OTA2 1.07: predicted over extracted UGF at ss_hot, rounded up to the hundredth |
+| PM, lesser phase | 60 deg + `pm_layout` + 3 sigma | OTA1 2.5 deg, OTA2 1.5 deg: the greatest gap of prediction over extraction at any corner, rounded up to the half degree |
+| current | budget / (1 + 3 sigma/nominal) | none: the extracted cells draw what the tables predict, within 0.1 % |
+
+UGF and current sigmas scale with the figure, so a prediction at its limit keeps, less the
+layout share, three of its own sigmas to the specification's limit. Each sigma comes from
+design/mismatch.csv, which `make mismatch` (design/mismatch.tcl) writes: signoff sim runs
+the four OTA benches on the drawn cells at every corner, takes the corner where each
+figure is weakest (least UGF and phase margin, greatest current), runs 30 samples there
+with signoff's fixed seeds, and keeps each figure's nominal, mean, sigma (n - 1), least and
+greatest. The UGF is weakest at ss_hot and the phase margin and the current at ff_hot, for
+both OTAs. The sizer reads the file through `-mismatch` (checked for its columns, cells,
+figures, corners, 30 samples and bounds), and its report gives, for each of the three
+figures, the sigma's corner, the limit, the prediction there less the layout share, and
+the margin in sigmas, then the current at its worst corner with its spread. The current's
+row ota1_idd_mc and ota2_idd_mc in signoff/dsm.toml judge every one of the specification's
+30 samples against the budget.
+
+### The cells before
+
+`tclsh design/mismatch.tcl -out build/try25/gen.csv -j 2` on the cells of commit 396fa6e
+(2026-12-24, 18 min on 2 cores), and `signoff sim signoff/dsm.toml ota1_ac --corner tt`
+with the new row:
+
+| cell, figure | corner | nominal | sigma | least or greatest of 30 | margin |
+|---|---|---|---|---|---|
+| sgm_ota1 UGF | ss_hot | 2.089 MHz | 0.0436 MHz (2.09 %) | 2.017 MHz | 2.05 sigmas |
+| sgm_ota1 PM | ff_hot | 65.65 deg | 0.324 deg | 64.55 deg | 17.4 sigmas |
+| sgm_ota1 current | ff_hot | 7.953 uA | 0.152 uA (1.91 %) | 8.281 uA | 0.31 sigmas |
+| sgm_ota1 current | tt | 7.911 uA | 0.174 uA | 8.286 uA, 9 of 30 over 8 uA | ota1_idd_mc missed |
+| sgm_ota2 UGF | ss_hot | 2.101 MHz | 0.0538 MHz (2.56 %) | 1.982 MHz | 1.87 sigmas |
+| sgm_ota2 PM | ff_hot | 65.96 deg | 0.429 deg | 65.10 deg | 13.9 sigmas |
+| sgm_ota2 current | ff_hot | 3.482 uA | 0.070 uA (2.01 %) | 3.659 uA | 7.4 sigmas |
+
+OTA1's UGF at ss_hot kept 2.05 sigmas, not three, so OTA1 was resized; OTA2's least UGF
+sample at ss_hot is under 2 MHz. The bias diode XMB (2 fingers of 4/2) sets the tail and
+XMP3 by ratio, so its mismatch moves both, and with them the current and the pair's gm and
+so the UGF. It carried most of both spreads.
+
+### Attempts
+
+Each is a `bin/secgm size` run in build/try25 on 2026-12-24, with the margins' form above
+but the first layout shares (ugf_layout 1.06 for both; pm_layout 4 or 3 deg for OTA1 and
+1.5 deg for OTA2) and the sigmas of the cells before:
+
+1. Bias diode of 2 fingers, pm_layout 4 deg: OTA1 failed. At a 3 uA tail the higher UGF
+   target leaves 71.97 dB of SNDR allowed by noise at tt against 72, and a 4 uA tail gives
+   11.06 mV of junction offset at ss_hot against 10 and more current than the 7.57 uA that
+   the current's margin allows. OTA2 failed too: its phase margin needed XMP3 10 fingers,
+   3.98 uA against 3.77.
+2. Bias diode of 4 fingers, tail steps of 1 uA: OTA2 met every row with pm_layout 1.5 deg.
+   OTA1 read 71.97 dB at 3 uA (71.99 dB with the sigmas scaled by 1/sqrt(2), as a bias
+   diode twice as large should give) and 11.07 mV at 4 uA. A mirror of L 5 um instead took
+   the phase margin to 58.5 deg at ff_hot at 3 uA.
+3. Bias diode of 4 fingers, tail steps of 0.5 uA, the scaled sigmas and pm_layout 3 deg:
+   OTA1 met every row at a 3.5 uA tail, with Cc 16.65 um.
+
+The third candidate was drawn and measured with `make mismatch`. Its extracted UGF at
+ss_hot read 7.3 % under the prediction for OTA1 and 6.7 % for OTA2, more than the 6 % that
+ugf_layout 1.06 assumed, and its phase margin's greatest gaps were 2.37 and 1.36 deg, which
+give the layout shares above. Sized with its sigmas and those shares, OTA1 kept its
+devices with Cc 16.35 um, and OTA2 came out with Cc 8.25 um. That pair was measured too:
+the shares held (7.35 % and 6.8 %; gaps up to 2.49 and 1.31 deg). Sized with its sigmas,
+OTA1 came out the same and OTA2's Cc moved to 8.3 um; that cell was measured again (the
+committed design/mismatch.csv, commit e12d1db) and sized again with no change, so the
+committed sigmas are the committed cells'.
+
+### The resized cells
+
+| device | sgm_ota1 | sgm_ota2 |
+|---|---|---|
+| XMB, bias diode 4/2 | 4 | 4 |
+| XMT, tail 4/2 | 28 (3.5 uA) | 8 (1 uA) |
+| XMP1, XMP2, pair 4/1 | 56 each | 16 each |
+| XMN1, XMN2, mirror 2/4 | 6 each | 2 each |
+| XMN3, second stage 2/0.58 | 6 | 4 |
+| XMP3, second-stage load 4/2 | 28 (3.5 uA) | 16 (2 uA) |
+| XCC, cap_mim_m3_1 | 16.35 x 16.35 um | 8.3 x 8.3 um |
+
+`make size` on commit e12d1db took 266 s (OTA1 212 s: seven tails, 0.5 to 3.5 uA). Its
+report, with the committed sigmas:
+
+| cell, figure | sigma's corner | limit | predicted there | less the layout share | margin |
+|---|---|---|---|---|---|
+| sgm_ota1 UGF | ss_hot | 2.279 MHz | 2.294 MHz | 2.124 MHz | 3.35 sigmas |
+| sgm_ota1 PM | ff_hot | 63.70 deg | 63.87 deg | 61.37 deg | 3.43 sigmas |
+| sgm_ota1 current | ff_hot | 7.678 uA | 7.460 uA | 7.460 uA | 5.18 sigmas |
+| sgm_ota2 UGF | ss_hot | 2.278 MHz | 2.282 MHz | 2.133 MHz | 3.09 sigmas |
+| sgm_ota2 PM | ff_hot | 62.76 deg | 65.42 deg | 63.92 deg | 9.34 sigmas |
+| sgm_ota2 current | ff_hot | 3.816 uA | 3.484 uA | 3.484 uA | 9.24 sigmas |
+
+OTA1's current at ff_hot is 7.46 uA with a sigma of 0.104 uA, so 7.77 uA at three sigmas
+against 8. Its noise allows 72.28 dB at tt, and its junction offset is 9.68 mV at ss_hot,
+0.32 mV inside the 10 mV budget.
+
+Measured on the drawn cells (design/mismatch.csv, `make mismatch` on commit e12d1db):
+
+| cell, figure | corner | nominal | sigma | least or greatest of 30 | margin |
+|---|---|---|---|---|---|
+| sgm_ota1 UGF | ss_hot | 2.137 MHz | 0.0373 MHz (1.74 %) | 2.050 MHz | 3.68 sigmas |
+| sgm_ota1 PM | ff_hot | 62.50 deg | 0.400 deg | 61.62 deg | 6.25 sigmas |
+| sgm_ota1 current | ff_hot | 7.460 uA | 0.104 uA (1.40 %) | 7.640 uA | 5.18 sigmas |
+| sgm_ota2 UGF | ss_hot | 2.137 MHz | 0.0431 MHz (2.02 %) | 2.075 MHz | 3.18 sigmas |
+| sgm_ota2 PM | ff_hot | 64.67 deg | 0.420 deg | 63.47 deg | 11.1 sigmas |
+| sgm_ota2 current | ff_hot | 3.484 uA | 0.056 uA (1.60 %) | 3.603 uA | 9.24 sigmas |
+
+The bias diode of 4 fingers took the current's sigma from 1.91 to 1.40 % and the UGF's
+from 2.09 to 1.74 % in OTA1, close to the 1/sqrt(2) that its area predicts. OTA1's phase
+margin at ff_hot is 3.1 deg lower than before (62.50 against 65.65 deg), because the
+second stage now draws 3.5 uA, not 4.5, beside a larger pair; it keeps 6.25 sigmas. At ff_cold the prediction reads 2.49 deg over the extracted phase
+margin, 0.01 deg inside OTA1's pm_layout of 2.5; ff_cold does not bind (64.41 deg).
+
+@@CI@@
+
 ## Limits
 
 - The topology is fixed: a two-stage Miller OTA with a bulk-driven pfet_01v8 pair and an
   nfet mirror, devices named as in cells/sgm_ota1.spice.
-- Fingers are the tables' widths (pfet_01v8 4 um, nfet_01v8_lvt 2 um), so the cell has 145
-  transistor fingers and 162 extracted devices with dummies and the MIM. Wider fingers in
+- Fingers are the tables' widths (pfet_01v8 4 um, nfet_01v8_lvt 2 um), so the resized
+  cell has 190 transistor fingers (145 in the cell of commit 921b87a). Wider fingers in
   the models' 7 um bin need tables at that width (`secgm:ota-sizing`, R16).
 - The model leaves out the pair's excess phase (`secgm:ota-model`).
 - The sizer's noise and junction figures are the schematic's; the extracted cell's

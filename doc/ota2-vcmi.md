@@ -15,6 +15,12 @@ prediction check (`make check-prediction`), the design sweeps (`make gmid`) and 
 corner crossings (`signoff sim design/crossings.toml BENCH --corner NAME --samples 0`)
 were run in a checkout of the same commit.
 
+Since commit e12d1db both OTAs are sized with margins of a layout share plus three
+mismatch sigmas, and both were resized with a bias diode of 4 fingers: sgm_ota2 now has
+XMT 8, XMP3 16 and Cc 8.3 um (the same currents, 1 and 2 uA), and sgm_ota1 a 3.5 uA tail.
+The OTA figures below are those of commit b976634; the sgm_ota1 document ("Margins under
+mismatch") gives the resized cells, their sizing and their figures. sgm_vcmi is unchanged.
+
 ## sgm_vcmi
 
 ### Circuit
