@@ -310,7 +310,7 @@ proc ::secgm::size::shaped {design power} {
 
 # Give the limits of the rows that carry mismatch margins
 # Returns ugf (UGF into 1 pF, MHz), pm (the lesser phase margin, deg) and idd (the
-# current, uA). Each is the specification's limit (the project's ota_idd row for the
+# current, uA). Each is the specification's limit (the project's row otaN_idd for the
 # current) moved by a layout share and by the design's sigmas times the mismatch sigma of
 # the figure at its weakest corner, from O's spread (secgm::mismatch::read):
 #   ugf  ugf_min ugf_layout / (1 - sigmas sigma/nominal)

@@ -577,7 +577,36 @@ margin at ff_hot is 3.1 deg lower than before (62.50 against 65.65 deg), because
 second stage now draws 3.5 uA, not 4.5, beside a larger pair; it keeps 6.25 sigmas. At ff_cold the prediction reads 2.49 deg over the extracted phase
 margin, 0.01 deg inside OTA1's pm_layout of 2.5; ff_cold does not bind (64.41 deg).
 
-@@CI@@
+### Sign-off of the resized cells
+
+In the CI run of a clean clone of commit efb5bc6 (`env HOME= taskset -c 0,1 bash .ci/run`,
+1521 s on 2 cores, 2026-12-24), `signoff run signoff/dsm.toml` met every row of sgm_ota1,
+sgm_ota2 and sgm_vcmi but vcmi_settle; rebuilt, lock, DRC, LVS and PEX passed for the three
+cells, and the five faults were caught. `make check-prediction` in the same run held
+sgm_ota1 within 4.41 % and sgm_ota2 within 5.63 % (the phi1 loop UGF at ff_hot). On the
+extracted cells:
+
+| corner | ota1 ugf (MHz) | ota1 pm (deg) | ota1 DC gain (dB) | ota1 idd (uA) | ota2 ugf (MHz) | ota2 pm (deg) | ota2 idd (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.465 | 66.07 | 65.04 | 7.414 | 2.484 | 68.31 | 3.466 |
+| ss_cold | 2.370 | 68.58 | 65.25 | 7.358 | 2.423 | 70.99 | 3.446 |
+| ss_hot | 2.137 | 67.18 | 63.70 | 7.430 | 2.137 | 69.37 | 3.472 |
+| ff_cold | 2.940 | 64.41 | 65.32 | 7.399 | 2.964 | 66.81 | 3.462 |
+| ff_hot | 2.640 | 62.50 | 64.27 | 7.460 | 2.590 | 64.67 | 3.484 |
+
+Over the specification's 30 samples at tt, sgm_ota1's UGF is 2.350 to 2.544 MHz, its
+phase margin 65.29 to 66.64 deg and its current 7.146 to 7.619 uA (ota1_idd_mc; 9 of the
+30 were over 8 uA before); sgm_ota2's UGF is 2.400 to 2.627 MHz, its phase margin 67.27 to
+68.73 deg and its current 3.365 to 3.603 uA. sgm_ota1 is 3742 um2 (3270 before) and
+sgm_ota2 1808 um2 (1527). The larger pair takes more junction current when hot: 6.26 nA
+into an input at ss_hot on the extracted cell, against 5.05 nA before
+(`secgm:ota1-input-current`), and the junction charge per cycle grows with it
+(`secgm:junction-charge`).
+
+The extracted cell's noise (`make noise-extracted` on commit e12d1db, as in "Noise of the
+extracted cell"): folded over the noise bandwidth to 10 MHz it allows 72.37 dB at tt and
+72.16 dB at ss_hot, its worst corner; integrated to 1 GHz, 71.05 dB at tt and 70.51 dB at
+ss_hot (`secgm:ota1-noise`).
 
 ## Limits
 
