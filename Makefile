@@ -14,10 +14,17 @@ need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
 	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
 	fi
 
-.PHONY: all ota1 ota2 vcmi test char plots size rebuilt analyse check-prediction bench-inc mismatch loop loop-plots layout signoff faults gmid noise-extracted png clean
+.PHONY: all need ota1 ota2 vcmi test char plots size rebuilt analyse check-prediction bench-inc mismatch loop loop-plots layout signoff faults gmid noise-extracted png clean
 
 # Run the OTA and replica benches at tt on the schematic
 all: ota1 ota2 vcmi
+
+# Install the Debian packages of .ci/packages that this machine is missing
+# The benches' scripts and the tests need them, so those targets come after this one; it
+# prints one line when it installs and is silent when nothing is missing.
+need:
+	@.ci/need "make $(or $(MAKECMDGOALS),all)"
+ota1 ota2 vcmi test: | need
 
 ota1:
 	$(need_pdk)

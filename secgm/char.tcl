@@ -75,6 +75,17 @@ proc ::secgm::char::names {option text known what} {
     return $out
 }
 
+# Give a device's short name
+# The cells name the kit's devices in full (sky130_fd_pr__pfet_01v8) and the tables by
+# their short names (pfet_01v8); the options take either. Only the exact kit prefix is
+# dropped, so any other name stays as given and is refused as unknown.
+proc ::secgm::char::short_name {name} {
+    if {[string match sky130_fd_pr__?* $name]} {
+        return [string range $name [string length sky130_fd_pr__] end]
+    }
+    return $name
+}
+
 # Check a run's -devices, -l, -vsb, -vds and -w, and give its devices and grid
 # OPTIONS holds each of them, empty where not given. Returns a dict of devices, grid, and
 # narrowed, which is 1 when the grid or a width differs from the full run's.
@@ -82,10 +93,21 @@ proc ::secgm::char::narrow {options} {
     variable devices
     variable grid
     set run $devices
+    set known "a characterised device ([join [dict keys $devices] {, }], each also with sky130_fd_pr__ in front)"
     if {[dict get $options -devices] ne ""} {
         set run [dict create]
-        foreach name [names -devices [dict get $options -devices] [dict keys $devices] "a characterised device"] {
+        foreach given [split [dict get $options -devices] ,] {
+            set name [short_name $given]
+            if {![dict exists $devices $name]} {
+                return -code error -errorcode {SECGM CHAR OPTION} "-devices '$given' is not $known"
+            }
+            if {[dict exists $run $name]} {
+                return -code error -errorcode {SECGM VALUE REPEAT} "-devices lists $name twice"
+            }
             dict set run $name [dict get $devices $name]
+        }
+        if {![dict size $run]} {
+            return -code error -errorcode {SECGM CHAR OPTION} "-devices is empty"
         }
     }
 
@@ -119,8 +141,10 @@ proc ::secgm::char::narrow {options} {
         if {![regexp {^([^=]*)=(.*)$} $pair -> name text]} {
             return -code error -errorcode {SECGM CHAR OPTION} "-w '$pair' is not DEVICE=W"
         }
+        set given $name
+        set name [short_name $name]
         if {![dict exists $devices $name]} {
-            return -code error -errorcode {SECGM CHAR OPTION} "-w names '$name', which is not a characterised device ([join [dict keys $devices] {, }])"
+            return -code error -errorcode {SECGM CHAR OPTION} "-w names '$given', which is not $known"
         }
         if {![dict exists $run $name]} {
             return -code error -errorcode {SECGM CHAR OPTION} "-w names $name, which -devices leaves out"

@@ -236,7 +236,12 @@ foreach {name args result} {
     vsb-repeat      {-vsb 0,-0.2,0.0}             {-vsb lists 0.0 twice}
     vds-repeat      {-vds 0.6,0.60}               {-vds lists 0.60 twice}
     devices-repeat  {-devices pfet_01v8,pfet_01v8} {-devices lists pfet_01v8 twice}
-    devices-unknown {-devices pfet_3v3}           {-devices 'pfet_3v3' is not a characterised device (pfet_01v8, nfet_01v8, nfet_01v8_lvt)}
+    devices-unknown {-devices pfet_3v3}           {-devices 'pfet_3v3' is not a characterised device (pfet_01v8, nfet_01v8, nfet_01v8_lvt, each also with sky130_fd_pr__ in front)}
+    devices-nokit   {-devices sky130_fd_pr__nokit} {-devices 'sky130_fd_pr__nokit' is not a characterised device *}
+    devices-prefix  {-devices nokit__pfet_01v8}   {-devices 'nokit__pfet_01v8' is not a characterised device *}
+    devices-bare    {-devices sky130_fd_pr__}     {-devices 'sky130_fd_pr__' is not a characterised device *}
+    devices-both    {-devices pfet_01v8,sky130_fd_pr__pfet_01v8} {-devices lists pfet_01v8 twice}
+    w-nokit         {-w sky130_fd_pr__nokit=2}    {-w names 'sky130_fd_pr__nokit', which is not a characterised device *}
     corners-repeat  {-corners tt,tt}              {-corners lists tt twice}
     corners-sf      {-corners sf}                 {-corners 'sf' is not a process of the specification's corners (tt, ss, ff)}
     corners-gap     {-corners tt,,ss}             {-corners '' is not a process *}
@@ -306,6 +311,10 @@ test narrow-none "a run with no option is the full run" -body {
     set r [narrow]
     list [dict get $r narrowed] [expr {[dict get $r grid] eq $::secgm::char::grid}] [dict keys [dict get $r devices]]
 } -result {0 1 {pfet_01v8 nfet_01v8 nfet_01v8_lvt}}
+test narrow-full-names "the kit's full device names are taken for -devices and -w" -body {
+    set r [narrow -devices sky130_fd_pr__nfet_01v8_lvt,pfet_01v8 -w sky130_fd_pr__pfet_01v8=2]
+    list [dict keys [dict get $r devices]] [dict get $r devices pfet_01v8 w] [dict get $r narrowed]
+} -result {{nfet_01v8_lvt pfet_01v8} 2 1}
 test narrow-devices "a run narrowed in devices only writes full tables" -body {
     set r [narrow -devices nfet_01v8_lvt,pfet_01v8]
     list [dict get $r narrowed] [dict keys [dict get $r devices]]
@@ -364,6 +373,70 @@ foreach {name corners result} {
             -out [file join $never out] -run [file join $never run]]
         list $r [file exists [file join $never out]]
     } -match glob -result [list $result 0]
+}
+
+# Replace the output whole, or not at all, and one run at a time
+# A stand-in ngspice runs the real one, but fails in the ss process's folder (the failing
+# case) or first sleeps 3 s (the concurrent case). Each run is narrowed to one L, so it
+# takes a few seconds.
+set realngspice [auto_execok ngspice]
+foreach {name body} [list \
+    fail_ss "#!/bin/sh\nif \[ \"\$(basename \"\$(pwd)\")\" = ss \]; then echo 'Error: the stand-in ngspice fails for ss'; exit 1; fi\nexec $realngspice \"\$@\"" \
+    slow "#!/bin/sh\nsleep 3\nexec $realngspice \"\$@\""] {
+    set dir [file join [temporaryDirectory] ngspice-$name]
+    file mkdir $dir
+    set fh [open [file join $dir ngspice] w]
+    puts $fh $body
+    close $fh
+    file attributes [file join $dir ngspice] -permissions 0755
+}
+proc tables_of {out} {
+    lsort [lmap f [glob -nocomplain -directory $out -tails */*/*] {expr {[string match .* $f] ? [continue] : $f}}]
+}
+proc slurp {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+proc leftovers {out} {
+    lsort [glob -nocomplain -tails -directory $out .char-*]
+}
+set small {-devices pfet_01v8 -l 1 -vds 0.6}
+test cli-stage-failing-process "a failing process leaves the old tables untouched and no new one" -body {
+    set out [file join [temporaryDirectory] staged]
+    file delete -force $out
+    exec tclsh $secgm char -corners tt {*}$small -vsb 0 -out $out -run [file join [temporaryDirectory] staged-run0]
+    set old [slurp [file join $out sky130A tt_t27 pfet_01v8_l1.tbl]]
+    set r [cli env PATH=[file join [temporaryDirectory] ngspice-fail_ss]:$::env(PATH) tclsh $secgm char -corners tt,ss {*}$small \
+        -vsb -0.2,0 -out $out -run [file join [temporaryDirectory] staged-run1]]
+    list $r [tables_of $out] [expr {[slurp [file join $out sky130A tt_t27 pfet_01v8_l1.tbl]] eq $old}] [leftovers $out]
+} -match glob -result {{exit 1, 1 line: secgm: char: ss: ngspice failed in *} sky130A/tt_t27/pfet_01v8_l1.tbl 1 {}}
+test cli-stage-concurrent "a second run into the same -out while one runs is refused, and the headers are the first run's" -body {
+    set out [file join [temporaryDirectory] concurrent]
+    file delete -force $out
+    set a [open [list | env PATH=[file join [temporaryDirectory] ngspice-slow]:$::env(PATH) tclsh $secgm char -corners tt,ss {*}$small \
+        -vsb 0 -out $out -run [file join [temporaryDirectory] concurrent-a] 2>@1] r]
+    for {set i 0} {$i < 100 && ![file exists [file join $out .char-lock]]} {incr i} {after 100}
+    set b [cli tclsh $secgm char -corners tt {*}$small -vsb -0.2,0 -out $out -run [file join [temporaryDirectory] concurrent-b]]
+    read $a
+    set code [catch {close $a}]
+    set commands [lsort -unique [lmap t [tables_of $out] {dict get [::secgm::lut::header [file join $out $t]] command}]]
+    list $code $b [llength [tables_of $out]] $commands [leftovers $out]
+} -match glob -result {0 {exit 1, 1 line: secgm: char: another char run (process *) is writing into *concurrent; run again when it has ended} 3 {{bin/secgm char -corners ?? -devices pfet_01v8 -l 1 -vds 0.6 -vsb 0 -out * -run *concurrent-a}} {}}
+test cli-stage-stale-lock "the lock of an ended run is taken over with a line that says so" -body {
+    set out [file join [temporaryDirectory] stale]
+    file delete -force $out
+    file mkdir $out
+    set dead [exec sh -c {echo $$}]
+    set fh [open [file join $out .char-lock] w]
+    puts $fh $dead
+    close $fh
+    set text [exec tclsh $secgm char -corners tt {*}$small -vsb 0 -out $out -run [file join [temporaryDirectory] stale-run]]
+    list [string match "*removed the lock of an ended run (process $dead) from $out*" $text] [tables_of $out] [leftovers $out]
+} -result {1 sky130A/tt_t27/pfet_01v8_l1.tbl {}}
+foreach dir {ngspice-fail_ss ngspice-slow staged staged-run0 staged-run1 concurrent concurrent-a concurrent-b stale stale-run} {
+    file delete -force [file join [temporaryDirectory] $dir]
 }
 
 # Cover the specification and the plan's grid

@@ -99,6 +99,32 @@ test sweep-points "one point, a step of 0 and more than 1001 points are refused"
     list [refused sweep -from 0 -to 0 -step 2] [refused sweep -step 0] [refused sweep -step 0.1]
 } -result {{1 {secgm: sweep: -to 0 must lie at least one -step above -from 0}} {1 {secgm: sweep: -step 0 must be above 0}} {1 {secgm: sweep: -120 to 0 dBFS in steps of 0.1 dB is 1201 points, more than 1001}}}
 
+# Give every amplitude of a fine sweep its own row
+# -step 0.001 needs 3 decimals, so the eleven rows from -6 to -5.99 read apart and the peak
+# names one of them. The sweep never reaches 0 dB of SNDR: it writes its table, exits 0 and
+# notes that it gives no dynamic range.
+test sweep-fine-step "a 0.001 dB step prints three decimals, and the peak names its row" -body {
+    set path [file join [temporaryDirectory] fine.txt]
+    lassign [run sweep -from -6 -to -5.99 -step 0.001 -n 4096 -out $path] status out err
+    set amps [lmap line [lsearch -all -inline -regexp [split $out \n] {^-?[0-9]}] {lindex $line 0}]
+    regexp -line {^peak_amp_dbfs = (\S+)$} $out -> peak
+    set fh [open $path]
+    set rows [lsearch -all -inline -regexp [split [read $fh] \n] {^-?[0-9]}]
+    close $fh
+    file delete $path
+    list $status [llength $amps] [llength [lsort -unique $amps]] [lindex $amps 0] [lindex $amps end] \
+        [expr {$peak in $amps}] [llength $rows] [regexp -line {^dr_db} $out] $err
+} -result {0 11 11 -6.000 -5.990 1 11 0 {secgm: sweep: note: no dynamic range: SNDR never falls to 0 dB in the sweep: start it at a lower amplitude}}
+test sweep-nine-decimals "nine decimals are printed, and ten are refused before any run" -body {
+    lassign [run sweep -from -6 -to -5.999999999 -step 0.000000001 -n 4096] status out
+    list $status [lmap line [lsearch -all -inline -regexp [split $out \n] {^-?[0-9]}] {lindex $line 0}] \
+        [refused sweep -from -6 -to -5.9999999999 -step 0.0000000001 -n 4096]
+} -result {0 {-6.000000000 -5.999999999} {1 {secgm: sweep: -to -5.9999999999 needs more than 9 decimals; the table gives amplitudes to at most 9}}}
+test sweep-all-under-zero "a sweep whose SNDR is under 0 dB at its top exits 0 with a note" -body {
+    lassign [run sweep -from -250 -to -200 -step 25 -n 4096] status out err
+    list $status [regexp -line {^dr_db} $out] $err
+} -result {0 0 {secgm: sweep: note: no dynamic range: SNDR is at or below 0 dB at the sweep's highest amplitude}}
+
 # Warn of overload, and run
 test overload-loop "loop -amp 3 runs, exits 0 and says that the input overloads the loop" -body {
     lassign [run loop -n 4096 -amp 3] status out err

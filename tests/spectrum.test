@@ -328,13 +328,16 @@ test cli-sweep "secgm sweep prints the peak and the dynamic range" -body {
 test cli-sweep-no-amp "secgm sweep refuses -amp" -body {
     exec tclsh $secgm sweep -amp -6
 } -returnCodes error -match glob -result {secgm: sweep: unknown option '-amp'*}
-test cli-sweep-no-dr "secgm sweep that never reaches 0 dB fails after writing its table" -body {
+test cli-sweep-no-dr "secgm sweep that never reaches 0 dB writes its table, exits 0 and notes that it gives no dynamic range" -body {
     set path [file join [temporaryDirectory] top.txt]
-    set code [catch {exec tclsh $secgm sweep -n 4096 -from -4 -to 0 -step 2 -out $path} message]
+    set err [file join [temporaryDirectory] top.err]
+    set code [catch {exec tclsh $secgm sweep -n 4096 -from -4 -to 0 -step 2 -out $path 2> $err} out]
     set rows [llength [lsearch -all -inline -not [split [string trim [read [set fh [open $path]]]] \n] #*]]
     close $fh
-    file delete $path
-    list $code $rows [string match "*secgm: sweep: SNDR never falls to 0 dB*" $message]
-} -result {1 3 1}
+    set note [string trim [read [set fh [open $err]]]]
+    close $fh
+    file delete $path $err
+    list $code $rows [regexp -line {^dr_db} $out] $note
+} -result {0 3 0 {secgm: sweep: note: no dynamic range: SNDR never falls to 0 dB in the sweep: start it at a lower amplitude}}
 
 cleanupTests

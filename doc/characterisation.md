@@ -46,8 +46,14 @@ never committed. The run folders are `build/char/PROCESS`. Each holds its deck a
 ngspice's whole output, ngspice.log. The raw file is deleted once the tables are written,
 and no other file in the run folder is touched.
 
-Every table of a process is made and checked before the first file is written, and each
-file is written through a temporary name. A failed ngspice run, a raw file that does not
+A run writes its tables into a staging folder of its own under `-out`
+(`.char-stage-PID`), and they replace the old tables of the same names only when every
+process has succeeded; a failing process leaves every old table as it was, and no new
+one. A lock file, `-out/.char-lock`, holds the running command's process id, so a second
+run into the same `-out` is refused while one runs; the lock of a run that has ended (a
+killed one) is taken over with a line that says so. Every table of a process is made and
+checked before the first file is written, and each file is written through a temporary
+name. A failed ngspice run, a raw file that does not
 match the grid, or a value that the models give as nan or inf writes no table. When
 ngspice fails, the first line of the error gives the cause that ngspice printed, such as
 `could not find a valid modelname for m.xpfet_01v8_0.msky130_fd_pr__pfet_01v8
@@ -82,14 +88,15 @@ writing a file.
 | any number | plain decimal with an optional exponent | nan, inf, hex such as 0x10, padded text and overflow to infinity are refused |
 | an unknown option, one given twice, one with no value, a word | refused | |
 | `-corners` | processes of the specification's corners (tt, ss, ff), each once | |
-| `-devices` | the three devices above, each once | |
+| `-devices` | the three devices above, each once, by the tables' names (pfet_01v8) or the kit's (sky130_fd_pr__pfet_01v8) | the cells name the kit's devices in full |
 | `-l` | 0.15 to 8 um, each once | the span of the full grid |
 | `-vsb` | -0.4 to 1.26 V, each once | the span of the full grid |
 | `-vds` | 0.01 to 1.26 V, each once | the span of the full grid |
-| `-w DEVICE=W` | each device of the run once, W from 0.42 um up to, not including, 1010 um | the kit's models bin each of the three devices over this span; pfet_01v8 at W 0.3 has no model |
+| `-w DEVICE=W` | each device of the run once, by either name, W from 0.42 um up to, not including, 1010 um | the kit's models bin each of the three devices over this span; pfet_01v8 at W 0.3 has no model |
 | two values that `%g` writes alike, such as 1.0000001 and 1.0000002 | refused | they would name one table |
 | `-out` of a run narrowed by `-l`, `-vsb`, `-vds` or `-w` | any folder but build/lut | build/lut holds the full tables |
 | `-out`, `-run` | a folder that exists or can be made | |
+| `-out` while another run writes into it | refused | the runs' tables would mix |
 | `-kit` | a plain folder name, of a kit with a model library under `$PDK_ROOT` | the kit names a folder under `-out` |
 
 ### Table format

@@ -61,7 +61,11 @@ is complete, so a failed run never leaves a half-written file.
 must lie a whole number of steps above `-from`, so the sweep ends exactly on `-to`. It
 prints a row per amplitude (SNDR and both peaks), then peak_sndr_db, peak_amp_dbfs and
 dr_db. With `-out`, the table is written once every amplitude has run, before the peak and
-the dynamic range are found.
+the dynamic range are found. Amplitudes, in the rows and in peak_amp_dbfs, have two
+decimals, or as many as `-from`, `-to` and `-step` need, up to nine (`-step 0.001` gives
+three), so no two rows read alike; an option that needs more than nine is refused. A sweep
+whose SNDR never falls to 0 dB, or is still at or below 0 dB at its top, gives no dynamic
+range: it writes its table, prints no dr_db, says so in a note on stderr and exits 0.
 
 `bin/secgm sndr -in FILE` measures a bitstream file. It takes the tone bin, OSR and
 SETTLE from the file's header unless you give them, and fs for `-psd` likewise. A header
@@ -147,8 +151,8 @@ Each of these is an error that names its cause, never a figure:
 | even tone bin | tone bin K is even |
 | tone on the DC bins, or third harmonic outside the band | tone bin K: its bins ... must clear the DC bins ... |
 | no signal, or no noise, in the band | SNDR or SNR is undefined |
-| a sweep that never falls to 0 dB | SNDR never falls to 0 dB in the sweep |
-| a sweep still at or below 0 dB at its top | SNDR is at or below 0 dB at the sweep's highest amplitude |
+| a sweep that never falls to 0 dB | SNDR never falls to 0 dB in the sweep (`sweep` notes it and exits 0) |
+| a sweep still at or below 0 dB at its top | SNDR is at or below 0 dB at the sweep's highest amplitude (`sweep` notes it and exits 0) |
 
 ## SNDR at -6 dBFS
 
@@ -280,7 +284,7 @@ both integrators.
 | test file | what it checks |
 |---|---|
 | tests/loop.test | four loop steps against a hand calculation, with and without the delay; y = 0 decides +1; b2; a DC input's bit mean; swings and gains against hand values; design review R6 (swings of the phase-table loop and of the delayed one); bad coefficients (nan and inf among them), a loop that overflows, and each design input just past its rule |
-| tests/secgm.test | the command line: each refusal of "What the commands refuse" and its one-line message, the overload note with exit 0, a sweep that ends on `-to`, g and the amplitude just inside and just past their bounds |
+| tests/secgm.test | the command line: each refusal of "What the commands refuse" and its one-line message, the overload note with exit 0, a sweep that ends on `-to`, a fine step's decimals and the sweep without a dynamic range, g and the amplitude just inside and just past their bounds |
 | tests/check.test | the value checks behind every option: each bound just inside and just past, nan, inf, hex, padded and octal-looking text, repeats in a list |
 | tests/spectrum.test | SNDR and SNR of known tones (DC and an out-of-band tone left out, band-edge bins counted) and SNDR of seeded white noise of known mean square, each within 0.1 dB of the hand value; two planted bugs (noise power doubled, signal and noise swapped) applied to a copy, each moving all three hand figures past 0.1 dB; a factor of 2 in noise power moving SNDR by 3.01 dB; the peak search in ascending, descending and shuffled order with the peak in the middle and at either end; the dynamic range against a hand-calculated crossing in both orders; each error of the table above; the undefined-SNDR floor with a tone and a noise each twice above and twice below it; all +1, all -1 and alternating bits; a header whose N differs from the bits; the command line |
 | tests/xcheck.test | tests/xcheck_fft.py, numpy's SNDR of the same files, within 1 dB of the Tcl SNDR on four bitstreams (-46 dBFS near 40 dB, -6 dBFS at N 16384 and at N 4096 with g = 0, and 0 dBFS overloaded); its own errors for a missing, garbled, short or unfit file |
