@@ -105,8 +105,9 @@ rebuilt:
 
 # Measure the OTAs' mismatch spread for the sizer's margins into design/mismatch.csv
 # signoff sim runs the drawn cells at every corner, then 30 samples at each figure's
-# weakest corner (about 12 minutes on 2 cores); the file is written only when every run
-# was read. Not part of CI: the sizer reads the committed file.
+# weakest corner (8.5 minutes with -j 6 on 6 cores on 2026-12-24, 18 minutes with -j 2
+# beside other runs); the file is written only when every run was read. Not part of CI:
+# the sizer reads the committed file.
 mismatch: layout
 	$(need_pdk)
 	tclsh design/mismatch.tcl -j 2

@@ -57,12 +57,14 @@ proc ::secgm::char::temps {limits} {
 }
 
 # Read a comma list of names, each one of KNOWN, none twice
-# WHAT says what the names must be, for the message.
-proc ::secgm::char::names {option text known what} {
+# WHAT says what the names must be, for the message. MAP, a command prefix, turns each
+# name as given into the name that is checked and returned; a refusal names it as given.
+proc ::secgm::char::names {option text known what {map {}}} {
     set out {}
-    foreach name [split $text ,] {
+    foreach given [split $text ,] {
+        set name [expr {[llength $map] ? [{*}$map $given] : $given}]
         if {$name ni $known} {
-            return -code error -errorcode {SECGM CHAR OPTION} "$option '$name' is not $what ([join $known {, }])"
+            return -code error -errorcode {SECGM CHAR OPTION} "$option '$given' is not $what ([join $known {, }])"
         }
         if {$name in $out} {
             return -code error -errorcode {SECGM VALUE REPEAT} "$option lists $name twice"
@@ -93,21 +95,11 @@ proc ::secgm::char::narrow {options} {
     variable devices
     variable grid
     set run $devices
-    set known "a characterised device ([join [dict keys $devices] {, }], each also with sky130_fd_pr__ in front)"
+    set what "a characterised device by its short or full kit name"
     if {[dict get $options -devices] ne ""} {
         set run [dict create]
-        foreach given [split [dict get $options -devices] ,] {
-            set name [short_name $given]
-            if {![dict exists $devices $name]} {
-                return -code error -errorcode {SECGM CHAR OPTION} "-devices '$given' is not $known"
-            }
-            if {[dict exists $run $name]} {
-                return -code error -errorcode {SECGM VALUE REPEAT} "-devices lists $name twice"
-            }
+        foreach name [names -devices [dict get $options -devices] [dict keys $devices] $what ::secgm::char::short_name] {
             dict set run $name [dict get $devices $name]
-        }
-        if {![dict size $run]} {
-            return -code error -errorcode {SECGM CHAR OPTION} "-devices is empty"
         }
     }
 
@@ -144,7 +136,7 @@ proc ::secgm::char::narrow {options} {
         set given $name
         set name [short_name $name]
         if {![dict exists $devices $name]} {
-            return -code error -errorcode {SECGM CHAR OPTION} "-w names '$given', which is not $known"
+            return -code error -errorcode {SECGM CHAR OPTION} "-w names '$given', which is not $what ([join [dict keys $devices] {, }])"
         }
         if {![dict exists $run $name]} {
             return -code error -errorcode {SECGM CHAR OPTION} "-w names $name, which -devices leaves out"

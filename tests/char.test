@@ -236,7 +236,7 @@ foreach {name args result} {
     vsb-repeat      {-vsb 0,-0.2,0.0}             {-vsb lists 0.0 twice}
     vds-repeat      {-vds 0.6,0.60}               {-vds lists 0.60 twice}
     devices-repeat  {-devices pfet_01v8,pfet_01v8} {-devices lists pfet_01v8 twice}
-    devices-unknown {-devices pfet_3v3}           {-devices 'pfet_3v3' is not a characterised device (pfet_01v8, nfet_01v8, nfet_01v8_lvt, each also with sky130_fd_pr__ in front)}
+    devices-unknown {-devices pfet_3v3}           {-devices 'pfet_3v3' is not a characterised device by its short or full kit name (pfet_01v8, nfet_01v8, nfet_01v8_lvt)}
     devices-nokit   {-devices sky130_fd_pr__nokit} {-devices 'sky130_fd_pr__nokit' is not a characterised device *}
     devices-prefix  {-devices nokit__pfet_01v8}   {-devices 'nokit__pfet_01v8' is not a characterised device *}
     devices-bare    {-devices sky130_fd_pr__}     {-devices 'sky130_fd_pr__' is not a characterised device *}

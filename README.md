@@ -46,7 +46,7 @@ cannot; `.ci/run` installs them all and checks the rest.
 | `make loop` | runs the ideal loop's table, sweeps and spectra into build/loop/ |
 | `make loop-plots` | plots the loop's spectrum and sweep into doc/plots/ |
 | `make size` | sizes the VCMI replica sgm_vcmi, then sgm_ota1 and sgm_ota2 with VCMI from it, from the tables for the design's goals at every corner, prints every constraint's margin and binding corner, and writes cells/sgm_vcmi.spice, cells/sgm_ota1.spice, cells/sgm_ota2.spice and the benches' includes (`bin/secgm size vcmi`, `size ota1`, `size ota2`) |
-| `make mismatch` | measures the drawn OTAs' mismatch spread for the sizer's margins: signoff sim at every corner, then 30 samples at the corner where each of UGF, phase margin and current is weakest, into design/mismatch.csv (`tclsh design/mismatch.tcl`; about 10 minutes on 6 cores, not run by CI) |
+| `make mismatch` | measures the drawn OTAs' mismatch spread for the sizer's margins: signoff sim at every corner, then 30 samples at the corner where each of UGF, phase margin and current is weakest, into design/mismatch.csv (`tclsh design/mismatch.tcl -j 2`; 8.5 minutes with -j 6 on 6 cores and 18 with -j 2 beside other runs, on 2026-12-24; not run by CI) |
 | `make rebuilt` | rebuilds what `make size` writes (the three cells and the benches' includes) from the tables into build/rebuilt/, where the sign-off's rebuilt check compares each with the committed file |
 | `make analyse` | analyses sgm_ota1 and sgm_ota2 from the tables at every corner: operating points, GBW, DC gain, second pole, loop UGF and PM in both phases, in-band noise against its room, settling and gain needs, and the binding corners (`bin/secgm analyse ota1`, `analyse ota2`) |
 | `make check-prediction` | holds the analysis against ngspice at every corner within 20 %: sgm_vcmi's gm and gmb of every device, VCMI and forward bias, and for each OTA gm and gmb of every device and the UGF, DC gain and in-band noise of its benches, with the extracted netlist's figures at tt beside it (`bin/secgm check vcmi`, `check ota1`, `check ota2`) |
