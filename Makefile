@@ -14,7 +14,7 @@ need_pdk = @if [ -z "$$PDK_ROOT" ]; then \
 	    echo "make $@: PDK_ROOT '$$PDK_ROOT' holds no sky130A" >&2; exit 1; \
 	fi
 
-.PHONY: all need ota1 ota2 vcmi test char plots size rebuilt analyse check-prediction bench-inc mismatch loop loop-plots layout signoff faults gmid noise-extracted png clean
+.PHONY: all need ota1 ota2 vcmi test char plots size rebuilt analyse check-prediction check-wells wells-layout bench-inc mismatch loop loop-plots layout signoff faults gmid noise-extracted png clean
 
 # Run the OTA and replica benches at tt on the schematic
 all: ota1 ota2 vcmi
@@ -136,6 +136,27 @@ check-prediction: layout
 	for c in vcmi ota1 ota2; do \
 	    bin/secgm check $$c -run build/check/$$c | tee build/check-prediction-$$c.md.tmp; \
 	    mv build/check-prediction-$$c.md.tmp build/check-prediction-$$c.md; \
+	done
+
+# Check the input wells' common-source diffusion in the extracted OTAs
+# signoff extract writes build/extracted/sgm_otaN.spice from the drawn cells. On each input,
+# the TAIL diffusion of the devices whose bulk is that input must lie within 10 % of the
+# sized pair device's m x as and m x ps, and the two inputs within 10 % of each other
+# (bin/secgm wells). .ci/run runs this after signoff run.
+check-wells: layout
+	$(need_pdk)
+	signoff extract $(CONFIG) sgm_ota1 sgm_ota2
+	bin/secgm wells ota1
+	bin/secgm wells ota2
+
+# Measure the TAIL diffusion inside each n-well from the drawn layers (KLayout)
+# layout/wells.py reads the GDS that signoff extract writes, with no device extraction, and
+# prints each well's net with the area and outline of TAIL's p+ source/drain in it.
+wells-layout: layout
+	$(need_pdk)
+	signoff extract $(CONFIG) sgm_ota1 sgm_ota2
+	for c in sgm_ota1 sgm_ota2; do \
+	    echo "$$c:"; klayout -b -r layout/wells.py -rd gds=build/extracted/$$c.gds -rd net=TAIL; \
 	done
 
 # Run the ideal loop's figures into build/loop

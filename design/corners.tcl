@@ -1,11 +1,13 @@
 # Design sweeps at every corner
 # Usage: tclsh design/corners.tcl ?-cell FILE? ?-corners a,b? DECK ...
 #   -cell     a netlist of sgm_ota1 that takes the place of cells/sgm_ota1.spice in each
-#             deck (the extracted one, say); its runs go into build/design/NAME-x-CORNER
+#             deck (the extracted one, say); its runs go into build/design/NAME-x-CELL-CORNER,
+#             CELL the file's name without its extension
 #   -corners  the corners to run, of the specification's; all when not given
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root secgm spice.tcl]
 source [file join $root secgm char.tcl]
+source [file join $root secgm wells.tcl]
 
 # Check the options before any run
 set cell ""
@@ -59,11 +61,36 @@ foreach deck $decks {
     if {$cell ne ""} {
         set text [string map [list ".include cells/sgm_ota1.spice" ".include $cell"] $text]
         append name -x
+
+        # Name the netlist's devices on INN where the deck sums their junctions
+        set jline "set jdevs = ( xmp1 )"
+        if {[string first $jline $text] >= 0} {
+            if {[catch {::secgm::wells::devices $cell sgm_ota1} devs]} {
+                puts stderr "corners.tcl: $devs"
+                exit 1
+            }
+            set jdevs {}
+            foreach d $devs {
+                if {[dict get $d b] ne "INN"} continue
+                if {[dict get $d model] ne "sky130_fd_pr__pfet_01v8"} {
+                    puts stderr "corners.tcl: $cell: [dict get $d name] has bulk INN but is no pfet_01v8, which $deck sums"
+                    exit 1
+                }
+                lappend jdevs [string tolower [dict get $d name]]
+            }
+            if {![llength $jdevs]} {
+                puts stderr "corners.tcl: $cell has no device whose bulk is INN for $deck to sum"
+                exit 1
+            }
+            set text [string map [list $jline "set jdevs = ( [join $jdevs] )"] $text]
+        }
     }
+    # Runs on two netlists at once keep apart: the folder names the netlist
+    set tag [expr {$cell ne "" ? "-[file rootname [file tail $cell]]" : ""}]
     foreach c $corners {
         set cn [dict get $c name]
         if {[llength $only] && $cn ni $only} continue
-        set dir [file join $root build design $name-$cn]
+        set dir [file join $root build design $name$tag-$cn]
 
         # Put models, temperature and vdd in front of the deck
         ::secgm::spice::write_text $dir [::secgm::spice::header $c $lib] $text {"set ngbehavior=hsa" "set ng_nomodcheck"}

@@ -22,8 +22,8 @@
 .csparam qbound={2**(-((sndr_goal_db-1.76)/6.02+1))*cs1*vfs}
 
 * Keep gmin off the junction currents
-* BSIM4 puts gmin across each junction, times m. The default 1e-12 S over XMP1's 48
-* fingers carries 7 pA at 0.14 V, twice the diode's own current at tt, and 1e-15 S still
+* BSIM4 puts gmin across each junction, times m. The default 1e-12 S over the 48 fingers
+* of an earlier pair carried 7 pA at 0.14 V, twice the diode's own current at tt, and 1e-15 S still
 * outweighs the diode's 7 fA at the cold corners.
 .option gmin=1e-18
 vdd vdd 0 {vdd}
@@ -58,6 +58,12 @@ lsv sv inn 1e8
 .control
 set num_threads=1
 
+* Name the devices whose bulk is INN
+* The schematic's pair device on INN is xmp1. design/corners.tcl -cell puts here every
+* transistor of the given netlist whose bulk is INN (the extracted cell's x1, x2, ...), so
+* the junction current below is the sum of their junctions.
+set jdevs = ( xmp1 )
+
 * Keep the times as variables
 * Vectors belong to the current plot and are gone after the first analysis. The time step
 * is a twentieth of the edge; 1 ns gives the same charges as 5 ns to 0.1 %.
@@ -69,11 +75,14 @@ set tend = $&tend
 set tmax = $&tmax
 
 * Find the static junction current and its charge per clock period
-* ibs and ibd are the source and drain junction currents of all 48 fingers, positive when
-* they flow out of the well contact onto INN; at the operating point their sum equals the
-* current the choke takes off INN.
+* ibs and ibd are the source and drain junction currents of every finger on INN (m times
+* for a device with m fingers), positive when they flow out of the well contact onto INN;
+* at the operating point their sum equals the current the choke takes off INN.
 op
-let ij = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[ibd]
+let ij = 0
+foreach d $jdevs
+    let ij = ij + @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[ibd]
+end
 let ij_pa = ij*1e12
 let fwd = v(xdut.tail) - v(inn)
 let qs_fc = ij*$tclk*1e15
@@ -99,7 +108,10 @@ foreach i 1 2
         reset
 
         * Save the junction currents again, as reset drops the save list
-        save v(xdut.tail) v(inn) v(out) @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[ibd]
+        save v(xdut.tail) v(inn) v(out)
+        foreach d $jdevs
+            save @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[ibd]
+        end
         tran $tmax $tend 0 $tmax
 
         * Fail on a transient that stopped early
@@ -109,7 +121,10 @@ foreach i 1 2
         end
 
         * Measure the peak forward bias and the junction charge over the period
-        let ij_fa = (@m.xdut.xmp1.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[ibd])*1e15
+        let ij_fa = 0*v(inn)
+        foreach d $jdevs
+            let ij_fa = ij_fa + (@m.xdut.{$d}.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.{$d}.msky130_fd_pr__pfet_01v8[ibd])*1e15
+        end
         let fwd = v(xdut.tail) - v(inn)
         meas tran vbs_pk_{$case}_v max fwd from=$tstep to=$tend
         meas tran q_j_{$case}_fc integ ij_fa from=$tstep to=$tend

@@ -9,8 +9,9 @@ run is not built yet, the row names its open item in ``signoff/pending``, which 
 R1 to R11 come from the first review of the plan. S1 and S2 are cases 1 and 2 of the
 second review, which were simulated with ``make gmid`` on the first cut of sgm_ota1.
 R12 to R16 come from the review of the equation layer and sizing plan, R17 to R20 from
-the review of the modulator step's plan (levels, references and phases), and R21 to R27
-from the review of the 0.45 V full scale and the bench plan. The details and
+the review of the modulator step's plan (levels, references and phases), R21 to R27
+from the review of the 0.45 V full scale and the bench plan, and R28 to R33 from the
+review of the VCMI driver and the junction charge in the loop. The details and
 measured figures are given in "sgm_ota1: the first cut", "sgm_ota1: sizing, analysis and
 sign-off" and in the pending reasons.
 
@@ -355,3 +356,81 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        modulator step gives the loop's SNDR spread at each length.
      - Not built yet: the mod bench, its timing and ``make sndr-long``
        (``secgm:bench:mod``, ``secgm:mc``).
+   * - R28
+     - A decoupling MIM cannot hold the one VCMI node that serves INP and the sampling
+       plates: the plates draw up to 0.41 pC every phi1, with either sign, and the replica
+       recovers one way at a fixed 0.1 uA, so the drawn sgm_vcmi dips 72 to 81 mV and ends
+       phi1 42,362 to 45,970 uV off against vcmi_settle's 69 uV (CI run of 3945b74,
+       extracted, every corner).
+     - high
+     - A driver cell of the project's own transistors, whose output stage pulls both ways
+       with the error, drives the one node from the replica's level, with its own current
+       row beside the replica's.
+     - Not built yet: the driver and its rows; vcmi_settle stays open
+       (``dsm:spec:vcmi_settle``).
+   * - R29
+     - The loop does not know the junction charge, and the settling-style bound of R14 says
+       nothing of its cost: design/ota1_junction.sp at ss_hot spans 2.27 fC against
+       0.0346 fC, and in an ideal loop at -6 dBFS its linear part alone gives 60.9 dB and
+       its quadratic part alone 60.6 dB.
+     - high
+     - The junction table (DAC level against input, from the drawn cell at each corner)
+       becomes a term of ``secgm loop``, and the DAC edge, VCMI's hot level and the kick
+       divider are sized against it.
+     - Not built yet: the loop's junction term and its tests (``secgm:junction-charge``).
+       ``design/ota1_junction.sp`` now also runs on the extracted cell (``tclsh
+       design/corners.tcl -cell``), by the names of its devices on INN.
+   * - R30
+     - The plan's first bound for R29, 82 dB on the loop with the table, lies above the
+       ideal loop itself: ``bin/secgm loop -amp -6 -g 0`` gives 79.88 dB at 65536 cycles.
+     - high
+     - The loss is judged, not a floor: white noise at the corner's noise room at the loop's
+       input, in-band noise with the table against without it over 16 seeds and two tones,
+       at most 0.5 dB.
+     - Not built yet: junction_loss_db in the sizer's report (``secgm:junction-charge``).
+   * - R31
+     - The extracted input wells carry 4.3 times the junction charge of the sized netlist:
+       in signoff's extracted sgm_ota1 the devices on INN carry 131 um2 and 970 um of TAIL
+       diffusion, those on INP 36 um2 and 266 um, against 48.7 um2 and 360 um a side in
+       the sized netlist; the end dummy X3 (d = g = s = TAIL, bulk INN) carries as 95.1 um2,
+       ps 704 um; at ss_hot the cell draws 6.29 nA and its signal-dependent charge spans
+       9.69 fC (rerun here with the deck's extracted form: 6288 pA, 9.69 fC).
+     - high
+     - Found: the layout draws 19.72 um2 and 145.9 um of TAIL diffusion in each of the four
+       wells (17 strips, two of them the end dummies' outer strips); the rest is Magic's
+       ext2spice, which gives a dummy whose drain and source are one node a terminal with
+       no area of its own, and fills it with the whole node's area (95.12 um2, 703.56 um:
+       the TAIL diffusion of all four wells and of XMT) on the first such device it writes
+       (doc/sgm_ota1_layout.md, "The input wells' diffusion"). The mend, poly dummies on
+       field oxide and the sizer's junction geometry counting the drawn strips, is drawn
+       and passes DRC and LVS, with each well's extracted area equal to the layout's
+       (34.8 um2 and 257.4 um an input) and 0.31 nA at ss_hot; it is held back because the
+       extracted phase margin at ff_hot then falls to 59.24 deg (OTA1) and 59.67 deg
+       (OTA2), which the wrong area had propped up.
+     - ``make check-wells`` (``bin/secgm wells``, ``tests/wells.test``) and ``make
+       wells-layout`` (``layout/wells.py``) are built and fail on the drawn cells as they
+       are; CI runs make check-wells once the mend lands (``secgm:input-wells``).
+   * - R32
+     - VCMI's flicker reaches the input through the wells at the hot corners (INN's junction
+       current moves 117 pA/mV at ss_hot, so g_j = 0.91; .noise of the extracted sgm_vcmi
+       gives 10.3 uV from 1 Hz to 1 kHz there), and an 80 mV phi1 dip costs 5 to 7 dB in
+       the loop at ss_hot through the wells. Both figures were taken on the wells of
+       3945b74, whose junction area R31 found overstated.
+     - high
+     - vcmi_load prints g_j and VCMI's in-band noise, whose product joins the noise budget at
+       every corner and bounds the driver's flicker; a dip row at or under 20 mV; the bench
+       steps the 0 dBFS charge and applies the phi2 kick; the current budget counts the
+       IBIAS pin and the references.
+     - Not built yet: the VCMI driver's issue (``dsm:spec:vcmi_settle``).
+   * - R33
+     - The mod runs and whole-block extractions do not fit the CI budget at the block's
+       instance count: 140 to 150 instances make 6.9 to 9 min a short-form run, and with
+       the 954 s signoff of 3945b74 .ci/run would take 56 to 67 min on 2 cores against 45
+       (plan) and 60 (specification).
+     - high
+     - The real extracted netlist's 64-cycle time and count set the record before the mod
+       rows land; the block is held to about 110 instances; at least 15 min of 2-core wall
+       time comes out of the benches already in CI, each cut measured; no row, sample count
+       or corner is dropped.
+     - Not built yet: the modulator step's 64-cycle timing (``secgm:bench:mod``). CI time on
+       2 cores is given with every landing.

@@ -12,7 +12,7 @@ proc check {path} {::rsttable::check_review $path $::columns $::severities}
 # Check the project's table
 test review-doc "doc/design_review.rst parses and holds every finding in order" -body {
     check [file join $root doc design_review.rst]
-} -result {R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 S1 S2 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27}
+} -result {R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 S1 S2 R12 R13 R14 R15 R16 R17 R18 R19 R20 R21 R22 R23 R24 R25 R26 R27 R28 R29 R30 R31 R32 R33}
 
 # Read a good case with markup in a cell
 test review-good "a well-formed table gives its ids" -body {

@@ -340,6 +340,14 @@ The input current at the hot corners, 2.5 to 2.6 nA, is five times the schematic
 107.9 um2 on INN's devices and 31.3 um2 on INP's, against 41.8 um2 each in the schematic,
 so the split between the two inputs is not the real one. The sizer's junction offset
 (4 mV) reads the schematic's junctions. This stays open in `secgm:ota1-input-current`.
+The cause was found later (design review R31, doc/sgm_ota1_layout.md, "The input wells'
+diffusion"): the pair's end dummies have drain and source on TAIL, and Magic's ext2spice
+gives one of them the whole TAIL node's diffusion a second time. With poly dummies the
+extracted cell of 3945b74 draws 0.31 nA at ss_hot, and its junction charge spans 0.585 fC
+there, against 2.27 fC for the sized netlist's as and ps and 9.69 fC for the extraction
+with the dummies; that change waits for a nulling device, because the true input
+capacitance leaves the extracted phase margin at ff_hot under 60 deg
+(`secgm:input-wells`).
 
 ## Noise of the extracted cell
 
@@ -617,6 +625,7 @@ ss_hot (`secgm:ota1-noise`).
   the models' 7 um bin need tables at that width (`secgm:ota-sizing`, R16).
 - The model leaves out the pair's excess phase (`secgm:ota-model`).
 - The sizer's noise and junction figures are the schematic's; the extracted cell's
-  input current is five times higher (`secgm:ota1-input-current`).
+  input current is five times higher, because the extraction counts TAIL's diffusion
+  twice on one dummy (`secgm:ota1-input-current`, `secgm:input-wells`).
 - A ngspice failure in the sizer's runs stops it with ngspice's message; the kick deck
   failed so once, in the variant with a mirror gm/ID of 16.

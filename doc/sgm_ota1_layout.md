@@ -66,6 +66,70 @@ every segment has an even finger count and both its end dummies sit on TAIL, whi
 pair's common source. If that input capacitance matters more than the end fingers'
 diffusion environment, the dummies can become poly on field oxide.
 
+## The input wells' diffusion
+
+Every p+ diffusion on TAIL inside an input well is a junction that the input forward-biases
+(0.14 to 0.15 V at every corner, from sgm_vcmi), and at the hot corners its current is the
+input current and its charge per cycle a signal-dependent error (design review R14, R29 to
+R31). Where the drawn TAIL diffusion of the pair comes from, measured on the cells of
+commit 3945b74 (`make layout`, then `make wells-layout` and `bin/secgm wells ota1` on
+2026-12-24):
+
+- *The drawn layout* (`layout/wells.py`, KLayout: p+ source/drain off the poly inside each
+  n-well, with the nets of the layout's own connectivity and labels). Each of the four
+  wells holds one segment of 28 fingers: 15 strips of its fingers' sources, 0.29 x 4 um
+  each, and the outer strips of the two end dummies, whose drain, gate and source are all
+  on TAIL. That is 17 strips, 19.72 um2 and 145.86 um of outline a well, so 39.44 um2 and
+  291.7 um an input, of which the dummies' outer strips are 4.64 um2 and 34.3 um. XMT's
+  drains add 16.24 um2 on TAIL in the VDD wells.
+- *The sized netlist* gave each of the 56 fingers as 0.87 um2 and ps 6.435 um, 48.7 um2 and
+  360 um an input: the sizer took one and a half half-strips a finger from the first cut's
+  extraction, which had the same dummies.
+- *The extraction* (signoff extract, Magic's ext2spice) gives each finger its own half
+  strip on each side, 0.58 um2 and 4.29 um, as the layout draws. A dummy whose drain and
+  source are one node has one merged terminal with that area and a second with none, and
+  ext2spice fills a terminal that has no area with the whole node's area and perimeter
+  (95.12 um2 and 703.56 um: the TAIL diffusion of all four wells and of XMT) on the first
+  such device it writes, and 0 on the rest. Here that device is a dummy on INN, so INN's
+  devices carry 131.08 um2 and 969.5 um and INP's 35.96 um2 and 266.0 um. The extraction
+  hands out area per device terminal; the whole node's area lands on one device, in one
+  well, wherever a terminal has none of its own.
+
+So the real excess in each well is the dummies' two outer strips; the rest of INN's excess
+is the extraction counting TAIL's diffusion twice on one dummy, which signoff's simulations
+of the extracted cell then carry (6.29 nA into INN at ss_hot, 9.69 fC of signal-dependent
+charge on design/ota1_junction.sp, against 1.22 nA and 2.27 fC on the schematic).
+
+### The mend, drawn and held back
+
+A change to `layout/lib.tcl` (in the working tree, not committed) draws the pair's end
+dummies as poly lines on field oxide, a poly-to-diffusion space (0.075 um) beyond the last
+strip, tied to the gate bus, with no diffusion; each segment then holds its fingers' 15 source strips alone, and no device has
+its drain and source on TAIL. Drawn so, on the cells of 3945b74: DRC and LVS pass on both
+OTAs (`signoff run signoff/dsm.toml --only drc,lvs`), sgm_ota1 is 86.89 x 42.58 um
+(3699 um2) and sgm_ota2 35.29 x 49.81 um (1758 um2), and the layout and the extraction
+agree: 17.40 um2 and 128.7 um a well in the layout, 34.80 um2 and 257.4 um an input in the
+extracted netlist, for both inputs. The sizer's junction geometry then counts the drawn
+strips (a segment of n fingers holds floor(n/2) + 1 source strips), giving as 0.6214 um2
+and ps 4.596 um a finger for m = 56, which `bin/secgm wells` holds within 0.0 % of the
+extraction. At ss_hot the extracted cell then draws 0.31 nA into INN (iin_na, signoff sim
+at every corner), a twentieth of what the extraction of 3945b74 gave.
+
+It is not committed yet, because the extracted phase margin at ff_hot falls under 60 deg
+with it: 59.24 deg for sgm_ota1 and 59.67 deg for sgm_ota2 (signoff sim of ota1_int and
+ota2_int at every corner on the cells of 3945b74, drawn with poly dummies, 2026-12-24),
+against 62.50 and 64.67 deg with the double-counted area, whose junction capacitance on INN
+lowered the loop's feedback factor. The schematic with the counted strips gives 60.39 and
+61.42 deg there, so the layout's share is 1.1 and 1.7 deg and the model's (the bulk-driven
+pair's excess phase, secgm:ota-model) about 3.3 deg. Sized again with the counted strips
+and the old margins, OTA1 needs XMP3 32 for its phase margin and 7.96 uA at ff_hot against
+the 7.68 uA that three current sigmas leave; with the layout share measured again (5.0
+deg) no tail within 8 uA meets both noise and phase margin, and a lower gm/ID in the mirror
+made the noise worse (flicker), not better. A resistor in series with Cc (15 kOhm on the
+schematic, an ideal resistor in a one-off run) takes the phase margin at ff_hot from 60.39
+to 65.03 deg, 30 kOhm to 69.53 deg. The mend therefore lands with a nulling device in the
+OTA's topology and both OTAs sized again (signoff/pending, `secgm:input-wells`).
+
 ## Limits of the generator
 
 - Gate length at least 0.58 um (a via on every gate pad between the source/drain stubs);
