@@ -28,33 +28,36 @@ def label(text, ln, x, y):
     top.shapes(layout.layer(ln, 5)).insert(pya.DText(text, x, y))
 
 
-# Left well, tapped INN
-box(64, 20, 0, 0, 10, 10)
-box(65, 44, 8, 1, 9, 3)
-box(93, 44, 7.9, 0.9, 9.1, 3.1)
-box(66, 44, 8.4, 1.9, 8.57, 2.07)
-box(67, 20, 8, 1.5, 9, 3)
-label("INN", 67, 8.5, 2.5)
-box(65, 20, 1, 1, 5, 5)
-box(94, 20, 0.5, 0.5, 5.5, 5.5)
+def well(x, net, tapped=True):
+    """An n-well from x to x + 10 um with an n+ tap on NET at its right side"""
+    box(64, 20, x, 0, x + 10, 10)
+    if tapped:
+        box(65, 44, x + 8, 1, x + 9, 3)
+        box(93, 44, x + 7.9, 0.9, x + 9.1, 3.1)
+        box(66, 44, x + 8.4, 1.9, x + 8.57, 2.07)
+        box(67, 20, x + 8, 1.5, x + 9, 3)
+        label(net, 67, x + 8.5, 2.5)
+
+
+def strip(x0, x1, cx, name=""):
+    """A contacted p+ strip of diffusion from x0 to x1, 4 um tall, with li at cx"""
+    box(65, 20, x0, 1, x1, 5)
+    box(94, 20, x0 - 0.5, 0.5, x1 + 0.5, 5.5)
+    box(66, 44, cx - 0.085, 2, cx + 0.085, 2.17)
+
+
+# Left well, tapped INN: a diffusion cut by a gate into a TAIL strip and an N0 strip
+well(0, "INN")
+strip(1, 5, 1.685)
 box(66, 20, 2.5, 0, 3.5, 6)
-box(66, 44, 1.6, 2, 1.77, 2.17)
 box(67, 20, 1.2, 1.5, 2.2, 4.4)
 box(66, 44, 4.1, 2, 4.27, 2.17)
 box(67, 20, 3.8, 1.5, 4.8, 4.2)
 label("N0", 67, 4.3, 3)
 
-# Right well, tapped INP
-box(64, 20, 20, 0, 30, 10)
-if variant != "notap":
-    box(65, 44, 28, 1, 29, 3)
-    box(93, 44, 27.9, 0.9, 29.1, 3.1)
-    box(66, 44, 28.4, 1.9, 28.57, 2.07)
-    box(67, 20, 28, 1.5, 29, 3)
-    label("INP", 67, 28.5, 2.5)
-box(65, 20, 21, 1, 23, 5)
-box(94, 20, 20.5, 0.5, 23.5, 5.5)
-box(66, 44, 21.9, 2, 22.07, 2.17)
+# Right well, tapped INP: one TAIL strip
+well(20, "INP", variant != "notap")
+strip(21, 23, 21.985)
 box(67, 20, 21.5, 1.5, 22.5, 4.4)
 
 # TAIL joins the two strips by li above the diffusions

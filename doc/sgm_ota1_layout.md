@@ -125,10 +125,32 @@ pair's excess phase, secgm:ota-model) about 3.3 deg. Sized again with the counte
 and the old margins, OTA1 needs XMP3 32 for its phase margin and 7.96 uA at ff_hot against
 the 7.68 uA that three current sigmas leave; with the layout share measured again (5.0
 deg) no tail within 8 uA meets both noise and phase margin, and a lower gm/ID in the mirror
-made the noise worse (flicker), not better. A resistor in series with Cc (15 kOhm on the
-schematic, an ideal resistor in a one-off run) takes the phase margin at ff_hot from 60.39
-to 65.03 deg, 30 kOhm to 69.53 deg. The mend therefore lands with a nulling device in the
-OTA's topology and both OTAs sized again (signoff/pending, `secgm:input-wells`).
+made the noise worse (flicker), not better.
+
+A nulling device in series with Cc (between N1 and the MIM's top plate) moves the Miller
+zero out of the right half-plane. One-off `signoff sim` runs of ota1_int and ota1_ac on the
+schematic with the counted strips, every corner, 2026-12-24 (phase margin, least of the two
+phases):
+
+| nulling device | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none | 64.63 | | | 62.81 | 60.39 |
+| ideal 15 kOhm | | | 69.75 | 68.02 | 65.03 |
+| ideal 30 kOhm | | | 74.28 | 73.06 | 69.53 |
+| nfet_01v8_lvt 2/4, gate at VDD | 78.27 | -6.94 | 86.33 | 71.23 | 67.47 |
+| nfet_01v8_lvt 2/2, gate at VDD | 71.95 | 41.74 | 76.69 | 67.25 | 63.95 |
+| res_xhigh_po_0p35, l 3 um | 71.68 | 75.79 | 72.83 | 69.25 | 66.12 |
+| res_xhigh_po_0p35, l 5 um | 76.28 | 81.45 | 77.87 | 73.45 | 69.86 |
+
+(Blank cells were not run.) A MOS in triode turns off at ss_cold, where VDD is 1.14 V and
+N1 sits near 0.55 V with the body at VSS, so the UGF jumps to 14.3 MHz and the loop rings;
+the kit's high-resistance poly holds at every corner, and 5 um of it (about 28 kOhm) gives
+9.5 deg at ff_hot with the UGF 2 to 3 % up. In Magic's SKY130A technology that resistor is
+the type uhrpoly, 0.35 um wide, between xpc contact heads that reach at least 2.16 um past
+it, 0.48 um from other poly and from diffusion, and it extracts with l as the drawn body
+plus 0.16 um (read from the technology file, not drawn yet). The mend therefore lands with a poly nulling
+resistor in the OTA's topology, sized by secgm, drawn by the generator, and both OTAs sized
+again (signoff/pending, `secgm:input-wells`).
 
 ## Limits of the generator
 
