@@ -23,8 +23,8 @@
 
 * Keep gmin off the junction currents
 * BSIM4 puts gmin across each junction, times m. The default 1e-12 S over the 48 fingers
-* of an earlier pair carried 7 pA at 0.14 V, twice the diode's own current at tt, and 1e-15 S still
-* outweighs the diode's 7 fA at the cold corners.
+* of an earlier pair carried 7 pA at 0.14 V, twice the diode's own current at tt, and
+* 1e-15 S still outweighs the diode's 7 fA at the cold corners.
 .option gmin=1e-18
 vdd vdd 0 {vdd}
 
