@@ -142,8 +142,7 @@ check-prediction: layout
 # signoff extract writes build/extracted/sgm_otaN.spice from the drawn cells. On each input,
 # the TAIL diffusion of the devices whose bulk is that input must lie within 10 % of the
 # sized pair device's m x as and m x ps, and the two inputs within 10 % of each other
-# (bin/secgm wells). It fails on the drawn cells as they are, whose extraction gives one dummy
-# on INN the whole TAIL node's diffusion, so .ci/run does not run it yet (secgm:input-wells).
+# (bin/secgm wells). .ci/run runs it after signoff run.
 check-wells: layout
 	$(need_pdk)
 	signoff extract $(CONFIG) sgm_ota1 sgm_ota2

@@ -69,6 +69,10 @@ dict set design ibias 0.5e-6
 #   dac_edge      the time constant of the sampling capacitor's left-plate edge for the
 #                 peak forward bias (s)
 #   offset_budget input offset from the junction current, I/(fs Cs) (V)
+#   nulling_l     length (um, as the model and the extraction read it: the drawn body
+#                 plus 0.16) of the nulling resistor, a res_xhigh_po_0p35 of about 2 kOhm
+#                 a square, in series with Cc; it moves the Miller zero out of the right
+#                 half-plane (doc/sgm_ota1_layout.md, "The input wells' diffusion")
 #   noise_share   OTA2 only: the greatest share of the noise room, in rms, that its noise
 #                 may take at the modulator's input after the first integrator shapes it
 dict set design ota1 {
@@ -78,8 +82,8 @@ dict set design ota1 {
     bias_fingers 4
     tail_step 4
     stage2_max 48
-    ugf_layout 1.08
-    pm_layout 2.5
+    ugf_layout 1.07
+    pm_layout 7.0
     sigmas 3
     settle_margin 1.3
     headroom 0.1
@@ -87,11 +91,12 @@ dict set design ota1 {
     out_vds 0.1
     dac_edge 100e-9
     offset_budget 0.01
+    nulling_l 5.16
 }
 
 # OTA2 takes OTA1's choices, with the share of the noise room that its shaped noise may
 # take, and its own layout share of the phase margin
-dict set design ota2 [dict merge [dict get $design ota1] {noise_share 0.2 ugf_layout 1.07 pm_layout 1.5}]
+dict set design ota2 [dict merge [dict get $design ota1] {noise_share 0.2 ugf_layout 1.08 pm_layout 7.5 nulling_l 10.16}]
 
 # VCMI replica sizing choices for bin/secgm size vcmi
 # sgm_vcmi holds the OTAs' input wells below their sources by a forward bias that stays

@@ -68,9 +68,12 @@ proc scaled {devs s path {mirror_l {}}} {
     set lines [list "* sgm_ota1 scaled by [format %g $s] for design/ota1_tradeoff.tcl" \
         ".subckt sgm_ota1 INP INN OUT IBIAS VDD VSS"]
     dict for {name d} $devs {
-        set nodes [dict get $::secgm::ota::ota1 $name nodes]
+        set nodes [dict get $::secgm::ota::topology $name nodes]
         if {$name in {XMN1 XMN2} && $mirror_l ne ""} {dict set d l $mirror_l}
-        if {[dict get $d type] eq "c"} {
+        if {[dict get $d type] eq "r"} {
+            # The nulling resistor keeps its length; the sweep scales the currents only
+            lappend lines "$name [join $nodes] [dict get $d model] l=[format %.6g [dict get $d l]]"
+        } elseif {[dict get $d type] eq "c"} {
             dict set d w [expr {[dict get $d w] * sqrt($s)}]
             dict set d l [expr {[dict get $d l] * sqrt($s)}]
             lappend lines "$name [join $nodes] [dict get $d model] w=[format %.6g [dict get $d w]] l=[format %.6g [dict get $d l]] m=[dict get $d m]"

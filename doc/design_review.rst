@@ -401,15 +401,15 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        ext2spice, which gives a dummy whose drain and source are one node a terminal with
        no area of its own, and fills it with the whole node's area (95.12 um2, 703.56 um:
        the TAIL diffusion of all four wells and of XMT) on the first such device it writes
-       (doc/sgm_ota1_layout.md, "The input wells' diffusion"). The mend, poly dummies on
-       field oxide and the sizer's junction geometry counting the drawn strips, is drawn
-       and passes DRC and LVS, with each well's extracted area equal to the layout's
-       (34.8 um2 and 257.4 um an input) and 0.31 nA at ss_hot; it is held back because the
-       extracted phase margin at ff_hot then falls to 59.24 deg (OTA1) and 59.67 deg
-       (OTA2), which the wrong area had propped up.
-     - ``make check-wells`` (``bin/secgm wells``, ``tests/wells.test``) and ``make
-       wells-layout`` (``layout/wells.py``) are built and fail on the drawn cells as they
-       are; CI runs make check-wells once the mend lands (``secgm:input-wells``).
+       (doc/sgm_ota1_layout.md, "The input wells' diffusion"). The pair's dummies are now
+       poly on field oxide, and the sizer's junction geometry counts the drawn strips, so
+       layout, extraction and sized netlist agree (34.80 um2 and 257.4 um an input in
+       sgm_ota1). The true input capacitance took the extracted phase margin at ff_hot
+       under 60 deg, so both OTAs now carry a nulling resistor (res_xhigh_po_0p35) in
+       series with Cc and were sized again (doc/ota1-sizing.md, "The nulling resistor").
+     - ``make check-wells`` (``bin/secgm wells``, ``tests/wells.test``) in CI after the
+       sign-off, and ``make wells-layout`` (``layout/wells.py``) for the drawn layers; the
+       extracted input current at every corner in ``secgm:ota1-input-current``.
    * - R32
      - VCMI's flicker reaches the input through the wells at the hot corners (INN's junction
        current moves 117 pA/mV at ss_hot, so g_j = 0.91; .noise of the extracted sgm_vcmi

@@ -64,6 +64,10 @@ namespace eval ::sgm::lay {
         mim_via2_sp     100  \
         mim_m3_other_sp 1340 \
         mim_via3_sp     80   \
+        res_w           350  \
+        res_head        2160 \
+        res_l_extra     160  \
+        res_clear       1500 \
     ]
     # sd_len         source/drain strip between gates or at an end
     #                0.06 + 0.17 + 0.06 (licon.11, diff/tap)
@@ -96,6 +100,12 @@ namespace eval ::sgm::lay {
     # mim_cc_in      mimcc inset in capm (capm.4)
     # mim_via2_sp    via2 to capm (capm.8)
     # mim_m3_other_sp capm to other metal3 (capm.11)
+    # res_w          width of the res_xhigh_po_0p35 body (its model's fixed width)
+    # res_head       its xpc contact heads, past the body at each end (Magic's rule after
+    #                licon.1c and li.5)
+    # res_l_extra    what Magic's extraction adds to the drawn body for the model's l
+    # res_clear      room round the resistor, for its implants (URPM grows to 1.27 um)
+    #                and their spaces to poly, diffusion and N+ (rpm.3, poly.9)
 
     variable types [dict create \
         pfet   {diff pdiff cont pdc gate pfet}    \
@@ -362,12 +372,16 @@ proc ::sgm::lay::spread_units {devs} {
 
 # Draw a diffusion island of fingers
 # The origin is the lower-left corner of the diffusion. gateside maps a gate net to top or
-# bottom for its contacts, and dummies take the top. The shape adds these keys:
+# bottom for its contacts, and dummies take the top. dummies says how the end dummies are
+# drawn: diff, a gate over the island's diffusion with its outer strip, all on the end
+# node's net; poly, a poly line on field oxide a poly-to-diffusion space beyond the last
+# strip, with no diffusion, its pad on dummynet's gate bus. The input pair uses poly, so
+# its wells hold no diffusion but that of its own fingers. The shape adds these keys:
 #   stubs  {net xc y0 y1 dummy}, met1 source/drain stubs that row_draw carries to tracks
 #   pads   {net xc y side}, gate met1 pads that take a via1 to the gate bus
 #   clear  the box a guard ring must stay outside of
 proc ::sgm::lay::island_defaults {} {
-    return [dict create nodes {} gates {} w 4000 l 1000 type pfet gateside {}]
+    return [dict create nodes {} gates {} w 4000 l 1000 type pfet gateside {} dummies diff dummynet ""]
 }
 
 proc ::sgm::lay::island_draw {params} {
@@ -403,16 +417,41 @@ proc ::sgm::lay::island_draw {params} {
     if {$w < $c + 2 * $ds} {error "finger width [expr {$w/1000.0}] um is under one contact"}
     set k [llength $gates]
     if {[llength $nodes] != $k + 1} {error "island: [llength $nodes] nodes for $k gates"}
+    set polydummy [expr {[dict get $p dummies] eq "poly"}]
+    if {[dict get $p dummies] ni {diff poly}} {error "island: dummies is diff or poly, not [dict get $p dummies]"}
+    if {$polydummy} {
+        if {$k < 3 || [lindex $gates 0 1] ne "" || [lindex $gates end 1] ne ""} {
+            error "island: poly dummies need a dummy at each end and a device between"
+        }
+        if {[dict get $p dummynet] eq ""} {error "island: poly dummies need dummynet, the net of their gate bus"}
+    }
 
     # Draw the diffusion
+    # With poly dummies the diffusion runs from the first device's outer strip to the last
+    # device's, and each dummy moves out by the poly-to-diffusion space.
     set pitch [expr {$sd + $l}]
     set X [expr {($k + 1) * $sd + $k * $l}]
+    set pds [rule poly_diff_sp]
     set rects {}
-    lappend rects [rect $diff 0 0 $X $w]
+    if {$polydummy} {
+        lappend rects [rect $diff $pitch 0 [expr {$X - $pitch}] $w]
+        set first 1
+        set last [expr {$k - 1}]
+    } else {
+        lappend rects [rect $diff 0 0 $X $w]
+        set first 0
+        set last $k
+    }
 
     # Draw source/drain contacts and stubs
+    # stubs keeps one entry per node, so that entry i is node i; a node with no diffusion
+    # (the outer node of a poly dummy) has a stub with none set, which nothing draws.
     set stubs {}
     for {set i 0} {$i <= $k} {incr i} {
+        if {$i < $first || $i > $last} {
+            lappend stubs [dict create net [lindex $nodes $i] xc 0 y0 0 y1 0 dummy 1 none 1]
+            continue
+        }
         set x0 [expr {$i * $pitch + $cg}]
         set x1 [expr {$x0 + $c}]
         lappend rects [rect $cont $x0 $ds $x1 [expr {$w - $ds}]]
@@ -433,10 +472,15 @@ proc ::sgm::lay::island_draw {params} {
     for {set j 0} {$j < $k} {incr j} {
         lassign [lindex $gates $j] gnet gdev
         set gx0 [expr {($j + 1) * $sd + $j * $l}]
+        set poly_only [expr {$polydummy && ($j == 0 || $j == $k - 1)}]
+        if {$poly_only} {
+            set gx0 [expr {$j == 0 ? $gx0 - $pds : $gx0 + $pds}]
+            set gnet [dict get $p dummynet]
+        }
         set gx1 [expr {$gx0 + $l}]
         set gc [expr {($gx0 + $gx1) / 2}]
         set side top
-        if {$gdev ne "" && [dict exists $p gateside $gnet]} {set side [dict get $p gateside $gnet]}
+        if {($gdev ne "" || $poly_only) && [dict exists $p gateside $gnet]} {set side [dict get $p gateside $gnet]}
         if {$side eq "top"} {
             set has_top 1
             set yg [expr {$w + $pcc}]
@@ -453,6 +497,13 @@ proc ::sgm::lay::island_draw {params} {
         lappend rects [rect li $gx0 $yc0 $gx1 $yc1]
         lappend rects [rect mcon [expr {$gx0 + $inset + $mx}] $yc0 [expr {$gx1 - $inset - $mx}] $yc1]
         lappend rects [rect m1 [expr {$gx0 + $inset}] [expr {$yc0 - $my}] [expr {$gx1 - $inset}] [expr {$yc1 + $my}]]
+        if {$poly_only} {
+            # A poly line over field: poly where the gate would be, and a pad on the bus
+            lappend rects [rect poly $gx0 [expr {-$ge}] $gx1 [expr {$w + $ge}]]
+            lappend marks [list dummy [list $gx0 0 $gx1 $w]]
+            lappend pads [dict create net $gnet xc $gc y $yg side $side]
+            continue
+        }
         lappend rects [rect $gtype $gx0 0 $gx1 $w]
         if {$gdev eq ""} {
             lappend marks [list dummy [list $gx0 0 $gx1 $w]]
@@ -478,6 +529,7 @@ proc ::sgm::lay::island_draw {params} {
 
     # Draw the met1 stubs
     foreach s $stubs {
+        if {[dict exists $s none]} continue
         set xc [dict get $s xc]
         lappend rects [rect m1 [expr {$xc - $c/2 - $mx}] [dict get $s y0] [expr {$xc + $c/2 + $mx}] [dict get $s y1]]
     }
@@ -494,7 +546,14 @@ proc ::sgm::lay::island_draw {params} {
     if {$has_bot} {
         set bot [expr {min($bot, -$pcc - $c/2 - $pad)}]
     }
-    set clear [list [expr {-$dt}] [ongrid $bot] [expr {$X + $dt}] [ongrid $top]]
+    set left [expr {-$dt}]
+    set right [expr {$X + $dt}]
+    if {$polydummy} {
+        # Keep the dummies' poly and pads as far from a ring as the gate pads are
+        set left [expr {min($pitch - $dt, $sd - $pds - $pad)}]
+        set right [expr {$X - $left}]
+    }
+    set clear [list [ongrid $left] [ongrid $bot] [ongrid $right] [ongrid $top]]
     return [dict create rects $rects stubs $stubs pads $pads clear $clear box $clear marks $marks \
         w $w width $X]
 }
@@ -847,6 +906,9 @@ proc ::sgm::lay::_segment {dev name fingers subnet} {
     dict set isl l [dict get $dev l]
     dict set isl type [dict get $dev type]
     dict set isl gateside [dict create $g top]
+    # Poly dummies keep the input well free of diffusion that no sized finger owns
+    dict set isl dummies poly
+    dict set isl dummynet $g
     set blk [block_draw [dict create kind bulkpair island $isl wellnet [dict get $dev b] \
         subnet $subnet ringtap bottom subtap side]]
     dict lappend blk marks [list "$name x$fingers, well [dict get $dev b]" [dict get $blk box]]
@@ -1305,14 +1367,20 @@ proc ::sgm::lay::read_cell {cell} {
 # Sort a cell's devices by what they are, not by name
 # Returns a dict of caps (the MIM capacitors, name to device), and of sources (pfets whose
 # bulk is their source), bulk (pfets whose bulk is not their source, the bulk-driven ones)
-# and nfets, each name to the numbers of mos_of, in the netlist's order.
+# and nfets, each name to the numbers of mos_of, and res (the poly resistors, name to the
+# numbers of res_of), in the netlist's order.
 proc ::sgm::lay::sort_devices {sch} {
-    set out [dict create caps {} sources {} bulk {} nfets {}]
+    set out [dict create caps {} sources {} bulk {} nfets {} res {}]
     foreach name [dict get $sch order] {
         set dev [dict get $sch devices $name]
         set model [dict get $dev model]
         if {[string match *cap_mim_m3_1* $model]} {
             dict lappend out caps $name $dev
+            continue
+        }
+        if {[string match *res_* $model]} {
+            if {[catch {res_of $dev} r]} {error "$name: $r"}
+            dict lappend out res $name $r
             continue
         }
         if {[catch {mos_of $dev} m]} {error "$name: $m"}
@@ -1325,6 +1393,57 @@ proc ::sgm::lay::sort_devices {sch} {
         }
     }
     return $out
+}
+
+# Convert a resistor to numbers
+# The dict returned holds the nets of its two ends r0 and r1, its body net b, and the drawn
+# body's length in nm: the model's l less what the extraction adds.
+proc ::sgm::lay::res_of {dev} {
+    set p [dict get $dev params]
+    if {[dict get $dev model] ne "sky130_fd_pr__res_xhigh_po_0p35"} {
+        error "resistor model [dict get $dev model] is not drawn (sky130_fd_pr__res_xhigh_po_0p35 only)"
+    }
+    if {[dict exists $p m] && [::secgm::spice::value [dict get $p m]] != 1} {error "a resistor with m > 1 is not drawn"}
+    foreach key [dict keys $p] {
+        if {$key ni {l m}} {error "resistor parameter $key is not drawn (l and m only)"}
+    }
+    if {![dict exists $p l]} {error "the resistor gives no l"}
+    if {[llength [dict get $dev nodes]] != 3} {error "the resistor has [llength [dict get $dev nodes]] nodes, not r0 r1 b"}
+    lassign [dict get $dev nodes] r0 r1 b
+    set body [expr {[nm [::secgm::spice::value [dict get $p l]]] - [rule res_l_extra]}]
+    if {$body < 500} {error "resistor l=[dict get $p l] draws a body under 0.5 um"}
+    return [dict create r0 $r0 r1 $r1 b $b body $body]
+}
+
+# Draw a poly resistor as a row of its own
+# The res_xhigh_po_0p35 body runs along x between two xpc heads, each with an mcon and a
+# met1 stub that row_draw carries to a metal2 track below the row, one for each end's net.
+# The row's core keeps res_clear round the resistor. The shape has the keys of a group.
+proc ::sgm::lay::resrow_draw {res} {
+    set w [rule res_w]
+    set h [rule res_head]
+    set body [dict get $res body]
+    set c [rule cont]
+    set mx [rule mcon_m1_x]
+    set my [rule mcon_m1_y]
+    set rects {}
+    set stubs {}
+    lappend rects [rect uhrpoly $h 0 [expr {$h + $body}] $w]
+    foreach x0 [list 0 [expr {$h + $body}]] net [list [dict get $res r0] [dict get $res r1]] {
+        set x1 [expr {$x0 + $h}]
+        lappend rects [rect xpc $x0 0 $x1 $w] [rect li $x0 0 $x1 $w]
+        set xc [ongrid [expr {($x0 + $x1) / 2}]]
+        set yc [expr {$w / 2}]
+        lappend rects [rect mcon [expr {$xc - $c/2}] [expr {$yc - $c/2}] [expr {$xc + $c/2}] [expr {$yc + $c/2}]]
+        lappend stubs [dict create net $net xc $xc y0 [expr {$yc - $c/2 - $my}] y1 [expr {$yc + $c/2 + $my}] dummy 0]
+    }
+    set box [grow_box [list 0 0 [expr {2 * $h + $body}] $w] [rule res_clear]]
+    set blk [dict create rects $rects stubs $stubs pads {} sidepads {} box $box \
+        marks [list [list "nulling resistor, l [um [expr {$body + [rule res_l_extra]}]]" [list 0 0 [expr {2 * $h + $body}] $w]]]]
+    set row [row_draw [dict create blocks [list $blk] bottom [list [dict get $res r0] [dict get $res r1]]]]
+    lassign [dict get $row core] cx0 cy0 cx1 cy1
+    return [dict create rects [dict get $row rects] ends [dict get $row ends] box [dict get $row box] \
+        marks [dict get $row marks] corebot $cy0 coretop $cy1]
 }
 
 # Convert a MIM capacitor to numbers

@@ -6,7 +6,8 @@ namespace eval ::sgm::ota {
 
 # Draw a two-stage bulk-driven OTA from its schematic
 # The cell's .subckt gives every device, size and net, so sgm_ota1 and sgm_ota2 share
-# this generator. The floorplan from bottom to top is the nfet arrays, each in a p+ ring
+# this generator. The floorplan from bottom to top is the nulling resistor where the cell
+# has one, in a row of its own, the nfet arrays, each in a p+ ring
 # to VSS, the 2x2 common-centroid pair, then the current-source rows in VDD n-wells with
 # n+ rings, with the MIM over them. Rows carry their nets on horizontal metal2 tracks to
 # vertical metal1 trunks in a channel at each side. The result is the plan for write_cell.
@@ -22,14 +23,16 @@ proc ::sgm::ota::draw {cell} {
     set sources [dict get $sorted sources]
     set nfets [dict get $sorted nfets]
     set caps [dict get $sorted caps]
+    set res [dict get $sorted res]
     if {[llength $pair] != 4} {error "expected two bulk-driven input devices, found [expr {[llength $pair]/2}]"}
     if {![llength $sources]} {error "no current-source pfet, whose bulk is its source"}
     if {![llength $nfets]} {error "no nfet"}
     if {[llength $caps] > 2} {error "one MIM capacitor expected"}
+    if {[llength $res] > 2} {error "one nulling resistor at most"}
     lassign $pair aname a bname b
     set vdd [dict get [lindex $sources 1] b]
     set vss [dict get [lindex $nfets 1] b]
-    puts "$cell: pair $aname/$bname, sources [dict keys $sources], nfets [dict keys $nfets], vdd $vdd vss $vss"
+    puts "$cell: pair $aname/$bname, sources [dict keys $sources], nfets [dict keys $nfets], resistors [dict keys $res], vdd $vdd vss $vss"
 
     # Draw the pair
     set pairshape [ccpair_draw [dict create a $a b $b aname $aname bname $bname subnet $vss]]
@@ -62,8 +65,17 @@ proc ::sgm::ota::draw {cell} {
         lappend nshapes [mosarray_draw [dict create devs $group kind pwell ringnet $vss gateside $nside]]
     }
 
+    # Draw the nulling resistor in a row of its own, below the nfets
+    # Its body is on the substrate, so it must be the substrate's net.
+    set rshapes {}
+    if {[llength $res]} {
+        set r [lindex $res 1]
+        if {[dict get $r b] ne $vss} {error "the resistor's body is on [dict get $r b], not the substrate net $vss"}
+        lappend rshapes [resrow_draw $r]
+    }
+
     # Choose the row count for the smallest cell
-    set parts [dict create sources $sources vdd $vdd vss $vss nshapes $nshapes pairshape $pairshape \
+    set parts [dict create sources $sources vdd $vdd vss $vss nshapes [concat $rshapes $nshapes] pairshape $pairshape \
         caps $caps a $a b $b]
     set best ""
     set total 0

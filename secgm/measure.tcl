@@ -57,9 +57,18 @@ proc ::secgm::measure::deck {bench devs band ctx} {
 
     # Put the analysis's own levels in place of the bench's includes
     set out [levels $out $ctx $bench]
+
+    # Measure the nulling resistor alone
+    # A copy of it with 1 mV across gives its resistance at the corner's model and
+    # temperature; the cell's own one carries no current at the operating point.
+    if {[dict exists $devs XRZ]} {
+        set rz [dict get $devs XRZ]
+        lappend out "vrzt rzt 0 1m" "xrzt rzt 0 0 [dict get $rz model] l=[format %g [dict get $rz l]] mult=[dict get $rz m]"
+    }
     lappend out .control "set sqrnoise" op
+    if {[dict exists $devs XRZ]} {lappend out "let rzval = -1m/i(vrzt)" "echo \"rz = \$&rzval\""}
     dict for {name d} $devs {
-        if {[dict get $d type] eq "c"} continue
+        if {[dict get $d type] in {c r}} continue
         set at "@m.xdut.[string tolower $name].m[dict get $d model]"
         foreach q {id gm gmbs gds vgs vds vbs} {
             lappend out "echo \"dev [string tolower $name] $q = \$&$at\[$q\]\""
@@ -76,7 +85,7 @@ proc ::secgm::measure::deck {bench devs band ctx} {
     lassign $white_band f1 f2
     lappend out "noise v(out) vin dec 10 $f1 $f2 1" "setplot noise1" \
         "wrdata noise_white.txt inoise_spectrum onoise_spectrum [join [lmap {name d} $devs {
-            expr {[dict get $d type] eq "c" ? [continue] : "onoise.m.xdut.[string tolower $name].m[dict get $d model]"}
+            expr {[dict get $d type] in {c r} ? [continue] : "onoise.m.xdut.[string tolower $name].m[dict get $d model]"}
         }]]" \
         "noise v(out) vin dec 20 [lindex $band 0] [lindex $band 1] 1" \
         "print all" .endc .end
@@ -84,7 +93,8 @@ proc ::secgm::measure::deck {bench devs band ctx} {
 }
 
 # Read the measurement run's output
-# Every device's seven figures and every node must be there as numbers, OUT within 10 mV
+# Every device's seven figures and every node must be there as numbers (and the nulling
+# resistor's resistance where the cell has one), OUT within 10 mV
 # of VCM, and the band's noise run must give a total above 0 and each device's share. Returns a dict of
 # ops, nodes, inband (V2), device shares of it, and the white spectrum's rows.
 proc ::secgm::measure::parse {log devs white vcm} {
@@ -98,6 +108,8 @@ proc ::secgm::measure::parse {log devs white vcm} {
             dict set ops [string toupper $name] $q [::secgm::check::number "ngspice's $q of [string toupper $name]" [string trim $v]]
         } elseif {[regexp {^input (\w+) = (.*)$} $line -> name v]} {
             dict set inputs [string toupper $name] [::secgm::check::number "ngspice's current into $name" [string trim $v]]
+        } elseif {[regexp {^rz = (.*)$} $line -> v]} {
+            set rz [::secgm::check::number "ngspice's nulling resistor" [string trim $v] -above 0]
         } elseif {[regexp {^node (\w+) = (.*)$} $line -> name v]} {
             dict set nodes [string toupper $name] [::secgm::check::number "ngspice's v($name)" [string trim $v]]
         } elseif {[regexp {^inoise_total(?:\.m\.xdut\.(\w+)\.m(sky130_fd_pr__\w+))? = (\S+)$} $line -> name model v]} {
@@ -106,7 +118,7 @@ proc ::secgm::measure::parse {log devs white vcm} {
         }
     }
     dict for {name d} $devs {
-        if {[dict get $d type] eq "c"} continue
+        if {[dict get $d type] in {c r}} continue
         foreach q [concat {id gm gmbs gds vgs vds vbs cdd capbd} [expr {$name in {XMP1 XMP2} ? {cbb capbs} : {}}]] {
             if {![dict exists $ops $name $q]} {
                 return -code error -errorcode {SECGM MEASURE PARSE} "ngspice printed no $q of $name"
@@ -139,7 +151,14 @@ proc ::secgm::measure::parse {log devs white vcm} {
         return -code error -errorcode {SECGM MEASURE SERVO} "ngspice holds OUT at [dict get $nodes OUT] V, not VCM [format %g $vcm] V: the servo lost it"
     }
     set iin [expr {max(abs([dict get $inputs INN]), abs([dict get $inputs INP]))}]
-    return [dict create ops $ops nodes $nodes inband $inband iin $iin white [whiteread $white $devs]]
+    set out [dict create ops $ops nodes $nodes inband $inband iin $iin white [whiteread $white $devs]]
+    if {[dict exists $devs XRZ]} {
+        if {![info exists rz]} {
+            return -code error -errorcode {SECGM MEASURE PARSE} "ngspice printed no resistance of the nulling resistor"
+        }
+        dict set out rz $rz
+    }
+    return $out
 }
 
 # Read the white band's spectra written by wrdata
@@ -151,7 +170,7 @@ proc ::secgm::measure::whiteread {path devs} {
     if {![file readable $path]} {
         return -code error -errorcode {SECGM MEASURE PARSE} "ngspice wrote no noise spectrum $path"
     }
-    set names [lmap {name d} $devs {expr {[dict get $d type] eq "c" ? [continue] : $name}}]
+    set names [lmap {name d} $devs {expr {[dict get $d type] in {c r} ? [continue] : $name}}]
     set fh [open $path]
     set rows {}
     set n 0
@@ -247,7 +266,7 @@ proc ::secgm::measure::kick_parse {log} {
     return [dict create static [dict get $out vbs_fwd_static_v] peak [dict get $out vbs_fwd_peak_v]]
 }
 
-# Give the capacitances the tables lack from ngspice's operating point (F)
+# Give the capacitances the tables lack from ngspice's operating point (F), and Rz (ohm)
 # The tables hold cgg only. inn is XMP1's bulk capacitance cbb with its junction
 # capacitances capbs and capbd; n0 and n1 are the drain capacitance cdd and drain junction
 # capbd of the pair device and the mirror device on that node. All of it counts to AC
@@ -273,6 +292,7 @@ proc ::secgm::measure::parasitics {meas} {
         set ff [expr {$ff + 0.5 * abs([dict get $ops $d capbd])}]
     }
     dict set out ff $ff
+    if {[dict exists $meas rz]} {dict set out rz [dict get $meas rz]}
     return $out
 }
 

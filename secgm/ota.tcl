@@ -6,7 +6,10 @@ namespace eval ::secgm::ota {
     variable pi [expr {acos(-1)}]
 
     # The two-stage Miller OTA with a bulk-driven pair
-    # Nodes are drain, gate, source and bulk, or the capacitor's two plates, top first.
+    # Nodes are drain, gate, source and bulk, the capacitor's two plates, top first, or the
+    # resistor's two ends and its body. The nulling resistor XRZ between N1 and the Miller
+    # capacitor's top plate NZ moves the Miller zero out of the right half-plane; a cell
+    # without it (optional, as the first cuts were drawn) has NZ joined to N1.
     variable topology {
         XMB  {nodes {IBIAS IBIAS VDD VDD} type p role {bias diode}}
         XMT  {nodes {TAIL IBIAS VDD VDD} type p role tail}
@@ -16,7 +19,8 @@ namespace eval ::secgm::ota {
         XMN2 {nodes {N1 N0 VSS VSS} type n role mirror}
         XMN3 {nodes {OUT N1 VSS VSS} type n role {second stage}}
         XMP3 {nodes {OUT IBIAS VDD VDD} type p role {second-stage load}}
-        XCC  {nodes {N1 OUT} type c role {Miller capacitor}}
+        XRZ  {nodes {N1 NZ VSS} type r role {nulling resistor} optional {NZ N1}}
+        XCC  {nodes {NZ OUT} type c role {Miller capacitor}}
     }
     variable ports {INP INN OUT IBIAS VDD VSS}
     variable models {
@@ -24,6 +28,7 @@ namespace eval ::secgm::ota {
         sky130_fd_pr__nfet_01v8     {type n device nfet_01v8}
         sky130_fd_pr__nfet_01v8_lvt {type n device nfet_01v8_lvt}
         sky130_fd_pr__cap_mim_m3_1  {type c device cap_mim_m3_1}
+        sky130_fd_pr__res_xhigh_po_0p35 {type r device res_xhigh_po_0p35 w 0.35}
     }
 
     # Frequencies of the open-loop and loop sweeps (Hz)
@@ -56,9 +61,11 @@ proc ::secgm::ota::devices {path {cell sgm_ota1}} {
 
 # Read a cell against a topology
 # TOPOLOGY maps each device to its nodes, type and role. The devices named in JUNCTIONS may
-# also give as, ad, ps and pd; the rest give w, l and m only. CODE is the error code and
-# WHAT names the analysis in a refusal. Returns a dict of device name (upper case) to
-# model, device, type, role, w, l and m.
+# also give as, ad, ps and pd; the rest give w, l and m only, and a resistor l and m (its
+# model fixes w). A device with optional {FROM TO} may be left out, and then every node
+# FROM of the others reads TO. CODE is the error code and WHAT names the analysis in a
+# refusal. Returns a dict of device name (upper case) to model, device, type, role, w, l
+# and m.
 proc ::secgm::ota::read_topology {path cell ports topology junctions code what} {
     variable models
     set sch [::secgm::spice::subckt $path $cell]
@@ -71,10 +78,18 @@ proc ::secgm::ota::read_topology {path cell ports topology junctions code what} 
         dict set found [string toupper $name] $d
     }
     set out [dict create]
+    set joined {}
     dict for {name want} $topology {
+        if {[dict exists $want optional] && ![dict exists $found $name]} {
+            lappend joined {*}[dict get $want optional]
+        }
+    }
+    dict for {name want} $topology {
+        if {[dict exists $want optional] && ![dict exists $found $name]} continue
         if {![dict exists $found $name]} {
             return -code error -errorcode $code "$path: $cell has no device $name ([dict get $want role])"
         }
+        dict set want nodes [string map $joined [dict get $want nodes]]
         set d [dict get $found $name]
         set nodes [lmap n [dict get $d nodes] {string toupper $n}]
         if {$nodes ne [dict get $want nodes]} {
@@ -85,14 +100,15 @@ proc ::secgm::ota::read_topology {path cell ports topology junctions code what} 
             return -code error -errorcode $code "$path: $name ([dict get $want role]) is a $model, which $what does not take there"
         }
         set params [dict get $d params]
-        set allowed [expr {$name in $junctions ? {w l m as ad ps pd} : {w l m}}]
+        set allowed [expr {$name in $junctions ? {w l m as ad ps pd} : ([dict get $want type] eq "r" ? {l m} : {w l m})}]
         foreach key [dict keys $params] {
             if {$key ni $allowed} {
                 return -code error -errorcode $code "$path: $name gives $key, which $what does not take into account ([join [lrange $allowed 0 end-1] {, }] and [lindex $allowed end] only)"
             }
         }
         set entry [dict create model $model device [dict get $models $model device] type [dict get $want type] role [dict get $want role]]
-        foreach key {w l m} {
+        if {[dict exists $models $model w]} {dict set entry w [dict get $models $model w]}
+        foreach key [expr {[dict exists $entry w] ? {l m} : {w l m}}] {
             if {[dict exists $params $key]} {
                 dict set entry $key [::secgm::spice::value [dict get $params $key]]
             } elseif {$key eq "m"} {
@@ -315,32 +331,38 @@ proc ::secgm::ota::csub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr
 # and OUT the load. The mirror adds a pole-zero pair at gm/C of N0 and twice that. PAR
 # holds the capacitances that the tables lack (F), from ngspice's operating point: inn,
 # the input pair's on INN, which the loop figures add to INN's load, and n0 and n1, the
-# drain capacitances on N0 and N1.
+# drain capacitances on N0 and N1; and rz, the nulling resistor at the corner (ohm, 0 for
+# a cell without one).
 proc ::secgm::ota::model {ss cc {par {}}} {
-    set par [dict merge {inn 0.0 n0 0.0 n1 0.0 ff 0.0} $par]
+    set par [dict merge {inn 0.0 n0 0.0 n1 0.0 ff 0.0 rz 0.0} $par]
     set gm1 [expr {0.5 * ([dict get $ss XMP1 gmb] + [dict get $ss XMP2 gmb])}]
     return [dict create gm1 $gm1 cin [dict get $par inn] cff [dict get $par ff] \
         g1 [expr {[dict get $ss XMP2 gds] + [dict get $ss XMN2 gds]}] \
         c1 [expr {[dict get $ss XMN3 cgg] + [dict get $par n1]}] \
         gm2 [dict get $ss XMN3 gm] \
         g2 [expr {[dict get $ss XMN3 gds] + [dict get $ss XMP3 gds]}] \
-        cc $cc \
+        cc $cc rz [dict get $par rz] \
         wm [expr {[dict get $ss XMN1 gm] / ([dict get $ss XMN1 cgg] + [dict get $ss XMN2 cgg] + [dict get $par n0])}]]
 }
 
 # Give the open-loop gain from INP to OUT at F (Hz) with C2 (F) on OUT, as {re im}
-# Two nodes, N1 and OUT, joined by Cc, with the mirror's pole-zero pair in front. The
-# input also feeds N1 forward through cff (the pair's drain junction), which the first
-# stage's current takes away from. The sign is taken so that the gain at DC is positive.
-# M is a model from secgm::ota::model, every key given.
+# Two nodes, N1 and OUT, joined by Cc in series with Rz (0 when the model gives none), with
+# the mirror's pole-zero pair in front. The input also feeds N1 forward through cff (the
+# pair's drain junction), which the first stage's current takes away from. The sign is
+# taken so that the gain at DC is positive. M is a model from secgm::ota::model, every key
+# given but rz.
 proc ::secgm::ota::response {m c2 f} {
     variable pi
+    set rz 0.0
     dict with m {}
     set s [list 0.0 [expr {2 * $pi * $f}]]
     set mirror [cdiv [cadd {1.0 0.0} [cmul $s [list [expr {0.5 / $wm}] 0.0]]] [cadd {1.0 0.0} [cmul $s [list [expr {1.0 / $wm}] 0.0]]]]
-    set d2 [cadd [list $g2 0.0] [cmul $s [list [expr {$c2 + $cc}] 0.0]]]
-    set n2 [csub [cmul $s [list $cc 0.0]] [list $gm2 0.0]]
-    set y11 [csub [cadd [list $g1 0.0] [cmul $s [list [expr {$c1 + $cc}] 0.0]]] [cdiv [cmul [cmul $s [list $cc 0.0]] $n2] $d2]]
+    # Cc in series with the nulling resistor Rz: yc = s Cc / (1 + s Cc Rz)
+    set scc [cmul $s [list $cc 0.0]]
+    set yc [cdiv $scc [cadd {1.0 0.0} [cmul $scc [list $rz 0.0]]]]
+    set d2 [cadd [list $g2 0.0] [cadd [cmul $s [list $c2 0.0]] $yc]]
+    set n2 [csub $yc [list $gm2 0.0]]
+    set y11 [csub [cadd [list $g1 0.0] [cadd [cmul $s [list $c1 0.0]] $yc]] [cdiv [cmul $yc $n2] $d2]]
     set v1 [cdiv [csub [cmul [list $gm1 0.0] $mirror] [cmul $s [list $cff 0.0]]] $y11]
     set v2 [cmul $v1 [cdiv $n2 $d2]]
     return [list [expr {-[lindex $v2 0]}] [expr {-[lindex $v2 1]}]]

@@ -6,13 +6,14 @@ namespace eval ::secgm::size {
     variable pi [expr {acos(-1)}]
 
     # Junction geometry of the input pair's fingers (um)
-    # sd_len is layout/lib.tcl's source and drain length between gates. The layout gives each
-    # finger half a diffusion on either side of its gate (w sd_len / 2 of area, w + sd_len of
-    # perimeter); a pair finger's source side counts one and a half of these, because the
-    # island's outer diffusions and the dummies' sides are on the common source (the INP
-    # device of the first cut's extraction: 10.44 um2 of TAIL diffusion over 12 fingers).
+    # sd_len is layout/lib.tcl's source and drain length between gates. The layout splits a
+    # pair device of m fingers into two segments, ceil(m/2) and floor(m/2) fingers, each one
+    # diffusion of fingers in pairs that share their drain, a single finger last when the
+    # count is odd, and poly dummies on field oxide at its ends: a segment of n fingers holds
+    # floor(n/2) + 1 source strips and ceil(n/2) drain strips, each sd_len by w. junction
+    # gives each finger its device's mean share of these strips, with each strip's whole
+    # outline (2 w + 2 sd_len, gate edges included) as perimeter, as the extraction does.
     variable sd_len 0.29
-    variable source_share 1.5
 }
 package provide secgm::size 0.1
 foreach module {check spice char lut eqn measure ota vcmi} {
@@ -22,14 +23,26 @@ foreach module {check spice char lut eqn measure ota vcmi} {
 }
 namespace eval ::secgm::size {namespace import ::secgm::ota::row}
 
-# Give the pair's as, ad, ps and pd for a finger width W (um2, um)
-proc ::secgm::size::junction {w} {
+# Give the pair's as, ad, ps and pd of a finger for a width W (um) and M fingers
+proc ::secgm::size::junction {w m} {
     variable sd_len
-    variable source_share
-    set area [expr {$w * $sd_len / 2.0}]
-    set perim [expr {$w + $sd_len}]
-    return [dict create as [expr {$source_share * $area}] ad $area \
-        ps [expr {$source_share * $perim}] pd $perim]
+    if {![string is double -strict $w] || $w <= 0} {
+        return -code error -errorcode {SECGM SIZE USAGE} "junction: finger width '$w' is not a width above 0 um"
+    }
+    if {![string is integer -strict $m] || $m < 1} {
+        return -code error -errorcode {SECGM SIZE USAGE} "junction: finger count '$m' is not a whole count of at least 1"
+    }
+    set src 0
+    set drn 0
+    foreach n [list [expr {($m + 1) / 2}] [expr {$m / 2}]] {
+        if {$n == 0} continue
+        incr src [expr {$n / 2 + 1}]
+        incr drn [expr {($n + 1) / 2}]
+    }
+    set area [expr {$w * $sd_len}]
+    set perim [expr {2.0 * ($w + $sd_len)}]
+    return [dict create as [expr {$area * $src / $m}] ad [expr {$area * $drn / $m}] \
+        ps [expr {$perim * $src / $m}] pd [expr {$perim * $drn / $m}]]
 }
 
 # Give the fingers of width W (um) that carry I (A) at a current density IDW (A/um)
@@ -53,7 +66,8 @@ proc ::secgm::size::density {ctx device l gm_id vds vsb} {
 
 # Make the cell's devices from finger counts
 # P holds bias, tail, pair, mirror, stage2 and load (fingers), cc (the Miller MIM's side,
-# um), and the design's lengths L (pair, source, mirror, stage2). Widths are the tables'.
+# um), and rz, the nulling resistor's model length (um), where the cell has one; L holds
+# the design's lengths (pair, source, mirror, stage2). Widths are the tables'.
 proc ::secgm::size::cell_devices {p l} {
     set wp [dict get $::secgm::char::devices pfet_01v8 w]
     set wn [dict get $::secgm::char::devices nfet_01v8_lvt w]
@@ -74,6 +88,11 @@ proc ::secgm::size::cell_devices {p l} {
             w $w l [dict get $l $length] m [dict get $p $key]]
     }
     set side [dict get $p cc]
+    if {[dict exists $p rz]} {
+        set model sky130_fd_pr__res_xhigh_po_0p35
+        dict set out XRZ [dict create model $model device [dict get $models $model device] type r \
+            role [dict get $topology XRZ role] w [dict get $models $model w] l [dict get $p rz] m 1]
+    }
     dict set out XCC [dict create model sky130_fd_pr__cap_mim_m3_1 device cap_mim_m3_1 type c \
         role {Miller capacitor} w $side l $side m 1]
     return $out
@@ -88,12 +107,17 @@ proc ::secgm::size::write_cell {path devs header {cell sgm_ota1}} {
     lappend lines ".subckt $cell INP INN OUT IBIAS VDD VSS"
     dict for {name d} $devs {
         set nodes [dict get $topology $name nodes]
+        if {[dict get $d type] eq "r"} {
+            # The resistor's model fixes its width
+            lappend lines "$name [join $nodes] [dict get $d model] l=[format %g [dict get $d l]]"
+            continue
+        }
         set line "$name [join $nodes] [dict get $d model] w=[format %g [dict get $d w]] l=[format %g [dict get $d l]]"
         if {[dict get $d type] eq "c"} {
             append line " m=1"
         } else {
             if {$name in {XMP1 XMP2}} {
-                dict for {k v} [junction [dict get $d w]] {append line " $k=[format %.4g $v]"}
+                dict for {k v} [junction [dict get $d w] [dict get $d m]] {append line " $k=[format %.4g $v]"}
             }
             append line " m=[dict get $d m]"
         }
@@ -123,6 +147,7 @@ proc ::secgm::size::choices {design corners {which ota1}} {
         pm_layout {number -min 0 -max 30} sigmas {number -min 0 -max 10} settle_margin {number -min 1} headroom {number -min 0}
         pair_vds {number -min 0} out_vds {number -min 0} dac_edge {number -min 0} offset_budget {number -above 0}
         stage2_max {count -min 1} pair_idw {number -above 0}
+        nulling_l {number -min 0.66 -max 100}
     }
     if {$which eq "ota2"} {lappend keys noise_share {number -above 0 -max 1}}
     foreach {key check} $keys {
@@ -442,8 +467,8 @@ proc ::secgm::size::ota {o} {
         set it [expr {$ibias * $tail / double($bias)}]
         if {$ibias + $it > [dict get $o needs idd_max]} break
         # The pair's fingers are a multiple of 4, so that each of the layout's four
-        # common-centroid segments is even and both its end dummies sit on TAIL
-        set p [dict create bias $bias tail $tail cc 20.0 \
+        # common-centroid segments is even and ends in source strips on TAIL
+        set p [dict create bias $bias tail $tail cc 20.0 rz [dict get $c nulling_l] \
             pair [fingers [expr {$it / 2}] [dict get $o idw pair] $wp 4] \
             mirror [fingers [expr {$it / 2}] [dict get $o idw mirror] $wn]]
 
@@ -513,7 +538,7 @@ proc ::secgm::size::report {sized design needs {which ota1}} {
     set c [dict get $design $which]
     set lines [list "## Devices" "" [row device role fingers "W/L (um)" "as, ad, ps, pd of a finger"] [row --- --- --- --- ---]]
     dict for {name d} $devs {
-        set j [expr {$name in {XMP1 XMP2} ? [join [lmap {k v} [junction [dict get $d w]] {format "%s %.4g" $k $v}] {, }] : ""}]
+        set j [expr {$name in {XMP1 XMP2} ? [join [lmap {k v} [junction [dict get $d w] [dict get $d m]] {format "%s %.4g" $k $v}] {, }] : ""}]
         lappend lines [row $name [dict get $d role] [dict get $d m] "[format %g [dict get $d w]]/[format %g [dict get $d l]]" $j]
     }
     set cc [lmap {name r} [dict get $sized results] {format "%s %.1f fF" $name [expr {[dict get $r cc] * 1e15}]}]

@@ -37,8 +37,9 @@ proc ::secgm::wells::param {where params key {default ""}} {
 
 # Read a cell's transistors
 # Returns a list of dicts {name model d g s b as ad ps pd m}. Every X or M line must be a
-# transistor of the kit with four nodes, or a MIM capacitor; C and R lines (the wiring) and
-# the MIM are skipped; anything else is refused with the file, the device and the cause.
+# transistor of the kit with four nodes, a MIM capacitor or a poly resistor of the kit; C
+# and R lines (the wiring), the MIM and the resistors are skipped; anything else is refused
+# with the file, the device and the cause.
 proc ::secgm::wells::devices {path cell} {
     variable mos
     variable passive
@@ -55,9 +56,9 @@ proc ::secgm::wells::devices {path cell} {
         if {[string toupper [string index $name 0]] ni {X M}} {
             return -code error -errorcode {SECGM WELLS GARBLED} "$where is no transistor, capacitor or resistor"
         }
-        if {$model in $passive} continue
+        if {$model in $passive || [string match sky130_fd_pr__res_* $model]} continue
         if {$model ni $mos} {
-            return -code error -errorcode {SECGM WELLS GARBLED} "$where: '$model' is no transistor or MIM capacitor of the kit"
+            return -code error -errorcode {SECGM WELLS GARBLED} "$where: '$model' is no transistor, MIM capacitor or poly resistor of the kit"
         }
         set nodes [dict get $dev nodes]
         if {[llength $nodes] != 4} {

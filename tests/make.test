@@ -157,6 +157,23 @@ test layout-w-tiny "a width under 1 nm fails make layout, never drawn as metres"
         [glob -nocomplain -directory [file join $dir build mag] *]
 } -result {fails {one line} {}}
 
+test layout-res-model "a nulling resistor of a model the generator does not draw fails make layout in one line" -body {
+    set dir [tree resmodel]
+    file copy -force [file join $cases sgm_ota1_res_model.spice] [file join $dir cells sgm_ota1.spice]
+    stale_layout $dir
+    set r [make_in $dir $pdk layout]
+    list {*}[refused $r "sgm_ota1: XRZ: resistor model sky130_fd_pr__res_high_po_0p35 is not drawn (sky130_fd_pr__res_xhigh_po_0p35 only)"] \
+        [glob -nocomplain -directory [file join $dir build mag] *]
+} -result {fails {one line} {}}
+test layout-res-short "a nulling resistor too short to draw fails make layout in one line" -body {
+    set dir [tree resshort]
+    file copy -force [file join $cases sgm_ota1_res_short.spice] [file join $dir cells sgm_ota1.spice]
+    stale_layout $dir
+    set r [make_in $dir $pdk layout]
+    list {*}[refused $r "sgm_ota1: XRZ: resistor l=0.6 draws a body under 0.5 um"] \
+        [glob -nocomplain -directory [file join $dir build mag] *]
+} -result {fails {one line} {}}
+
 # Draw every cell
 test layout-all "make layout draws sgm_ota1, sgm_ota2 and sgm_vcmi with their ports and marks" -body {
     set dir [tree all]

@@ -64,6 +64,25 @@ test parse-no-noise "output without the band's noise fails" -body {
     set text [join [lsearch -all -inline -not -regexp [split [viewFile [file join $cases ota1_op.out]] \n] {^inoise_total =}] \n]
     failure {::secgm::measure::parse $text $devs [file join $cases ota1_white.txt] 0.6}
 } -result {{SECGM MEASURE PARSE} {ngspice printed no in-band noise total}}
+# The nulling resistor's resistance
+# A cell with XRZ needs ngspice's 'rz =' line: it is read as the model's resistance, and a
+# run that printed none, or printed 0, fails.
+set ndevs [::secgm::ota::devices [file join $cases sgm_ota1_nulling.spice]]
+test parse-rz "the nulling resistor's resistance is read and handed to the model's parasitics" -body {
+    set m [::secgm::measure::parse "[viewFile [file join $cases ota1_op.out]]\nrz = 28612.5" $ndevs [file join $cases ota1_white.txt] 0.6]
+    list [dict get $m rz] [dict get [::secgm::measure::parasitics $m] rz]
+} -result {28612.5 28612.5}
+test parse-rz-missing "a cell with XRZ whose run printed no resistance fails" -body {
+    failure {::secgm::measure::parse [viewFile [file join $cases ota1_op.out]] $ndevs [file join $cases ota1_white.txt] 0.6}
+} -result {{SECGM MEASURE PARSE} {ngspice printed no resistance of the nulling resistor}}
+test parse-rz-zero "a resistance of 0 fails" -body {
+    failure {::secgm::measure::parse "[viewFile [file join $cases ota1_op.out]]\nrz = 0" $ndevs [file join $cases ota1_white.txt] 0.6}
+} -result {{SECGM VALUE RANGE} {ngspice's nulling resistor 0 must be above 0}}
+test deck-rz "the deck measures a copy of XRZ with 1 mV across it" -body {
+    set ctx [dict create vcmi 0.64 vcm 0.6 ibias 0.5e-6 params {cload 1e-12}]
+    set text [::secgm::measure::deck [file join $root benches ota1_ac.sp] $ndevs {1 1000} $ctx]
+    list [regexp -line {^xrzt rzt 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=5.16 mult=1$} $text] [regexp -line {^let rzval = -1m/i\(vrzt\)$} $text]
+} -result {1 1}
 test parse-servo "an operating point with OUT away from VCM fails" -body {
     set text [regsub -line {^node out = .*$} [viewFile [file join $cases ota1_op.out]] {node out = 1.15}]
     failure {::secgm::measure::parse $text $devs [file join $cases ota1_white.txt] 0.6}

@@ -42,6 +42,22 @@ test devices-unknown-parameter "a device parameter the analysis does not use is 
     set text [string map {{XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=6} {XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=6 nf=2}} [viewFile $cell]]
     failure {::secgm::ota::devices [makeFile $text nf.spice]}
 } -match glob -result {{SECGM OTA TOPOLOGY} {*nf.spice: XMN3 gives nf, which the two-stage analysis does not take into account (w, l and m only)}}
+test devices-nulling "a nulling resistor between N1 and the capacitor's plate NZ is read with its model's width" -body {
+    set d [::secgm::ota::devices [file join $cases sgm_ota1_nulling.spice]]
+    list [dict keys $d] [dict get $d XRZ type] [dict get $d XRZ w] [dict get $d XRZ l] [dict get $d XRZ m]
+} -result {{XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3 XRZ XCC} r 0.35 5.16 1}
+test devices-nulling-plate "without the resistor, a capacitor on NZ is refused: NZ is N1 then" -body {
+    set text [string map {{XRZ N1 NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.16} {}} [viewFile [file join $cases sgm_ota1_nulling.spice]]]
+    failure {::secgm::ota::devices [makeFile $text noxrz.spice]}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*XCC (Miller capacitor) joins NZ OUT, not N1 OUT}}
+test devices-nulling-width "a width on the resistor is refused: its model fixes it" -body {
+    set text [string map {{l=5.16} {w=0.35 l=5.16}} [viewFile [file join $cases sgm_ota1_nulling.spice]]]
+    failure {::secgm::ota::devices [makeFile $text xrzw.spice]}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*XRZ gives w, which the two-stage analysis does not take into account (l and m only)}}
+test devices-nulling-model "a resistor of another model is refused" -body {
+    set text [string map {{res_xhigh_po_0p35} {res_high_po_0p35}} [viewFile [file join $cases sgm_ota1_nulling.spice]]]
+    failure {::secgm::ota::devices [makeFile $text xrzm.spice]}
+} -match glob -result {{SECGM OTA TOPOLOGY} {*XRZ (nulling resistor) is a sky130_fd_pr__res_high_po_0p35, which the two-stage analysis does not take there}}
 test devices-no-file "a missing cell file is refused" -body {
     failure {::secgm::ota::devices [file join $cases no-such.spice]}
 } -match glob -result {{SECGM SPICE NETLIST} {no readable cell file *no-such.spice}}
@@ -77,6 +93,22 @@ test crossing-one-pole "one dominant pole crosses once at gm1/(2 pi Cc) with 90 
     set x [::secgm::ota::crossing $pole 1e-12 1.0]
     list [format %.4f [expr {[dict get $x ugf] / 1e6}]] [format %.1f [dict get $x pm]] [dict get $x crossings]
 } -result {1.0000 90.0 1}
+# The Miller zero and the nulling resistor
+# With gm2 = 2 pi 2 MHz x Cc the right half-plane zero sits at 2 MHz. By hand, the one-pole
+# gain crosses where u^2 = 1 + (u/2)^2 (u in MHz), u = 1.1547, and the margin is
+# 90 - atan(1.1547/2) = 60.0 deg; Rz = 1/gm2 takes the zero away: 1 MHz and 90 deg.
+set zero [dict create gm1 6.283185307e-6 g1 1e-9 c1 1e-18 gm2 [expr {2 * acos(-1) * 2e6 * 1e-12}] g2 1e-9 cc 1e-12 wm 1e15 cin 0.0 cff 0.0]
+test crossing-miller-zero "the right half-plane zero at 2 MHz gives 1.15 MHz and 60.0 deg" -body {
+    set x [::secgm::ota::crossing $zero 1e-18 1.0]
+    list [format %.2f [expr {[dict get $x ugf] / 1e6}]] [format %.1f [dict get $x pm]]
+} -result {1.15 60.0}
+test crossing-nulling "Rz = 1/gm2 in series with Cc takes the zero away: 1.000 MHz and 90 deg" -body {
+    set x [::secgm::ota::crossing [dict replace $zero rz [expr {1.0 / [dict get $zero gm2]}]] 1e-18 1.0]
+    list [format %.3f [expr {[dict get $x ugf] / 1e6}]] [format %.1f [dict get $x pm]]
+} -result {1.000 90.0}
+test response-rz-zero "a model with rz 0 gives the response of one without rz" -body {
+    expr {[::secgm::ota::response [dict replace $pole rz 0.0] 1e-12 3e6] eq [::secgm::ota::response $pole 1e-12 3e6]}
+} -result 1
 test crossing-beta "a feedback factor of 0.5 halves the loop's crossing" -body {
     set x [::secgm::ota::crossing $pole 1e-12 0.5]
     format %.4f [expr {[dict get $x ugf] / 1e6}]

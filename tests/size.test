@@ -29,13 +29,22 @@ test fingers-refuse "a current, density or width of 0 is refused" -body {
 } -match glob -result {{{SECGM SIZE USAGE} {fingers:*}} {{SECGM SIZE USAGE} {fingers:*}} {{SECGM SIZE USAGE} {fingers:*}}}
 
 # The pair's junction geometry
-# By hand for a 4 um finger and the layout's 0.29 um diffusion: a half diffusion is
-# 4 x 0.145 = 0.58 um2 and 4 + 0.29 = 4.29 um of perimeter, which is what Magic extracted
-# for each finger of the first cut; the source side is one and a half of these, as the
-# first cut's INP device extracted 10.44 um2 of TAIL diffusion over 12 fingers (0.87 each).
-test junction-hand "a 4 um pair finger gets as 0.87, ad 0.58, ps 6.435 and pd 4.29" -body {
-    dict map {k v} [::secgm::size::junction 4] {format %.4g $v}
-} -result {as 0.87 ad 0.58 ps 6.435 pd 4.29}
+# By hand for 4 um fingers and the layout's 0.29 um strips (1.16 um2, 8.58 um of outline):
+# m = 56 is two segments of 28, each with 15 source strips and 14 drain strips, so a finger
+# gets 30 x 1.16 / 56 = 0.6214 um2 and 30 x 8.58 / 56 = 4.596 um on its source, 0.58 um2
+# and 4.29 um on its drain; this is what the extracted sgm_ota1 of the poly-dummy layout
+# gives the devices on each input well (34.8 um2 and 257.4 um a side). m = 5 is segments of
+# 3 and 2: 2 + 2 source and 2 + 1 drain strips; m = 1 is one finger with a strip each side.
+test junction-hand "a pair of 56 fingers of 4 um gets as 0.6214, ad 0.58, ps 4.596 and pd 4.29" -body {
+    dict map {k v} [::secgm::size::junction 4 56] {format %.4g $v}
+} -result {as 0.6214 ad 0.58 ps 4.596 pd 4.29}
+test junction-odd "odd counts: m 5 gets 4 source and 3 drain strips, m 1 one of each" -body {
+    list [dict map {k v} [::secgm::size::junction 4 5] {format %.4g $v}] \
+        [dict map {k v} [::secgm::size::junction 4 1] {format %.4g $v}]
+} -result {{as 0.928 ad 0.696 ps 6.864 pd 5.148} {as 1.16 ad 1.16 ps 8.58 pd 8.58}}
+test junction-refuse "a width of 0, a count of 0 and a count of 2.5 are refused" -body {
+    list [failure {::secgm::size::junction 0 56}] [failure {::secgm::size::junction 4 0}] [failure {::secgm::size::junction 4 2.5}]
+} -match glob -result {{{SECGM SIZE USAGE} {junction: finger width*}} {{SECGM SIZE USAGE} {junction: finger count*}} {{SECGM SIZE USAGE} {junction: finger count*}}}
 test junction-layout-rule "the diffusion length is layout/lib.tcl's rule sd_len" -body {
     set fh [open [file join $root layout lib.tcl]]
     set text [read $fh]
@@ -116,6 +125,24 @@ test size-within-reach "a 60 dB goal is met, with the pair and mirror at their d
     list [expr {[dict get $devs XMP1 m] == $np}] [expr {[dict get $devs XMP2 m] == $np}] \
         [expr {[dict get $s worst margin] >= 0}] [expr {[dict get $devs XMT m] % 4}]
 } -result {1 1 1 0}
+
+# The nulling resistor in the written cell
+# cell_devices adds XRZ at the design's length between N1 and the capacitor's plate NZ, and
+# write_cell gives it l alone (its model fixes w); the analysis reads the cell back.
+test write-nulling "the written cell holds XRZ N1 NZ VSS at l 5.16 with no w, and reads back" -body {
+    set p {bias 4 tail 28 pair 56 mirror 6 stage2 4 load 20 cc 16.4 rz 5.16}
+    set devs [::secgm::size::cell_devices $p {pair 1 source 2 mirror 4 stage2 0.58}]
+    set path [makeFile {} nulling.spice]
+    ::secgm::size::write_cell $path $devs {test}
+    set line [lsearch -inline -regexp [split [viewFile $path] \n] {^XRZ }]
+    set back [::secgm::ota::devices $path]
+    list $line [dict get $back XRZ l] [dict get $back XCC w]
+} -result {{XRZ N1 NZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.16} 5.16 16.4}
+test choices-nulling "a nulling length under 0.66 um, or none, is refused before any run" -body {
+    set d [::secgm::design::load]
+    list [failure {::secgm::size::choices [dict set d ota1 nulling_l 0.5] [list $::tt] ota1}] \
+        [failure {::secgm::size::choices [dict unset d ota1 nulling_l] [list $::tt] ota1}]
+} -match glob -result {{{SECGM SIZE DESIGN} {ota1 nulling_l 0.5 must be at least 0.66*}} {{SECGM SIZE DESIGN} {the design's ota1 gives no nulling_l}}}
 
 # Size the replica on the cut-down tables
 # XMF's count is bisected in level_step fingers. With fwd_min just over what one count

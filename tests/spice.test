@@ -97,7 +97,7 @@ test value-word "a word is not a number" -body {
     ::secgm::spice::value wide
 } -returnCodes error -errorCode {SECGM SPICE NETLIST} -result {can't read the number 'wide'}
 test subckt-read "the cell's devices, in order, with nodes, model and parameters" -body {
-    set s [::secgm::spice::subckt [file join $::secgm::spice::root cells sgm_ota1.spice] sgm_ota1]
+    set s [::secgm::spice::subckt [file join $::secgm::spice::root tests cases wells_pair_one.spice] sgm_ota1]
     set d [dict get $s devices XMP1]
     list [dict get $s ports] [dict get $s order] [dict get $d nodes] [dict get $d model] [dict get $d params]
 } -result {{INP INN OUT IBIAS VDD VSS} {XMB XMT XMP1 XMP2 XMN1 XMN2 XMN3 XMP3 XCC} {N0 VSS TAIL INN} sky130_fd_pr__pfet_01v8 {w 4 l 1 as 0.87 ad 0.58 ps 6.435 pd 4.29 m 56}}

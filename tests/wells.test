@@ -79,7 +79,7 @@ test fail-missing-cell "a missing sized cell fails" -body {
 test fail-nopair "an extraction with no device on INN or INP fails" -body {against nopair} \
     -match glob -result {1 {secgm: wells: *wells_nopair.spice: no device with bulk INN, so no pair device was extracted}}
 test fail-garbled "a line cut short fails with its device" -body {against garbled} \
-    -match glob -result {1 {secgm: wells: *wells_garbled.spice: X2: 'VSS' is no transistor or MIM capacitor of the kit}}
+    -match glob -result {1 {secgm: wells: *wells_garbled.spice: X2: 'VSS' is no transistor, MIM capacitor or poly resistor of the kit}}
 test fail-garbled-value "an as that is no number fails with its device" -body {against garbled_value} \
     -match glob -result {1 {secgm: wells: *wells_garbled_value.spice: X3 as=2,5 is not a number of at least 0}}
 test fail-no-subckt "a netlist without the cell's subcircuit fails" -body {

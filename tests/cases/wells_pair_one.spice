@@ -1,4 +1,4 @@
-* Test case for design/corners.tcl -cell (tests/wells.test): sgm_ota1 as sized at commit
+* Test case for design/corners.tcl -cell and the subcircuit reader (tests/wells.test, tests/spice.test): sgm_ota1 as sized at commit
 * 3945b74, with its input pair device on INN as one device of 56 fingers.
 .subckt sgm_ota1 INP INN OUT IBIAS VDD VSS
 XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=4

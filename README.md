@@ -50,7 +50,7 @@ cannot; `.ci/run` installs them all and checks the rest.
 | `make rebuilt` | rebuilds what `make size` writes (the three cells and the benches' includes) from the tables into build/rebuilt/, where the sign-off's rebuilt check compares each with the committed file |
 | `make analyse` | analyses sgm_ota1 and sgm_ota2 from the tables at every corner: operating points, GBW, DC gain, second pole, loop UGF and PM in both phases, in-band noise against its room, settling and gain needs, and the binding corners (`bin/secgm analyse ota1`, `analyse ota2`) |
 | `make check-prediction` | holds the analysis against ngspice at every corner within 20 %: sgm_vcmi's gm and gmb of every device, VCMI and forward bias, and for each OTA gm and gmb of every device and the UGF, DC gain and in-band noise of its benches, with the extracted netlist's figures at tt beside it (`bin/secgm check vcmi`, `check ota1`, `check ota2`) |
-| `make check-wells` | holds the TAIL diffusion on each input well of the extracted OTAs (signoff extract) within 10 % of the sized pair's m x as and m x ps and of the other well (`bin/secgm wells ota1`, `wells ota2`); it fails on the drawn cells as they are, whose extraction gives one dummy the whole TAIL node's diffusion (`secgm:input-wells`), so CI does not run it yet |
+| `make check-wells` | holds the TAIL diffusion on each input well of the extracted OTAs (signoff extract) within 10 % of the sized pair's m x as and m x ps and of the other well (`bin/secgm wells ota1`, `wells ota2`); CI runs it after the sign-off |
 | `make wells-layout` | measures the TAIL diffusion inside each n-well of the drawn OTAs from the layers alone (`layout/wells.py`, KLayout) |
 | `make bench-inc` | writes the OTA benches' bias and load parameters from design/dsm.tcl |
 | `make layout` | draws the Magic layouts into build/mag/ |

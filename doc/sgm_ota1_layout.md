@@ -13,6 +13,7 @@ they are, not by name:
 | current sources | pfets whose bulk is their source |
 | mirror and second stage | nfets, one array for each gate length |
 | Miller capacitor | the cap_mim_m3_1 |
+| nulling resistor | the res_xhigh_po_0p35 |
 
 The result is one flat cell, `build/mag/sgm_ota1.mag`. You draw it and plot it with:
 
@@ -29,14 +30,15 @@ place of painting, so the caller can measure and move a structure before it is p
 
 | part | what is drawn |
 |---|---|
+| nulling resistor XRZ | a row of its own at the bottom: the res_xhigh_po_0p35 body (0.35 um wide, the model's l less 0.16 um long) between two xpc heads of 2.16 um, each with an mcon and a met1 stub down to a metal2 track (N1 and NZ), with 1.5 um of room round it for its implants |
 | nfets XMN3, then XMN1 and XMN2 | one array for each gate length, the longer nearer the pair: XMN3 (L 0.58 um) in its own row, the mirror (L 4 um) in one row with its fingers in pairs sharing a drain, interdigitated; in an array the first gate net's pads are above and the other's below; a dummy at each end of each row (d = g = s = VSS); each array in its own p+ guard ring to VSS |
-| input pair XMP1 (A), XMP2 (B) | 2x2 common centroid: A1 B1 over B2 A2, 28 fingers a segment (m = 56). Each segment in its own n-well, which is the device's bulk and so the input (INN for A, INP for B), tapped by an n+ ring inside the well; each well closed by its own p+ ring to VSS (it also takes the substrate current of the forward-biased source junctions). A dummy at each end of each segment |
+| input pair XMP1 (A), XMP2 (B) | 2x2 common centroid: A1 B1 over B2 A2, 28 fingers a segment (m = 56). Each segment in its own n-well, which is the device's bulk and so the input (INN for A, INP for B), tapped by an n+ ring inside the well; each well closed by its own p+ ring to VSS (it also takes the substrate current of the forward-biased source junctions). A poly dummy on field oxide at each end of each segment, a poly-to-diffusion space past the last source strip, its pad on the gate bus (VSS); no diffusion but the fingers' own in the well |
 | current sources XMB, XMT, XMP3 | folded into the number of rows that gives the smallest cell (2 now), pairs of fingers spread evenly along the rows; each row in a VDD n-well with an n+ ring to VDD; dummies at the ends on VDD |
-| XCC (MIM, cap_mim_m3_1 16.35 x 16.35) | over the current sources, metal3 bottom plate (OUT) with via2 tabs onto the OUT tracks, metal4 top plate (N1) brought to the N1 trunk by a stacked via3/via2/via1 |
+| XCC (MIM, cap_mim_m3_1 16.35 x 16.35) | over the current sources, metal3 bottom plate (OUT) with via2 tabs onto the OUT tracks, metal4 top plate (NZ) brought to the NZ trunk by a stacked via3/via2/via1 |
 
 Each row carries its nets on horizontal metal2 tracks to vertical metal1 trunks, four in
-the left channel (VSS, TAIL, N0, INN) and five in the right (VDD, OUT, IBIAS, INP, N1, the
-top plate's outermost). The six ports are labelled as ports on their trunks, in the
+the left channel (VSS, TAIL, N0, INN) and six in the right (VDD, OUT, IBIAS, INP, N1, and
+NZ, the top plate's, outermost). The six ports are labelled as ports on their trunks, in the
 `.subckt` order; TAIL, N0 and N1 are plain labels on theirs. One ground: VSS is the only
 substrate tie.
 
@@ -50,12 +52,15 @@ um2, and sgm_ota2 1527 um2. The first cut was 31.13 x 46.12 um, 1436 um2.
 
 ## Dummies and LVS
 
-A dummy shares the end source/drain of its segment and has its gate tied to that same net
+The input pair's dummies are poly lines on field oxide (see "The input wells' diffusion"):
+no device, so nothing for LVS to drop. In the current sources and the nfet arrays a dummy
+shares the end source/drain of its row and has its gate tied to that same net
 (met1 bridge over its gate pad): drain, gate and source on one net, so it conducts nothing.
 signoff's comparison drops such devices before netgen is called (`reduce` drops every
 device whose d, g and s are one net; the bulk may differ), so the schematic needs no
 dummies: 162 devices are extracted (145 fingers, 16 dummies, the MIM), and netgen matches
-the 9 merged devices. The extracted netlist that the benches simulate keeps the dummies.
+the 9 merged devices (these counts are of the cell of that time, with diffusion dummies in
+the pair). The extracted netlist that the benches simulate keeps the dummies.
 
 Cost of the dummies in the pair: an end dummy's gate and diffusion face the input well. A
 pfet w=4 l=1 with d = g = s against its well, tt, showed 9 fF (gate 0.2 V below the well)
@@ -63,8 +68,8 @@ to 25 fF (gate 0.3 V above, accumulation) at 1 MHz (a one-off ngspice run). With
 segments (the first draw, m = 10) each segment had one dummy on TAIL and one on its drain,
 about 12 fF from N1 (or N0) onto an input well; the pair was then made m = 12, so that
 every segment has an even finger count and both its end dummies sit on TAIL, which is the
-pair's common source. If that input capacitance matters more than the end fingers'
-diffusion environment, the dummies can become poly on field oxide.
+pair's common source. Those dummies on TAIL later turned out to carry the whole TAIL
+node's diffusion in the extraction, and the pair's dummies became poly on field oxide.
 
 ## The input wells' diffusion
 
@@ -100,32 +105,54 @@ is the extraction counting TAIL's diffusion twice on one dummy, which signoff's 
 of the extracted cell then carry (6.29 nA into INN at ss_hot, 9.69 fC of signal-dependent
 charge on design/ota1_junction.sp, against 1.22 nA and 2.27 fC on the schematic).
 
-### The mend, drawn and held back
+### The mend
 
-A change to `layout/lib.tcl` (in the working tree, not committed) draws the pair's end
-dummies as poly lines on field oxide, a poly-to-diffusion space (0.075 um) beyond the last
-strip, tied to the gate bus, with no diffusion; each segment then holds its fingers' 15 source strips alone, and no device has
-its drain and source on TAIL. Drawn so, on the cells of 3945b74: DRC and LVS pass on both
-OTAs (`signoff run signoff/dsm.toml --only drc,lvs`), sgm_ota1 is 86.89 x 42.58 um
-(3699 um2) and sgm_ota2 35.29 x 49.81 um (1758 um2), and the layout and the extraction
-agree: 17.40 um2 and 128.7 um a well in the layout, 34.80 um2 and 257.4 um an input in the
-extracted netlist, for both inputs. The sizer's junction geometry then counts the drawn
-strips (a segment of n fingers holds floor(n/2) + 1 source strips), giving as 0.6214 um2
-and ps 4.596 um a finger for m = 56, which `bin/secgm wells` holds within 0.0 % of the
-extraction. At ss_hot the extracted cell then draws 0.31 nA into INN (iin_na, signoff sim
-at every corner), a twentieth of what the extraction of 3945b74 gave.
+The generator now draws the pair's end dummies as poly lines on field oxide, a
+poly-to-diffusion space (0.075 um) beyond the last strip, tied to the gate bus (VSS), with
+no diffusion; each segment holds its fingers' 15 source strips alone, and no device has its
+drain and source on TAIL. The sizer's junction geometry counts the drawn strips (a segment
+of n fingers holds floor(n/2) + 1 source strips of 0.29 x 4 um; a finger's as and ps are
+its device's mean share, each strip with its whole outline), so for m = 56 a finger gets
+as 0.6214 um2 and ps 4.596 um, 34.80 um2 and 257.38 um an input, where the old share of
+1.5 half-strips gave 48.72 um2 and 360.36 um. The layout (`make wells-layout`: 17.40 um2 and
+128.7 um in each of the four wells) and the extraction (`bin/secgm wells ota1`: 34.80 um2
+and 257.40 um on each input) agree with it, and sgm_ota2's pair (m = 16) the same way:
+5.80 um2 a well, 11.60 um2 an input. `make check-wells` holds this in CI; on the cells of
+3945b74 it fails, INN 131.08 um2 against 48.72 um2 sized (+169 %), and sgm_ota2's INN
+49.88 um2 against 13.92 um2 (+258 %), both runs of 2026-12-24.
 
-It is not committed yet, because the extracted phase margin at ff_hot falls under 60 deg
-with it: 59.24 deg for sgm_ota1 and 59.67 deg for sgm_ota2 (signoff sim of ota1_int and
-ota2_int at every corner on the cells of 3945b74, drawn with poly dummies, 2026-12-24),
-against 62.50 and 64.67 deg with the double-counted area, whose junction capacitance on INN
-lowered the loop's feedback factor. The schematic with the counted strips gives 60.39 and
-61.42 deg there, so the layout's share is 1.1 and 1.7 deg and the model's (the bulk-driven
-pair's excess phase, secgm:ota-model) about 3.3 deg. Sized again with the counted strips
-and the old margins, OTA1 needs XMP3 32 for its phase margin and 7.96 uA at ff_hot against
-the 7.68 uA that three current sigmas leave; with the layout share measured again (5.0
-deg) no tail within 8 uA meets both noise and phase margin, and a lower gm/ID in the mirror
-made the noise worse (flicker), not better.
+With the resized cells of this change (doc/ota1-sizing.md, "The nulling resistor"), the
+junction deck (`tclsh design/corners.tcl -cell build/extracted/sgm_ota1.spice
+design/ota1_junction.sp`, which now sums the junctions of every device on INN) gives, on
+the extracted cell against the schematic, 2026-12-24:
+
+| corner | static junction current, extracted (pA) | schematic (pA) | signal-dependent span, extracted (fC) | schematic (fC) |
+|---|---|---|---|---|
+| tt | 1.020 | 1.020 | 0.0041 | 0.0050 |
+| ss_cold | 0.0020 | 0.0020 | 0.000014 | 0.000018 |
+| ss_hot | 302.8 | 302.6 | 0.767 | 0.875 |
+| ff_cold | 0.0019 | 0.0019 | 0.000014 | 0.000019 |
+| ff_hot | 298.9 | 298.7 | 0.766 | 0.890 |
+
+The extracted current into INN at ss_hot is within 0.1 % of the schematic's, and a
+twentieth of the 6288 pA that the extraction of 3945b74 gave; its input offset by hand,
+I/(fs Cs1) = 302.8 pA / (256 kHz x 0.5 pF), is 2.37 mV, against 49 mV before. The span
+is still 22 times the settling-style bound of 0.0346 fC (design review R14), which the
+loop's junction term is to judge (`secgm:junction-charge`).
+
+### Why the mend needed a nulling resistor
+
+Drawn so on the cells of 3945b74, before any resize, the extracted phase margin at ff_hot
+fell under 60 deg: 59.24 deg for sgm_ota1 and 59.67 deg for sgm_ota2 (signoff sim of
+ota1_int and ota2_int at every corner, 2026-12-24), against 62.50 and 64.67 deg with the
+double-counted area, whose junction capacitance on INN had lowered the loop's feedback
+factor. The schematic with the counted strips gives 60.39 and 61.42 deg there, so the
+layout's share is 1.1 and 1.7 deg and the model's (the bulk-driven pair's excess phase,
+secgm:ota-model) about 3.3 deg. Sized again with the counted strips and the old margins,
+OTA1 needed XMP3 32 for its phase margin and 7.96 uA at ff_hot against the 7.68 uA that
+three current sigmas leave; with the layout share measured again (5.0 deg) no tail within
+8 uA met both noise and phase margin, and a lower gm/ID in the mirror made the noise worse
+(flicker), not better.
 
 A nulling device in series with Cc (between N1 and the MIM's top plate) moves the Miller
 zero out of the right half-plane. One-off `signoff sim` runs of ota1_int and ota1_ac on the
@@ -148,9 +175,9 @@ the kit's high-resistance poly holds at every corner, and 5 um of it (about 28 k
 9.5 deg at ff_hot with the UGF 2 to 3 % up. In Magic's SKY130A technology that resistor is
 the type uhrpoly, 0.35 um wide, between xpc contact heads that reach at least 2.16 um past
 it, 0.48 um from other poly and from diffusion, and it extracts with l as the drawn body
-plus 0.16 um (read from the technology file, not drawn yet). The mend therefore lands with a poly nulling
-resistor in the OTA's topology, sized by secgm, drawn by the generator, and both OTAs sized
-again (signoff/pending, `secgm:input-wells`).
+plus 0.16 um; the generator draws it so (the floorplan's first row), and DRC and LVS pass.
+The OTAs now carry it, and both were sized again (doc/ota1-sizing.md, "The nulling
+resistor").
 
 ## Limits of the generator
 
