@@ -6,7 +6,8 @@ cells/sgm_ota1.spice, which the layout generator draws ("sgm_ota1 layout"). This
 gives the design target, how the sizer works, the chosen point with each constraint's
 binding corner and margin, the prediction check, the extracted cell's figures and noise,
 and the corner crossings. The cut that came before the sizer is kept in "sgm_ota1: the
-first cut".
+first cut". The committed cells are those of "The nulling resistor", near the end; the
+sections before it give the runs of earlier cells, each naming its commit.
 
 Since the commit that adds sgm_ota2 and sgm_vcmi, VCMI comes from the on-chip replica
 sgm_vcmi, and the sizer no longer takes a forward bias per corner from the design: it
@@ -81,8 +82,9 @@ the forward bias per corner, and the margins. The order is the architecture's:
 
 A candidate over 8 uA stops the search, and the sizer fails with the constraint that bound
 the candidate before it. It writes the cell (at commit 921b87a also design/ota1_vcmi.tcl,
-VCMI per corner) only when every constraint holds, through a temporary name. The pair carries as, ad, ps and pd from the layout's finger geometry (0.87 um2,
-0.58 um2, 6.435 um, 4.29 um a finger), so the schematic benches see the junction current.
+VCMI per corner) only when every constraint holds, through a temporary name. The pair carries as, ad, ps and pd from the layout's finger geometry (the drawn
+strips counted: 0.6214 um2, 0.58 um2, 4.596 um, 4.29 um a finger for m = 56), so the
+schematic benches see the junction current.
 `make size` then writes the benches' includes.
 
 The cell, the VCMI table and the includes are committed, and CI never rewrites them. CI
@@ -341,13 +343,13 @@ The input current at the hot corners, 2.5 to 2.6 nA, is five times the schematic
 so the split between the two inputs is not the real one. The sizer's junction offset
 (4 mV) reads the schematic's junctions. This stays open in `secgm:ota1-input-current`.
 The cause was found later (design review R31, doc/sgm_ota1_layout.md, "The input wells'
-diffusion"): the pair's end dummies have drain and source on TAIL, and Magic's ext2spice
-gives one of them the whole TAIL node's diffusion a second time. With poly dummies the
-extracted cell of 3945b74 draws 0.31 nA at ss_hot, and its junction charge spans 0.585 fC
-there, against 2.27 fC for the sized netlist's as and ps and 9.69 fC for the extraction
-with the dummies; that change waits for a nulling device, because the true input
-capacitance leaves the extracted phase margin at ff_hot under 60 deg
-(`secgm:input-wells`).
+diffusion"): the pair's end dummies had drain and source on TAIL (they are poly now), and
+Magic's ext2spice gave one of them the whole TAIL node's diffusion a second time. With poly
+dummies the extracted cell of 3945b74 drew 0.31 nA at ss_hot, and its junction charge
+spanned 0.585 fC there, against 2.27 fC for the sized netlist's old as and ps and 9.69 fC
+for the extraction with the dummies; the mend came with a nulling resistor, because the
+true input capacitance left the extracted phase margin at ff_hot under 60 deg ("The
+nulling resistor").
 
 ## Noise of the extracted cell
 
@@ -464,7 +466,10 @@ pair at a lower current density (8 nA/um, 48 fingers a side) and a mirror at gm/
 The specification's mismatch rows sample 30 fixed seeds at tt only, and OTA1's current had
 no mismatch row. Runs with other seeds found OTA1's current over its 8 uA budget in some
 samples and its least UGF at ss_hot near 2 MHz, so the sizer's margins now carry mismatch
-at the corner where each figure is weakest, and both OTAs were resized with them.
+at the corner where each figure is weakest, and both OTAs were resized with them. The
+cells, shares and sign-off figures of this section are those of commits e12d1db and
+efb5bc6; both OTAs were sized again since, with the wells' mend and a nulling resistor
+("The nulling resistor"), whose sign-off figures replace them.
 
 ### What the margins are
 
@@ -473,8 +478,8 @@ share plus `sigmas` (3) mismatch sigmas (`secgm::size::limits`):
 
 | figure | limit in the sizer | layout share (design/dsm.tcl) |
 |---|---|---|
-| UGF into 1 pF | 2 MHz x `ugf_layout` / (1 - 3 sigma/nominal) | OTA1 1.08, OTA2 1.07: predicted over extracted UGF at ss_hot, rounded up to the hundredth |
-| PM, lesser phase | 60 deg + `pm_layout` + 3 sigma | OTA1 2.5 deg, OTA2 1.5 deg: the greatest gap of prediction over extraction at any corner, rounded up to the half degree |
+| UGF into 1 pF | 2 MHz x `ugf_layout` / (1 - 3 sigma/nominal) | OTA1 1.07, OTA2 1.08 (1.08 and 1.07 before the nulling resistor): predicted over extracted UGF at ss_hot, rounded up to the hundredth |
+| PM, lesser phase | 60 deg + `pm_layout` + 3 sigma | OTA1 7.0 deg, OTA2 7.5 deg (2.5 and 1.5 deg before the nulling resistor and the wells' mend, "The nulling resistor"): the greatest gap of prediction over extraction at any corner, rounded up to the half degree |
 | current | budget / (1 + 3 sigma/nominal) | none: the extracted cells draw what the tables predict, within 0.1 % |
 
 UGF and current sigmas scale with the figure, so a prediction at its limit keeps, less the
@@ -616,16 +621,121 @@ extracted cell"): folded over the noise bandwidth to 10 MHz it allows 72.37 dB a
 72.16 dB at ss_hot, its worst corner; integrated to 1 GHz, 71.05 dB at tt and 70.51 dB at
 ss_hot (`secgm:ota1-noise`).
 
+## The nulling resistor
+
+Design review R31 found the extracted input wells carrying far more junction area than the
+sized netlist (doc/sgm_ota1_layout.md, "The input wells' diffusion"). Mended, the wells
+hold their fingers' own diffusion, and the sizer's junction geometry counts the drawn
+strips (as 0.6214 um2 and ps 4.596 um a finger for m = 56, where it took 0.87 and 6.435).
+The double-counted area had been junction capacitance on INN, which lowered the loop's
+feedback factor and propped up the phase margin: without it the extracted cells of
+3945b74 gave 59.24 deg (OTA1) and 59.67 deg (OTA2) at ff_hot, and no resize of the
+two-stage topology within 8 uA met noise, phase margin and the current's three sigmas.
+
+Both OTAs now carry a nulling resistor XRZ, a res_xhigh_po_0p35 between N1 and the Miller
+capacitor's top plate NZ (`nulling_l` in design/dsm.tcl: l 5.16 um for OTA1, 10.16 um for
+OTA2, the model's length, the drawn body plus 0.16 um). In the model, Cc becomes
+s Cc / (1 + s Cc Rz) between N1 and OUT; Rz is measured at each corner by ngspice on a copy
+of the resistor with 1 mV across it in the sizer's operating-point run, at the corner's
+temperature and resistor model. tests/ota.test holds the model against the hand case of a
+right half-plane zero at 2 MHz (1.15 MHz and 60.0 deg; with Rz = 1/gm2, 1.000 MHz and 90
+deg). An nfet_01v8_lvt in triode in its place turns off at ss_cold (the runs are in
+doc/sgm_ota1_layout.md).
+
+The layout shares were measured again on the mended, resized cells (the prediction of
+`make size` against `signoff run` on the tree of commit 2d1cbc2, 2026-12-24), so that
+`ugf_layout` and `pm_layout` are 1.07 and 7.0 deg for OTA1 and 1.08 and 7.5 deg for OTA2
+(2.5 deg and 1.5 deg before, when the extraction's extra capacitance hid part of the
+model's excess):
+
+| corner | OTA1 PM predicted | extracted | gap | OTA2 PM predicted | extracted | gap |
+|---|---|---|---|---|---|---|
+| tt | 75.8 | 69.79 | 6.01 | 77.2 | 70.85 | 6.35 |
+| ss_cold | 81.4 | 75.37 | 6.03 | 81.5 | 75.28 | 6.22 |
+| ss_hot | 76.7 | 71.31 | 5.39 | 78.3 | 72.48 | 5.82 |
+| ff_cold | 73.6 | 66.78 | 6.82 | 75.2 | 67.88 | 7.32 |
+| ff_hot | 68.8 | 62.69 | 6.11 | 71.8 | 64.91 | 6.89 |
+
+The UGF into 1 pF at ss_hot is predicted 2.261 MHz (OTA1) and 2.326 MHz (OTA2) against
+2.123 and 2.154 MHz extracted, ratios 1.065 and 1.080. The gaps grew with the resistor
+(about 3.3 deg of model and 1.1 to 1.7 deg of layout before it): the model leaves out the
+pair's excess phase and the resistor's own capacitance (`secgm:ota-model`).
+
+The sigmas (design/mismatch.csv, `make mismatch`) were measured on the resized cells:
+OTA1's rows on the committed sgm_ota1 (Cc 16.4 um), OTA2's on an sgm_ota2 with Cc 8.35 um
+where the committed one has 8.3 um. At the sizer's 0.05 um step OTA2 alternates: its
+sigmas measured on Cc 8.3 um (UGF 2.02 %) size Cc 8.35 um, and those measured on 8.35 um
+(2.10 %) size 8.3 um. The committed pair is the second, whose larger UGF sigma takes the
+smaller Cc, which also meets the limit of the first (the phase margin, predicted 71.76 deg
+at ff_hot, has 2.35 deg over its limit of 69.41).
+
+The resized cells (`make size`, commit 2d1cbc2):
+
+| device | sgm_ota1 | sgm_ota2 |
+|---|---|---|
+| XMB, bias diode | 4 | 4 |
+| XMT, tail | 28 (3.5 uA) | 8 (1.0 uA) |
+| XMP1, XMP2, pair | 56 a side | 16 a side |
+| XMN1, XMN2, mirror | 6 | 2 |
+| XMN3, second stage | 4 (6 before) | 4 |
+| XMP3, second-stage load | 20 (28 before, 2.5 uA) | 16 |
+| XRZ, nulling resistor | l 5.16 um | l 10.16 um |
+| XCC, Miller MIM | 16.4 x 16.4 um | 8.3 x 8.3 um |
+
+OTA1's second stage takes 1 uA less, 6.46 uA in all at ff_hot against 7.46 uA before.
+Its least margin in the sizer is now the peak forward bias on the DAC kick, 0.2994 V at
+ff_hot against 0.3 V, where the smaller second stage lets OUT move more during the edge;
+the tail of 24 fingers missed it (0.3052 V) and the noise (71.94 dB at tt).
+
+### Sign-off with the nulling resistor
+
+`signoff run signoff/dsm.toml` on the tree of commit 2d1cbc2 (2026-12-24, with `make
+rebuilt` and `make check-prediction` before it) met every row of sgm_ota1, sgm_ota2 and
+sgm_vcmi but vcmi_settle; rebuilt, lock, DRC, LVS and PEX passed for the three cells, the
+five faults were caught, and `make check-wells` passed on both OTAs. `make
+check-prediction` held sgm_ota1 within 4.13 % and sgm_ota2 within 5.48 % (the phi1 loop
+UGF at ff_hot). On the extracted cells:
+
+| corner | ota1 ugf (MHz) | ota1 pm (deg) | ota1 DC gain (dB) | ota1 idd (uA) | ota1 iin (nA) | ota2 ugf (MHz) | ota2 pm (deg) | ota2 idd (uA) | ota2 iin (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.432 | 69.79 | 65.05 | 6.423 | 0.00094 | 2.476 | 70.85 | 3.466 | 0.000035 |
+| ss_cold | 2.404 | 75.37 | 65.27 | 6.371 | 0.0059 | 2.432 | 75.28 | 3.446 | 0.0018 |
+| ss_hot | 2.123 | 71.31 | 63.64 | 6.439 | 0.307 | 2.154 | 72.48 | 3.472 | 0.197 |
+| ff_cold | 2.872 | 66.78 | 65.34 | 6.408 | 0.0069 | 2.920 | 67.88 | 3.462 | 0.0021 |
+| ff_hot | 2.545 | 62.69 | 64.25 | 6.464 | 0.300 | 2.572 | 64.91 | 3.484 | 0.194 |
+
+Over the specification's 30 samples at tt, sgm_ota1's UGF is 2.339 to 2.507 MHz, its phase
+margin 68.88 to 70.30 deg and its current 6.226 to 6.625 uA; sgm_ota2's UGF is 2.352 to
+2.582 MHz, its phase margin 70.02 to 72.13 deg and its current 3.375 to 3.553 uA.
+sgm_ota1 is 87.45 x 47.68 um, 4170 um2 (3742 before: the resistor takes a row of its own),
+and sgm_ota2 35.85 x 54.89 um, 1968 um2 (1808), with 690 fF and 305 fF of wiring.
+
+The input current at the hot corners is now 0.31 nA into OTA1's input (6.26 nA before,
+of which most was the extraction's double count), 2.4 mV of input offset by I/(fs Cs1);
+the junction deck gives 302.8 pA extracted against 302.6 pA on the schematic at ss_hot,
+and a signal-dependent span of 0.767 fC extracted, 0.875 fC on the schematic
+(`secgm:ota1-input-current`, `secgm:junction-charge`).
+
+The extracted cell's noise (design/ota1_noise.sp on the extracted sgm_ota1 of this
+change through `tclsh design/corners.tcl -cell`, 2026-12-24, the SNDR with the sizer's
+room and quantization share): folded over the noise bandwidth to 10 MHz (1.93 to 2.05 MHz)
+it allows 72.37 dB at tt and 72.15 dB at ss_hot, its worst corner; integrated to 1 GHz
+the noise bandwidth is now 2.47 to 2.71 MHz (5.4 to 5.8 MHz before) and it allows 72.05 dB
+at tt and 71.79 dB at ss_hot. The resistor took away most of the capacitive path from INP
+to OUT that kept |H|^2 flat above 100 MHz, so the two foldings now differ by 0.3 to 0.4 dB
+(`secgm:ota1-noise`).
+
 ## Limits
 
-- The topology is fixed: a two-stage Miller OTA with a bulk-driven pfet_01v8 pair and an
-  nfet mirror, devices named as in cells/sgm_ota1.spice.
+- The topology is fixed: a two-stage Miller OTA with a bulk-driven pfet_01v8 pair, an
+  nfet mirror and a res_xhigh_po_0p35 nulling resistor in series with Cc (a cell without
+  it is still read, with NZ joined to N1), devices named as in cells/sgm_ota1.spice. The
+  resistor's length is a design choice; the sizer models it, it does not size it.
 - Fingers are the tables' widths (pfet_01v8 4 um, nfet_01v8_lvt 2 um), so the resized
-  cell has 190 transistor fingers (145 in the cell of commit 921b87a). Wider fingers in
+  cell has 180 transistor fingers (145 in the cell of commit 921b87a). Wider fingers in
   the models' 7 um bin need tables at that width (`secgm:ota-sizing`, R16).
 - The model leaves out the pair's excess phase (`secgm:ota-model`).
 - The sizer's noise and junction figures are the schematic's; the extracted cell's
-  input current is five times higher, because the extraction counts TAIL's diffusion
-  twice on one dummy (`secgm:ota1-input-current`, `secgm:input-wells`).
+  input current agrees with them since the wells' mend (design review R31).
 - A ngspice failure in the sizer's runs stops it with ngspice's message; the kick deck
   failed so once, in the variant with a mirror gm/ID of 16.

@@ -20,6 +20,9 @@ mismatch sigmas, and both were resized with a bias diode of 4 fingers: sgm_ota2 
 XMT 8, XMP3 16 and Cc 8.3 um (the same currents, 1 and 2 uA), and sgm_ota1 a 3.5 uA tail.
 The OTA figures below are those of commit b976634; the sgm_ota1 document ("Margins under
 mismatch") gives the resized cells, their sizing and their figures. sgm_vcmi is unchanged.
+Since commit 2d1cbc2 both OTAs carry a nulling resistor in series with Cc (sgm_ota2's of
+l 10.16 um) and the input pair's poly dummies; sgm_ota1's document ("The nulling
+resistor") gives their sizing and figures.
 
 ## sgm_vcmi
 

@@ -42,13 +42,14 @@ NZ, the top plate's, outermost). The six ports are labelled as ports on their tr
 `.subckt` order; TAIL, N0 and N1 are plain labels on theirs. One ground: VSS is the only
 substrate tie.
 
-The cell is 87.89 x 42.58 um, 3742 um2 (signoff's `sgm_ota1.area_um2`), with 705 fF of
-wiring capacitance in the extracted netlist (`sgm_ota1.wiring_fF`). These figures come
-from `make layout` and `signoff run signoff/dsm.toml` in the CI run of commit efb5bc6 on
-2026-12-24, after the resizing for the mismatch margins (a bias diode of 4 fingers, a 3.5
-uA tail). sgm_ota2 is 36.29 x 49.81 um, 1808 um2, with 295 fF of wiring, in the same run.
-Before that resizing, in the CI run of commit b976634, sgm_ota1 was 77.57 x 42.15 um, 3270
-um2, and sgm_ota2 1527 um2. The first cut was 31.13 x 46.12 um, 1436 um2.
+The cell is 87.45 x 47.68 um, 4170 um2 (signoff's `sgm_ota1.area_um2`), with 690 fF of
+wiring capacitance in the extracted netlist (`sgm_ota1.wiring_fF`), from `make layout` and
+`signoff run signoff/dsm.toml` on the tree of commit 2d1cbc2 on 2026-12-24, with the
+nulling resistor's row and the pair's poly dummies. sgm_ota2 is 35.85 x 54.89 um,
+1968 um2, with 305 fF of wiring, in the same run. Before them, in the CI run of commit
+efb5bc6, sgm_ota1 was 87.89 x 42.58 um, 3742 um2, and sgm_ota2 1808 um2; in the CI run of
+commit b976634, sgm_ota1 was 77.57 x 42.15 um, 3270 um2, and sgm_ota2 1527 um2. The first
+cut was 31.13 x 46.12 um, 1436 um2.
 
 ## Dummies and LVS
 
