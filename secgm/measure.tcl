@@ -1,7 +1,7 @@
 # secgm OTA measurement decks and readers
 
 namespace eval ::secgm::measure {
-    namespace export levels deck parse whiteread floor run kick_deck kick_parse parasitics simulate
+    namespace export levels deck parse whiteread floor run kick_deck kick_parse parasitics simulate transistors
 
     # Band in which the white floor of the input noise is sought (Hz)
     # Below it flicker noise still rises. It ends at 1 MHz, under the phi2 loop UGF at every
@@ -17,6 +17,13 @@ foreach module {check spice} {
     if {![namespace exists ::secgm::$module]} {
         source [file join [file dirname [file normalize [info script]]] $module.tcl]
     }
+}
+
+# Give the transistors of a cell's devices
+# ngspice reports an operating point and noise for these alone; the MIM and the nulling
+# resistor have none.
+proc ::secgm::measure::transistors {devs} {
+    return [dict filter $devs script {name d} {expr {[dict get $d type] in {n p}}}]
 }
 
 # Put CTX's VCMI, bias and loads in place of a deck's replica and loads include
@@ -67,8 +74,7 @@ proc ::secgm::measure::deck {bench devs band ctx} {
     }
     lappend out .control "set sqrnoise" op
     if {[dict exists $devs XRZ]} {lappend out "let rzval = -1m/i(vrzt)" "echo \"rz = \$&rzval\""}
-    dict for {name d} $devs {
-        if {[dict get $d type] in {c r}} continue
+    dict for {name d} [transistors $devs] {
         set at "@m.xdut.[string tolower $name].m[dict get $d model]"
         foreach q {id gm gmbs gds vgs vds vbs} {
             lappend out "echo \"dev [string tolower $name] $q = \$&$at\[$q\]\""
@@ -84,8 +90,8 @@ proc ::secgm::measure::deck {bench devs band ctx} {
         "echo \"input inn = \$&i(vmn)\"" "echo \"input inp = \$&i(vmp)\""
     lassign $white_band f1 f2
     lappend out "noise v(out) vin dec 10 $f1 $f2 1" "setplot noise1" \
-        "wrdata noise_white.txt inoise_spectrum onoise_spectrum [join [lmap {name d} $devs {
-            expr {[dict get $d type] in {c r} ? [continue] : "onoise.m.xdut.[string tolower $name].m[dict get $d model]"}
+        "wrdata noise_white.txt inoise_spectrum onoise_spectrum [join [lmap {name d} [transistors $devs] {
+            string cat onoise.m.xdut.[string tolower $name].m[dict get $d model]
         }]]" \
         "noise v(out) vin dec 20 [lindex $band 0] [lindex $band 1] 1" \
         "print all" .endc .end
@@ -117,8 +123,7 @@ proc ::secgm::measure::parse {log devs white vcm} {
             dict set inband $key [::secgm::check::number "ngspice's in-band noise of $key" $v -min 0]
         }
     }
-    dict for {name d} $devs {
-        if {[dict get $d type] in {c r}} continue
+    dict for {name d} [transistors $devs] {
         foreach q [concat {id gm gmbs gds vgs vds vbs cdd capbd} [expr {$name in {XMP1 XMP2} ? {cbb capbs} : {}}]] {
             if {![dict exists $ops $name $q]} {
                 return -code error -errorcode {SECGM MEASURE PARSE} "ngspice printed no $q of $name"
@@ -170,7 +175,7 @@ proc ::secgm::measure::whiteread {path devs} {
     if {![file readable $path]} {
         return -code error -errorcode {SECGM MEASURE PARSE} "ngspice wrote no noise spectrum $path"
     }
-    set names [lmap {name d} $devs {expr {[dict get $d type] in {c r} ? [continue] : $name}}]
+    set names [dict keys [transistors $devs]]
     set fh [open $path]
     set rows {}
     set n 0

@@ -192,8 +192,7 @@ proc ::secgm::predict::run {o} {
 proc ::secgm::predict::replica_deck {devs} {
     set lines [list "* sgm_vcmi operating point" "vdd vdd 0 {vdd}" "ib ibias 0 {ibias}" \
         "xdut vcmi ibias vdd 0 sgm_vcmi" .control op]
-    dict for {name d} $devs {
-        if {[dict get $d type] in {c r}} continue
+    dict for {name d} [::secgm::measure::transistors $devs] {
         set at "@m.xdut.[string tolower $name].m[dict get $d model]"
         foreach q {gm gmbs} {
             lappend lines "echo \"dev [string tolower $name] $q = \$&$at\[$q\]\""
@@ -215,8 +214,7 @@ proc ::secgm::predict::replica_parse {log devs} {
             dict set out nodes [string toupper $name] [::secgm::check::number "ngspice's v($name)" [string trim $v]]
         }
     }
-    dict for {name d} $devs {
-        if {[dict get $d type] in {c r}} continue
+    dict for {name d} [::secgm::measure::transistors $devs] {
         foreach q {gm gmbs} {
             if {![dict exists $out ops $name $q]} {
                 return -code error -errorcode {SECGM PREDICT PARSE} "ngspice printed no $q of $name"
