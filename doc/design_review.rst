@@ -366,8 +366,8 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - A driver cell of the project's own transistors, whose output stage pulls both ways
        with the error, drives the one node from the replica's level, with its own current
        row beside the replica's.
-     - Not built yet: the driver and its rows; vcmi_settle stays open
-       (``dsm:spec:vcmi_settle``).
+     - Not built yet: the driver and its rows (``secgm:sgm_vcmbuf``); vcmi_settle stays
+       open (``dsm:spec:vcmi_settle``).
    * - R29
      - The loop does not know the junction charge, and the settling-style bound of R14 says
        nothing of its cost: design/ota1_junction.sp at ss_hot spans 2.27 fC against
@@ -377,7 +377,8 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - The junction table (DAC level against input, from the drawn cell at each corner)
        becomes a term of ``secgm loop``, and the DAC edge, VCMI's hot level and the kick
        divider are sized against it.
-     - Not built yet: the loop's junction term and its tests (``secgm:junction-charge``).
+     - Not built yet: the loop's junction term and its tests (``secgm:loop-junction``,
+       ``secgm:junction-charge``).
        ``design/ota1_junction.sp`` now also runs on the extracted cell (``tclsh
        design/corners.tcl -cell``), by the names of its devices on INN.
    * - R30
@@ -387,7 +388,7 @@ the catch of a fault, and medium where it costs time or robustness but no row.
      - The loss is judged, not a floor: white noise at the corner's noise room at the loop's
        input, in-band noise with the table against without it over 16 seeds and two tones,
        at most 0.5 dB.
-     - Not built yet: junction_loss_db in the sizer's report (``secgm:junction-charge``).
+     - Not built yet: junction_loss_db in the sizer's report (``secgm:loop-junction``).
    * - R31
      - The extracted input wells carry 4.3 times the junction charge of the sized netlist:
        in signoff's extracted sgm_ota1 the devices on INN carry 131 um2 and 970 um of TAIL
@@ -421,7 +422,8 @@ the catch of a fault, and medium where it costs time or robustness but no row.
        every corner and bounds the driver's flicker; a dip row at or under 20 mV; the bench
        steps the 0 dBFS charge and applies the phi2 kick; the current budget counts the
        IBIAS pin and the references.
-     - Not built yet: the VCMI driver's issue (``dsm:spec:vcmi_settle``).
+     - Not built yet: the VCMI driver and its rows (``secgm:sgm_vcmbuf``,
+       ``dsm:spec:vcmi_settle``).
    * - R33
      - The mod runs and whole-block extractions do not fit the CI budget at the block's
        instance count: 140 to 150 instances make 6.9 to 9 min a short-form run, and with
