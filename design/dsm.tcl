@@ -66,8 +66,8 @@ dict set design ibias 0.5e-6
 #   settle_margin predicted phi2 loop UGF over the settling need (layout costs 16 %)
 #   headroom      least tail VDS (V); pair_vds the least pair VDS (V); out_vds the least
 #                 VDS of XMP3 and XMN3 at the output's peaks (V)
-#   dac_edge      the time constant of the sampling capacitor's left-plate edge for the
-#                 peak forward bias (s)
+#   dac_edge      the duration of the linear ramp of the sampling capacitor's left plate
+#                 in the kick deck, for the peak forward bias (s)
 #   offset_budget input offset from the junction current, I/(fs Cs) (V)
 #   nulling_l     length (um, as the model and the extraction read it: the drawn body
 #                 plus 0.16) of the nulling resistor, a res_xhigh_po_0p35 of about 2 kOhm

@@ -31,7 +31,7 @@ resistor") gives their sizing and figures.
 | port | what |
 |---|---|
 | VCMI | the OTAs' input common mode, for their INP pins and the sampling plates |
-| IBIAS | the reference current, 0.5 uA pulled out of the pin |
+| IBIAS | the reference current, 0.5 uA pulled out of the pin. In every cell this pin is the gate and drain of the pfet_01v8 bias diode XMB, one VSG below VDD, so at ss_cold the sink has little room above VSS: pull it with a wide nfet_01v8 mirror in weak inversion (16 fingers of 4/4 um a side, or wider). A single 4/4 um nfet_01v8 finger fails there and leaves sgm_ota1 under its 2 MHz UGF at ss_cold. |
 | VDD, VSS | supply |
 
 | device | fingers, W/L (um) | role |
